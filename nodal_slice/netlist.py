@@ -1,0 +1,192 @@
+# Cell netlist reader
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class NetlistError(RuntimeError):
+    """A netlist line cannot be read or names a device the project cannot draw."""
+
+
+# Devices the primitives can draw
+MOS_MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+NPN_MODELS = {"npn13G2": "npn"}
+
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    model: str
+    pins: dict
+    params: dict = field(default_factory=dict)
+    line: int = 0
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list
+    path: str = ""
+
+    def nets(self):
+        found = []
+        for device in self.devices:
+            for net in device.pins.values():
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+def value(text, where):
+    """SPICE number with an optional scale suffix, in base units."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    number, suffix = match.groups()
+    suffix = suffix.lower()
+    if suffix.startswith("meg"):
+        scale = SCALE["meg"]
+    elif suffix[:1] in SCALE:
+        scale = SCALE[suffix[:1]]
+    else:
+        raise NetlistError(f"{where}: '{text}' is not a number with a known scale")
+    return float(number) * scale
+
+
+def logical_lines(text):
+    """Join continuation lines and drop comments, keeping the first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        stripped = raw.split("$")[0].split(";")[0].rstrip()
+        if not stripped.strip() or stripped.lstrip().startswith("*"):
+            continue
+        if stripped.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing to continue")
+            lines[-1][1] += " " + stripped.lstrip()[1:]
+            continue
+        lines.append([number, stripped.strip()])
+    return lines
+
+
+def split_params(words, where):
+    positional, params = [], {}
+    for word in words:
+        if "=" in word:
+            key, _, text = word.partition("=")
+            if not key or not text:
+                raise NetlistError(f"{where}: garbled parameter '{word}'")
+            params[key.lower()] = text
+        elif params:
+            raise NetlistError(f"{where}: '{word}' follows the parameters")
+        else:
+            positional.append(word)
+    return positional, params
+
+
+def read_mos(words, where, number):
+    positional, params = split_params(words[1:], where)
+    if len(positional) != 5:
+        raise NetlistError(f"{where}: a MOS needs drain, gate, source, bulk and a model")
+    drain, gate, source, bulk, model = positional
+    if model not in MOS_MODELS:
+        raise NetlistError(f"{where}: unknown device model '{model}'")
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{where}: missing {key}=")
+    parsed = {
+        "w": round(value(params["w"], where) * 1e6, 6),
+        "l": round(value(params["l"], where) * 1e6, 6),
+        "ng": int(value(params.get("ng", "1"), where)),
+        "m": int(value(params.get("m", "1"), where)),
+    }
+    if parsed["ng"] < 1 or parsed["m"] < 1 or parsed["w"] <= 0 or parsed["l"] <= 0:
+        raise NetlistError(f"{where}: sizes must be positive")
+    unknown = set(params) - {"w", "l", "ng", "m"}
+    if unknown:
+        raise NetlistError(f"{where}: unknown MOS parameters {sorted(unknown)}")
+    pins = {"D": drain, "G": gate, "S": source, "B": bulk}
+    return Device(words[0], MOS_MODELS[model], model, pins, parsed, number)
+
+
+def read_npn(words, where, number):
+    positional, params = split_params(words[1:], where)
+    if len(positional) not in (4, 5):
+        raise NetlistError(f"{where}: an npn needs collector, base, emitter, an optional substrate and a model")
+    model = positional[-1]
+    if model not in NPN_MODELS:
+        raise NetlistError(f"{where}: unknown device model '{model}'")
+    nodes = positional[:-1]
+    pins = {"C": nodes[0], "B": nodes[1], "E": nodes[2]}
+    if len(nodes) == 4:
+        pins["S"] = nodes[3]
+    unknown = set(params) - {"nx", "m"}
+    if unknown:
+        raise NetlistError(f"{where}: unknown npn parameters {sorted(unknown)}")
+    parsed = {"Nx": int(value(params.get("nx", "1"), where)), "m": int(value(params.get("m", "1"), where))}
+    if parsed["Nx"] not in (1, 2):
+        raise NetlistError(f"{where}: npn13G2 is drawn only at Nx = 1 or 2")
+    return Device(words[0], "npn", model, pins, parsed, number)
+
+
+def parse(text, source="netlist"):
+    cells = {}
+    current = None
+    for number, line in logical_lines(text):
+        where = f"{source}:{number}"
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {current.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            ports, params = split_params(words[2:], where)
+            current = Cell(words[1], ports, [], source)
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            cells[current.name] = current
+            current = None
+        elif head.startswith("."):
+            if head in (".end", ".global", ".param", ".include", ".lib"):
+                continue
+            raise NetlistError(f"{where}: unknown control line '{words[0]}'")
+        elif current is None:
+            raise NetlistError(f"{where}: device outside a .subckt")
+        elif head[0] == "m":
+            current.devices.append(read_mos(words, where, number))
+        elif head[0] in ("q", "x"):
+            current.devices.append(read_npn(words, where, number))
+        else:
+            raise NetlistError(f"{where}: unknown device '{words[0]}'")
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current.name} has no .ends")
+    if not cells:
+        raise NetlistError(f"{source}: no .subckt found")
+    for cell in cells.values():
+        names = [device.name.lower() for device in cell.devices]
+        duplicate = {name for name in names if names.count(name) > 1}
+        if duplicate:
+            raise NetlistError(f"{source}: device names used twice: {sorted(duplicate)}")
+        if not cell.devices:
+            raise NetlistError(f"{source}: .subckt {cell.name} has no devices")
+    return cells
+
+
+def read(path, name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist missing: {path}")
+    cells = parse(path.read_text(), str(path))
+    if name is None:
+        name = path.stem
+    if name not in cells:
+        raise NetlistError(f"{path}: no .subckt {name}")
+    return cells[name]
