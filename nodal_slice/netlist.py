@@ -160,10 +160,15 @@ def parse(text, source="netlist"):
             raise NetlistError(f"{where}: unknown control line '{words[0]}'")
         elif current is None:
             raise NetlistError(f"{where}: device outside a .subckt")
-        elif head[0] == "m":
-            current.devices.append(read_mos(words, where, number))
-        elif head[0] in ("q", "x"):
-            current.devices.append(read_npn(words, where, number))
+        elif head[0] in ("m", "q", "x"):
+            positional, _ = split_params(words[1:], where)
+            model = positional[-1] if positional else ""
+            if head[0] == "m" or model in MOS_MODELS:
+                current.devices.append(read_mos(words, where, number))
+            elif model in NPN_MODELS:
+                current.devices.append(read_npn(words, where, number))
+            else:
+                raise NetlistError(f"{where}: unknown device model '{model}'")
         else:
             raise NetlistError(f"{where}: unknown device '{words[0]}'")
     if current is not None:

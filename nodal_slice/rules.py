@@ -12,7 +12,7 @@ class RuleError(RuntimeError):
 
 
 # Deck rules used by the generator but absent from the JSON table
-DECK_ONLY = ("npnG2.d", "npnG2.d1", "npnG2.e")
+DECK_ONLY = ("npnG2.c", "npnG2.d", "npnG2.d1", "npnG2.e", "M2.c1", "M3.c1")
 
 OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"\s*,\s*"([^"]*)"\s*\)')
 VALUE = re.compile(r"=\s*([0-9]+(?:\.[0-9]+)?)\s*$")

@@ -58,3 +58,10 @@ def test_unterminated_subckt_fails():
 def test_npn_size_outside_primitives_fails():
     with pytest.raises(netlist.NetlistError, match="Nx = 1 or 2"):
         netlist.parse(".subckt a C B E\nXQ1 C B E npn13G2 Nx=3\n.ends\n")
+
+
+# Subcircuit form of the kit's MOS
+def test_reads_subcircuit_mos():
+    cell = netlist.parse(".subckt a A Y VSS\nXMN1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1\n.ends\n")["a"]
+    assert cell.devices[0].kind == "nmos"
+    assert cell.devices[0].pins["G"] == "A"

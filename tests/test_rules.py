@@ -58,7 +58,7 @@ def test_split_npn_family_fails():
 
 # Missing rules
 def test_deck_without_npn_rules_fails():
-    with pytest.raises(rules.RuleError, match="npnG2.d"):
+    with pytest.raises(rules.RuleError, match="npnG2.c"):
         rules.load(deck_path=CASES / "deck_without_npn.drc")
 
 

@@ -1,0 +1,160 @@
+# Slice build
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import footprint as fp
+from . import layers, netlist, place, route, rules, supply, template
+from .primitives.base import add_rect
+from .views import lef, verilog
+
+GENERATOR = "nodal_slice.build"
+
+# Placer search
+SEED = 1
+MOVES = 200
+
+
+@dataclass
+class Slice:
+    name: str
+    cell: object
+    placement: object
+    routing: object
+    width: float
+    depth: float
+    baseline_depth: float
+    template: object
+
+
+def evaluate(rules_table, tmpl, cell, space):
+    def depth(placement):
+        try:
+            placement.routing = route.route(rules_table, tmpl, placement, cell.ports, space)
+        except route.RouteError as error:
+            placement.failure = str(error)
+            return None
+        return placement.routing.depth
+    return depth
+
+
+def synthesise(name, root, rules_table=None, tmpl=None, moves=MOVES, seed=SEED):
+    """Place and route one cell, and its netlist-order baseline."""
+    rules_table = rules_table or rules.default()
+    space = fp.space_function(rules_table)
+    if tmpl is None:
+        tmpl = template.build(rules_table, supply.load(root / "cells" / "supply.toml"))
+    cell = netlist.read(root / "cells" / f"{name}.spice", name)
+    place.check_devices(rules_table, tmpl, cell)
+    score = evaluate(rules_table, tmpl, cell, space)
+    best, depth = place.search(rules_table, space, tmpl, cell, score, moves, seed)
+    base = place.baseline(rules_table, space, tmpl, cell, best.fingers)
+    base_depth = score(base)
+    if base_depth is None:
+        raise place.PlaceError(f"{name}: the netlist-order baseline could not be routed ({base.failure})")
+    return Slice(name, cell, best, best.routing, tmpl.width, depth, base_depth, tmpl)
+
+
+def label(top, layer, text, rect):
+    """Pin shape and its text, as the kit's LVS reads a port."""
+    add_rect(top, f"{layer}.pin", rect.x0, rect.y0, rect.x1, rect.y1)
+    number, datatype = layers.get(f"{layer}.text")
+    top.add(gdstk.Label(text, ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2), layer=number, texttype=datatype))
+
+
+def write_gds(result, path):
+    """The slice as GDS: primitives as cells, everything else in the top cell."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(result.name)
+    cells = {}
+    for instance in result.placement.instances():
+        primitive = instance.primitive
+        if primitive.name not in cells:
+            cells[primitive.name] = primitive.cell
+        if instance.flip:
+            top.add(gdstk.Reference(primitive.cell, (instance.x, instance.y + primitive.height), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(primitive.cell, (instance.x, instance.y)))
+    for rect in result.placement.implants():
+        add_rect(top, rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
+    for shape in result.routing.shapes:
+        rect = shape.rect
+        add_rect(top, rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
+    for rail in result.template.rails:
+        add_rect(top, "Metal3", 0.0, rail.y0, result.width, rail.y1)
+    for rail in result.template.rails:
+        label(top, "Metal3", rail.net, route.Rect("Metal3", 0.0, rail.y0, result.width, rail.y1))
+    for port, rect in result.routing.pins.items():
+        label(top, "Metal2", port, rect)
+    for cell in cells.values():
+        library.add(cell)
+    library.add(top)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def pins_of(result, info):
+    """LEF pins in the order of the .subckt line."""
+    rails = {rail.net: rail for rail in result.template.rails}
+    pins = []
+    for port in result.cell.ports:
+        if port in result.routing.pins:
+            rect = result.routing.pins[port]
+            direction = "INPUT" if port in info["inputs"] else "OUTPUT"
+            pins.append((port, direction, "SIGNAL", "Metal2", (rect.x0, rect.y0, rect.x1, rect.y1)))
+        elif port in rails:
+            rail = rails[port]
+            use = "POWER" if port == "IOVDD" else "GROUND"
+            pins.append((port, "INOUT", use, "Metal3", (0.0, rail.y0, result.width, rail.y1)))
+        else:
+            raise place.PlaceError(f"{result.name}: port {port} has no pin")
+    return pins
+
+
+def report(result):
+    ratio = result.depth / result.baseline_depth if result.baseline_depth else float("nan")
+    lines = [
+        f"cell {result.name}: {result.width:g} x {result.depth:g} um",
+        f"  depth {result.depth:g} um, netlist-order baseline {result.baseline_depth:g} um ({100 * ratio:.1f} %)",
+        f"  bands {len(result.placement.bands)}, fingers {result.placement.fingers}",
+        f"  order {result.placement.order}",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build nodal-slice cells into GDS, LEF and Verilog.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/cells.toml)")
+    parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("--out", default="build", help="output folder")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root)
+    out = Path(arguments.out)
+    table = tomllib.loads((root / "cells" / "cells.toml").read_text())
+    names = arguments.cells or sorted(table)
+
+    for name in names:
+        print(f"building {name}", flush=True)
+        result = synthesise(name, root)
+        gds_path = out / "gds" / f"{name}.gds"
+        write_gds(result, gds_path)
+        pins = pins_of(result, table[name])
+        (out / "lef").mkdir(parents=True, exist_ok=True)
+        lef.write(out / "lef" / f"{name}.lef", gds_path, name, result.width, result.depth, pins, GENERATOR)
+        (out / "verilog").mkdir(parents=True, exist_ok=True)
+        verilog.write(out / "verilog" / f"{name}.v", name, table[name]["inputs"], table[name]["outputs"],
+                      table[name]["function"], GENERATOR)
+        text = report(result)
+        (out / "reports").mkdir(parents=True, exist_ok=True)
+        (out / "reports" / f"{name}.place.txt").write_text(text + "\n")
+        print(text, flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

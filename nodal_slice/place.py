@@ -1,0 +1,395 @@
+# Device placer
+
+import random
+from dataclasses import dataclass, field
+
+from . import footprint as fp
+from .primitives import mos, npn, taps, wells
+from .primitives.base import Rect, snap
+
+
+class PlaceError(RuntimeError):
+    """The devices cannot be placed in the slice."""
+
+
+# Device families that share a group, and the tie strip of each
+FAMILY = {"pmos": "P", "nmos": "N", "npn": "N"}
+TIE = {"N": ("ptap", "IOVSS"), "P": ("ntap", "IOVDD")}
+
+# Implants that merge within a run of one kind, so need no space there
+MERGED = {(a, b) for a in ("ThickGateOx", "NWell", "pSD") for b in ("ThickGateOx", "NWell", "pSD")}
+
+
+@dataclass
+class Instance:
+    name: str
+    kind: str
+    primitive: object
+    nets: dict
+    x: float = 0.0
+    y: float = 0.0
+    flip: bool = False
+
+    def place_rect(self, rect):
+        """A rect of the primitive in the slice frame, mirrored in y when flipped."""
+        if self.flip:
+            height = self.primitive.height
+            rect = Rect(rect.layer, rect.x0, snap(height - rect.y1), rect.x1, snap(height - rect.y0))
+        return rect.moved(self.x, self.y)
+
+    def terminal_rects(self, terminal):
+        return [self.place_rect(rect) for rect in self.primitive.terminals[terminal]]
+
+    def boxes(self):
+        if not hasattr(self, "_boxes"):
+            boxes = fp.of_primitive(self.primitive)
+            if self.flip:
+                height = self.primitive.height
+                boxes = {name: fp.Box(box.x0, snap(height - box.y1), box.x1, snap(height - box.y0))
+                         for name, box in boxes.items()}
+            self._boxes = boxes
+        return fp.shifted(self._boxes, self.x, self.y)
+
+    def rects(self, key):
+        return [self.place_rect(rect) for rect in self.primitive.params.get(key, [])]
+
+
+@dataclass
+class Group:
+    family: str
+    members: list
+    tap: Instance = None
+    implants: list = field(default_factory=list)
+    width: float = 0.0
+    height: float = 0.0
+
+    def instances(self):
+        return self.members + [self.tap]
+
+    def move(self, dx, dy):
+        for instance in self.instances():
+            instance.x = snap(instance.x + dx)
+            instance.y = snap(instance.y + dy)
+        self.implants = [rect.moved(dx, dy) for rect in self.implants]
+
+    @property
+    def x(self):
+        return min(box.x0 for box in self.boxes().values())
+
+    @property
+    def y(self):
+        return min(box.y0 for box in self.boxes().values())
+
+    def boxes(self):
+        prints = [instance.boxes() for instance in self.instances()]
+        for rect in self.implants:
+            prints.append(fp.of_rects([rect], "pmos"))
+        return fp.merged(*prints)
+
+
+@dataclass
+class Band:
+    groups: list
+
+    def instances(self):
+        return [instance for group in self.groups for instance in group.instances()]
+
+    def boxes(self):
+        return fp.merged(*(group.boxes() for group in self.groups))
+
+    def move(self, dx, dy):
+        for group in self.groups:
+            group.move(dx, dy)
+
+
+@dataclass
+class Placement:
+    cell: object
+    mode: str
+    bands: list
+    fingers: dict
+    order: list
+
+    def instances(self):
+        return [instance for band in self.bands for instance in band.instances()]
+
+    def implants(self):
+        return [rect for band in self.bands for group in band.groups for rect in group.implants]
+
+
+def finger_options(rules, device):
+    """Finger counts whose finger width is on the grid and within the kit's range."""
+    least_w, most_w, _, _, most_nf = mos.limits(rules, device.kind)
+    total = device.params["w"] * device.params["m"]
+    options = []
+    for count in range(1, most_nf + 1):
+        width = total / count
+        if width < least_w - 1e-9:
+            break
+        if width > most_w + 1e-9 or abs(snap(width, rules.grid) - width) > 1e-9:
+            continue
+        options.append(count)
+    return options
+
+
+def make_instance(rules, device, fingers, cache, landing=None):
+    """The primitive of one netlist device at a finger count."""
+    if device.kind == "npn":
+        key = ("npn", device.params["Nx"])
+        if key not in cache:
+            cache[key] = npn.npn13g2(rules, device.params["Nx"])
+        nets = {name: device.pins[name] for name in ("C", "B", "E")}
+
+        # Turn the collector toward the rails, below the emitter
+        return Instance(device.name, "npn", cache[key], nets, flip=True)
+    count = fingers[device.name]
+    width = snap(device.params["w"] * device.params["m"] / count, rules.grid)
+    key = (device.kind, width, device.params["l"], count, landing)
+    if key not in cache:
+        cache[key] = mos.hv_mos(rules, device.kind, width, device.params["l"], count, landing)
+    nets = {name: device.pins[name] for name in ("S", "D", "G")}
+    return Instance(device.name, device.kind, cache[key], nets)
+
+
+def member_boxes(rules, instance):
+    """A member's footprint with the implants its run will draw around it."""
+    boxes = instance.boxes()
+    if instance.kind in ("nmos", "pmos"):
+        implants = wells.group_layers(rules, instance.kind, instance.rects("activ"), instance.rects("gates"))
+        boxes = fp.merged(boxes, fp.of_rects(implants, instance.kind))
+    return boxes
+
+
+def runs(members):
+    """Consecutive members of one kind."""
+    found = []
+    for member in members:
+        if found and found[-1][0].kind == member.kind:
+            found[-1].append(member)
+        else:
+            found.append([member])
+    return found
+
+
+def pack_group(rules, space, family, members, cache):
+    """Place a group's members left to right above its tie strip, extent at the origin."""
+    # Members side by side
+    x = 0.0
+    for index, member in enumerate(members):
+        member.x, member.y = 0.0, 0.0
+        if index:
+            previous = members[index - 1]
+            skip = MERGED if previous.kind == member.kind and member.kind in ("nmos", "pmos") else set()
+            shift = fp.clearance(member_boxes(rules, previous), member_boxes(rules, member), space, "x", skip)
+            x = rules.snap_up(max(shift, previous.x + previous.primitive.width))
+        member.x = snap(x)
+    left = min(member.x for member in members)
+    right = max(member.x + member.primitive.width for member in members)
+    span = snap(right - left)
+
+    # Tie strip under the members
+    kind, net = TIE[family]
+    key = (kind, span)
+    if key not in cache:
+        cache[key] = taps.ptap(rules, span, implant=True) if kind == "ptap" else taps.ntap(rules, span)
+    tap = Instance(f"{kind}_{members[0].name}", kind, cache[key], {"T": net})
+    tap.x, tap.y = left, 0.0
+
+    # Lift the members clear of the strip
+    lift = tap.primitive.height
+    for member in members:
+        skip = MERGED if kind == "ntap" else set()
+        lift = max(lift, fp.clearance(tap.boxes(), member_boxes(rules, member), space, "y", skip))
+    lift = rules.snap_up(lift)
+    for member in members:
+        member.y = lift
+
+    # Implants of each run; the P group's well and oxide cover its strip
+    implants = []
+    ties = tap.rects("activ") if kind == "ntap" else []
+    for run in runs(members):
+        if run[0].kind == "npn":
+            continue
+        activs = [rect for member in run for rect in member.rects("activ")]
+        gates = [rect for member in run for rect in member.rects("gates")]
+        implants.extend(wells.group_layers(rules, run[0].kind, activs, gates, ties=ties))
+    group = Group(family, list(members), tap, implants)
+
+    # Extent at the origin
+    boxes = group.boxes()
+    x0 = min(box.x0 for box in boxes.values())
+    y0 = min(box.y0 for box in boxes.values())
+    group.move(-x0, -y0)
+    boxes = group.boxes()
+    group.width = snap(max(box.x1 for box in boxes.values()))
+    group.height = snap(max(box.y1 for box in boxes.values()))
+    return group
+
+
+def side_start(template, boxes):
+    """Least x of a footprint's origin so every class keeps its side keep-back."""
+    return max(template.side_keep.get(name, 0.0) - box.x0 for name, box in boxes.items())
+
+
+def side_room(template, boxes):
+    """How far a footprint may move right before a class breaks the far keep-back."""
+    return min(template.width - template.side_keep.get(name, 0.0) - box.x1 for name, box in boxes.items())
+
+
+def pack(rules, space, template, cell, sequence, cache):
+    """Shelf-pack groups into bands across the slice, left to right.
+
+    Every band has its bottom at y = 0 here; the router stacks them. The
+    caller decides how devices are grouped and ordered.
+    """
+    bands, current = [], []
+    groups = []
+    for family, members in sequence:
+        groups.extend(split_group(rules, space, template, cell, family, members, cache))
+    for group in groups:
+        if current:
+            previous = current[-1]
+            shift = fp.clearance(previous.boxes(), group.boxes(), space, "x")
+            group.move(rules.snap_up(max(shift, previous.x + previous.width)), 0.0)
+            if side_room(template, group.boxes()) < -1e-9:
+                bands.append(Band(current))
+                current = []
+        if not current:
+            start = side_start(template, group.boxes())
+            group.move(rules.snap_up(start), 0.0)
+        current.append(group)
+    if current:
+        bands.append(Band(current))
+    return bands
+
+
+def fits(template, group):
+    """True where a group standing alone in a band keeps both side keep-backs."""
+    boxes = group.boxes()
+    return side_room(template, boxes) - side_start(template, boxes) >= -1e-9
+
+
+def split_group(rules, space, template, cell, family, members, cache):
+    """Break a family into groups that each fit the slice width, keeping the order."""
+    groups, chunk, packed = [], [], None
+    for member in members:
+        trial = pack_group(rules, space, family, chunk + [member], cache)
+        if fits(template, trial):
+            chunk, packed = chunk + [member], trial
+            continue
+        if not chunk:
+            raise PlaceError(f"{cell.name}: {member.name} alone does not fit the slice width "
+                             f"({trial.width:.3f} um)")
+        groups.append(packed)
+        chunk = [member]
+        packed = pack_group(rules, space, family, chunk, cache)
+        if not fits(template, packed):
+            raise PlaceError(f"{cell.name}: {member.name} alone does not fit the slice width "
+                             f"({packed.width:.3f} um)")
+    groups.append(packed)
+    return groups
+
+
+def sequence_for(rules, template, cell, mode, order, fingers, cache):
+    """Groups of instances for one mode and order."""
+    instances = {device.name: make_instance(rules, device, fingers, cache, template.landing)
+                 for device in cell.devices}
+    if mode == "baseline":
+        return [(FAMILY[instances[name].kind], [instances[name]]) for name in order]
+    families = {"N": [], "P": []}
+    for name in order:
+        families[FAMILY[instances[name].kind]].append(instances[name])
+    return [(family, families[family]) for family in ("N", "P") if families[family]]
+
+
+def place(rules, space, template, cell, mode, order, fingers, cache):
+    sequence = sequence_for(rules, template, cell, mode, order, fingers, cache)
+    bands = pack(rules, space, template, cell, sequence, cache)
+    return Placement(cell, mode, bands, dict(fingers), list(order))
+
+
+def check_devices(rules, template, cell):
+    """Fail early on a device that is wider than the slice at every finger count.
+
+    The fewest fingers give the narrowest device, so only that count is drawn.
+    """
+    usable = template.width - 2 * max(template.side_keep.values())
+    for device in cell.devices:
+        if device.kind == "npn":
+            continue
+        options = finger_options(rules, device)
+        if not options:
+            raise PlaceError(f"{cell.name}: {device.name} has no finger count within the kit's widths")
+        count = options[0]
+        width = snap(device.params["w"] * device.params["m"] / count, rules.grid)
+        primitive = mos.hv_mos(rules, device.kind, width, device.params["l"], count, template.landing)
+        if primitive.width > usable:
+            raise PlaceError(f"{cell.name}: {device.name} (w = {device.params['w']} um) is too wide "
+                             f"for the slice at any finger count")
+
+
+def initial_fingers(rules, cell):
+    """The netlist's finger counts where the kit allows them, else the fewest."""
+    fingers = {}
+    for device in cell.devices:
+        if device.kind == "npn":
+            continue
+        options = finger_options(rules, device)
+        fingers[device.name] = device.params["ng"] if device.params["ng"] in options else options[0]
+    return fingers
+
+
+def search(rules, space, template, cell, evaluate, moves, seed):
+    """Improve finger counts and order by random moves, keeping any that does not deepen the slice.
+
+    evaluate(placement) returns the depth, or None where the placement cannot
+    be routed. The search uses a fixed seed and a fixed count of moves.
+    """
+    generator = random.Random(seed)
+    cache = {}
+    fingers = initial_fingers(rules, cell)
+    options = {device.name: finger_options(rules, device) for device in cell.devices if device.kind != "npn"}
+    order = [device.name for device in cell.devices]
+
+    # Sort by family and kind as the starting order
+    rank = {"npn": 0, "nmos": 1, "pmos": 2}
+    order.sort(key=lambda name: rank[next(d.kind for d in cell.devices if d.name == name)])
+
+    failures = []
+
+    def attempt(fingers, order):
+        try:
+            placement = place(rules, space, template, cell, "synthesised", order, fingers, cache)
+        except PlaceError as error:
+            failures.append(str(error))
+            return None, None
+        depth = evaluate(placement)
+        if depth is None:
+            failures.append(placement.failure)
+            return None, None
+        return depth, placement
+
+    best_depth, best = attempt(fingers, order)
+    for _ in range(moves):
+        trial_fingers, trial_order = dict(fingers), list(order)
+        if options and generator.random() < 0.5:
+            name = generator.choice(sorted(options))
+            trial_fingers[name] = generator.choice(options[name])
+        else:
+            first, second = generator.sample(range(len(trial_order)), 2) if len(trial_order) > 1 else (0, 0)
+            trial_order[first], trial_order[second] = trial_order[second], trial_order[first]
+        depth, placement = attempt(trial_fingers, trial_order)
+        if depth is None:
+            continue
+        if best_depth is None or depth <= best_depth:
+            best_depth, best, fingers, order = depth, placement, trial_fingers, trial_order
+    if best is None:
+        reasons = "; ".join(sorted(set(failures))[:5])
+        raise PlaceError(f"{cell.name}: no placement could be routed ({reasons})")
+    return best, best_depth
+
+
+def baseline(rules, space, template, cell, fingers):
+    """The same devices and finger counts in netlist order, each its own group."""
+    order = [device.name for device in cell.devices]
+    return place(rules, space, template, cell, "baseline", order, fingers, {})

@@ -1,0 +1,492 @@
+# Two-layer channel router
+
+import math
+from dataclasses import dataclass, field
+
+from . import footprint as fp
+from .primitives.base import Rect, snap
+
+
+class RouteError(RuntimeError):
+    """A net cannot be routed in the slice."""
+
+
+@dataclass
+class Shape:
+    net: str
+    rect: Rect
+
+
+@dataclass
+class Channel:
+    index: int
+    y0: float = 0.0
+    tracks: list = field(default_factory=list)
+    height: float = 0.0
+
+
+@dataclass
+class Trunk:
+    net: str
+    x0: float
+    x1: float
+    channel: int = 0
+    track: int = 0
+    columns: list = field(default_factory=list)
+
+
+@dataclass
+class Routing:
+    shapes: list
+    pins: dict
+    trunks: list
+    channels: list
+    depth: float
+
+
+class Geometry:
+    """Via and wire sizes of the router, all from the rule table."""
+
+    def __init__(self, rules, template):
+        self.rules = rules
+        self.via = rules["V1.a"]
+        self.via2 = rules["Vn.a"]
+        self.half = snap(self.via / 2)
+        self.m1_side = rules["V1.c"]
+        self.m1_end = rules["V1.c1"]
+        self.m2_side = rules["Mn.c"]
+        self.m2_end = rules["M2.c1"]
+        self.m2_via2_end = rules["Vn.c1"]
+        self.m3_end = rules["M3.c1"]
+        self.trunk_width = template.trunk_width
+        self.branch_width = template.branch_width
+        self.track_pitch = template.track_pitch
+        self.m1_space = max(rules["M1.b"], rules["M1.e"])
+        self.m2_space = rules["Mn.b"]
+        self.m2_wide_space = max(rules["Mn.b"], rules["Mn.e"])
+        self.m2_area = rules["Mn.d"]
+        self.m1_area = rules["M1.d"]
+        self.end = snap(self.half + self.m2_end)
+
+    def cut(self, layer, x, y):
+        size = self.via if layer == "Via1" else self.via2
+        half = size / 2
+        return Rect(layer, snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+
+    def landing_range(self, rect):
+        """Via centres along a horizontal Metal1 strap that keep its enclosures."""
+        if rect.height + 1e-9 < self.via + 2 * self.m1_side:
+            return None
+        margin = self.half + self.m1_end
+        low, high = snap(rect.x0 + margin), snap(rect.x1 - margin)
+        if high < low - 1e-9:
+            return None
+        return low, high, snap((rect.y0 + rect.y1) / 2)
+
+    def pad(self, x, y):
+        """Metal2 of a stacked Via1 and Via2, laid along x to leave the column above free."""
+        length = self.rules.snap_up(max(self.m2_area / self.branch_width, self.via + 2 * self.m2_end))
+        half_length = snap(length / 2)
+        half = snap(self.branch_width / 2)
+        return Rect("Metal2", snap(x - half_length), snap(y - half), snap(x + half_length), snap(y + half))
+
+    def branch(self, x, y0, y1):
+        """Metal2 from one via centre to another, with its endcaps and least area."""
+        low, high = min(y0, y1), max(y0, y1)
+        bottom, top = snap(low - self.end), snap(high + self.end)
+        least = self.rules.snap_up(self.m2_area / self.branch_width)
+        if top - bottom < least:
+            top = snap(bottom + least)
+        half = snap(self.branch_width / 2)
+        return Rect("Metal2", snap(x - half), bottom, snap(x + half), top)
+
+
+class Columns:
+    """Metal2 use of each router column, as y intervals with their nets."""
+
+    def __init__(self, xs, geometry):
+        self.xs = xs
+        self.geometry = geometry
+        self.used = {index: [] for index in range(len(xs))}
+
+    def near(self, rect, space):
+        """Columns whose branch would come within space of a Metal2 rect in x."""
+        reach = self.geometry.branch_width / 2 + space
+        return [index for index, x in enumerate(self.xs)
+                if x + reach > rect.x0 + 1e-9 and x - reach < rect.x1 - 1e-9]
+
+    def block(self, rect, net, wide=True):
+        """Reserve every column whose branch would come too near a Metal2 shape."""
+        space = self.geometry.m2_wide_space if wide else self.geometry.m2_space
+        for index in self.near(rect, space):
+            self.used[index].append((rect.y0, rect.y1, net))
+
+    def fits(self, rect, net):
+        return all(self.free(index, rect.y0, rect.y1, net) for index in self.near(rect, self.geometry.m2_space))
+
+    def free(self, index, y0, y1, net):
+        space = self.geometry.m2_space
+        for low, high, other in self.used[index]:
+            if other == net:
+                continue
+            if y1 + space > low + 1e-9 and high + space > y0 + 1e-9:
+                return False
+        return True
+
+    def take(self, index, y0, y1, net):
+        self.used[index].append((y0, y1, net))
+
+    def within(self, low, high):
+        return [i for i, x in enumerate(self.xs) if low - 1e-9 <= x <= high + 1e-9]
+
+
+def assign_tracks(trunks, spacing):
+    """Left-edge track assignment: each trunk on the lowest track free along its span."""
+    ends = []
+    for trunk in sorted(trunks, key=lambda t: (t.x0, t.x1, t.net)):
+        for track, end in enumerate(ends):
+            if end + spacing <= trunk.x0 + 1e-9:
+                trunk.track = track
+                ends[track] = trunk.x1
+                break
+        else:
+            trunk.track = len(ends)
+            ends.append(trunk.x1)
+    return len(ends)
+
+
+def terminals_of(placement, supplies):
+    """Terminal rects of every net, with their layer, from the placed instances."""
+    signal, supply = {}, {}
+    for instance in placement.instances():
+        for terminal, net in instance.nets.items():
+            rects = instance.terminal_rects(terminal)
+            target = supply if net in supplies else signal
+            target.setdefault(net, []).append((instance.name, terminal, rects))
+    return signal, supply
+
+
+def stack(rules, template, placement, channels, geometry, space):
+    """Move the bands up from the pad side, each clear of the channel below it."""
+    previous_top = None
+    lower = None
+    for index, band in enumerate(placement.bands):
+        boxes = band.boxes()
+        base = max(template.pad_keep.get(name, 0.0) - box.y0 for name, box in boxes.items())
+        y = max(base, 0.0)
+        if lower is not None:
+            metal_bottom = boxes["Metal1"].y0 if "Metal1" in boxes else 0.0
+            y = max(y, fp.clearance(lower, boxes, space, "y"), previous_top + geometry.m1_space - metal_bottom)
+        band.move(0.0, rules.snap_up(y))
+        boxes = band.boxes()
+        lower = boxes
+        channel = channels[index]
+        metal_top = boxes["Metal1"].y1
+        count = len(channel.tracks)
+        channel.y0 = snap(metal_top + geometry.m1_space)
+        channel.tracks = [snap(channel.y0 + geometry.trunk_width / 2 + k * geometry.track_pitch) for k in range(count)]
+        channel.height = snap(count * geometry.track_pitch - rules["M1.b"]) if count else 0.0
+        previous_top = snap(channel.y0 + channel.height) if count else metal_top
+
+
+def faces_down(instance, terminal):
+    """True where a terminal has another net's Metal2 of its own device above it.
+
+    The flipped npn13G2 has its collector below the emitter strip, so the
+    collector must leave downward; every other terminal leaves upward.
+    """
+    net = instance.nets[terminal]
+    for rect in instance.terminal_rects(terminal):
+        for other, other_net in instance.nets.items():
+            if other_net == net:
+                continue
+            for block in instance.terminal_rects(other):
+                if block.layer == "Metal2" and block.y0 >= rect.y1 and block.x0 < rect.x1 and block.x1 > rect.x0:
+                    return True
+    return False
+
+
+def entries_by_channel(placement, supplies):
+    """Each terminal with the channel it reaches: above its band, or below where it faces down.
+
+    Channel i lies above band i; channel -1 stands for the rails under band 0.
+    """
+    signal, supply = {}, {}
+    for index, band in enumerate(placement.bands):
+        for instance in band.instances():
+            for terminal, net in instance.nets.items():
+                channel = index - 1 if faces_down(instance, terminal) else index
+                entry = (instance.name, terminal, instance.terminal_rects(terminal), channel)
+                (supply if net in supplies else signal).setdefault(net, []).append(entry)
+    return signal, supply
+
+
+def make_trunks(net, entries):
+    """A trunk in every channel that a net's terminals reach, all spanning the net."""
+    low = min(rect.x0 for _, _, rects, _ in entries for rect in rects)
+    high = max(rect.x1 for _, _, rects, _ in entries for rect in rects)
+    trunks = []
+    for channel in sorted({entry[3] for entry in entries}):
+        trunk = Trunk(net, low, high)
+        trunk.channel = channel
+        trunks.append(trunk)
+    return trunks
+
+
+def route(rules, template, placement, ports, space):
+    """Stack the bands, route every net, and return the routing with the slice depth.
+
+    Each band has a channel above it. A signal net gets a trunk in every
+    channel its terminals reach, joined by risers. Supply terminals under
+    their rail's reach join it directly; the others join a supply trunk that
+    rises to the rail.
+    """
+    geometry = Geometry(rules, template)
+    supplies = {rail.net for rail in template.rails}
+    for port in ports:
+        signal, supply = terminals_of(placement, supplies)
+        if port not in signal and port not in supplies:
+            raise RouteError(f"port {port} joins no device")
+
+    # Trunks of signal nets and of lifted supply terminals
+    signal, supply = entries_by_channel(placement, supplies)
+    trunks = []
+    for net in sorted(signal):
+        entries = signal[net]
+        if len(entries) < 2 and net not in ports:
+            raise RouteError(f"net {net} has a single terminal and is no port")
+        if any(entry[3] < 0 for entry in entries):
+            raise RouteError(f"net {net} has a terminal that faces the rails")
+        trunks.extend(make_trunks(net, entries))
+    def direct(entry):
+        return entry[3] < 0 or entry[3] == 0 and placement_band(placement, entry[0]) == 0
+
+    lifted = {net: [e for e in entries if not direct(e)] for net, entries in supply.items()}
+    lifted = {net: entries for net, entries in lifted.items() if entries}
+    for net in sorted(lifted):
+        trunks.extend(make_trunks(net, lifted[net]))
+
+    # Tracks of each channel, then the bands in y
+    channels = [Channel(index) for index in range(len(placement.bands))]
+    for channel in channels:
+        members = [t for t in trunks if t.channel == channel.index]
+        channel.tracks = [None] * assign_tracks(members, geometry.m1_space + 2 * geometry.end)
+    stack(rules, template, placement, channels, geometry, space)
+
+    # Absolute terminals and Metal2 already drawn by devices
+    signal, supply = entries_by_channel(placement, supplies)
+    columns = Columns(template.columns(), geometry)
+    for instance in placement.instances():
+        for terminal in instance.primitive.terminals:
+            for rect in instance.terminal_rects(terminal):
+                if rect.layer == "Metal2":
+                    columns.block(rect, instance.nets.get(terminal))
+    shapes = []
+
+    def track_of(trunk):
+        return channels[trunk.channel].tracks[trunk.track]
+
+    # Every connection, most constrained first
+    depth = depth_for(rules, template, placement, [], channels, geometry)
+    requests = []
+    for net in sorted(supply):
+        rail = template.rail(net)
+        for entry in supply[net]:
+            instance_name, terminal, rects, channel = entry
+            if direct(entry):
+                requests.append(supply_request(geometry, columns, net, rail, rects, f"{instance_name}.{terminal}"))
+    routed = dict(signal)
+    for net, entries in supply.items():
+        kept = [e for e in entries if not direct(e)]
+        if kept:
+            routed[net] = kept
+    for net in sorted(routed):
+        own = sorted((t for t in trunks if t.net == net), key=lambda t: t.channel)
+        by_channel = {t.channel: t for t in own}
+        for instance_name, terminal, rects, channel in routed[net]:
+            trunk = by_channel[channel]
+            requests.append(branch_request(geometry, columns, trunk, rects, track_of(trunk),
+                                           f"{instance_name}.{terminal}"))
+        for lower, upper in zip(own, own[1:]):
+            requests.append(riser_request(geometry, columns, lower, upper, channels))
+        if net in supplies and own:
+            requests.append(rail_riser_request(geometry, columns, own[0], track_of(own[0]), template.rail(net)))
+        if net in ports and net not in supplies:
+            requests.append(pin_request(geometry, columns, own[-1], track_of(own[-1]), depth, template))
+    pins = {}
+    for request in sorted(requests, key=lambda r: (len(r.options), r.label)):
+        taken = request.fill(columns, shapes)
+        for trunk in request.trunks:
+            trunk.columns.extend(taken)
+        if request.pin:
+            x = columns.xs[taken[0]]
+            half = snap(geometry.branch_width / 2)
+            pins[request.net] = Rect("Metal2", snap(x - half), snap(depth - template.pin_length), snap(x + half), depth)
+
+    # Trunks across their columns
+    for trunk in trunks:
+        if not trunk.columns:
+            raise RouteError(f"trunk of {trunk.net} in channel {trunk.channel} joins nothing")
+        track_y = track_of(trunk)
+        xs = [columns.xs[c] for c in trunk.columns]
+        low = snap(min(xs) - geometry.half - geometry.m1_end)
+        high = snap(max(xs) + geometry.half + geometry.m1_end)
+        least = rules.snap_up(geometry.m1_area / geometry.trunk_width)
+        if high - low < least:
+            high = snap(low + least)
+        half = snap(geometry.trunk_width / 2)
+        shapes.append(Shape(trunk.net, Rect("Metal1", low, snap(track_y - half), high, snap(track_y + half))))
+    return Routing(shapes, pins, trunks, channels, depth)
+
+
+def placement_band(placement, name):
+    for index, band in enumerate(placement.bands):
+        if any(instance.name == name for instance in band.instances()):
+            return index
+    raise RouteError(f"{name} is in no band")
+
+
+def template_rails(template):
+    return [Rect("Metal3", 0.0, rail.y0, template.width, rail.y1) for rail in template.rails]
+
+
+@dataclass
+class Request:
+    """One connection to make: the columns it may use, each with its Metal2 and cuts."""
+
+    net: str
+    label: str
+    options: list
+    wanted: int = 1
+    trunks: list = field(default_factory=list)
+    pin: bool = False
+
+    def fill(self, columns, shapes):
+        taken = []
+        for index, wire, cuts in self.options:
+            if not columns.fits(wire, self.net):
+                continue
+            columns.block(wire, self.net, wide=False)
+            shapes.append(Shape(self.net, wire))
+            shapes.extend(Shape(self.net, cut) for cut in cuts)
+            taken.append(index)
+            if len(taken) == self.wanted:
+                break
+        if not taken:
+            raise RouteError(f"{self.label} (net {self.net}): no free column")
+        return taken
+
+
+# Stacks or branches from each supply strap to its rail, where columns allow
+SUPPLY_CONNECTIONS = 2
+
+
+def supply_request(geometry, columns, net, rail, rects, label):
+    """Join a supply strap to its rail: stacked vias over the rail, else a branch."""
+    low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
+    high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
+    options = []
+    for rect in rects:
+        span = geometry.landing_range(rect)
+        if span is None:
+            raise RouteError(f"{label}: strap too small to land a Via1")
+        low, high, strap_y = span
+        rail_y = min(max(strap_y, low_rail), high_rail)
+        middle = (low + high) / 2
+        for index in sorted(columns.within(low, high), key=lambda i: (abs(columns.xs[i] - middle), i)):
+            x = columns.xs[index]
+            if abs(rail_y - strap_y) < 1e-9:
+                wire = geometry.pad(x, strap_y)
+            else:
+                wire = geometry.branch(x, strap_y, rail_y)
+            options.append((index, wire, [geometry.cut("Via1", x, strap_y), geometry.cut("Via2", x, rail_y)]))
+    return Request(net, label, options, wanted=SUPPLY_CONNECTIONS)
+
+
+def branch_request(geometry, columns, trunk, rects, track_y, label):
+    """A Metal2 branch from a terminal to its trunk, nearest the trunk's middle first."""
+    middle = (trunk.x0 + trunk.x1) / 2
+    options = []
+    for rect in rects:
+        if rect.layer == "Metal2":
+            half = geometry.branch_width / 2
+            low, high = snap(rect.x0 + half), snap(rect.x1 - half)
+            for index in columns.within(low, high):
+                x = columns.xs[index]
+                if track_y > rect.y1:
+                    wire = Rect("Metal2", snap(x - half), rect.y0, snap(x + half), snap(track_y + geometry.end))
+                else:
+                    wire = Rect("Metal2", snap(x - half), snap(track_y - geometry.end), snap(x + half), rect.y1)
+                options.append((index, wire, [geometry.cut("Via1", x, track_y)]))
+            continue
+        span = geometry.landing_range(rect)
+        if span is None:
+            continue
+        low, high, y = span
+        for index in columns.within(low, high):
+            x = columns.xs[index]
+            wire = geometry.branch(x, y, track_y)
+            options.append((index, wire, [geometry.cut("Via1", x, y), geometry.cut("Via1", x, track_y)]))
+    options.sort(key=lambda option: (abs(columns.xs[option[0]] - middle), option[0]))
+    return Request(trunk.net, label, options, trunks=[trunk])
+
+
+def rail_riser_request(geometry, columns, trunk, track_y, rail):
+    """Metal2 from a supply trunk down to its rail, ending in Via2."""
+    low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
+    high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
+    rail_y = min(max(track_y, low_rail), high_rail)
+    middle = (trunk.x0 + trunk.x1) / 2
+    options = []
+    for index in sorted(columns.within(trunk.x0, trunk.x1), key=lambda i: (abs(columns.xs[i] - middle), i)):
+        x = columns.xs[index]
+        options.append((index, geometry.branch(x, rail_y, track_y),
+                        [geometry.cut("Via2", x, rail_y), geometry.cut("Via1", x, track_y)]))
+    return Request(trunk.net, f"riser {trunk.net} to its rail", options, wanted=SUPPLY_CONNECTIONS, trunks=[trunk])
+
+
+def riser_request(geometry, columns, lower, upper, channels):
+    """Metal2 joining a net's trunks in two channels, across the band between them."""
+    low_y = channels[lower.channel].tracks[lower.track]
+    high_y = channels[upper.channel].tracks[upper.track]
+    middle = (max(lower.x0, upper.x0) + min(lower.x1, upper.x1)) / 2
+    options = []
+    for index in sorted(columns.within(max(lower.x0, upper.x0), min(lower.x1, upper.x1)),
+                        key=lambda i: (abs(columns.xs[i] - middle), i)):
+        x = columns.xs[index]
+        options.append((index, geometry.branch(x, low_y, high_y),
+                        [geometry.cut("Via1", x, low_y), geometry.cut("Via1", x, high_y)]))
+    return Request(lower.net, f"riser {lower.net} {lower.channel}-{upper.channel}", options, trunks=[lower, upper])
+
+
+def pin_request(geometry, columns, trunk, track_y, depth, template):
+    """A Metal2 pin at the core-side edge, joined down to its trunk."""
+    middle = (trunk.x0 + trunk.x1) / 2
+    half = snap(geometry.branch_width / 2)
+    options = []
+    for index in sorted(columns.within(trunk.x0, trunk.x1), key=lambda i: (abs(columns.xs[i] - middle), i)):
+        x = columns.xs[index]
+        wire = Rect("Metal2", snap(x - half), snap(track_y - geometry.end), snap(x + half), depth)
+        options.append((index, wire, [geometry.cut("Via1", x, track_y)]))
+    return Request(trunk.net, f"port {trunk.net}", options, trunks=[trunk], pin=True)
+
+
+def depth_for(rules, template, placement, shapes, channels, geometry):
+    """Slice depth: everything drawn, kept back from the core-side edge."""
+    top = 0.0
+    for channel in channels:
+        if channel.tracks:
+            top = max(top, channel.tracks[-1] + geometry.trunk_width / 2 + template.core_keep["Metal1"])
+    for instance in placement.instances():
+        for layer, box in instance.boxes().items():
+            top = max(top, box.y1 + template.core_keep.get(layer, 0.0))
+    for rect in placement.implants():
+        layer = rect.layer
+        top = max(top, rect.y1 + template.core_keep.get(layer, 0.0))
+    for shape in shapes:
+        layer = shape.rect.layer
+        top = max(top, shape.rect.y1 + template.core_keep.get(layer, 0.0))
+    for rail in template.rails:
+        top = max(top, rail.y1 + template.core_keep["Metal3"])
+    top = max(top, (channels[-1].tracks[-1] if channels[-1].tracks else 0.0) + template.pin_length)
+    return rules.snap_up(top)
