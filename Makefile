@@ -4,12 +4,12 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/nodal-slice.toml
-CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 
-.PHONY: all views check test extract signoff pending clean
+.PHONY: all views check test extract signoff clean
 
 all: $(VENV)/ready
 	$(PYTHON) -m nodal_slice.build --out build
+	$(PYTHON) -m nodal_slice.template build/doc/template_values.rst
 
 # Python environment with the project installed
 $(VENV)/ready: pyproject.toml
@@ -18,25 +18,24 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# Copy the built views to the committed ones
+# Copy the built views over the committed ones
 views: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	cp build/doc/template_values.rst doc/
 
-test: $(VENV)/ready
+test: all
 	$(PYTHON) -m pytest -q tests
 
 extract: all
 	signoff extract $(CONFIG)
 
+# Sign-off, then the open items whatever the verdict
 signoff: extract
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
-
-check: test signoff pending
+check: test signoff
 
 clean:
 	rm -rf build

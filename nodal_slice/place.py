@@ -204,6 +204,14 @@ def pack_group(rules, space, family, members, cache):
     for member in members:
         member.y = lift
 
+    # Keep every device within the latch-up reach of the strip
+    reach = min(rules["LU.a"], rules["LU.b"])
+    ties = tap.rects("activ")
+    for member in members:
+        distance = max(member.boxes()["Activ"].y1 - max(t.y1 for t in ties), 0.0)
+        if distance > reach + 1e-9:
+            raise PlaceError(f"{member.name} lies {distance:.2f} um from its tie strip, beyond LU.a/LU.b ({reach} um)")
+
     # Implants of each run; the P group's well and oxide cover its strip
     implants = []
     ties = tap.rects("activ") if kind == "ntap" else []
