@@ -114,6 +114,21 @@ def solve_keepbacks(rules, space, lower):
     raise TemplateError("keep-backs did not settle")
 
 
+def unrelated(rules, space):
+    """Spacing against an io cell, whose wells the deck sees as another net.
+
+    The slice's NWell is IOVDD only through its own rails, so against an io
+    cell's NWell it keeps NW.b1 (different nets) rather than NW.b. That space
+    also keeps the nBuLay that the deck derives inside a wide NWell beyond
+    NBL.d of the other well.
+    """
+    def io_space(first, second):
+        if first == second == "NWell":
+            return rules["NW.b1"]
+        return space(first, second)
+    return io_space
+
+
 def io_lower_bounds(space, edges):
     """Least keep-back of each slice layer against io shapes at the given edge distances."""
     lower = {}
@@ -181,8 +196,9 @@ def build(rules, supply):
     overhang = filler_overhang(side_edges)
 
     # Keep-backs at each edge
-    side_keep = solve_keepbacks(rules, space, io_lower_bounds(space, side_edges))
-    pad_keep = solve_keepbacks(rules, space, io_lower_bounds(space, core_edges))
+    io_space = unrelated(rules, space)
+    side_keep = solve_keepbacks(rules, space, io_lower_bounds(io_space, side_edges))
+    pad_keep = solve_keepbacks(rules, space, io_lower_bounds(io_space, core_edges))
     core_keep = solve_keepbacks(rules, space, {})
 
     # Router tracks from the via and metal rules

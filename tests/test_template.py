@@ -53,7 +53,7 @@ def test_every_pair_holds_across_a_side(built):
 
 def test_nwell_clears_the_filler_overhang(built):
     table, tmpl = built
-    assert tmpl.side_keep["NWell"] >= tmpl.filler_overhang + table["NW.b"] - 1e-9
+    assert tmpl.side_keep["NWell"] >= tmpl.filler_overhang + table["NW.b1"] - 1e-9
     assert tmpl.side_keep[fp.S.N_ACTIV_TGO] >= tmpl.filler_overhang + table["NW.d1"] - 1e-9
 
 
