@@ -7,14 +7,14 @@ MACRO fsinv_x4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN fsinv_x4 0 0 ;
-  SIZE 80 BY 14.855 ;
+  SIZE 80 BY 14.94 ;
   SYMMETRY Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 39.055 14.135 39.255 14.855 ;
+        RECT 17.735 14.22 17.935 14.94 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO fsinv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 37.005 14.135 37.205 14.855 ;
+        RECT 35.775 14.22 35.975 14.94 ;
     END
   END Y
   PIN IOVDD
@@ -30,7 +30,7 @@ MACRO fsinv_x4
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.42 80 2.42 ;
+        RECT 0 3.585 80 6.69 ;
     END
   END IOVDD
   PIN IOVSS
@@ -38,104 +38,115 @@ MACRO fsinv_x4
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.21 80 1.21 ;
+        RECT 0 0.24 80 3.345 ;
     END
   END IOVSS
   OBS
     LAYER Metal1 ;
-      RECT 1.41 0.905 72.05 1.115 ;
-      POLYGON 1.26 1.5 1.26 2.05 1.52 2.05 1.52 1.71 2.92 1.71 2.92 2.05 3.18 2.05 3.18 1.71 4.58 1.71 4.58 2.05 4.84 2.05 4.84 1.71 6.24 1.71 6.24 2.05 6.5 2.05 6.5 1.71 7.9 1.71 7.9 2.05 8.16 2.05 8.16 1.71 9.56 1.71 9.56 2.05 9.82 2.05 9.82 1.71 11.22 1.71 11.22 2.05 11.48 2.05 11.48 1.71 12.88 1.71 12.88 2.05 13.14 2.05 13.14 1.71 14.54 1.71 14.54 2.05 14.8 2.05 14.8 1.71 16.2 1.71 16.2 2.05 16.46 2.05 16.46 1.71 17.86 1.71 17.86 2.05 18.12 2.05 18.12 1.71 19.52 1.71 19.52 2.05 19.78 2.05 19.78 1.71 21.18 1.71 21.18 2.05 21.44 2.05 21.44 1.71 22.84 1.71 22.84 2.05 23.1 2.05 23.1 1.71 24.5 1.71 24.5 2.05 24.76 2.05 24.76 1.71 26.16 1.71 26.16 2.05 26.42 2.05 26.42 1.71 27.82 1.71 27.82 2.05 28.08 2.05 28.08 1.5 ;
-      RECT 28.26 2.185 29.37 2.395 ;
-      POLYGON 2.09 1.89 2.09 2.44 27.25 2.44 27.25 1.89 26.99 1.89 26.99 2.23 25.59 2.23 25.59 1.89 25.33 1.89 25.33 2.23 23.93 2.23 23.93 1.89 23.67 1.89 23.67 2.23 22.27 2.23 22.27 1.89 22.01 1.89 22.01 2.23 20.61 2.23 20.61 1.89 20.35 1.89 20.35 2.23 18.95 2.23 18.95 1.89 18.69 1.89 18.69 2.23 17.29 2.23 17.29 1.89 17.03 1.89 17.03 2.23 15.63 2.23 15.63 1.89 15.37 1.89 15.37 2.23 13.97 2.23 13.97 1.89 13.71 1.89 13.71 2.23 12.31 2.23 12.31 1.89 12.05 1.89 12.05 2.23 10.65 2.23 10.65 1.89 10.39 1.89 10.39 2.23 8.99 2.23 8.99 1.89 8.73 1.89 8.73 2.23 7.33 2.23 7.33 1.89 7.07 1.89 7.07 2.23 5.67 2.23 5.67 1.89 5.41 1.89 5.41 2.23 4.01 2.23 4.01 1.89 3.75 1.89 3.75 2.23 2.35 2.23 2.35 1.89 ;
-      POLYGON 68.95 1.5 68.95 2.73 69.21 2.73 69.21 1.71 70.61 1.71 70.61 2.73 70.87 2.73 70.87 1.5 ;
-      RECT 71.05 2.865 72.16 3.075 ;
-      POLYGON 69.78 1.89 69.78 2.91 69.355 2.91 69.355 3.12 70.465 3.12 70.465 2.91 70.04 2.91 70.04 1.89 ;
-      POLYGON 38.28 1.5 38.28 3.75 38.54 3.75 38.54 1.71 39.94 1.71 39.94 3.75 40.2 3.75 40.2 1.5 ;
-      RECT 41.21 3.885 42.32 4.095 ;
-      POLYGON 39.11 1.89 39.11 4.14 41.03 4.14 41.03 1.89 40.77 1.89 40.77 3.93 39.37 3.93 39.37 1.89 ;
-      RECT 31.795 3.82 35.495 4.26 ;
-      RECT 44.745 3.82 48.445 4.26 ;
-      RECT 53.605 3.82 57.305 4.26 ;
-      RECT 62.465 3.82 66.165 4.26 ;
-      RECT 32.37 4.51 33.07 6.065 ;
-      RECT 34.22 4.51 34.92 6.065 ;
-      RECT 45.32 4.51 46.02 6.065 ;
-      RECT 47.17 4.51 47.87 6.065 ;
-      RECT 54.18 4.51 54.88 6.065 ;
-      RECT 56.03 4.51 56.73 6.065 ;
-      RECT 63.04 4.51 63.74 6.065 ;
-      RECT 64.89 4.51 65.59 6.065 ;
-      RECT 31.745 6.3 35.545 6.54 ;
-      RECT 44.695 6.3 48.495 6.54 ;
-      RECT 53.555 6.3 57.355 6.54 ;
-      RECT 62.415 6.3 66.215 6.54 ;
-      RECT 26.71 6.76 71.69 6.97 ;
-      RECT 28.76 7.15 41.76 7.36 ;
-      RECT 60.74 7.15 70.05 7.36 ;
-      RECT 34.91 7.54 63.08 7.75 ;
-      RECT 2.015 9.585 70.615 9.795 ;
-      POLYGON 50.06 10 50.06 10.55 50.32 10.55 50.32 10.21 51.72 10.21 51.72 10.55 51.98 10.55 51.98 10.21 53.38 10.21 53.38 10.55 53.64 10.55 53.64 10 ;
-      RECT 54.65 10.685 55.76 10.895 ;
-      POLYGON 50.89 10.39 50.89 10.94 54.47 10.94 54.47 10.39 54.21 10.39 54.21 10.73 52.81 10.73 52.81 10.39 52.55 10.39 52.55 10.73 51.15 10.73 51.15 10.39 ;
-      POLYGON 1.88 10 1.88 12.25 2.14 12.25 2.14 10.21 6.64 10.21 6.64 12.25 6.9 12.25 6.9 10.21 11.4 10.21 11.4 12.25 11.66 12.25 11.66 10.21 16.16 10.21 16.16 12.25 16.42 12.25 16.42 10.21 20.92 10.21 20.92 12.25 21.18 12.25 21.18 10.21 25.68 10.21 25.68 12.25 25.94 12.25 25.94 10.21 30.44 10.21 30.44 12.25 30.7 12.25 30.7 10.21 35.2 10.21 35.2 12.25 35.46 12.25 35.46 10.21 39.96 10.21 39.96 12.25 40.22 12.25 40.22 10 ;
-      POLYGON 41.69 10 41.69 12.25 41.95 12.25 41.95 10.21 43.35 10.21 43.35 12.25 43.61 12.25 43.61 10.21 45.01 10.21 45.01 12.25 45.27 12.25 45.27 10.21 46.67 10.21 46.67 12.25 46.93 12.25 46.93 10.21 48.33 10.21 48.33 12.25 48.59 12.25 48.59 10 ;
-      POLYGON 55.94 10 55.94 12.25 56.2 12.25 56.2 10.21 57.6 10.21 57.6 12.25 57.86 12.25 57.86 10.21 59.26 10.21 59.26 12.25 59.52 12.25 59.52 10.21 60.92 10.21 60.92 12.25 61.18 12.25 61.18 10.21 62.58 10.21 62.58 12.25 62.84 12.25 62.84 10.21 64.24 10.21 64.24 12.25 64.5 12.25 64.5 10.21 65.9 10.21 65.9 12.25 66.16 12.25 66.16 10.21 67.56 10.21 67.56 12.25 67.82 12.25 67.82 10.21 69.22 10.21 69.22 12.25 69.48 12.25 69.48 10 ;
-      RECT 40.4 12.385 41.51 12.595 ;
-      RECT 48.77 12.385 49.88 12.595 ;
-      RECT 69.66 12.385 70.77 12.595 ;
-      POLYGON 4.26 10.39 4.26 12.64 37.84 12.64 37.84 10.39 37.58 10.39 37.58 12.43 33.08 12.43 33.08 10.39 32.82 10.39 32.82 12.43 28.32 12.43 28.32 10.39 28.06 10.39 28.06 12.43 23.56 12.43 23.56 10.39 23.3 10.39 23.3 12.43 18.8 12.43 18.8 10.39 18.54 10.39 18.54 12.43 14.04 12.43 14.04 10.39 13.78 10.39 13.78 12.43 9.28 12.43 9.28 10.39 9.02 10.39 9.02 12.43 4.52 12.43 4.52 10.39 ;
-      POLYGON 42.52 10.39 42.52 12.64 47.76 12.64 47.76 10.39 47.5 10.39 47.5 12.43 46.1 12.43 46.1 10.39 45.84 10.39 45.84 12.43 44.44 12.43 44.44 10.39 44.18 10.39 44.18 12.43 42.78 12.43 42.78 10.39 ;
-      POLYGON 56.77 10.39 56.77 12.64 68.65 12.64 68.65 10.39 68.39 10.39 68.39 12.43 66.99 12.43 66.99 10.39 66.73 10.39 66.73 12.43 65.33 12.43 65.33 10.39 65.07 10.39 65.07 12.43 63.67 12.43 63.67 10.39 63.41 10.39 63.41 12.43 62.01 12.43 62.01 10.39 61.75 10.39 61.75 12.43 60.35 12.43 60.35 10.39 60.09 10.39 60.09 12.43 58.69 12.43 58.69 10.39 58.43 10.39 58.43 12.43 57.03 12.43 57.03 10.39 ;
-      RECT 35.73 12.86 50.37 13.07 ;
-      RECT 36.96 13.25 56.52 13.46 ;
-      RECT 39.01 13.64 49.14 13.85 ;
-      RECT 54.18 13.64 70.05 13.85 ;
-      RECT 41.06 14.03 57.34 14.24 ;
+      RECT 0.99 0.905 66.53 1.115 ;
+      POLYGON 14.06 1.51 14.06 2.74 14.32 2.74 14.32 1.72 15.72 1.72 15.72 2.74 15.98 2.74 15.98 1.72 17.38 1.72 17.38 2.74 17.64 2.74 17.64 1.72 19.04 1.72 19.04 2.74 19.3 2.74 19.3 1.72 20.7 1.72 20.7 2.74 20.96 2.74 20.96 1.72 22.36 1.72 22.36 2.74 22.62 2.74 22.62 1.72 24.02 1.72 24.02 2.74 24.28 2.74 24.28 1.51 ;
+      POLYGON 63.32 1.51 63.32 2.74 63.58 2.74 63.58 1.72 64.98 1.72 64.98 2.74 65.24 2.74 65.24 1.51 ;
+      RECT 24.46 2.875 25.57 3.085 ;
+      RECT 65.42 2.875 66.53 3.085 ;
+      POLYGON 14.89 1.9 14.89 3.13 23.45 3.13 23.45 1.9 23.19 1.9 23.19 2.92 21.79 2.92 21.79 1.9 21.53 1.9 21.53 2.92 20.13 2.92 20.13 1.9 19.87 1.9 19.87 2.92 18.47 2.92 18.47 1.9 18.21 1.9 18.21 2.92 16.81 2.92 16.81 1.9 16.55 1.9 16.55 2.92 15.15 2.92 15.15 1.9 ;
+      POLYGON 64.15 1.9 64.15 2.92 63.725 2.92 63.725 3.13 64.835 3.13 64.835 2.92 64.41 2.92 64.41 1.9 ;
+      POLYGON 9.84 1.51 9.84 3.76 10.1 3.76 10.1 1.72 11.5 1.72 11.5 3.76 11.76 3.76 11.76 1.51 ;
+      RECT 12.77 3.895 13.88 4.105 ;
+      POLYGON 10.67 1.9 10.67 4.15 12.59 4.15 12.59 1.9 12.33 1.9 12.33 3.94 10.93 3.94 10.93 1.9 ;
+      RECT 3.355 3.83 7.055 4.27 ;
+      RECT 27.995 3.83 31.695 4.27 ;
+      RECT 36.855 3.83 40.555 4.27 ;
+      RECT 56.835 3.83 60.535 4.27 ;
+      RECT 3.93 4.52 4.63 6.075 ;
+      RECT 5.78 4.52 6.48 6.075 ;
+      RECT 28.57 4.52 29.27 6.075 ;
+      RECT 30.42 4.52 31.12 6.075 ;
+      RECT 37.43 4.52 38.13 6.075 ;
+      RECT 39.28 4.52 39.98 6.075 ;
+      RECT 57.41 4.52 58.11 6.075 ;
+      RECT 59.26 4.52 59.96 6.075 ;
+      POLYGON 43.34 1.51 43.34 6.14 43.6 6.14 43.6 1.72 48.1 1.72 48.1 6.14 48.36 6.14 48.36 1.72 52.86 1.72 52.86 6.14 53.12 6.14 53.12 1.51 ;
+      RECT 53.3 6.275 54.41 6.485 ;
+      POLYGON 45.72 1.9 45.72 6.53 50.74 6.53 50.74 1.9 50.48 1.9 50.48 6.32 45.98 6.32 45.98 1.9 ;
+      RECT 3.305 6.31 7.105 6.55 ;
+      RECT 27.945 6.31 31.745 6.55 ;
+      RECT 36.805 6.31 40.605 6.55 ;
+      RECT 56.785 6.31 60.585 6.55 ;
+      RECT 6.62 6.77 57.34 6.98 ;
+      RECT 6.21 7.16 65.95 7.37 ;
+      RECT 13.59 7.55 24.95 7.76 ;
+      RECT 54.59 7.55 64.31 7.76 ;
+      RECT 3.085 9.595 69.985 9.805 ;
+      POLYGON 41.92 10.085 41.92 11.315 42.18 11.315 42.18 10.295 43.58 10.295 43.58 11.315 43.84 11.315 43.84 10.295 45.24 10.295 45.24 11.315 45.5 11.315 45.5 10.295 46.9 10.295 46.9 11.315 47.16 11.315 47.16 10.295 48.56 10.295 48.56 11.315 48.82 11.315 48.82 10.295 50.22 10.295 50.22 11.315 50.48 11.315 50.48 10.295 51.88 10.295 51.88 11.315 52.14 11.315 52.14 10.295 53.54 10.295 53.54 11.315 53.8 11.315 53.8 10.295 55.2 10.295 55.2 11.315 55.46 11.315 55.46 10.295 56.86 10.295 56.86 11.315 57.12 11.315 57.12 10.295 58.52 10.295 58.52 11.315 58.78 11.315 58.78 10.295 60.18 10.295 60.18 11.315 60.44 11.315 60.44 10.295 61.84 10.295 61.84 11.315 62.1 11.315 62.1 10.295 63.5 10.295 63.5 11.315 63.76 11.315 63.76 10.295 65.16 10.295 65.16 11.315 65.42 11.315 65.42 10.295 66.82 10.295 66.82 11.315 67.08 11.315 67.08 10.295 68.48 10.295 68.48 11.315 68.74 11.315 68.74 10.085 ;
+      RECT 68.92 11.45 70.03 11.66 ;
+      POLYGON 42.75 10.475 42.75 11.705 67.91 11.705 67.91 10.475 67.65 10.475 67.65 11.495 66.25 11.495 66.25 10.475 65.99 10.475 65.99 11.495 64.59 11.495 64.59 10.475 64.33 10.475 64.33 11.495 62.93 11.495 62.93 10.475 62.67 10.475 62.67 11.495 61.27 11.495 61.27 10.475 61.01 10.475 61.01 11.495 59.61 11.495 59.61 10.475 59.35 10.475 59.35 11.495 57.95 11.495 57.95 10.475 57.69 10.475 57.69 11.495 56.29 11.495 56.29 10.475 56.03 10.475 56.03 11.495 54.63 11.495 54.63 10.475 54.37 10.475 54.37 11.495 52.97 11.495 52.97 10.475 52.71 10.475 52.71 11.495 51.31 11.495 51.31 10.475 51.05 10.475 51.05 11.495 49.65 11.495 49.65 10.475 49.39 10.475 49.39 11.495 47.99 11.495 47.99 10.475 47.73 10.475 47.73 11.495 46.33 11.495 46.33 10.475 46.07 10.475 46.07 11.495 44.67 11.495 44.67 10.475 44.41 10.475 44.41 11.495 43.01 11.495 43.01 10.475 ;
+      POLYGON 3.06 10.085 3.06 12.335 3.32 12.335 3.32 10.295 4.72 10.295 4.72 12.335 4.98 12.335 4.98 10.295 6.38 10.295 6.38 12.335 6.64 12.335 6.64 10.295 8.04 10.295 8.04 12.335 8.3 12.335 8.3 10.295 9.7 10.295 9.7 12.335 9.96 12.335 9.96 10.085 ;
+      POLYGON 11.43 10.085 11.43 12.335 11.69 12.335 11.69 10.295 16.19 10.295 16.19 12.335 16.45 12.335 16.45 10.295 20.95 10.295 20.95 12.335 21.21 12.335 21.21 10.295 25.71 10.295 25.71 12.335 25.97 12.335 25.97 10.295 30.47 10.295 30.47 12.335 30.73 12.335 30.73 10.295 35.23 10.295 35.23 12.335 35.49 12.335 35.49 10.085 ;
+      POLYGON 39.36 10.085 39.36 12.335 39.62 12.335 39.62 10.295 40.47 10.295 40.47 10.085 ;
+      RECT 38.05 12.47 39.16 12.68 ;
+      RECT 40.63 12.47 41.74 12.68 ;
+      RECT 10.14 12.475 11.25 12.685 ;
+      POLYGON 3.89 10.475 3.89 12.725 9.13 12.725 9.13 10.475 8.87 10.475 8.87 12.515 7.47 12.515 7.47 10.475 7.21 10.475 7.21 12.515 5.81 12.515 5.81 10.475 5.55 10.475 5.55 12.515 4.15 12.515 4.15 10.475 ;
+      POLYGON 13.81 10.475 13.81 12.725 37.87 12.725 37.87 10.475 37.61 10.475 37.61 12.515 33.11 12.515 33.11 10.475 32.85 10.475 32.85 12.515 28.35 12.515 28.35 10.475 28.09 10.475 28.09 12.515 23.59 12.515 23.59 10.475 23.33 10.475 23.33 12.515 18.83 12.515 18.83 10.475 18.57 10.475 18.57 12.515 14.07 12.515 14.07 10.475 ;
+      POLYGON 40.19 10.475 40.19 12.515 39.34 12.515 39.34 12.725 40.45 12.725 40.45 10.475 ;
+      RECT 9.49 12.945 39.71 13.155 ;
+      RECT 8.67 13.335 43.4 13.545 ;
+      RECT 35.73 13.725 42.58 13.935 ;
+      RECT 10.72 14.115 17.98 14.325 ;
+      RECT 39.83 14.115 69.23 14.325 ;
     LAYER Metal2 ;
-      RECT 36.335 0.91 37.465 1.11 ;
-      RECT 14.455 0.92 14.655 1.75 ;
-      RECT 14.865 0.92 15.065 1.75 ;
-      RECT 69.805 0.92 70.005 1.75 ;
-      RECT 70.215 0.92 70.415 1.75 ;
-      RECT 33.315 2.13 33.515 4.185 ;
-      RECT 33.725 2.13 33.925 4.185 ;
-      RECT 46.435 2.13 46.635 4.185 ;
-      RECT 46.845 2.13 47.045 4.185 ;
-      RECT 55.045 2.13 55.245 4.185 ;
-      RECT 55.455 2.13 55.655 4.185 ;
-      RECT 64.065 2.13 64.265 4.185 ;
-      RECT 64.475 2.13 64.675 4.185 ;
-      RECT 26.755 2.19 26.955 7.01 ;
-      POLYGON 31.795 4.51 31.795 6.065 34.545 6.065 34.545 7.01 34.745 7.01 34.745 6.065 35.495 6.065 35.495 4.51 ;
-      RECT 38.645 1.46 38.845 7.01 ;
-      POLYGON 44.745 4.51 44.745 6.065 44.795 6.065 44.795 7.01 44.995 7.01 44.995 6.065 48.445 6.065 48.445 4.51 ;
-      POLYGON 53.605 4.51 53.605 6.065 54.225 6.065 54.225 7.01 54.425 7.01 54.425 6.065 57.305 6.065 57.305 4.51 ;
-      POLYGON 62.465 4.51 62.465 6.065 63.245 6.065 63.245 7.01 63.445 7.01 63.445 6.065 66.165 6.065 66.165 4.51 ;
-      RECT 71.445 2.825 71.645 7.01 ;
-      RECT 28.805 2.145 29.005 7.4 ;
-      RECT 41.515 3.845 41.715 7.4 ;
-      RECT 69.805 2.87 70.005 7.4 ;
-      RECT 34.955 6.275 35.155 7.79 ;
-      RECT 40.695 3.89 40.895 7.79 ;
-      RECT 48.075 6.275 48.275 7.79 ;
-      RECT 53.815 6.275 54.015 7.79 ;
-      RECT 62.835 6.275 63.035 7.79 ;
-      RECT 35.775 2.13 35.975 13.11 ;
-      RECT 36.185 2.13 36.385 13.11 ;
-      RECT 41.925 9.96 42.125 13.11 ;
-      RECT 50.125 9.96 50.325 13.11 ;
-      RECT 55.045 10.645 55.245 13.5 ;
-      RECT 56.275 9.96 56.475 13.5 ;
-      RECT 48.895 12.345 49.095 13.89 ;
-      RECT 54.225 10.69 54.425 13.89 ;
-      RECT 60.785 7.11 60.985 13.89 ;
-      RECT 69.805 12.345 70.005 13.89 ;
-      RECT 37.005 6.72 37.205 14.135 ;
-      RECT 39.055 7.11 39.255 14.135 ;
-      RECT 41.105 12.345 41.305 14.28 ;
-      RECT 47.255 12.39 47.455 14.28 ;
-      RECT 49.715 7.5 49.915 14.28 ;
-      RECT 57.095 12.39 57.295 14.28 ;
+      RECT 1.075 0.91 66.575 1.11 ;
+      RECT 14.195 1.515 24.345 1.715 ;
+      RECT 43.305 1.515 53.045 1.715 ;
+      RECT 63.395 1.515 65.345 1.715 ;
+      RECT 3.535 3.95 7.125 4.15 ;
+      RECT 28.135 3.95 31.725 4.15 ;
+      RECT 36.745 3.95 40.745 4.15 ;
+      RECT 56.835 3.95 60.425 4.15 ;
+      RECT 46.025 3.055 46.225 6.57 ;
+      RECT 46.435 3.055 46.635 6.57 ;
+      RECT 46.845 3.055 47.045 6.57 ;
+      RECT 47.255 3.055 47.455 6.57 ;
+      RECT 47.665 3.055 47.865 6.57 ;
+      RECT 48.075 3.055 48.275 6.57 ;
+      RECT 48.485 3.055 48.685 6.57 ;
+      RECT 48.895 3.055 49.095 6.57 ;
+      RECT 49.305 3.055 49.505 6.57 ;
+      RECT 49.715 3.055 49.915 6.57 ;
+      RECT 50.125 3.055 50.325 6.57 ;
+      RECT 6.665 6.285 6.865 7.02 ;
+      RECT 11.995 3.9 12.195 7.02 ;
+      RECT 31.265 6.285 31.465 7.02 ;
+      RECT 37.005 6.285 37.205 7.02 ;
+      RECT 53.405 6.235 53.605 7.02 ;
+      RECT 57.095 6.285 57.295 7.02 ;
+      POLYGON 3.355 4.52 3.355 6.075 6.255 6.075 6.255 7.41 6.455 7.41 6.455 6.075 7.055 6.075 7.055 4.52 ;
+      RECT 11.175 1.47 11.375 7.41 ;
+      RECT 23.065 2.88 23.265 7.41 ;
+      POLYGON 27.995 4.52 27.995 6.075 30.855 6.075 30.855 7.41 31.055 7.41 31.055 6.075 31.695 6.075 31.695 4.52 ;
+      POLYGON 36.855 4.52 36.855 6.075 37.415 6.075 37.415 7.41 37.615 7.41 37.615 6.075 40.555 6.075 40.555 4.52 ;
+      POLYGON 56.835 4.52 56.835 6.075 57.505 6.075 57.505 7.41 57.705 7.41 57.705 6.075 60.535 6.075 60.535 4.52 ;
+      RECT 65.705 2.835 65.905 7.41 ;
+      RECT 13.635 3.855 13.835 7.8 ;
+      RECT 24.705 2.835 24.905 7.8 ;
+      RECT 64.065 2.88 64.265 7.8 ;
+      RECT 9.535 10.045 9.735 13.195 ;
+      RECT 34.955 10.045 35.155 13.195 ;
+      RECT 36.185 6.4 36.385 13.195 ;
+      RECT 36.595 6.4 36.795 13.195 ;
+      RECT 39.465 10.045 39.665 13.195 ;
+      RECT 8.715 12.475 8.915 13.585 ;
+      RECT 35.365 6.73 35.565 13.585 ;
+      RECT 38.235 12.43 38.435 13.585 ;
+      RECT 43.155 11.455 43.355 13.585 ;
+      RECT 40.695 12.43 40.895 13.975 ;
+      RECT 42.335 10.045 42.535 13.975 ;
+      RECT 17.735 7.51 17.935 14.22 ;
+      RECT 35.775 7.12 35.975 14.22 ;
+      RECT 10.765 12.435 10.965 14.365 ;
+      RECT 39.875 12.475 40.075 14.365 ;
+      RECT 54.635 7.51 54.835 14.365 ;
+      RECT 68.985 11.41 69.185 14.365 ;
   END
 END fsinv_x4
 

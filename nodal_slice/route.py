@@ -323,6 +323,12 @@ def route(rules, template, placement, ports, space):
             half = snap(geometry.branch_width / 2)
             pins[request.net] = Rect("Metal2", snap(x - half), snap(depth - template.pin_length), snap(x + half), depth)
 
+    # Enough Via2 on each rail for the slice's current
+    for net in sorted(supplies):
+        count = sum(1 for shape in shapes if shape.net == net and shape.rect.layer == "Via2")
+        if count < template.rail_vias:
+            raise RouteError(f"{net}: {count} Via2 on the rail, fewer than the {template.rail_vias} its current needs")
+
     # Trunks across their columns
     for trunk in trunks:
         if not trunk.columns:
@@ -360,6 +366,7 @@ class Request:
     wanted: int = 1
     trunks: list = field(default_factory=list)
     pin: bool = False
+    at_least: int = 1
 
     def fill(self, columns, shapes):
         taken = []
@@ -372,12 +379,12 @@ class Request:
             taken.append(index)
             if len(taken) == self.wanted:
                 break
-        if not taken:
+        if len(taken) < self.at_least:
             raise RouteError(f"{self.label} (net {self.net}): no free column")
         return taken
 
 
-# Stacks or branches from each supply strap to its rail, where columns allow
+# Risers from each supply trunk down to its rail
 SUPPLY_CONNECTIONS = 2
 
 
@@ -400,7 +407,7 @@ def supply_request(geometry, columns, net, rail, rects, label):
             else:
                 wire = geometry.branch(x, strap_y, rail_y)
             options.append((index, wire, [geometry.cut("Via1", x, strap_y), geometry.cut("Via2", x, rail_y)]))
-    return Request(net, label, options, wanted=SUPPLY_CONNECTIONS)
+    return Request(net, label, options, wanted=len(options) or 1, at_least=1)
 
 
 def branch_request(geometry, columns, trunk, rects, track_y, label):

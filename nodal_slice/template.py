@@ -172,6 +172,7 @@ class Template:
     column_pitch: float = 0.0
     pin_length: float = 0.0
     landing: float = 0.0
+    rail_vias: int = 1
     tap_reach: float = 0.0
 
     def rail(self, net):
@@ -214,7 +215,7 @@ def build(rules, supply):
     rails = []
     y = None
     for net in ("IOVSS", "IOVDD"):
-        rail_width = rules.snap_up(max(rules["Mn.a"], supply.rail_width(net)))
+        rail_width = rules.snap_up(max(rules["Mn.a"], supply.rail_width(net, width)))
         space_wide = wide_space(rules, rail_width)
         if y is None:
             y = rules.snap_up(max(pad_keep["Metal3"], space_wide - core_edges["Metal3"]))
@@ -227,6 +228,7 @@ def build(rules, supply):
         width=width, side_keep=side_keep, pad_keep=pad_keep, core_keep=core_keep,
         filler_overhang=overhang, rails=rails, trunk_width=trunk_width, track_pitch=track_pitch,
         branch_width=branch_width, column_pitch=column_pitch, pin_length=pin_length, landing=landing,
+        rail_vias=supply.rail_vias(),
         tap_reach=min(rules["LU.a"], rules["LU.b"]),
     )
 
@@ -239,7 +241,7 @@ def value_rows(tmpl):
     ]
     for rail in tmpl.rails:
         rows.append((f"{rail.net} rail, Metal3, bottom", rail.y0, "pad-side keep-back and Mn.b, Mn.e, Mn.f"))
-        rows.append((f"{rail.net} rail, Metal3, top", rail.y1, "supply sizing against DCCURRENTDENSITY"))
+        rows.append((f"{rail.net} rail, Metal3, top", rail.y1, "mean current and peak drop of the slices between feeds"))
     rows += [
         ("Metal1 trunk width", tmpl.trunk_width, "M1.a, V1.a, V1.c"),
         ("Metal1 track pitch", tmpl.track_pitch, "trunk width and M1.b"),
@@ -247,6 +249,7 @@ def value_rows(tmpl):
         ("Metal2 column pitch", tmpl.column_pitch, "branch width, Mn.b, V1.b"),
         ("Metal2 pin length", tmpl.pin_length, "Mn.d, M2.c1"),
         ("least terminal strap", tmpl.landing, "two column pitches, V1.a, V1.c1"),
+        ("least Via2 between a slice and each rail", tmpl.rail_vias, "peak and mean current, Via2 RESISTANCE"),
         ("greatest distance to a tie", tmpl.tap_reach, "LU.a, LU.b"),
     ]
     for name in sorted(tmpl.side_keep):

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+# Plain ngspice bench runner
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Corners with their MOS, HBT and diode libraries, supply and temperature
+CORNERS = {
+    "tt": ("mos_tt", "hbt_typ", "dio_tt", 3.3, 25.0),
+    "ss": ("mos_ss", "hbt_wcs", "dio_ss", 3.0, 125.0),
+    "ff": ("mos_ff", "hbt_bcs", "dio_ff", 3.6, -40.0),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+TROUBLE = re.compile(r"(failed|error|no such vector|aborted|timestep too small)", re.IGNORECASE)
+# A gmin stepping that fails and hands over to the next method is not fatal.
+# If the operating point is never found, ngspice reports an error as well.
+RECOVERED = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A bench could not be set up, or its run did not give clean figures."""
+
+
+def override(deck_text, settings):
+    """Deck text with some of its own .param values replaced (name=value)."""
+    for setting in settings:
+        name, sep, value = setting.partition("=")
+        if not sep or not name or not value or " " in value:
+            raise BenchError(f"garbled setting: {setting!r}")
+        pattern = re.compile(rf"^(\.param\b.*?\b{re.escape(name)}=)(\S+)", re.IGNORECASE | re.MULTILINE)
+        deck_text, count = pattern.subn(lambda match: match.group(1) + value, deck_text)
+        if count != 1:
+            raise BenchError(f"deck has {count} .param lines setting {name}")
+    return deck_text
+
+
+def compose(deck_text, corner, vdd=None, temp=None, cell=None, fixtures=()):
+    """Deck text with the models, supply, temperature and netlists after the title line."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner: {corner}")
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip():
+        raise BenchError("deck has no title line")
+    mos, hbt, dio, corner_vdd, corner_temp = CORNERS[corner]
+    vdd = corner_vdd if vdd is None else vdd
+    temp = corner_temp if temp is None else temp
+    header = [
+        f".lib cornerMOShv.lib {mos}",
+        f".lib cornerHBT.lib {hbt}",
+        f".lib cornerDIO.lib {dio}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    for path in ([cell] if cell else []) + list(fixtures):
+        path = Path(path)
+        if not path.is_file():
+            raise BenchError(f"netlist missing: {path}")
+        header.append(f".include {path.resolve()}")
+    return "\n".join([lines[0]] + header + lines[1:]) + "\n"
+
+
+def figures(log):
+    """Figures printed as name = number; any failed measure or error is fatal."""
+    trouble = [line for line in log.splitlines()
+               if TROUBLE.search(line) and not RECOVERED.match(line)]
+    if trouble:
+        raise BenchError("ngspice reported: " + " | ".join(trouble[:3]))
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            name = match.group(1).split(".")[-1].lower()
+            found[name] = float(match.group(2))
+    if not found:
+        raise BenchError("no figure printed")
+    return found
+
+
+def kit_io_netlist():
+    """The kit's sg13g2_io SPICE netlist, which holds the pad clamp subcircuits."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+    if not path.is_file():
+        raise BenchError(f"kit sg13g2_io netlist missing: {path}")
+    return path
+
+
+def spiceinit():
+    """The kit's own .spiceinit, limited to one thread."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise BenchError(f"kit .spiceinit missing: {kit}")
+    return kit.read_text() + "\nset num_threads=1\n"
+
+
+def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=None, settings=()):
+    bench = Path(bench)
+    if not bench.is_file():
+        raise BenchError(f"bench missing: {bench}")
+    cell = Path(cell) if cell else ROOT / "cells" / "fsinv_x4.spice"
+    if fixtures is None:
+        fixtures = [kit_io_netlist(), ROOT / "benches" / "fixtures" / "pgate_load.sp"]
+    tag = corner if vdd is None and temp is None else f"{corner}_{vdd}V_{temp}C"
+    folder = Path(folder) if folder else ROOT / "build" / "benches" / bench.stem / tag
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Write the run folder
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck_text = override(bench.read_text(), settings)
+    (folder / "deck.sp").write_text(compose(deck_text, corner, vdd, temp, cell, fixtures))
+
+    # Run ngspice on one thread
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    print(f"running {bench.stem} at {corner} in {folder}", flush=True)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited with {proc.returncode}, see {folder / 'run.log'}")
+    return figures(log)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a bench with plain ngspice on the schematic netlist.")
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--cell")
+    parser.add_argument("--folder")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace a .param value of the deck")
+    args = parser.parse_args(argv)
+    try:
+        found = run(args.bench, args.corner, args.vdd, args.temp, args.cell,
+                    folder=args.folder, settings=args.set)
+    except BenchError as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

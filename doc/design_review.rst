@@ -1,0 +1,176 @@
+Design review table
+===================
+
+This table follows every finding of the review of the first plan (R1 to R11, m1 to m10) and every case of the second review of the plan (S1 to S5) to the test or run that covers it. Where the part is not built yet, the row names the pending row that stands for it in ``signoff/pending``. Figures name the run that made them. The schematic runs were made with ``benches/plain.py`` on ``cells/fsinv_x4.spice``, with no layout parasitics. They are described in the studies listed under each row.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - MN1 pulled the base to VSS while the emitter was still high, so reverse VBE passed BVEBO (1.0 V) on every falling edge.
+     - serious
+     - MN1 runs from X to Y, so the base discharges into the emitter. MPS is wide (32 um).
+     - Peak reverse VBE is 0.072 V at worst (stress.sp, ss 3.6 V 125 C), and 0.895 V at worst in a 0.5 ns supply collapse, dip or power-up (clamp.sp, ss 3.6 V 125 C), both under 1.0 V. The reverse-VBE stress row stands as ``plan:study:stress_rows``.
+   * - R2
+     - The base is driven, not shunted, while VCE is near the supply at the start of every rising edge, past BVCEO (1.4 V).
+     - serious, unmet
+     - None is possible by sizing. The limit stays binding and every flagged edge is listed as unmet with its peak VCE, collector current and duration.
+     - Peak unshunted VCE is 3.04 V to 3.66 V on every rising edge, for 0.28 ns to 0.70 ns per period (stress.sp, every condition), listed in ``plan:figure:unshunted_vce``. The stress rows stand as ``plan:study:stress_rows``.
+   * - R3
+     - Collector current two to four times ICMAX, and not recorded.
+     - serious
+     - k = 4 npn13G2 at Nx = 2, with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
+     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. The IC row stands as ``plan:study:stress_rows``.
+   * - R4
+     - Shunted judged by gate overdrive alone passes crowbar states.
+     - serious
+     - The stress record uses the plan's definition: VBE below the model's turn-on voltage and a conducting chain.
+     - ``plan:study:stress_record``.
+   * - R5
+     - Stress and minimum supply only at the least-stressed corners.
+     - serious
+     - Stress runs add 3.6 V at -40 C and 125 C, and mos_ff with hbt_bcs (second review, case 2).
+     - The sizing runs of the specification. Rows stand as ``plan:study:stress_rows`` and ``plan:study:minsupply``.
+   * - R6
+     - An output pin under c2p would put 3.3 V on thin-oxide gates.
+     - serious
+     - Signal pins sit at the core-side edge only, and no slice net reaches the pad-side edge.
+     - ``tests/test_pad_abutment.py`` follows the c2p net of sg13g2_IOPadOut30mA through Metal1 to Metal3 into the abutted fsinv_x4. It passes, and a planted wire at the edge is caught.
+   * - R7
+     - Half-spacing keep-backs fail rules between layers, and against the filler's NWell.
+     - serious
+     - Keep-backs come from every pair of the spacing table, from the filler's NWell overhang read from the sg13g2_io GDS, and from NW.b1 against io wells.
+     - ``tests/test_template.py``. A strip of fsinv_x4, fsinv_x4 turned over and fsinv_x4 beside sg13g2_IOPadOut30mA and sg13g2_Filler200 was run once through the kit's DRC during development and showed only the kit pad's own metal1_pin_Offgrid markers. The strip cell itself stands as ``plan:cell:strip_all``.
+   * - R8
+     - The shunt-tied-to-VSS fault would not be caught by the 50 % rise delay.
+     - serious
+     - MPS is sized for the full-swing tail, and the fault targets the rise-to-90 % row.
+     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp) but the rise to 60 % by 33 %, so the fault may need the rise-to-60 % figure, which rise90.sp also prints; this is open until the fault is built. The fault stands as ``plan:fault:shunt_vss``.
+   * - R9
+     - Characterisation and sign-off overran 60 minutes on 2 cores.
+     - serious
+     - Smaller tables, budgets kept by run count.
+     - ``plan:study:budget``. The first CI run of this layout and sign-off took the time printed by .ci/run, given in the budget study when it is written.
+   * - R10
+     - The full-swing tail and minimum supply had no time budget.
+     - serious
+     - The specification states the maximum toggle rate. MP1 and MPS are sized so that the tail fits the half period at ss.
+     - Swing at ss with the largest load is 19.2 mV for VDD - VOH and 0.005 mV for VOL against 33 mV, with the largest slew (swing.sp, ss). A hand calculation of MP1 (471 ohm) and MPS (269 ohm) puts the tail from 0.7 V to 33 mV at 2.28 ns of the 5 ns half period (studies/ron.sp). Rows stand as ``plan:study:swing`` and ``plan:study:minsupply``.
+   * - R11
+     - The area target could be met or missed by bookkeeping.
+     - serious
+     - The baseline is the synthesised cell's own devices and finger counts in netlist order, each its own group, through the same packer and router.
+     - ``nodal_slice.build`` prints both depths: fsinv_x4 is 14.94 um deep against a baseline of 18.825 um (79.4 %). ``plan:study:area`` stands until four central cells exist.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix, or the reason for none
+     - covered by
+   * - m1
+     - A clamp with room for three contacts stays LVS clean with one removed.
+     - The clamp diode is dropped: no bench shows it holding reverse VBE below BVEBO where the stage without it does not.
+     - ``plan:fault:clamp_contact``.
+   * - m2
+     - An edited rule that moves only geometry under OBS changes no committed view.
+     - The LEF writes every metal shape as OBS, shape for shape.
+     - ``plan:fault:rule_edit``. ``tests/test_template.py`` shows one grid step of Mn.e moving the rails.
+   * - m3
+     - The swing row named no half period or load.
+     - The row uses the largest Liberty load at ss and the stated half period.
+     - ``plan:study:swing``.
+   * - m4
+     - The 10 to 90 % rise is set by the MPS tail, so slew tables bend sharply.
+     - Table points at the bend, and the datasheet says where the tail starts.
+     - ``plan:view:liberty``, ``plan:view:datasheet``.
+   * - m5
+     - A ring started by a supply ramp held three wavefronts.
+     - The bench starts one wavefront and counts it.
+     - ``plan:study:ring19``.
+   * - m6
+     - Output undershoot lifted VCE above VDD.
+     - VCE comes from simulation.
+     - The stress bench reads VCE from the waveform. ``plan:study:stress_record``.
+   * - m7
+     - npnG2.d, npnG2.d1 and npnG2.e are only in the deck text.
+     - The rule table reads the deck text too, and a missing rule stops the build.
+     - ``tests/test_rules.py``.
+   * - m8
+     - Without the consensus term, clkmux2_fs gives a runt when S changes with A0 = A1 = 1.
+     - The term goes into the netlist.
+     - ``plan:cell:clkmux2_fs``, ``plan:study:muxselect``.
+   * - m9
+     - Via landings across neighbouring tracks broke M1.b and Mn.b, and a stacked landing broke Mn.d.
+     - Landings run along the track. A stacked Via1 and Via2 sits on a Metal2 pad of Mn.d area laid along x. Every terminal strap is long enough for two router columns.
+     - ``tests/test_place_route.py`` routes a two-band case and checks Metal1, Metal2 and Via1 spacing between nets, with vias on neighbouring tracks.
+   * - m10
+     - After the R1 fix the clamp diode had no job in a 0.5 ns supply collapse.
+     - Confirmed: with or without a 0.3 um clamp, reverse VBE differs by 0.018 V at most in 0.5 ns supply events (clamp.sp), so the clamp is dropped and its contact fault stays open.
+     - ``benches/clamp.sp``, ``doc/studies/clamp.rst``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix, or the reason for none
+     - covered by
+   * - S1
+     - Setup and hold judged at the 50 % crossing let late or runt clock pulses count as good.
+     - A search step passes only if the delay is within 10 % of its settled value and the pulse reaches full swing, or a blocked output stays within 10 % of its rail. The passing end of the bracket is published.
+     - Not built yet: ``plan:study:constraint_search``.
+   * - S2
+     - The peak collector current row ran at the largest slew only and never on fast devices.
+     - Stress runs at the smallest and the largest Liberty slew with the largest load, at mos_ff with hbt_bcs as well, and k and MP1 sized from the worst.
+     - Held for the plan. stress.sp runs the smallest (0.02 ns) and largest (0.75 ns) slews at tt, ss and ff, each at 3.6 V, -40 C and 125 C, and k and MP1 are sized from the worst, which is ff at 125 C (5.08 mA). The worst case is hot, not the -40 C that the plan names. The signoff rows stand as ``plan:study:stress_rows``.
+   * - S3
+     - clkmux2l_fs did not say when its select latch opens.
+     - Two select latches, each open while its own clock is low and enabled only after the other is off. The bench changes S across all phases of unequal A0 and A1.
+     - Not built yet: ``plan:cell:clkmux2l_fs``, ``plan:study:muxselect``.
+   * - S4
+     - Rails sized for one slice, with Metal3 and Via2 left out of the current check.
+     - Held for the plan. At most 4 slices between feeds, fed at both ends. Each Metal3 rail is sized for the larger of the mean current and a 144 mV peak drop with every slice drawing its 20.2 mA peak at once (3.11 um), and each slice joins each rail through at least 12 Via2.
+     - ``doc/studies/supply.rst`` (supply.sp, ff 3.6 V). ``nodal_slice/supply.py`` sizes the rails from ``cells/supply.toml``, and the router fails a slice with fewer Via2 on a rail than the count. The currents in the cell's own Metal1 and Metal2 are not sized yet: ``plan:study:wire_current``.
+   * - S5
+     - With a slow input, the feedback shunt could hold Y near mid-rail.
+     - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.
+     - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff row stands as ``plan:study:monotonic``.
+
+Changes from the plan
+---------------------
+
+Two changes to the fsinv_x4 stage came out of the sizing study (``doc/studies/sizing.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - change
+     - reason
+     - covered by
+   * - A gate capacitance on the base X, split between MCXN (to IOVSS) and MCXP (to IOVDD)
+     - With the plan's devices alone, a MP1 weak enough to keep each npn13G2 under 7 mA leaves the output 969 mV short at ss, and a MP1 strong enough for the tail drives 21 mA per device. Tying the whole capacitance to one rail gave 1.02 V to 1.08 V of reverse VBE in a 0.5 ns supply step.
+     - stress.sp, swing.sp and clamp.sp at every condition of the specification. A 0.1 ns supply step still gives up to 1.86 V of reverse VBE, listed as ``plan:figure:fast_supply_step``.
+   * - No clamp diode
+     - No bench shows it doing a job (m10).
+     - clamp.sp. The clamp-contact fault stays open as ``plan:fault:clamp_contact``.
+

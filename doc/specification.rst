@@ -1,0 +1,313 @@
+Specification
+=============
+
+fsinv_x4
+--------
+
+fsinv_x4 is a full-swing BiCMOS inverter, Y = !A, for the 3.3 V I/O supply.
+It is the driver stage of the architecture with W = A. MP1 charges the base X
+of four npn13G2 emitter followers, which pull Y up, and MN2 pulls Y down. MN1
+discharges the base into the emitter. Once Y is high, the feedback inverter
+MP5 and MN5 pulls Z low and MPS shunts the base to the emitter, so that MP1
+carries Y the last part of the way to IOVDD. A gate capacitance on X (MCXN to
+IOVSS and MCXP to IOVDD) limits the edge rate of the base and with it the
+collector current. The netlist is ``cells/fsinv_x4.spice``.
+
+Every figure below names the deck in ``benches/`` that produced it and the
+corner. The decks were run with ``benches/plain.py`` on the schematic netlist.
+Layout parasitics are not included yet.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - A
+     - input
+     - data in, gates of MP1, MN1 and MN2
+   * - Y
+     - output
+     - Y = !A, full swing
+   * - IOVDD
+     - supply
+     - 3.3 V I/O supply, collectors, pmos bodies
+   * - IOVSS
+     - ground
+     - I/O ground, nmos bodies, npn13G2 substrate
+
+The subcircuit is ``.subckt fsinv_x4 A Y IOVDD IOVSS``.
+
+Supply and corners
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - HBT
+     - IOVDD
+     - temperature
+     - use
+   * - tt
+     - mos_tt
+     - hbt_typ
+     - 3.3 V
+     - 25 C
+     - sign-off, typical
+   * - ss
+     - mos_ss
+     - hbt_wcs
+     - 3.0 V
+     - 125 C
+     - sign-off, swing and slow paths
+   * - stress
+     - tt, ss and ff (mos_ff, hbt_bcs)
+     - as the MOS corner
+     - 3.6 V
+     - -40 C and 125 C
+     - collector current and breakdown
+
+Reference load
+~~~~~~~~~~~~~~
+
+The reference load is the pgate net of sg13g2_IOPadOut30mA, built in
+``benches/fixtures/pgate_load.sp`` from the kit's own sg13g2_Clamp_P15N15D
+with the pad held at IOVDD. Its equivalent capacitance is the charge that
+moves the gate from IOVSS to IOVDD divided by IOVDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - equivalent capacitance
+     - run
+   * - tt
+     - 504 fF
+     - refload.sp, tt
+   * - ss
+     - 482 fF
+     - refload.sp, ss
+
+Load index
+~~~~~~~~~~
+
+The Liberty load index runs from 10 fF to twice the reference load at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - load (pF)
+     - 0.010
+     - 0.037
+     - 0.136
+     - 0.504
+     - 1.008
+
+Input slew index
+~~~~~~~~~~~~~~~~
+
+Slews are 10 % to 90 % times of a straight ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - slew (ns)
+     - 0.02
+     - 0.05
+     - 0.12
+     - 0.30
+     - 0.75
+
+The largest slew keeps the cell inside the 33 mV swing margin at ss with the
+largest load, with room for layout parasitics (19.2 mV at 0.75 ns and 24.5 mV
+at 1.0 ns, swing.sp, ss). It should be the max_transition of pin A.
+
+Toggle rate and half period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The maximum toggle rate is 100 MHz and the half period is 5 ns. The kit's
+sg13g2_io documentation (Input Performance notes) names 100 MHz as the rate
+the pad cells are checked for, and the slow-corner propagation delay of
+sg13g2_IOPadOut30mA (3.1 ns to 4.3 ns in the kit's slow sg13g2_io Liberty)
+would not fit the half period of a faster rate.
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W
+     - L
+     - ng
+   * - MP1
+     - sg13_hv_pmos
+     - 18 um
+     - 0.45 um
+     - 4
+   * - MN1
+     - sg13_hv_nmos
+     - 6 um
+     - 0.45 um
+     - 2
+   * - MCXN
+     - sg13_hv_nmos (capacitor)
+     - 18 um
+     - 2 um
+     - 4
+   * - MCXP
+     - sg13_hv_pmos (capacitor)
+     - 22 um
+     - 2 um
+     - 5
+   * - Q1 to Q4
+     - npn13G2, Nx = 2
+     - 
+     - 
+     - 
+   * - MN2
+     - sg13_hv_nmos
+     - 12 um
+     - 0.45 um
+     - 3
+   * - MPS
+     - sg13_hv_pmos
+     - 32 um
+     - 0.45 um
+     - 8
+   * - MP5
+     - sg13_hv_pmos
+     - 2 um
+     - 0.45 um
+     - 1
+   * - MN5
+     - sg13_hv_nmos
+     - 2 um
+     - 0.45 um
+     - 1
+
+The cell has no clamp diode (see the clamp study) and no input buffer (see the
+slow input study).
+
+Limits and figures
+~~~~~~~~~~~~~~~~~~
+
+The limits come from the SG13G2 Process Specification (Bipolar Parameters,
+npn13g2) and from the architecture. The worst figure over the conditions named
+is given with its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - worst value
+     - run
+   * - VDD - VOH at the end of the half period, 1.008 pF, 0.75 ns slew
+     - 33 mV
+     - 19.2 mV
+     - swing.sp, ss
+   * - VOL at the end of the half period, 1.008 pF, 0.75 ns slew
+     - 33 mV
+     - 0.005 mV
+     - swing.sp, ss
+   * - peak IC per npn13G2, 1.008 pF, slews 0.02 ns and 0.75 ns
+     - 3.5 mA per Nx unit (7 mA)
+     - 5.08 mA
+     - stress.sp, ff 3.6 V 125 C
+   * - peak IC per npn13G2, model validity
+     - 3 mA per Nx unit (6 mA), flagged only
+     - 5.08 mA
+     - stress.sp, ff 3.6 V 125 C
+   * - peak reverse VBE, falling edges
+     - 1.0 V
+     - 0.072 V
+     - stress.sp, ss 3.6 V 125 C
+   * - peak reverse VBE, 0.5 ns supply collapse, dip or power-up
+     - 1.0 V
+     - 0.895 V
+     - clamp.sp, ss 3.6 V 125 C
+   * - peak VCE while unshunted (lower bound, VBE >= V_on)
+     - 1.4 V
+     - 3.66 V
+     - stress.sp, ff 3.6 V 125 C
+   * - peak VCE at any instant (upper bound of the shunted peak)
+     - 3.8 V
+     - 3.67 V
+     - stress.sp, ff 3.6 V 125 C
+   * - time with VCE above 1.4 V while VBE >= V_on, per period
+     - none, reported
+     - 0.70 ns
+     - stress.sp, ss 3.6 V 125 C
+   * - 50 % crossings of Y per edge, every load, 0.75 ns slew
+     - exactly 1
+     - 1
+     - monotonic.sp, tt, ss and 3.6 V runs
+
+The rise into the reference load with the smallest slew, from A at 50 %, is
+0.30 ns to 50 % and 0.83 ns to 90 % at tt, and 0.43 ns and 1.24 ns at ss
+(rise90.sp).
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The same decks were run once with ``benches/plain.py`` on
+``build/extracted/fsinv_x4.spice``, the netlist that ``signoff extract``
+writes from the layout (wiring capacitance only, 14.94 um deep layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+     - run
+   * - VDD - VOH at the end of the half period
+     - 19.2 mV
+     - 17.6 mV
+     - swing.sp, ss
+   * - rise to 90 % into the reference load
+     - 0.834 ns
+     - 0.825 ns
+     - rise90.sp, tt
+   * - rise to 90 % into the reference load
+     - 1.238 ns
+     - 1.239 ns
+     - rise90.sp, ss
+   * - 50 % crossings of Y per edge, every load
+     - 1
+     - 1
+     - monotonic.sp, tt and ss
+
+Known misses
+~~~~~~~~~~~~
+
+- Every rising edge drives the npn13G2 with VBE above turn-on while VCE is
+  near the supply, up to 3.66 V against BVCEO 1.4 V (stress.sp, every
+  condition). This is the unshunted rise of the architecture, which no sizing
+  removes. The base current at that instant is forward (0.05 mA to 0.08 mA).
+- A 0.1 ns supply collapse with Y low into a grounded 1.008 pF gives up to
+  1.86 V of reverse VBE, and a 0.1 ns power-up drives up to 7.65 mA per
+  device (clamp.sp with tedge = 0.1 ns). Both lie outside the 0.5 ns event of
+  the architecture.
+- Input slews above about 1.3 ns, outside the index, miss the swing margin at
+  ss (39.7 mV at 1.5 ns, swing.sp, ss).

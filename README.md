@@ -6,7 +6,7 @@ The synthesiser draws every device with its own gdstk primitives, places them in
 
 ## Getting started
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 or newer, KLayout, ngspice, Magic, Netgen and the `signoff` command on the PATH. `signoff` is the project's sign-off tool: it runs the kit's DRC, LVS through Magic and Netgen, extraction, the LEF and originality checks and the logic simulation, and it decides the verdict.
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or newer, KLayout, ngspice, Magic, Netgen and the `signoff` command on the PATH. `signoff` is the project's sign-off tool: it runs the kit's DRC, LVS through Magic and Netgen, extraction, the LEF and originality checks and the logic simulation, and it decides the verdict.
 
 Build the library (GDS, LEF, Verilog and the template table under `build/`):
 
