@@ -5,11 +5,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/nodal-slice.toml
 
+# Run a recipe line and print how long it took
+timed = start=$$(date +%s); $(2); status=$$?; echo "== $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+
 .PHONY: all views check test extract signoff clean
 
 all: $(VENV)/ready
-	$(PYTHON) -m nodal_slice.build --out build
-	$(PYTHON) -m nodal_slice.template build/doc/template_values.rst
+	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
 
 # Python environment with the project installed
 $(VENV)/ready: pyproject.toml
@@ -25,14 +27,14 @@ views: all
 	cp build/doc/template_values.rst doc/
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests); exit $$status
 
 extract: all
-	signoff extract $(CONFIG)
+	@$(call timed,extraction,signoff extract $(CONFIG)); exit $$status
 
 # Sign-off, then the open items whatever the verdict
 signoff: extract
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@$(call timed,signoff run,signoff run $(CONFIG)); \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff

@@ -237,14 +237,14 @@ def route(rules, template, placement, ports, space):
     """Stack the bands, route every net, and return the routing with the slice depth.
 
     Each band has a channel above it. A signal net gets a trunk in every
-    channel its terminals reach, joined by risers. Supply terminals under
-    their rail's reach join it directly; the others join a supply trunk that
-    rises to the rail.
+    channel its terminals reach, joined by risers. Supply terminals of the
+    lowest band join their rail directly; the others join a supply trunk
+    that rises to the rail.
     """
     geometry = Geometry(rules, template)
     supplies = {rail.net for rail in template.rails}
+    signal, _ = terminals_of(placement, supplies)
     for port in ports:
-        signal, supply = terminals_of(placement, supplies)
         if port not in signal and port not in supplies:
             raise RouteError(f"port {port} joins no device")
 
@@ -350,10 +350,6 @@ def placement_band(placement, name):
         if any(instance.name == name for instance in band.instances()):
             return index
     raise RouteError(f"{name} is in no band")
-
-
-def template_rails(template):
-    return [Rect("Metal3", 0.0, rail.y0, template.width, rail.y1) for rail in template.rails]
 
 
 @dataclass
