@@ -59,7 +59,7 @@ Serious findings
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
      - Smaller tables, budgets kept by run count.
-     - ``plan:study:budget``. The first CI run of this layout and sign-off took the time printed by .ci/run, given in the budget study when it is written.
+     - ``plan:study:budget``. With layout, unit tests, extraction and sign-off of fsinv_x4 only, .ci/run took 155 s on 2 cores of this machine (layout 44 s, unit tests 39 s, extraction 3 s, signoff run 41 s, Python set-up 28 s).
    * - R10
      - The full-swing tail and minimum supply had no time budget.
      - serious
