@@ -26,7 +26,7 @@ Every drawn layer is kept back from each edge. The keep-backs satisfy every two-
 Wells, implants and ties
 ------------------------
 
-NWell, pSD and ThickGateOx are drawn per device group, with their edges on the grid. Each NMOS group stands on a ptap1 strip and each PMOS group on an ntap1 strip inside its NWell, both as long as the group. The bands are a few microns tall, so every device lies well within the latch-up distances LU.a and LU.b.
+NWell, pSD and ThickGateOx are drawn per device group, with their edges on the grid. Each NMOS group stands on a ptap1 strip and each PMOS group on an ntap1 strip inside its NWell, both as long as the group. The placer stops with an error if any device lies farther from its strip than the latch-up distances LU.a and LU.b.
 
 Values
 ------

@@ -1,7 +1,7 @@
 # Pad abutment: no slice net touches c2p
 
-import os
 import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -74,10 +74,11 @@ def touching_c2p(slice_path, cell_name):
     return {name: (part[name] & net[name]).count() for name in CONDUCTORS if not (part[name] & net[name]).is_empty()}
 
 
-def test_slice_shares_no_net_with_c2p():
-    path = ROOT / "build" / "gds" / "fsinv_x4.gds"
+@pytest.mark.parametrize("cell", sorted(tomllib.loads((ROOT / "cells" / "cells.toml").read_text())))
+def test_slice_shares_no_net_with_c2p(cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
     assert path.is_file(), "build the library first (make)"
-    found = touching_c2p(path, "fsinv_x4")
+    found = touching_c2p(path, cell)
     print("slice shapes on c2p:", found)
     assert found == {}
 

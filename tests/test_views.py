@@ -1,6 +1,7 @@
 # View tests
 
 import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +11,7 @@ from nodal_slice import rules, supply, template
 from nodal_slice.views import verilog
 
 ROOT = Path(__file__).parent.parent
-CELLS = ("fsinv_x4",)
+CELLS = sorted(tomllib.loads((ROOT / "cells" / "cells.toml").read_text()))
 
 
 def lef_size(text):
