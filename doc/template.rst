@@ -11,7 +11,7 @@ The slice is as wide as sg13g2_IOPadOut30mA in the sg13g2_io LEF. Its depth is w
 Supply rails
 ------------
 
-IOVSS and IOVDD enter on Metal3 rails that run across the full width, IOVSS nearest the pad. Each rail starts at a fixed distance from the pad-side edge, so rails of neighbouring slices join by abutment. The gap to the pad's own Metal3 and between the rails follows the wide-line spacing (Mn.e, or Mn.f for lines wider than 10 um). The rail width is the average current of the slices between two supply feeds divided by the kit's DCCURRENTDENSITY for Metal3.
+IOVSS and IOVDD enter on Metal3 rails that run across the full width, IOVSS nearest the pad. Each rail starts at a fixed distance from the pad-side edge, so rails of neighbouring slices join by abutment. The gap to the pad's own Metal3 and between the rails follows the wide-line spacing (Mn.e, or Mn.f for lines wider than 10 um). The rail width is the larger of two needs of the slices between two supply feeds: their mean current against the kit's DCCURRENTDENSITY for Metal3, and the stated peak drop with every slice at its peak current, using the kit's Metal3 sheet resistance. Each slice must also reach each rail through enough Via2 for the same current and drop, and the router stops where it has fewer. The figures are in ``cells/supply.toml`` and come from the supply rails study.
 
 Signal pins
 -----------

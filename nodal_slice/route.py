@@ -54,9 +54,7 @@ class Geometry:
         self.half = snap(self.via / 2)
         self.m1_side = rules["V1.c"]
         self.m1_end = rules["V1.c1"]
-        self.m2_side = rules["Mn.c"]
-        self.m2_end = rules["M2.c1"]
-        self.m2_via2_end = rules["Vn.c1"]
+        self.m2_end = max(rules["M2.c1"], rules["Vn.c1"])
         self.m3_end = rules["M3.c1"]
         self.trunk_width = template.trunk_width
         self.branch_width = template.branch_width
@@ -132,9 +130,6 @@ class Columns:
             if y1 + space > low + 1e-9 and high + space > y0 + 1e-9:
                 return False
         return True
-
-    def take(self, index, y0, y1, net):
-        self.used[index].append((y0, y1, net))
 
     def within(self, low, high):
         return [i for i, x in enumerate(self.xs) if low - 1e-9 <= x <= high + 1e-9]
