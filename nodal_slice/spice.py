@@ -1,0 +1,130 @@
+# ngspice runs
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "nodal-slice.limits.toml"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+TROUBLE = re.compile(r"(failed|error|no such vector|aborted|timestep too small)", re.IGNORECASE)
+# A gmin stepping that fails and hands over to the next method is not fatal.
+# If the operating point is never found, ngspice reports an error as well.
+RECOVERED = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """A run could not be set up, or it did not give clean figures."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    hbt: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+    def at(self, vdd=None, temp=None):
+        """The same models at another supply or temperature."""
+        return Corner(self.name, self.process, self.hbt, self.res, self.cap,
+                      self.vdd if vdd is None else vdd, self.temp if temp is None else temp)
+
+    @property
+    def tag(self):
+        return f"{self.name}_{self.vdd:g}V_{self.temp:g}C"
+
+
+# Stress corner outside the sign-off pair
+FAST = Corner("ff", "ff", "bcs", "bcs", "bcs", 3.6, -40.0)
+
+
+def corners(path=LIMITS):
+    """Sign-off corners of the locked limits file, and the fast stress corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"limits file missing: {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+        found = {entry["name"]: Corner(entry["name"], entry["process"], entry["hbt"], entry["res"],
+                                       entry["cap"], float(entry["vdd"]), float(entry["temp"]))
+                 for entry in table["corner"]}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"{path}: corners cannot be read ({error})") from error
+    found.setdefault(FAST.name, FAST)
+    return found
+
+
+def header(corner):
+    """Model, temperature and supply lines of one corner, as the kit names its libraries."""
+    models = kit.kit_dir() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
+        f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
+        ".option seed=1",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    """The kit's own .spiceinit, limited to one thread."""
+    path = kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"kit .spiceinit missing: {path}")
+    return path.read_text() + "\nset num_threads=1\n"
+
+
+def figures(log):
+    """Figures printed as name = number; any failed measure or error is fatal."""
+    trouble = [line for line in log.splitlines()
+               if TROUBLE.search(line) and not RECOVERED.match(line)]
+    if trouble:
+        raise SpiceError("ngspice reported: " + " | ".join(trouble[:3]))
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            name = match.group(1).split(".")[-1].lower()
+            found[name] = float(match.group(2))
+    if not found:
+        raise SpiceError("no figure printed")
+    return found
+
+
+def run(deck_text, folder, name="deck.sp"):
+    """Run one deck in its own folder on one thread, and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / name).write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exited with {proc.returncode}, see {folder / 'run.log'}")
+    return log
+
+
+def subckt_ports(text, cell):
+    """Port names of one .subckt in netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    raise SpiceError(f"no .subckt {cell} in the netlist")
