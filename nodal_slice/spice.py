@@ -12,7 +12,7 @@ from . import kit
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nodal-slice.limits.toml"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 TROUBLE = re.compile(r"(failed|error|no such vector|aborted|timestep too small)", re.IGNORECASE)
 # A gmin stepping that fails and hands over to the next method is not fatal.
 # If the operating point is never found, ngspice reports an error as well.
