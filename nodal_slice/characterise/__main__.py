@@ -1,0 +1,7 @@
+# Characteriser entry point
+
+import sys
+
+from .run import main
+
+sys.exit(main())
