@@ -8,7 +8,7 @@ CONFIG := signoff/nodal-slice.toml
 # Run a recipe line and print how long it took
 timed = start=$$(date +%s); $(2); status=$$?; echo "== $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all views check test extract signoff clean
+.PHONY: all views check test extract characterise signoff clean
 
 all: $(VENV)/ready
 	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
@@ -21,7 +21,10 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 # Copy the built views over the committed ones
-views: all
+# The Liberty goes first, because the Verilog models take their delays from lib/.
+views: $(VENV)/ready
+	cp build/lib/*.lib lib/
+	$(MAKE) all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/doc/template_values.rst doc/
@@ -32,8 +35,12 @@ test: all
 extract: all
 	@$(call timed,extraction,signoff extract $(CONFIG)); exit $$status
 
+# Liberty at tt and ss from the extracted netlists (JOBS=n limits the parallel ngspice runs)
+characterise: extract
+	@$(call timed,characterisation,$(PYTHON) -m nodal_slice.characterise $(if $(JOBS),--jobs $(JOBS))); exit $$status
+
 # Sign-off, then the open items whatever the verdict
-signoff: extract
+signoff: characterise
 	@$(call timed,signoff run,signoff run $(CONFIG)); \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
