@@ -9,7 +9,8 @@ from pathlib import Path
 import gdstk
 
 from . import footprint as fp
-from . import layers, netlist, place, route, rules, supply, template
+from . import layers, netlist, place, route, rules, spice, supply, template
+from .characterise import liberty, tables
 from .primitives.base import add_rect
 from .views import lef, verilog
 
@@ -127,6 +128,19 @@ def report(result):
     return "\n".join(lines)
 
 
+def path_delays(root):
+    """Path delays of every cell from the committed tt Liberty, and the note that says where they come from."""
+    corner = spice.corners()["tt"]
+    path = root / "lib" / f"{liberty.file_name(corner)}.lib"
+    library = liberty.read(path)
+    note = (f"cell_rise and cell_fall of {path.name} at {tables.REFERENCE_LOAD:g} pF "
+            f"and {tables.REFERENCE_SLEW:g} ns input slew")
+
+    def delays(name):
+        return liberty.path_delays(library, name, tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
+    return delays, note
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build nodal-slice cells into GDS, LEF and Verilog.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/cells.toml)")
@@ -138,6 +152,15 @@ def main(argv=None):
     table = tomllib.loads((root / "cells" / "cells.toml").read_text())
     names = arguments.cells or sorted(table)
 
+    # Read the committed Liberty first, so that no model is written without delays
+    try:
+        delays, note = path_delays(root)
+    except (liberty.LibertyError, spice.SpiceError) as error:
+        print(f"build: {error}. The Verilog models take their specify delays from the committed tt Liberty: "
+              "characterise, then run make views.", file=sys.stderr)
+        return 1
+
+    missing = []
     for name in names:
         print(f"building {name}", flush=True)
         result = synthesise(name, root)
@@ -146,13 +169,25 @@ def main(argv=None):
         pins = pins_of(result, table[name])
         (out / "lef").mkdir(parents=True, exist_ok=True)
         lef.write(out / "lef" / f"{name}.lef", gds_path, name, result.width, result.depth, pins, GENERATOR)
-        (out / "verilog").mkdir(parents=True, exist_ok=True)
-        verilog.write(out / "verilog" / f"{name}.v", name, table[name]["inputs"], table[name]["outputs"],
-                      table[name]["function"], GENERATOR)
         text = report(result)
         (out / "reports").mkdir(parents=True, exist_ok=True)
         (out / "reports" / f"{name}.place.txt").write_text(text + "\n")
         print(text, flush=True)
+
+        # Verilog model with the Liberty's path delays
+        try:
+            cell_delays = delays(name)
+        except liberty.LibertyError as error:
+            missing.append(str(error))
+            continue
+        (out / "verilog").mkdir(parents=True, exist_ok=True)
+        verilog.write(out / "verilog" / f"{name}.v", name, table[name]["inputs"], table[name]["outputs"],
+                      table[name]["function"], GENERATOR, cell_delays, note)
+
+    if missing:
+        print("build: no Verilog model for " + "; ".join(missing) + ". Characterise, then run make views.",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nodal_slice import rules, supply, template
+from nodal_slice import build, rules, spice, supply, template
+from nodal_slice.characterise import liberty, tables
 from nodal_slice.views import verilog
 
 ROOT = Path(__file__).parent.parent
@@ -57,3 +58,75 @@ def test_verilog_refuses_an_unknown_character(tmp_path):
 def test_verilog_needs_every_output(tmp_path):
     with pytest.raises(verilog.VerilogError, match="no function"):
         verilog.write(tmp_path / "bad.v", "bad", ["A"], ["Y"], {}, "test")
+
+
+# Specify delays from the Liberty
+SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d.e+]+), ([-\d.e+]+)\);", re.MULTILINE)
+
+
+def committed_liberty():
+    return liberty.read(ROOT / "lib" / f"{liberty.file_name(spice.corners()['tt'])}.lib")
+
+
+def test_verilog_writes_a_specify_block(tmp_path):
+    path = tmp_path / "inv.v"
+    verilog.write(path, "inv", ["A"], ["Y"], {"Y": "!A"}, "test", [("A", "Y", 0.332093, 0.25163)], "entry")
+    text = path.read_text()
+    print(text)
+    assert SPECIFY.findall(text) == [("A", "Y", "0.332093", "0.25163")]
+    assert "// entry" in text and text.index("endspecify") < text.index("endmodule")
+
+
+@pytest.mark.parametrize("delays", [[], [("A", "Y", float("nan"), 0.2)], [("A", "Y", 0.3, None)]])
+def test_verilog_refuses_missing_delays(tmp_path, delays):
+    print(f"specify from {delays}")
+    with pytest.raises(verilog.VerilogError):
+        verilog.write(tmp_path / "bad.v", "inv", ["A"], ["Y"], {"Y": "!A"}, "test", delays, "entry")
+
+
+def test_build_without_liberty_fails(tmp_path, capsys):
+    print("building with no committed Liberty")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "cells.toml").write_text((ROOT / "cells" / "cells.toml").read_text())
+    assert build.main(["--root", str(tmp_path), "--out", str(tmp_path / "build")]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "Liberty missing" in message and "committed tt Liberty" in message
+    assert not (tmp_path / "build" / "verilog").exists()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_specify_delays_are_the_reference_entries(cell):
+    library = committed_liberty()
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    found = SPECIFY.findall(text)
+    print(f"{cell}: specify {found}")
+    expected = liberty.path_delays(library, cell, tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
+    assert [(pin, output, float(rise), float(fall)) for pin, output, rise, fall in found] == expected
+    assert f"at {tables.REFERENCE_LOAD:g} pF and {tables.REFERENCE_SLEW:g} ns input slew" in text
+
+    # Each delay inside its table
+    for pin in library.find("cell", cell).find("pin"):
+        for timing in pin.find("timing"):
+            for (related, output, rise, fall) in expected:
+                if related == timing.attributes["related_pin"] and output == pin.args[0]:
+                    for name, value in (("cell_rise", rise), ("cell_fall", fall)):
+                        values = liberty.read_table(timing.find(name)[0]).values()
+                        assert min(values) <= value <= max(values)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_committed_liberty_limits_are_the_index_ends(path):
+    print(f"{path.name}: max_transition, max_capacitance and table index")
+    library = liberty.read(path)
+    assert path.stem == library.args[0]
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            if pin.attributes["direction"] == "input":
+                assert float(pin.attributes["max_transition"]) == max(tables.SLEWS)
+            else:
+                assert float(pin.attributes["max_capacitance"]) == max(tables.LOADS)
+                for timing in pin.find("timing"):
+                    table = liberty.read_table(timing.find("cell_rise")[0])
+                    assert sorted({slew for slew, _ in table}) == list(tables.SLEWS)
+                    assert sorted({load for _, load in table}) == list(tables.LOADS)

@@ -5,4 +5,8 @@ module fsinv_x4 (A, Y);
   input A;
   output Y;
   assign Y = ~A;
+  specify
+    // cell_rise and cell_fall of nodal_slice_tt_3p3V_25C.lib at 0.504 pF and 0.12 ns input slew
+    (A => Y) = (0.332093, 0.25163);
+  endspecify
 endmodule
