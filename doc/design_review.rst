@@ -59,7 +59,7 @@ Serious findings
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
      - Smaller tables, budgets kept by run count.
-     - ``plan:study:budget``. With layout, unit tests, extraction and sign-off of fsinv_x4 only, .ci/run took 155 s on 2 cores of this machine (layout 44 s, unit tests 39 s, extraction 3 s, signoff run 41 s, Python set-up 28 s).
+     - ``plan:study:budget``. With layout, unit tests, extraction and sign-off of fsinv_x4 only, .ci/run took 155 s on 2 cores of this machine (layout 44 s, unit tests 39 s, extraction 3 s, signoff run 41 s, Python set-up 28 s). Characterising fsinv_x4 at tt and ss took 52 ngspice runs and 213 s of CPU time (``nodal_slice.characterise --jobs 3`` at commit 1a49d9d).
    * - R10
      - The full-swing tail and minimum supply had no time budget.
      - serious
@@ -97,7 +97,7 @@ Minor findings
    * - m4
      - The 10 to 90 % rise is set by the MPS tail, so slew tables bend sharply.
      - Table points at the bend, and the datasheet says where the tail starts.
-     - ``plan:view:liberty``, ``plan:view:datasheet``.
+     - The tables of the extracted fsinv_x4 show no sharp bend at their points, so no points were added. Its rise slew grows smoothly with load, from 0.466 ns to 1.08 ns at tt and from 0.717 ns to 1.63 ns at ss (rise_transition of the committed Liberty), and signoff's arcs check reports no bend item. The datasheet stands as ``plan:view:datasheet``.
    * - m5
      - A ring started by a supply ramp held three wavefronts.
      - The bench starts one wavefront and counts it.

@@ -298,6 +298,65 @@ writes from the layout (wiring capacitance only, 14.94 um deep layout).
      - 1
      - monotonic.sp, tt and ss
 
+Timing at the reference load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are the Liberty's entries at 0.504 pF, a capacitor in place of
+the pgate net, at three input slews. The source is
+``lib/nodal_slice_tt_3p3V_25C.lib`` and ``lib/nodal_slice_ss_3p0V_125C.lib``,
+which ``nodal_slice.characterise`` writes from the extracted netlist. Delays
+run from A at 50 % to Y at 50 %, and slews are the 10 % to 90 % times of Y.
+The Verilog model carries the tt delays at 0.12 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input slew
+     - rise delay
+     - fall delay
+     - rise slew
+     - fall slew
+   * - tt
+     - 0.02 ns
+     - 306.4 ps
+     - 233.9 ps
+     - 770.9 ps
+     - 500.0 ps
+   * - tt
+     - 0.12 ns
+     - 332.1 ps
+     - 251.6 ps
+     - 770.9 ps
+     - 498.5 ps
+   * - tt
+     - 0.75 ns
+     - 495.5 ps
+     - 369.7 ps
+     - 801.5 ps
+     - 636.8 ps
+   * - ss
+     - 0.02 ns
+     - 450.9 ps
+     - 325.6 ps
+     - 1179.2 ps
+     - 764.3 ps
+   * - ss
+     - 0.12 ns
+     - 476.2 ps
+     - 347.2 ps
+     - 1179.3 ps
+     - 762.3 ps
+   * - ss
+     - 0.75 ns
+     - 635.7 ps
+     - 492.7 ps
+     - 1192.2 ps
+     - 858.3 ps
+
+The capacitance of pin A is 83.5 fF at tt and 80.2 fF at ss, from the same
+libraries.
+
 Known misses
 ~~~~~~~~~~~~
 

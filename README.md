@@ -18,16 +18,61 @@ Run the unit tests, the extraction and the whole sign-off, then print the open i
 
 Both commands set up the Python environment in `build/venv` on first use. The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-After a change that moves a view, run `make views` and commit `lef/`, `verilog/` and `doc/template_values.rst`. Sign-off compares the committed views with the ones just built.
+After a change that moves a view, run `make views` and commit `lef/`, `lib/`, `verilog/` and `doc/template_values.rst`. Sign-off compares the committed views with the ones just built.
+
+## Characterisation
+
+The characteriser writes the Liberty of every cell at the two sign-off corners, tt and ss, from ngspice runs on `build/extracted/CELL.spice`. That is the netlist that `signoff extract` writes and that `signoff` simulates again in its arcs check. `make check` runs it after the extraction. To run it alone, build and extract first:
+
+    make
+    signoff extract signoff/nodal-slice.toml
+    build/venv/bin/python -m nodal_slice.characterise --jobs 3
+    make views
+
+`--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. Cell names after the options limit the run to those cells, and the libraries then hold only them.
+
+Each run covers one point of the 5 x 5 table of input slew and load from the specification and gives both edges. The input falls at 0.2 ns and rises 8 ns later, and the output is loaded with a capacitor. The first run of each cell also solves the operating point of every input state. The run folders, with their deck, log, `figures.json` and the npn13G2 stress record `stress.json`, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured.
+
+| output | holds |
+|---|---|
+| `build/lib/nodal_slice_tt_3p3V_25C.lib` | Liberty at tt (3.3 V, 25 C) |
+| `build/lib/nodal_slice_ss_3p0V_125C.lib` | Liberty at ss (3.0 V, 125 C) |
+| `build/characterise/CORNER/stress.json` | worst of each stress figure over the corner's runs, with the run that gave it |
+
+The figures in the Liberty are defined as follows:
+
+| figure | definition |
+|---|---|
+| delay | input at 50 % to output at 50 % of the supply |
+| slew | output from 10 % to 90 % of the supply |
+| input slew | 10 % to 90 % time of a straight ramp |
+| internal energy | energy from IOVDD over the edge, less the static power of the states before and after the input crossing, and on a rising output less the load's C VDD^2 |
+| pin capacitance | charge into the pin over each edge divided by the swing, the largest over the runs |
+| leakage | power from every source in each input state, with gmin at 1e-15 S |
+
+The transient step is limited to 10 ps. In a trial at the four corners of the index at tt and ss (24 runs, not kept as a script), a 2 ps limit or a reltol of 1e-4 moved no delay or slew by more than 0.33 ps.
+
+The Verilog models take their specify delays from the committed tt Liberty (cell_rise and cell_fall at 0.504 pF and 0.12 ns), so `make views` copies the Liberty first and then builds again. The build stops if that Liberty is missing.
+
+The characteriser judges nothing. `signoff` checks the Liberty in its liberty and arcs checks, and the stress figures are for the stress rows.
+
+The last run (`--jobs 3` at commit 1a49d9d, on 8 cores shared with other work) took the following runs and CPU time. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
+
+| corner | ngspice runs | CPU time |
+|---|---|---|
+| tt | 26 | 96 s |
+| ss | 26 | 116 s |
+| both | 52 | 213 s |
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `nodal_slice/` | rule table, template, netlist reader, primitives, placer, router and view writers |
+| `nodal_slice/` | rule table, template, netlist reader, primitives, placer, router, view writers and characteriser |
 | `cells/` | the hand-written netlist of each cell, `cells.toml` (functions and directions) and `supply.toml` (rail sizing figures) |
 | `benches/` | SPICE benches and load fixtures |
 | `lef/`, `verilog/` | committed views, written by `nodal_slice.build` |
+| `lib/` | committed Liberty, written by `nodal_slice.characterise` |
 | `signoff/` | `nodal-slice.toml`, the locked limits file and the pending list |
 | `tests/` | unit tests, `tests/cases` (inputs the project writes), `tests/fixtures` (files from elsewhere), `tests/faults` |
 | `doc/` | template, specification, design review table and studies |
