@@ -36,7 +36,11 @@ x5 a y5 vdd 0 fsinv_x4
 c5 y5 0 1.008p
 
 .control
-tran 1p 23n 0 5p
+* End half a maximum step off the 5 ps time grid
+* ngspice stepped on multiples of 5 ps here, and a stop time on that grid
+* left a last step of about 1e-22 s, which did not converge with the stress
+* probes' 0 V sources in the npn13G2 leads (timestep too small at the stop).
+tran 1p 23.0025n 0 5p
 meas tran vsupply find v(vdd) at=1n
 let vmid = 0.5 * vsupply
 

@@ -29,7 +29,11 @@ xdut a y vdd 0 fsinv_x4
 cload y 0 {cmax}
 
 .control
-tran 1p 21n 0 5p
+* End half a maximum step off the 5 ps time grid
+* ngspice stepped on multiples of 5 ps here, and a stop time on that grid
+* left a last step of about 1e-22 s, which did not converge with the stress
+* probes' 0 V sources in the npn13G2 leads (timestep too small at the stop).
+tran 1p 21.0025n 0 5p
 meas tran vsupply find v(vdd) at=1n
 
 * Find where the rising ramps of A start (0.1 % of the swing)
