@@ -262,10 +262,20 @@ is given with its run.
      - exactly 1
      - 1
      - monotonic.sp, tt, ss and 3.6 V runs
+   * - rise to 90 % into the reference load, 0.02 ns slew, from A at 50 %
+     - 0.91 ns at tt, 1.36 ns at ss
+     - 0.825 ns at tt, 1.239 ns at ss (after extraction)
+     - rise90.sp, tt and ss
 
 The rise into the reference load with the smallest slew, from A at 50 %, is
 0.30 ns to 50 % and 0.83 ns to 90 % at tt, and 0.43 ns and 1.24 ns at ss
 (rise90.sp).
+
+The rise-to-90 % limits guard the rise against regression. Each is about 10 %
+above the value after extraction at its corner (0.825 ns at tt and 1.239 ns at
+ss, rise90.sp run with ``benches/plain.py`` on the extracted netlist), rounded
+to 0.01 ns. They are not derived from the timing of the pad. A shunt gate
+tied to IOVSS must fail them.
 
 After extraction
 ~~~~~~~~~~~~~~~~
