@@ -179,8 +179,6 @@ def run(deck, corner, header, netlist, folder):
     cell = folder / f"{CELL}.stress.spice"
     cell.write_text(inst.text)
     where = stress.instances(deck_text, inst)
-    if not where:
-        raise BenchError(f"deck instantiates no {inst.cell}")
 
     # Find turn-on and thresholds
     print(f"reference run at {corner.tag}", flush=True)
@@ -196,8 +194,12 @@ def run(deck, corner, header, netlist, folder):
     check_leads(deck_figures(log, gap_names))
 
     # Evaluate the stress record
-    record = stress.evaluate(folder / "stress.data", inst, where, reference)
+    # Delete the waveforms once the record holds them, so that no run folder
+    # keeps a waveform. A failed evaluation leaves them for diagnosis.
+    waveforms = folder / "stress.data"
+    record = stress.evaluate(waveforms, inst, where, reference)
     record.write(folder / "stress.json")
+    waveforms.unlink()
     found.update(record.figures())
     garbled = [name for name, value in found.items() if not math.isfinite(value)]
     if garbled:

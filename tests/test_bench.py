@@ -210,6 +210,7 @@ def test_signoff_run_prints_deck_and_stress_figures(monkeypatch, tmp_path, capsy
     assert "stress_vce_unshunted = 0" in out
     record = json.loads((tmp_path / "run" / "stress.json").read_text())
     assert record["devices"][0]["device"] == "XQ1"
+    assert not (tmp_path / "run" / "stress.data").exists()
 
 
 def test_missing_signoff_netlist_fails(monkeypatch, tmp_path, capsys):
@@ -253,6 +254,7 @@ def test_garbled_stress_data_fails(monkeypatch, tmp_path, capsys):
     fake_simulator(monkeypatch, "t_rise50 = 0.25\n", lambda text: steady_rows(text).replace("1.0", "x", 1))
     assert bench.main([str(SHORT_DECK)]) == 1
     assert "garbled" in capsys.readouterr().err
+    assert (tmp_path / "run" / "stress.data").exists()
 
 
 def test_ngspice_error_fails(monkeypatch, tmp_path):
