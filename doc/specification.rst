@@ -315,6 +315,13 @@ Known misses
   near the supply, up to 3.66 V against BVCEO 1.4 V (stress.sp, every
   condition). This is the unshunted rise of the architecture, which no sizing
   removes. The base current at that instant is forward (0.05 mA to 0.08 mA).
+- At 3.6 V, a 0.02 ns falling input pulls Y as far as 0.54 V below IOVSS through
+  the gate-drain capacitance of MN2 and MN1 when the load is small (10 fF).
+  VCE then reaches 3.95 V to 4.04 V while the base is still shunted, against
+  BVCBO 3.8 V (stress_index.sp after extraction, tt and ss at -40 C and
+  125 C, signoff run). The 3.67 V of stress.sp in the table above was taken
+  with the largest load only. At the corners' own supplies the shunted peak
+  is 3.70 V at tt and 3.32 V at ss.
 - A 0.1 ns supply collapse with Y low into a grounded 1.008 pF gives up to
   1.86 V of reverse VBE, and a 0.1 ns power-up drives up to 7.65 mA per
   device (clamp.sp with tedge = 0.1 ns). Both lie outside the 0.5 ns event of
