@@ -19,17 +19,17 @@ Serious findings
      - MN1 pulled the base to VSS while the emitter was still high, so reverse VBE passed BVEBO (1.0 V) on every falling edge.
      - serious
      - MN1 runs from X to Y, so the base discharges into the emitter. MPS is wide (32 um).
-     - Peak reverse VBE is 0.072 V at worst (stress.sp, ss 3.6 V 125 C), and 0.895 V at worst in a 0.5 ns supply collapse, dip or power-up (clamp.sp, ss 3.6 V 125 C), both under 1.0 V. The reverse-VBE stress row stands as ``plan:study:stress_rows``.
+     - Peak reverse VBE is 0.072 V at worst (stress.sp, ss 3.6 V 125 C), and 0.895 V at worst in a 0.5 ns supply collapse, dip or power-up (clamp.sp, ss 3.6 V 125 C), both under 1.0 V. After extraction the signoff rows ``stress_vbe_reverse`` and ``stress_vbe_reverse_3v6`` pass with 0.035 V at worst (stress_index.sp, ss, signoff run of ``signoff/nodal-slice.toml``).
    * - R2
      - The base is driven, not shunted, while VCE is near the supply at the start of every rising edge, past BVCEO (1.4 V).
      - serious, unmet
      - None is possible by sizing. The limit stays binding and every flagged edge is listed as unmet with its peak VCE, collector current and duration.
-     - Peak unshunted VCE is 3.04 V to 3.66 V on every rising edge, for 0.28 ns to 0.70 ns per period (stress.sp, every condition), listed in ``plan:figure:unshunted_vce``. The stress rows stand as ``plan:study:stress_rows``.
+     - Peak unshunted VCE is 3.04 V to 3.66 V on every rising edge, for 0.28 ns to 0.70 ns per period (stress.sp, every condition), listed in ``plan:figure:unshunted_vce``. After extraction the signoff rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail with 3.46 V to 4.14 V and stand in ``signoff/pending`` (stress_index.sp, signoff run of ``signoff/nodal-slice.toml``).
    * - R3
      - Collector current two to four times ICMAX, and not recorded.
      - serious
      - k = 4 npn13G2 at Nx = 2, with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
-     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. The IC row stands as ``plan:study:stress_rows``.
+     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass with 2.03 mA per Nx unit at worst (stress_index.sp, tt 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml``). The ff corner is not among the signoff corners yet (``plan:corner:fast``).
    * - R4
      - Shunted judged by gate overdrive alone passes crowbar states.
      - serious
@@ -39,7 +39,7 @@ Serious findings
      - Stress and minimum supply only at the least-stressed corners.
      - serious
      - Stress runs add 3.6 V at -40 C and 125 C, and mos_ff with hbt_bcs (second review, case 2).
-     - The sizing runs of the specification. Rows stand as ``plan:study:stress_rows`` and ``plan:study:minsupply``.
+     - The sizing runs of the specification. The signoff stress rows run at tt and ss and at 3.6 V at -40 C and 125 C (stress_index.sp, signoff run of ``signoff/nodal-slice.toml``). The minimum-supply row stands as ``plan:study:minsupply``.
    * - R6
      - An output pin under c2p would put 3.3 V on thin-oxide gates.
      - serious
@@ -54,7 +54,7 @@ Serious findings
      - The shunt-tied-to-VSS fault would not be caught by the 50 % rise delay.
      - serious
      - MPS is sized for the full-swing tail, and the fault targets the rise-to-90 % row.
-     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp) but the rise to 60 % by 33 %, so the fault may need the rise-to-60 % figure, which rise90.sp also prints; this is open until the fault is built. The fault stands as ``plan:fault:shunt_vss``.
+     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.825 ns to 0.938 ns at tt, past the 0.91 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml``).
    * - R9
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
@@ -64,7 +64,7 @@ Serious findings
      - The full-swing tail and minimum supply had no time budget.
      - serious
      - The specification states the maximum toggle rate. MP1 and MPS are sized so that the tail fits the half period at ss.
-     - Swing at ss with the largest load is 19.2 mV for VDD - VOH and 0.005 mV for VOL against 33 mV, with the largest slew (swing.sp, ss). A hand calculation of MP1 (471 ohm) and MPS (269 ohm) puts the tail from 0.7 V to 33 mV at 2.28 ns of the 5 ns half period (studies/ron.sp). Rows stand as ``plan:study:swing`` and ``plan:study:minsupply``.
+     - Swing at ss with the largest load is 19.2 mV for VDD - VOH and 0.005 mV for VOL against 33 mV, with the largest slew (swing.sp, ss). A hand calculation of MP1 (471 ohm) and MPS (269 ohm) puts the tail from 0.7 V to 33 mV at 2.28 ns of the 5 ns half period (studies/ron.sp). After extraction the signoff rows ``voh_short`` and ``vol_short`` pass with 17.6 mV and 0.015 mV at ss (swing.sp, signoff run of ``signoff/nodal-slice.toml``). The minimum-supply row stands as ``plan:study:minsupply``.
    * - R11
      - The area target could be met or missed by bookkeeping.
      - serious
@@ -93,7 +93,7 @@ Minor findings
    * - m3
      - The swing row named no half period or load.
      - The row uses the largest Liberty load at ss and the stated half period.
-     - ``plan:study:swing``.
+     - The signoff rows ``voh_short`` and ``vol_short`` (swing.sp).
    * - m4
      - The 10 to 90 % rise is set by the MPS tail, so slew tables bend sharply.
      - Table points at the bend, and the datasheet says where the tail starts.
@@ -105,7 +105,7 @@ Minor findings
    * - m6
      - Output undershoot lifted VCE above VDD.
      - VCE comes from simulation.
-     - The stress bench reads VCE from the waveform. ``plan:study:stress_record``.
+     - The stress bench reads VCE from the waveform. ``plan:study:stress_record``. After extraction the undershoot of a 0.02 ns input into 10 fF lifts VCE to 4.04 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ss 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml``).
    * - m7
      - npnG2.d, npnG2.d1 and npnG2.e are only in the deck text.
      - The rule table reads the deck text too, and a missing rule stops the build.
@@ -141,7 +141,7 @@ Second review of the plan
    * - S2
      - The peak collector current row ran at the largest slew only and never on fast devices.
      - Stress runs at the smallest and the largest Liberty slew with the largest load, at mos_ff with hbt_bcs as well, and k and MP1 sized from the worst.
-     - Held for the plan. stress.sp runs the smallest (0.02 ns) and largest (0.75 ns) slews at tt, ss and ff, each at 3.6 V, -40 C and 125 C, and k and MP1 are sized from the worst, which is ff at 125 C (5.08 mA). The worst case is hot, not the -40 C that the plan names. The signoff rows stand as ``plan:study:stress_rows``.
+     - Held for the plan. stress.sp runs the smallest (0.02 ns) and largest (0.75 ns) slews at tt, ss and ff, each at 3.6 V, -40 C and 125 C, and k and MP1 are sized from the worst, which is ff at 125 C (5.08 mA). The worst case is hot, not the -40 C that the plan names. The signoff stress rows run stress_index.sp, with both slews and three loads, at tt and ss and at 3.6 V at -40 C and 125 C, but not at ff yet (``plan:corner:fast``).
    * - S3
      - clkmux2l_fs did not say when its select latch opens.
      - Two select latches, each open while its own clock is low and enabled only after the other is off. The bench changes S across all phases of unequal A0 and A1.
@@ -153,7 +153,7 @@ Second review of the plan
    * - S5
      - With a slow input, the feedback shunt could hold Y near mid-rail.
      - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.
-     - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff row stands as ``plan:study:monotonic``.
+     - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff rows ``crossings_rise_min``, ``crossings_rise_max``, ``crossings_fall_min`` and ``crossings_fall_max`` pass at tt and ss after extraction (signoff run of ``signoff/nodal-slice.toml``).
 
 Changes from the plan
 ---------------------
