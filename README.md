@@ -20,6 +20,15 @@ Both commands set up the Python environment in `build/venv` on first use. The la
 
 After a change that moves a view, run `make views` and commit `lef/`, `verilog/` and `doc/template_values.rst`. Sign-off compares the committed views with the ones just built.
 
+## Running a bench
+
+`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell with a 0 V source in every npn13G2 lead, prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
+
+    signoff extract signoff/nodal-slice.toml
+    build/venv/bin/python -m nodal_slice.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
+
+The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`.
+
 ## Repository
 
 | path | holds |
