@@ -15,8 +15,6 @@ ROOT = spice.ROOT
 LOAD_FIXTURE = Path("benches") / "fixtures" / "pgate_load.sp"
 DEFAULT_NETLIST = Path("build") / "extracted" / f"{CELL}.spice"
 
-LEAD_TOLERANCE = 1e-3
-PRINT_WIDTH = 8
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -83,31 +81,6 @@ def compose(deck_text, includes, control_lines):
     head = [lines[0]] + [f".include {Path(path).resolve()}" for path in includes]
     head.append(".option klu")
     return "\n".join(head + body) + "\n"
-
-
-def lead_lines(inst, where):
-    """.control lines that print how far each private npn13G2 node strays from its net."""
-    lines, names = [], []
-    for number, (instance, ports) in enumerate(where.items(), start=1):
-        for npn in inst.npns:
-            for lead, net in (("c", npn.collector), ("b", npn.base), ("e", npn.emitter)):
-                private = f"v({instance}.stress_{lead}{npn.index})"
-                joined = stress.net_vector(instance, ports, net)
-                gap = private if joined is None else f"{private} - {joined}"
-                name = f"lead_gap_{number}_{lead}{npn.index}"
-                lines.append(f"let {name} = vecmax(abs({gap}))")
-                names.append(name)
-    for start in range(0, len(names), PRINT_WIDTH):
-        lines.append("print " + " ".join(names[start:start + PRINT_WIDTH]))
-    return lines, names
-
-
-def check_leads(gaps):
-    """Every private lead node on its own net, as the 0 V sources demand."""
-    worst = max(gaps, key=gaps.get)
-    if gaps[worst] > LEAD_TOLERANCE:
-        raise BenchError(f"npn13G2 lead node {gaps[worst]:.3g} V off its net ({worst}): "
-                         "the solution does not hold the 0 V probe sources")
 
 
 def deck_figures(log, names):
@@ -187,11 +160,9 @@ def run(deck, corner, header, netlist, folder):
     # Run the bench
     print(f"running {deck.stem} at {corner.tag} in {folder}", flush=True)
     control = stress.control(inst, where, "stress.data").splitlines()
-    leads, gap_names = lead_lines(inst, where)
-    text = compose(deck_text, [header, *fixtures(), cell], control + leads)
+    text = compose(deck_text, [header, *fixtures(), cell], control)
     log = spice.run(text, folder)
     found = deck_figures(log, names)
-    check_leads(deck_figures(log, gap_names))
 
     # Evaluate the stress record
     # Delete the waveforms once the record holds them, so that no run folder

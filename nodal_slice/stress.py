@@ -30,6 +30,9 @@ THRESHOLD_VDS = 0.1
 BODY_BIASES = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6, 4.0)
 DEFAULT_LENGTHS = (0.45e-6,)
 
+# Private lead nodes must stay on their nets, as the 0 V sources demand
+LEAD_TOLERANCE = 1e-3
+
 # Chain search bounds
 CHAIN_DEVICES = 6
 CHAIN_COUNT = 1000
@@ -322,6 +325,10 @@ def probes(inst, where):
             wanted += [f"v({instance}.stress_c{npn.index})", f"v({instance}.stress_b{npn.index})",
                        f"v({instance}.stress_e{npn.index})", f"i(v.{instance}.vstress_c{npn.index})",
                        f"i(v.{instance}.vstress_b{npn.index})"]
+            for net in (npn.collector, npn.base, npn.emitter):
+                vector = net_vector(instance, ports, net)
+                if vector:
+                    wanted.append(vector)
         for chain_list in inst.chains.values():
             for chain in chain_list:
                 for device in chain:
@@ -432,6 +439,15 @@ LIMITED = {"stress_vce_unshunted": BVCEO, "stress_vce_shunted": BVCBO,
            "stress_vbe_reverse": BVEBO, "stress_ic_nx": ICMAX_PER_NX * 1e3}
 
 
+def check_leads(instance, npn, private, volts):
+    """Each private lead node on its own net at every sample."""
+    for lead, node, net in zip("cbe", private, (npn.collector, npn.base, npn.emitter)):
+        gap = float(np.max(np.abs(node - volts(net))))
+        if gap > LEAD_TOLERANCE:
+            raise StressError(f"{instance} {npn.name}: lead {lead} stands {gap:.3g} V off net {net}; "
+                              "the solution does not hold the 0 V probe sources")
+
+
 @dataclass
 class Record:
     devices: list
@@ -483,6 +499,7 @@ def evaluate(path, inst, where, ref):
             emitter = columns[f"v({instance}.stress_e{npn.index})"]
             ic = columns[f"i(v.{instance}.vstress_c{npn.index})"]
             ib = columns[f"i(v.{instance}.vstress_b{npn.index})"]
+            check_leads(instance, npn, (collector, base, emitter), volts)
             vbe, vce = base - emitter, collector - emitter
             von = ref.von.get(str(npn.nx))
             if von is None:

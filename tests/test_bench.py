@@ -41,7 +41,7 @@ def signoff_env(monkeypatch, tmp_path, netlist):
         monkeypatch.setenv(key, str(value))
 
 
-def fake_simulator(monkeypatch, log, waveform_rows, gap=0.0):
+def fake_simulator(monkeypatch, log, waveform_rows):
     """Replace both ngspice runs: a fixed reference, and a log with written waveforms."""
     monkeypatch.setattr(bench.stress, "reference", lambda corner, folder, inst=None: REFERENCE)
 
@@ -49,18 +49,18 @@ def fake_simulator(monkeypatch, log, waveform_rows, gap=0.0):
         folder = Path(folder)
         (folder / name).write_text(deck_text)
         (folder / "stress.data").write_text(waveform_rows(deck_text))
-        gaps = [line.split()[1] for line in deck_text.splitlines() if line.startswith("let lead_gap_")]
-        return log + "".join(f"{name} = {gap}\n" for name in gaps)
+        return log
 
     monkeypatch.setattr(bench.spice, "run", run)
 
 
-def steady_rows(deck_text):
-    """Every probe the deck asks for, held at 1 V over two samples."""
+def steady_rows(deck_text, offset=None):
+    """Every probe the deck asks for, held at 1 V over two samples, one of them moved if asked."""
     names = next(line for line in deck_text.splitlines() if line.startswith("wrdata")).split()[2:]
     rows = [" ".join(["time"] + names)]
+    values = ["1.0" if name != (offset or ("", 0))[0] else f"{1.0 + offset[1]}" for name in names]
     for time in (0.0, 1e-9):
-        rows.append(" ".join([f"{time:e}"] + ["1.0"] * len(names)))
+        rows.append(" ".join([f"{time:e}"] + values))
     return "\n".join(rows) + "\n"
 
 
@@ -158,45 +158,13 @@ def test_failed_measure_fails():
 
 
 # Check the probe leads
-def test_lead_lines_cover_every_lead_of_every_copy():
-    print("writing the lead checks of two copies of the stand-in")
-    inst = stress.instrument(STAND_IN.read_text(), "fsinv_x4")
-    where = {"xone": {"A": "a", "Y": "y1", "IOVDD": "vdd", "IOVSS": "0"},
-             "xtwo": {"A": "a", "Y": "y2", "IOVDD": "vdd", "IOVSS": "0"}}
-    lines, names = bench.lead_lines(inst, where)
-    assert len(names) == 6
-    assert "let lead_gap_1_c1 = vecmax(abs(v(xone.stress_c1) - v(vdd)))" in lines
-    assert "let lead_gap_2_b1 = vecmax(abs(v(xtwo.stress_b1) - v(xtwo.x)))" in lines
-    assert "let lead_gap_2_e1 = vecmax(abs(v(xtwo.stress_e1) - v(y2)))" in lines
-    assert lines[-1] == "print " + " ".join(names)
-
-
-def test_lead_on_ground_is_checked_against_zero():
-    print("writing the lead check of an emitter on ground")
-    inst = stress.instrument(STAND_IN.read_text(), "fsinv_x4")
-    lines, _ = bench.lead_lines(inst, {"xdut": {"A": "a", "Y": "0", "IOVDD": "vdd", "IOVSS": "0"}})
-    assert "let lead_gap_1_e1 = vecmax(abs(v(xdut.stress_e1)))" in lines
-
-
-def test_lead_gap_at_the_tolerance_passes():
-    print("judging lead gaps at the tolerance")
-    bench.check_leads({"lead_gap_1_c1": 0.0, "lead_gap_1_b1": bench.LEAD_TOLERANCE})
-
-
-def test_lead_gap_just_past_the_tolerance_fails_in_either_order():
-    print("judging a lead gap just past the tolerance, first and last")
-    past = bench.LEAD_TOLERANCE * 1.001
-    for gaps in ({"lead_gap_1_c1": past, "lead_gap_1_b1": 0.0}, {"lead_gap_1_c1": 0.0, "lead_gap_1_b1": past}):
-        with pytest.raises(bench.BenchError, match="0 V probe sources"):
-            bench.check_leads(gaps)
-
-
 def test_lead_off_its_net_fails_the_run(monkeypatch, tmp_path, capsys):
     print("running with a private collector node 0.33 V off its net")
     signoff_env(monkeypatch, tmp_path, STAND_IN)
-    fake_simulator(monkeypatch, "t_rise50 = 0.25\n", steady_rows, gap=0.33)
+    fake_simulator(monkeypatch, "t_rise50 = 0.25\n",
+                   lambda text: steady_rows(text, ("v(xdut.stress_c1)", -0.33)))
     assert bench.main([str(SHORT_DECK)]) == 1
-    assert "off its net" in capsys.readouterr().err
+    assert "off net" in capsys.readouterr().err
 
 
 # Run through main with the simulator replaced

@@ -138,11 +138,13 @@ def test_forward_vbe_gives_no_reverse_figure(tmp_path):
 # Worst of several devices, in both orders
 def two_device_record(tmp_path, first, second):
     inst = load("two_followers")
-    where = {"xdut": {"B": "b", "E": "e", "C": "c", "VSS": "0", "Z": "z"}}
-    values = {"v(c)": 3.3, "v(z)": 3.3}
+    where = {"xdut": {"B": "b", "E1": "e1", "E2": "e2", "C": "c", "VSS": "0", "Z": "z"}}
+    # One base 0.8 V above the higher emitter, so both devices conduct
+    base = 3.3 - min(first[0], second[0]) + 0.8
+    values = {"v(c)": 3.3, "v(z)": 3.3, "v(b)": base}
     for index, (vce, ic, ib) in ((1, first), (2, second)):
         values.update({f"v(xdut.stress_c{index})": 3.3, f"v(xdut.stress_e{index})": 3.3 - vce,
-                       f"v(xdut.stress_b{index})": 3.3 - vce + 0.8,
+                       f"v(e{index})": 3.3 - vce, f"v(xdut.stress_b{index})": base,
                        f"i(v.xdut.vstress_c{index})": ic, f"i(v.xdut.vstress_b{index})": ib})
     path = waveforms(tmp_path / "stress.data", inst, where, values)
     return stress.evaluate(path, inst, where, REFERENCE)
@@ -168,10 +170,25 @@ def test_time_over_bvceo_counts_the_flagged_samples(tmp_path):
     inst = load("follower")
     where = {"xdut": {"B": "b", "E": "e", "C": "c", "VSS": "0"}}
     vce = np.where(TIME <= 0.5e-9, 3.0, 1.0)
-    values = {"v(xdut.stress_c1)": 3.3, "v(xdut.stress_e1)": 3.3 - vce, "v(xdut.stress_b1)": 3.3 - vce + 0.8}
+    values = {"v(xdut.stress_c1)": 3.3, "v(xdut.stress_e1)": 3.3 - vce, "v(xdut.stress_b1)": 3.3 - vce + 0.8,
+              "v(c)": 3.3, "v(e)": 3.3 - vce, "v(b)": 3.3 - vce + 0.8}
     record = stress.evaluate(waveforms(tmp_path / "stress.data", inst, where, values), inst, where, REFERENCE)
     assert record.figures()["stress_t_over_bvceo"] == pytest.approx(0.55)
     assert record.figures()["stress_windows"] == 1
+
+
+@pytest.mark.parametrize("gap, fails", [(0.0009, False), (0.0011, True)])
+def test_lead_off_its_net_fails(tmp_path, gap, fails):
+    print(f"collector lead {gap * 1e3} mV off IOVDD")
+    inst = load("crowbar")
+    where = {"xdut": {"W": "w", "Y": "y", "IOVDD": "vdd", "IOVSS": "0"}}
+    values = {"v(vdd)": 3.3, "v(xdut.stress_c1)": 3.3 - gap}
+    path = waveforms(tmp_path / "stress.data", inst, where, values)
+    if fails:
+        with pytest.raises(stress.StressError, match="lead c"):
+            stress.evaluate(path, inst, where, REFERENCE)
+    else:
+        stress.evaluate(path, inst, where, REFERENCE)
 
 
 # Missing or garbled input
