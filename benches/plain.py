@@ -4,9 +4,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from nodal_slice import spice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,12 +17,6 @@ CORNERS = {
     "ss": ("mos_ss", "hbt_wcs", "dio_ss", 3.0, 125.0),
     "ff": ("mos_ff", "hbt_bcs", "dio_ff", 3.6, -40.0),
 }
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
-TROUBLE = re.compile(r"(failed|error|no such vector|aborted|timestep too small)", re.IGNORECASE)
-# A gmin stepping that fails and hands over to the next method is not fatal.
-# If the operating point is never found, ngspice reports an error as well.
-RECOVERED = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -68,19 +63,10 @@ def compose(deck_text, corner, vdd=None, temp=None, cell=None, fixtures=()):
 
 def figures(log):
     """Figures printed as name = number; any failed measure or error is fatal."""
-    trouble = [line for line in log.splitlines()
-               if TROUBLE.search(line) and not RECOVERED.match(line)]
-    if trouble:
-        raise BenchError("ngspice reported: " + " | ".join(trouble[:3]))
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            name = match.group(1).split(".")[-1].lower()
-            found[name] = float(match.group(2))
-    if not found:
-        raise BenchError("no figure printed")
-    return found
+    try:
+        return spice.figures(log)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
 
 
 def kit_io_netlist():
@@ -94,15 +80,22 @@ def kit_io_netlist():
     return path
 
 
-def spiceinit():
-    """The kit's own .spiceinit, limited to one thread."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise BenchError(f"kit .spiceinit missing: {kit}")
-    return kit.read_text() + "\nset num_threads=1\n"
+def stress_cell(cell, deck_text):
+    """The cell netlist with stress probes, or None where it holds no npn13G2."""
+    text = cell.read_text()
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    for name in names:
+        try:
+            inst = stress.instrument(text, name)
+        except stress.StressError as error:
+            if "has no npn13G2" in str(error):
+                continue
+            raise BenchError(f"{cell}: {error}") from error
+        try:
+            return inst, stress.instances(deck_text, inst)
+        except stress.StressError:
+            continue
+    return None
 
 
 def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=None, settings=()):
@@ -110,27 +103,53 @@ def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=Non
     if not bench.is_file():
         raise BenchError(f"bench missing: {bench}")
     cell = Path(cell) if cell else ROOT / "cells" / "fsinv_x4.spice"
+    if not cell.is_file():
+        raise BenchError(f"netlist missing: {cell}")
     if fixtures is None:
         fixtures = [kit_io_netlist(), ROOT / "benches" / "fixtures" / "pgate_load.sp"]
     tag = corner if vdd is None and temp is None else f"{corner}_{vdd}V_{temp}C"
     folder = Path(folder) if folder else ROOT / "build" / "benches" / bench.stem / tag
     folder.mkdir(parents=True, exist_ok=True)
-
-    # Write the run folder
-    (folder / ".spiceinit").write_text(spiceinit())
     deck_text = override(bench.read_text(), settings)
-    (folder / "deck.sp").write_text(compose(deck_text, corner, vdd, temp, cell, fixtures))
+
+    # Add the stress probes
+    # With a 0 V source in every npn13G2 lead, Sparse 1.3 can miss the
+    # operating point, so such runs solve with KLU.
+    probed = stress_cell(cell, deck_text)
+    if probed:
+        inst, where = probed
+        included = folder / f"{cell.stem}.stress.spice"
+        included.write_text(inst.text)
+        text = compose(deck_text, corner, vdd, temp, included, fixtures)
+        text = text.replace("\n.control\n", "\n.option klu\n.control\n", 1)
+        end = text.rfind("\n.endc")
+        if end < 0:
+            raise BenchError("deck has no .endc for the stress probes")
+        text = text[:end] + "\n" + stress.control(inst, where).rstrip() + text[end:]
+    else:
+        print(f"no npn13G2 in {cell.name}: this run has no stress record", flush=True)
+        text = compose(deck_text, corner, vdd, temp, cell, fixtures)
 
     # Run ngspice on one thread
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     print(f"running {bench.stem} at {corner} in {folder}", flush=True)
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited with {proc.returncode}, see {folder / 'run.log'}")
-    return figures(log)
+    try:
+        found = figures(spice.run(text, folder))
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
+    if not probed:
+        return found
+
+    # Write the stress record
+    base = spice.corners()[corner]
+    try:
+        reference = stress.reference(base.at(vdd, temp), folder, inst)
+        record = stress.evaluate(folder / "stress.data", inst, where, reference)
+    except stress.StressError as error:
+        raise BenchError(f"stress record: {error}") from error
+    record.write(folder / "stress.json")
+    (folder / "stress.data").unlink()
+    found.update(record.figures())
+    return found
 
 
 def main(argv=None):
