@@ -127,7 +127,8 @@ def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=Non
             raise BenchError("deck has no .endc for the stress probes")
         text = text[:end] + "\n" + stress.control(inst, where).rstrip() + text[end:]
     else:
-        print(f"no npn13G2 in {cell.name}: this run has no stress record", flush=True)
+        print(f"the deck instantiates no cell of {cell.name} that holds an npn13G2: this run has no stress record",
+              flush=True)
         text = compose(deck_text, corner, vdd, temp, cell, fixtures)
 
     # Run ngspice on one thread

@@ -24,7 +24,7 @@ Serious findings
      - The base is driven, not shunted, while VCE is near the supply at the start of every rising edge, past BVCEO (1.4 V).
      - serious, unmet
      - None is possible by sizing. The limit stays binding and every flagged edge is listed as unmet with its peak VCE, collector current and duration.
-     - Peak unshunted VCE is 3.04 V to 3.66 V on every rising edge, for 0.28 ns to 0.70 ns per period (stress.sp, every condition), listed in ``plan:figure:unshunted_vce``. After extraction the signoff rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail with 3.46 V to 4.14 V and stand in ``signoff/pending`` (stress_index.sp, signoff run of ``signoff/nodal-slice.toml``).
+     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.bench`` at ff). The signoff rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending``, and the ff figures in ``plan:figure:unshunted_vce``.
    * - R3
      - Collector current two to four times ICMAX, and not recorded.
      - serious

@@ -370,10 +370,16 @@ libraries.
 Known misses
 ~~~~~~~~~~~~
 
-- Every rising edge drives the npn13G2 with VBE above turn-on while VCE is
-  near the supply, up to 3.66 V against BVCEO 1.4 V (stress.sp, every
-  condition). This is the unshunted rise of the architecture, which no sizing
-  removes. The base current at that instant is forward (0.05 mA to 0.08 mA).
+- The unshunted rise is unmet. Every rising edge of Y leaves each npn13G2
+  unshunted while VCE is above BVCEO (1.4 V): up to 3.76 V at tt, 3.46 V at
+  ss, 4.14 V at 3.6 V and 125 C (tt, ss and ff), for 0.25 ns to 0.49 ns an
+  edge, with up to 4.69 mA of collector current in the window (ff, 3.6 V,
+  125 C) and the base current reversed down to -0.61 mA. Three to six of the
+  six index copies are flagged on falling edges as well (up to 3.36 V, 0.85 mA,
+  0.67 ns). This is the breakdown hazard of the architecture, which no sizing
+  removes. Every flagged edge is listed in the unshunted rise study, from
+  stress_index.sp after extraction (signoff run at tt, ss and 3.6 V, and
+  ``nodal_slice.bench`` at ff).
 - At 3.6 V, a 0.02 ns falling input pulls Y as far as 0.54 V below IOVSS through
   the gate-drain capacitance of MN2 and MN1 when the load is small (10 fF).
   VCE then reaches 3.95 V to 4.04 V while the base is still shunted, against

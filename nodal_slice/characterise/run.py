@@ -274,6 +274,8 @@ def main(argv=None):
             library, runs, cpu, summary = characterise_corner(corner, cells, table, out, arguments.jobs)
             path = liberty.write(out / "lib" / f"{library.name}.lib", library)
             report(corner, path, runs, cpu, summary)
+            cost = {"corner": name, "runs": runs, "cpu_s": round(cpu, 2), "cells": cells}
+            (out / "characterise" / name / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
             total_runs += runs
             total_cpu += cpu
     except (CharacteriseError, deck.DeckError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
