@@ -8,7 +8,7 @@ CONFIG := signoff/nodal-slice.toml
 # Run a recipe line and print how long it took
 timed = start=$$(date +%s); $(2); status=$$?; echo "== $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all views check test extract characterise signoff clean
+.PHONY: all views check test extract characterise signoff budget clean
 
 all: $(VENV)/ready
 	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
@@ -44,7 +44,11 @@ signoff: characterise
 	@$(call timed,signoff run,signoff run $(CONFIG)); \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+# Measured run costs and the projection for the planned cells
+budget: $(VENV)/ready
+	@$(PYTHON) -m nodal_slice.budget
+
+check: test signoff budget
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ Serious findings
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
      - Smaller tables, budgets kept by run count.
-     - ``plan:study:budget``. With layout, unit tests, extraction and sign-off of fsinv_x4 only, .ci/run took 155 s on 2 cores of this machine (layout 44 s, unit tests 39 s, extraction 3 s, signoff run 41 s, Python set-up 28 s). Characterising fsinv_x4 at tt and ss took 52 ngspice runs and 213 s of CPU time (``nodal_slice.characterise --jobs 3`` at commit 1a49d9d).
+     - Unmet, ``plan:study:budget``. ``doc/budget.rst`` counts the runs of the thirteen planned cells and projects 175 min on 2 cores against 60 min, from a measured 4.0 s of CPU a characterisation run (``nodal_slice.characterise --jobs 2`` on commit f113df8) and the bench costs of one ``signoff run``. ``nodal_slice.budget`` prints the projection at the end of every ``make check``.
    * - R10
      - The full-swing tail and minimum supply had no time budget.
      - serious
