@@ -12,7 +12,7 @@ Build the library (GDS, LEF, Verilog and the template table under `build/`):
 
     make
 
-Run the unit tests, the extraction and the whole sign-off, then print the open items:
+Run the unit tests, the extraction, the characterisation and the whole sign-off, then print the open items and the run budget:
 
     make check
 
@@ -72,6 +72,38 @@ The last run (`--jobs 3` at commit 1a49d9d, on 8 cores shared with other work) t
     build/venv/bin/python -m nodal_slice.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
 
 The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`.
+
+## Stress record
+
+Every ngspice run of the project writes a stress record for each npn13G2 of the cell: the characteriser's runs, the benches that `signoff` runs through `nodal_slice.bench`, and the studies run with `benches/plain.py` (on a cell that holds an npn13G2). `nodal_slice.stress` gives each npn13G2 its own collector, base and emitter node behind a 0 V source, so that its collector and base currents are measured at the device, and fails a run in which a lead node strays more than 1 mV from its net.
+
+A base counts as shunted only while VBE is below the turn-on voltage of that corner (IC = 1 uA per Nx unit at VCE = 1 V) and a chain of channels with at least 0.3 V of gate overdrive joins base and emitter, directly or through other nets and the rails. A small reference run at the same corner, supply and temperature finds the turn-on voltage and the MOS thresholds against body bias.
+
+| figure | meaning | limit (SG13G2 Process Specification, Bipolar Parameters) |
+|---|---|---|
+| `stress_vce_unshunted` | peak VCE while unshunted | 1.4 V (BVCEO) |
+| `stress_vce_shunted` | peak VCE while shunted | 3.8 V (BVCBO) |
+| `stress_vbe_reverse` | peak reverse VBE | 1.0 V (BVEBO) |
+| `stress_ic_nx` | peak collector current per Nx unit | 3.5 mA (ICMAX) |
+| `stress_ic` | peak collector current per device | reported |
+| `stress_t_over_bvceo` | time unshunted with VCE above 1.4 V | reported |
+| `stress_ib_at_peak`, `stress_ib_least` | base current at the unshunted VCE peak, and its least value in a flagged window | reported |
+
+`stress.json` in the run folder holds every device and every flagged window. `python -m nodal_slice.stress_report` turns a set of records into the tables of `doc/studies/unshunted_rise.rst`.
+
+## Planted faults
+
+Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of the project, with the `[[fault]]` entry of `signoff/nodal-slice.toml` that names the check it must fail. The copy rebuilds only fsinv_x4.
+
+| fault | patch | must fail |
+|---|---|---|
+| shunt gate tied to IOVSS | `cells/fsinv_x4.spice` | the rise-to-90 % row at tt |
+| shunt gate tied to IOVDD | `cells/fsinv_x4.spice` | the swing row |
+| Via1 endcap enclosure one grid step short | `nodal_slice/route.py` | drc |
+
+## Run budget
+
+`make check` ends with `python -m nodal_slice.budget`, which reads the CPU time of the characterisation and of every bench run that the check just made and projects the CI time of the planned cells on 2 cores. `doc/budget.rst` gives the figures of one run.
 
 ## Repository
 
