@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,3 +130,31 @@ def subckt_ports(text, cell):
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
             return [field for field in fields[2:] if "=" not in field]
     raise SpiceError(f"no .subckt {cell} in the netlist")
+
+
+def read_wrdata(path, wanted):
+    """Columns of a wrdata file by vector name: one time scale, names on the first line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"waveforms missing: {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SpiceError(f"{path}: fewer than two samples")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise SpiceError(f"{path}: no header line starting with time")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise SpiceError(f"{path}: garbled sample ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SpiceError(f"{path}: rows do not match the {len(names)} header names")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: a sample is not a finite number")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SpiceError(f"{path}: time runs backwards")
+    columns = dict(zip(names, data.T))
+    missing = [name for name in wanted if name.lower() not in columns]
+    if missing:
+        raise SpiceError(f"{path}: vectors missing: {missing[:3]}")
+    return columns

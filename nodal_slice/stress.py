@@ -348,30 +348,10 @@ def control(inst, where, path="stress.data"):
 # Read the waveforms
 def read_waveforms(path, wanted):
     """Columns of a wrdata file by vector name; missing, short or garbled files fail."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"stress waveforms missing: {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise StressError(f"{path}: fewer than two samples")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise StressError(f"{path}: no header line starting with time")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], dtype=float)
-    except ValueError as error:
-        raise StressError(f"{path}: garbled sample ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise StressError(f"{path}: rows do not match the {len(names)} header names")
-    if not np.all(np.isfinite(data)):
-        raise StressError(f"{path}: a sample is not a finite number")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise StressError(f"{path}: time runs backwards")
-    columns = dict(zip(names, data.T))
-    missing = [name for name in wanted if name.lower() not in columns]
-    if missing:
-        raise StressError(f"{path}: vectors missing: {missing[:3]}")
-    return columns
+        return spice.read_wrdata(path, wanted)
+    except spice.SpiceError as error:
+        raise StressError(f"stress {error}") from error
 
 
 # Judge each instant

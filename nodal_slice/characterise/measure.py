@@ -1,9 +1,10 @@
 # Waveform measurements
 
 import math
-from pathlib import Path
 
 import numpy as np
+
+from .. import spice
 
 
 class MeasureError(RuntimeError):
@@ -12,25 +13,10 @@ class MeasureError(RuntimeError):
 
 def read_waveforms(path, wanted):
     """Columns of a wrdata file (one time scale, vector names on the first line)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"waveforms missing: {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two samples")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: no header line starting with time")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], dtype=float)
-    except ValueError as error:
-        raise MeasureError(f"{path}: garbled sample ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows do not match the {len(names)} header names")
-    columns = dict(zip(names, data.T))
-    missing = [name for name in wanted if name.lower() not in columns]
-    if missing:
-        raise MeasureError(f"{path}: vectors missing: {missing}")
+        columns = spice.read_wrdata(path, wanted)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from error
     check(columns["time"], *(columns[name.lower()] for name in wanted))
     return columns
 
