@@ -182,6 +182,43 @@ the falling edges of three to six of the six copies. No condition holds the
 1.4 V limit. The unshunted-VCE rows of ``signoff run`` fail for this reason
 and stand in ``signoff/pending``.
 
+Checks of the record
+--------------------
+
+Each figure of the record that ``signoff`` does not simulate again was
+compared once with a hand calculation or a second simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared with
+     - result
+     - run
+   * - V_on at tt, 25 C
+     - VBE = NF VT ln(IC / IS(T)) from the kit's npn13G2 card
+     - 0.668 V simulated, 0.666 V by hand
+     - ``tests/test_stress.py``
+   * - peak IC per device
+     - C dV/dt of a follower driving 1 pF from a 1.25 V/ns base ramp, plus its 100 kOhm load
+     - 1.286 mA simulated, 1.278 mA by hand
+     - ``tests/test_stress.py``
+   * - peak IC per device
+     - the device's own ``@q[ic]``, measured by the deck in the same run
+     - 5.040 mA against 5.079 mA
+     - stress.sp with ``benches/plain.py``, schematic, ff 3.6 V 125 C
+   * - peak reverse VBE, peak VCE
+     - the deck's own measures of the same waveforms
+     - 0.0698 V and 3.667 V in both
+     - stress.sp with ``benches/plain.py``, schematic, ff 3.6 V 125 C
+   * - base current
+     - one 0 V source in the shared base lead against the sum of the four per-device sources
+     - within 2 % of the largest base current at every time point
+     - ``tests/test_stress.py``, schematic, tt
+
+The time above BVCEO and the window lengths were not compared with a second
+measurement.
+
 Per copy
 --------
 
