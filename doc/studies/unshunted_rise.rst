@@ -197,7 +197,7 @@ compared once with a hand calculation or a second simulation.
      - run
    * - V_on at tt, 25 C
      - VBE = NF VT ln(IC / IS(T)) from the kit's npn13G2 card
-     - 0.668 V simulated, 0.666 V by hand
+     - 0.668 V simulated, 0.666 V by hand (0.6682 V and 0.6655 V)
      - ``tests/test_stress.py``
    * - peak IC per device
      - C dV/dt of a follower driving 1 pF from a 1.25 V/ns base ramp, plus its 100 kOhm load
