@@ -78,8 +78,29 @@ Each bench run includes the stress reference run of its condition (about
    * - whole ``signoff run``
      - 303 s, with 990 s of user CPU
 
-The whole CI of fsinv_x4 alone took the times in the closing note of the
-issue that added this page (``.ci/run`` on 2 cores).
+With fsinv_x4 alone, ``.ci/run`` on a clean clone of commit 35aa87d, held to
+2 cores of this machine with ``taskset`` and an empty HOME, took these stage
+times:
+
+.. list-table:: CI stage times, fsinv_x4 only, 2 cores
+   :header-rows: 1
+
+   * - stage
+     - wall time
+   * - Python environment
+     - 24 s
+   * - layout
+     - 33 s
+   * - unit tests (340)
+     - 49 s
+   * - extraction
+     - 2 s
+   * - characterisation
+     - 120 s
+   * - ``signoff run`` (arcs 177 s, spec 331 s, faults 85 s)
+     - 417 s
+   * - ``.ci/run`` in all
+     - 644 s
 
 Run counts of the plan
 ----------------------
