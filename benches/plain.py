@@ -122,10 +122,10 @@ def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=Non
         included.write_text(inst.text)
         text = compose(deck_text, corner, vdd, temp, included, fixtures)
         text = text.replace("\n.control\n", "\n.option klu\n.control\n", 1)
-        end = text.rfind("\n.endc")
-        if end < 0:
-            raise BenchError("deck has no .endc for the stress probes")
-        text = text[:end] + "\n" + stress.control(inst, where).rstrip() + text[end:]
+        try:
+            text = spice.insert_control(text, stress.control(inst, where))
+        except spice.SpiceError as error:
+            raise BenchError(f"stress probes: {error}") from error
     else:
         print(f"the deck instantiates no cell of {cell.name} that holds an npn13G2: this run has no stress record",
               flush=True)

@@ -34,7 +34,7 @@ Serious findings
      - Shunted judged by gate overdrive alone passes crowbar states.
      - serious
      - The stress record uses the plan's definition: VBE below the model's turn-on voltage and a conducting chain.
-     - ``plan:study:stress_record``.
+     - ``tests/test_stress.py``: the crowbar stage with VBE just above turn-on, VCE 1.41 V and the chain through IOVSS conducting is flagged; just below turn-on it counts as shunted; a chain at 0.29 V of overdrive does not shunt and one at 0.31 V does.
    * - R5
      - Stress and minimum supply only at the least-stressed corners.
      - serious
@@ -105,7 +105,7 @@ Minor findings
    * - m6
      - Output undershoot lifted VCE above VDD.
      - VCE comes from simulation.
-     - The stress bench reads VCE from the waveform. ``plan:study:stress_record``. After extraction the undershoot of Y that a 0.02 ns input causes into 10 fF lifts VCE to 4.04 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ss 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml``).
+     - The stress record reads VCE from the waveform of every run (``nodal_slice/stress.py``). After extraction the undershoot of Y that a 0.02 ns input causes into 10 fF lifts VCE to 4.04 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ss 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml``).
    * - m7
      - npnG2.d, npnG2.d1 and npnG2.e are only in the deck text.
      - The rule table reads the deck text too, and a missing rule stops the build.

@@ -317,6 +317,15 @@ def test_peak_collector_current_matches_c_dv_dt(tmp_path):
     print(f"peak IC {record.figures()['stress_ic']:.4f} mA, hand {hand:.4f} mA")
     assert record.figures()["stress_ic"] == pytest.approx(hand, rel=0.05)
 
+    # No chain shunts the follower, so it is flagged from the start until VCE falls
+    # to 1.4 V: VE = 1.9 V, with VBE at 1.28 mA from V_on (IC = 2 uA), NF VT ln(640)
+    # and the emitter resistance of the card (14.3 Ohm at Nx = 2).
+    vbe = 0.668 + 1.018 * 0.02569 * math.log(1.28e-3 / 2e-6) + 14.3 * 1.28e-3
+    hand_over = 1.0 + (3.3 - 1.4 + vbe - 1.0) / 1.25
+    print(f"time over BVCEO {record.figures()['stress_t_over_bvceo']:.3f} ns, hand {hand_over:.3f} ns")
+    assert record.figures()["stress_t_over_bvceo"] == pytest.approx(hand_over, rel=0.05)
+    assert record.figures()["stress_windows"] == 1
+
 
 def test_instrumented_cell_behaves_as_the_original(tmp_path):
     ngspice_needed()

@@ -215,9 +215,13 @@ compared once with a hand calculation or a second simulation.
      - one 0 V source in the shared base lead against the sum of the four per-device sources
      - within 2 % of the largest base current at every time point
      - ``tests/test_stress.py``, schematic, tt
+   * - time above BVCEO, one window
+     - the ramp time until VE reaches 1.9 V, with VBE at 1.28 mA from V_on, NF VT ln(640) and the card's emitter resistance
+     - 2.405 ns simulated, 2.404 ns by hand
+     - ``tests/test_stress.py``
 
-The time above BVCEO and the window lengths were not compared with a second
-measurement.
+The base current at the peak VCE and its least value in a window were not
+compared with a second measurement beyond the probe check above.
 
 Per copy
 --------

@@ -139,7 +139,7 @@ def state_lines(vdd, info):
 
 def insert_control(deck_text, control_lines):
     """Deck text with more .control lines placed just before .endc."""
-    head, marker, tail = deck_text.rpartition(".endc")
-    if not marker:
-        raise DeckError("deck has no .endc")
-    return head + control_lines.rstrip("\n") + "\n" + marker + tail
+    try:
+        return spice.insert_control(deck_text, control_lines)
+    except spice.SpiceError as error:
+        raise DeckError(str(error)) from error
