@@ -91,6 +91,29 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 
 `stress.json` in the run folder holds every device and every flagged window. `python -m nodal_slice.stress_report` turns a set of records into the tables of `doc/studies/unshunted_rise.rst`.
 
+## Wire currents
+
+The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.wire_current` gives that current for every device terminal and signal port of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
+
+The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it. A sequential cell or an input that is not unate stops the command with an error, because no sequence for it is written yet.
+
+    build/venv/bin/python -m nodal_slice.wire_current --jobs 3
+
+Cell names limit the run to those cells, and `--jobs` sets how many ngspice runs go at once (default 3, one thread each). The command prints each run as it ends, then the run count and the ngspice CPU time.
+
+| figure | definition |
+|---|---|
+| mean | charge through the terminal in the measured period, both directions counted, divided by the period |
+| peak | largest absolute current in the measured period |
+
+`cells/CELL.currents.toml` holds the worst mean and peak of every terminal over the runs, in mA to four significant figures, under `[mean_ma]` and `[peak_ma]`, and the run that gave each under `[mean_from]` and `[peak_from]`. A terminal is named by device and pin (`XMN2.D`, `XQ1.S`) and a port as `port.Y`. `nodal_slice.wire_current.load(path, cell)` reads the file back and fails on a missing file or table, a terminal of the netlist without an entry, an entry for no terminal, and a value that is not a current. The run folders, with deck, log, `currents.json` and stress record, are kept under `build/wire_current/CELL/`, and the waveforms are deleted once measured.
+
+The runs integrate with Gear's method at steps of at most 1.9 ps and solve with ngspice's own sparse solver. The trapezoidal rule rang from step to step in capacitive branch currents, which the mean counts as charge, and KLU lost the operating point at ss, 3.0 V, 125 C. With a 2 ps limit, some runs stopped with "timestep too small" at the third input edge. In a trial at ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF (not kept as a script), a 1 ps limit moved no mean by more than 0.6 % and no peak above 10 uA by more than 3 %.
+
+The unit tests run that corner once. The mean current of Y is 0.7422 mA, 2.3 % above 2 C VDD f (0.7258 mA), because Y overshoots both rails a little, and within 0.03 % of the load capacitance times the distance that Y travels in the period times the rate.
+
+The run at commit 7e613d6 (`--jobs 3`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 883 s of ngspice CPU time. In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA.
+
 ## Planted faults
 
 Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of the project, with the `[[fault]]` entry of `signoff/nodal-slice.toml` that names the check it must fail. The copy rebuilds only fsinv_x4.
@@ -110,7 +133,7 @@ Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of 
 | path | holds |
 |---|---|
 | `nodal_slice/` | rule table, template, netlist reader, primitives, placer, router, view writers and characteriser |
-| `cells/` | the hand-written netlist of each cell, `cells.toml` (functions and directions) and `supply.toml` (rail sizing figures) |
+| `cells/` | the hand-written netlist of each cell, `cells.toml` (functions and directions), `supply.toml` (rail sizing figures) and `CELL.currents.toml` (terminal currents, written by `nodal_slice.wire_current`) |
 | `benches/` | SPICE benches and load fixtures |
 | `lef/`, `verilog/` | committed views, written by `nodal_slice.build` |
 | `lib/` | committed Liberty, written by `nodal_slice.characterise` |
