@@ -4,11 +4,12 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/nodal-slice.toml
+CASES := signoff/cases.toml
 
 # Run a recipe line and print how long it took
 timed = start=$$(date +%s); $(2); status=$$?; echo "== $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-.PHONY: all views check test extract characterise signoff budget clean
+.PHONY: all cases views check test extract characterise signoff budget clean
 
 all: $(VENV)/ready
 	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
@@ -19,6 +20,10 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
+
+# Router cases, layout and LEF only, for their own sign-off run
+cases: $(VENV)/ready
+	@$(call timed,case layouts,$(PYTHON) -m nodal_slice.build --netlists tests/cases/router --out build/cases --layout-only); exit $$status
 
 # Copy the built views over the committed ones
 # The Liberty goes first, because the Verilog models take their delays from lib/.
@@ -39,10 +44,11 @@ extract: all
 characterise: extract
 	@$(call timed,characterisation,$(PYTHON) -m nodal_slice.characterise $(if $(JOBS),--jobs $(JOBS))); exit $$status
 
-# Sign-off, then the open items whatever the verdict
-signoff: characterise
-	@$(call timed,signoff run,signoff run $(CONFIG)); \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+# Sign-off of the library and of the router cases, then the open items whatever the verdict
+signoff: characterise cases
+	@$(call timed,signoff run,signoff run $(CONFIG)); library=$$status; \
+	$(call timed,cases signoff run,signoff run $(CASES)); \
+	echo "== signoff/pending"; cat signoff/pending; [ $$library -eq 0 ] && [ $$status -eq 0 ]
 
 # Measured run costs and the projection for the planned cells
 budget: $(VENV)/ready

@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 from . import footprint as fp
-from . import layers, netlist, place, route, rules, spice, supply, template
+from . import layers, netlist, place, route, rules, spice, supply, template, wire_current, wires
 from .characterise import liberty, tables
 from .primitives.base import add_rect
 from .views import lef, verilog
@@ -33,10 +33,10 @@ class Slice:
     template: object
 
 
-def evaluate(rules_table, tmpl, cell, space):
+def evaluate(rules_table, tmpl, cell, space, sizing):
     def depth(placement):
         try:
-            placement.routing = route.route(rules_table, tmpl, placement, cell.ports, space)
+            placement.routing = route.route(rules_table, tmpl, placement, cell.ports, space, sizing)
         except route.RouteError as error:
             placement.failure = str(error)
             return None
@@ -44,21 +44,35 @@ def evaluate(rules_table, tmpl, cell, space):
     return depth
 
 
-def synthesise(name, root, rules_table=None, tmpl=None, moves=MOVES, seed=SEED):
-    """Place and route one cell, and its netlist-order baseline."""
+def synthesise(name, root, rules_table=None, tmpl=None, moves=MOVES, seed=SEED, cells=None):
+    """Place and route one cell, and its netlist-order baseline.
+
+    cells is the folder of the cell's netlist (default: the project's cells/);
+    the slice template always comes from the project's supply figures.
+    """
     rules_table = rules_table or rules.default()
     space = fp.space_function(rules_table)
+    figures = supply.load(root / "cells" / "supply.toml")
     if tmpl is None:
-        tmpl = template.build(rules_table, supply.load(root / "cells" / "supply.toml"))
-    cell = netlist.read(root / "cells" / f"{name}.spice", name)
+        tmpl = template.build(rules_table, figures)
+    folder = Path(cells or root / "cells")
+    cell = netlist.read(folder / f"{name}.spice", name)
+    sizing = cell_sizing(cell, folder, root, figures, tmpl)
     place.check_devices(rules_table, tmpl, cell)
-    score = evaluate(rules_table, tmpl, cell, space)
-    best, depth = place.search(rules_table, space, tmpl, cell, score, moves, seed)
-    base = place.baseline(rules_table, space, tmpl, cell, best.fingers)
+    score = evaluate(rules_table, tmpl, cell, space, sizing)
+    best, depth = place.search(rules_table, space, tmpl, cell, score, moves, seed, sizing)
+    base = place.baseline(rules_table, space, tmpl, cell, best.fingers, sizing)
     base_depth = score(base)
     if base_depth is None:
         raise place.PlaceError(f"{name}: the netlist-order baseline could not be routed ({base.failure})")
     return Slice(name, cell, best, best.routing, tmpl.width, depth, base_depth, tmpl)
+
+
+def cell_sizing(cell, folder, root, figures, tmpl):
+    """The cell's wire sizing from its generated current figures and the kit's current limits."""
+    limits = wires.load_limits(root / "cells" / "supply.toml")
+    mean, peak = wire_current.load(folder / f"{cell.name}.currents.toml", cell)
+    return wires.sizing_for(cell, limits, mean, peak, figures, {rail.net for rail in tmpl.rails})
 
 
 def label(top, layer, text, rect):
@@ -146,24 +160,31 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/cells.toml)")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--out", default="build", help="output folder")
+    parser.add_argument("--netlists", default="cells",
+                        help="folder of the netlists and their cells.toml, relative to the root (default: cells)")
+    parser.add_argument("--layout-only", action="store_true",
+                        help="write GDS, LEF and the report only, with no Verilog model (cells with no Liberty)")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)
     out = Path(arguments.out)
-    table = tomllib.loads((root / "cells" / "cells.toml").read_text())
+    folder = root / arguments.netlists
+    table = tomllib.loads((folder / "cells.toml").read_text())
     names = arguments.cells or sorted(table)
 
     # Read the committed Liberty first, so that no model is written without delays
-    try:
-        delays, note = path_delays(root)
-    except (liberty.LibertyError, spice.SpiceError) as error:
-        print(f"build: {error}. The Verilog models take their specify delays from the committed tt Liberty: "
-              "characterise, then run make views.", file=sys.stderr)
-        return 1
+    delays = None
+    if not arguments.layout_only:
+        try:
+            delays, note = path_delays(root)
+        except (liberty.LibertyError, spice.SpiceError) as error:
+            print(f"build: {error}. The Verilog models take their specify delays from the committed tt Liberty: "
+                  "characterise, then run make views.", file=sys.stderr)
+            return 1
 
     missing = []
     for name in names:
         print(f"building {name}", flush=True)
-        result = synthesise(name, root)
+        result = synthesise(name, root, cells=folder)
         gds_path = out / "gds" / f"{name}.gds"
         write_gds(result, gds_path)
         pins = pins_of(result, table[name])
@@ -175,6 +196,8 @@ def main(argv=None):
         print(text, flush=True)
 
         # Verilog model with the Liberty's path delays
+        if delays is None:
+            continue
         try:
             cell_delays = delays(name)
         except liberty.LibertyError as error:

@@ -132,23 +132,74 @@ def finger_options(rules, device):
     return options
 
 
-def make_instance(rules, device, fingers, cache, landing=None):
-    """The primitive of one netlist device at a finger count."""
+def make_instance(rules, device, fingers, cache, landing=None, supplies=(), sizing=None):
+    """The primitive of one netlist device at a finger count.
+
+    A MOS with its drain on a rail and a signal on its source is drawn with
+    the two swapped, so that the rail joins the source strap, which faces the
+    rails. Source and drain of the kit's MOS are interchangeable in LVS.
+    """
     if device.kind == "npn":
         key = ("npn", device.params["Nx"])
         if key not in cache:
             cache[key] = npn.npn13g2(rules, device.params["Nx"])
         nets = {name: device.pins[name] for name in ("C", "B", "E")}
+        if sizing is not None:
+            check_npn(device, cache[key], sizing)
 
         # Turn the collector toward the rails, below the emitter
         return Instance(device.name, "npn", cache[key], nets, flip=True)
     count = fingers[device.name]
     width = snap(device.params["w"] * device.params["m"] / count, rules.grid)
-    key = (device.kind, width, device.params["l"], count, landing)
+
+    # Straps as high as their current needs
+    strap = None
+    if sizing is not None:
+        least = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"]))
+        height = sizing.strap(device.name, least)
+        strap = height if height > least + 1e-9 else None
+    key = (device.kind, width, device.params["l"], count, landing, strap)
     if key not in cache:
-        cache[key] = mos.hv_mos(rules, device.kind, width, device.params["l"], count, landing)
+        cache[key] = mos.hv_mos(rules, device.kind, width, device.params["l"], count, landing, strap)
+    if sizing is not None:
+        check_current(device, cache[key], count, sizing)
     nets = {name: device.pins[name] for name in ("S", "D", "G")}
+
+    # Put a rail on the source strap
+    if nets["D"] in supplies and nets["S"] not in supplies:
+        nets["S"], nets["D"] = nets["D"], nets["S"]
     return Instance(device.name, device.kind, cache[key], nets)
+
+
+def check_current(device, primitive, count, sizing):
+    """Refuse a finger count whose diffusion strips or contacts carry more than their limits.
+
+    A strip between two fingers carries the current of both, so the worst
+    strip takes 2/nf of the terminal's current (all of it at one finger).
+    """
+    limits = sizing.limits
+    current = max(sizing.figure(sizing.mean, f"{device.name}.S"), sizing.figure(sizing.mean, f"{device.name}.D"))
+    strip = current * min(1.0, 2.0 / count)
+    params = primitive.params
+    metal = limits.capacity("Metal1", params["strip_width"])
+    contacts = params["strip_contacts"] * limits.per_cut["Cont"]
+    if strip > min(metal, contacts) + 1e-12:
+        raise PlaceError(f"{device.name}: at {count} fingers one diffusion strip carries {strip:.3f} mA, over its "
+                         f"Metal1 ({metal:.3f} mA) or its {params['strip_contacts']} contacts ({contacts:.3f} mA)")
+    gate = sizing.figure(sizing.mean, f"{device.name}.G")
+    if gate > params["gate_contacts"] * limits.per_cut["Cont"] + 1e-12:
+        raise PlaceError(f"{device.name}: its gate carries {gate:.3f} mA, over its {params['gate_contacts']} contacts")
+
+
+def check_npn(device, primitive, sizing):
+    """Refuse an npn13G2 whose terminal metal carries more than its limit, taken at its narrow side."""
+    for terminal, rects in primitive.terminals.items():
+        current = sizing.figure(sizing.mean, f"{device.name}.{terminal}")
+        for rect in rects:
+            limit = sizing.limits.capacity(rect.layer, min(rect.width, rect.height))
+            if current > limit + 1e-12:
+                raise PlaceError(f"{device.name}: terminal {terminal} carries {current:.3f} mA, over the "
+                                 f"{limit:.3f} mA of its {rect.layer}")
 
 
 def member_boxes(rules, instance):
@@ -298,9 +349,10 @@ def split_group(rules, space, template, cell, family, members, cache):
     return groups
 
 
-def sequence_for(rules, template, cell, mode, order, fingers, cache):
+def sequence_for(rules, template, cell, mode, order, fingers, cache, sizing=None):
     """Groups of instances for one mode and order."""
-    instances = {device.name: make_instance(rules, device, fingers, cache, template.landing)
+    supplies = {rail.net for rail in template.rails}
+    instances = {device.name: make_instance(rules, device, fingers, cache, template.landing, supplies, sizing)
                  for device in cell.devices}
     if mode == "baseline":
         return [(FAMILY[instances[name].kind], [instances[name]]) for name in order]
@@ -310,8 +362,8 @@ def sequence_for(rules, template, cell, mode, order, fingers, cache):
     return [(family, families[family]) for family in ("N", "P") if families[family]]
 
 
-def place(rules, space, template, cell, mode, order, fingers, cache):
-    sequence = sequence_for(rules, template, cell, mode, order, fingers, cache)
+def place(rules, space, template, cell, mode, order, fingers, cache, sizing=None):
+    sequence = sequence_for(rules, template, cell, mode, order, fingers, cache, sizing)
     bands = pack(rules, space, template, cell, sequence, cache)
     return Placement(cell, mode, bands, dict(fingers), list(order))
 
@@ -347,7 +399,7 @@ def initial_fingers(rules, cell):
     return fingers
 
 
-def search(rules, space, template, cell, evaluate, moves, seed):
+def search(rules, space, template, cell, evaluate, moves, seed, sizing=None):
     """Improve finger counts and order by random moves, keeping any that does not deepen the slice.
 
     evaluate(placement) returns the depth, or None where the placement cannot
@@ -367,7 +419,7 @@ def search(rules, space, template, cell, evaluate, moves, seed):
 
     def attempt(fingers, order):
         try:
-            placement = place(rules, space, template, cell, "synthesised", order, fingers, cache)
+            placement = place(rules, space, template, cell, "synthesised", order, fingers, cache, sizing)
         except PlaceError as error:
             failures.append(str(error))
             return None, None
@@ -397,7 +449,7 @@ def search(rules, space, template, cell, evaluate, moves, seed):
     return best, best_depth
 
 
-def baseline(rules, space, template, cell, fingers):
+def baseline(rules, space, template, cell, fingers, sizing=None):
     """The same devices and finger counts in netlist order, each its own group."""
     order = [device.name for device in cell.devices]
-    return place(rules, space, template, cell, "baseline", order, fingers, {})
+    return place(rules, space, template, cell, "baseline", order, fingers, {}, sizing)

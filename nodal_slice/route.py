@@ -22,6 +22,7 @@ class Channel:
     index: int
     y0: float = 0.0
     tracks: list = field(default_factory=list)
+    widths: list = field(default_factory=list)
     height: float = 0.0
 
 
@@ -33,6 +34,8 @@ class Trunk:
     channel: int = 0
     track: int = 0
     columns: list = field(default_factory=list)
+    width: float = 0.0
+    current: float = 0.0
 
 
 @dataclass
@@ -60,11 +63,15 @@ class Geometry:
         self.branch_width = template.branch_width
         self.track_pitch = template.track_pitch
         self.m1_space = max(rules["M1.b"], rules["M1.e"])
+        self.m1_narrow_space = rules["M1.b"]
+        self.m1_wide = rules["M1.e_w"]
+        self.m2_wide = rules["Mn.e_w"]
         self.m2_space = rules["Mn.b"]
         self.m2_wide_space = max(rules["Mn.b"], rules["Mn.e"])
         self.m2_area = rules["Mn.d"]
         self.m1_area = rules["M1.d"]
         self.end = snap(self.half + self.m2_end)
+        self.cut_space = {"Via1": rules["V1.b"], "Via2": rules["Vn.b"]}
 
     def cut(self, layer, x, y):
         size = self.via if layer == "Via1" else self.via2
@@ -100,12 +107,13 @@ class Geometry:
 
 
 class Columns:
-    """Metal2 use of each router column, as y intervals with their nets."""
+    """Metal2 use of each router column, as y intervals with their nets, and the cuts placed."""
 
     def __init__(self, xs, geometry):
         self.xs = xs
         self.geometry = geometry
         self.used = {index: [] for index in range(len(xs))}
+        self.cuts = []
 
     def near(self, rect, space):
         """Columns whose branch would come within space of a Metal2 rect in x."""
@@ -119,8 +127,26 @@ class Columns:
         for index in self.near(rect, space):
             self.used[index].append((rect.y0, rect.y1, net))
 
-    def fits(self, rect, net):
+    def fits(self, rect, net, cuts=()):
+        if not all(self.cut_clear(cut) for cut in cuts):
+            return False
         return all(self.free(index, rect.y0, rect.y1, net) for index in self.near(rect, self.geometry.m2_space))
+
+    def cut_clear(self, cut):
+        """True where a cut keeps the via spacing to every cut placed, of any net, or lands on one.
+
+        Metal2 of one net may overlap, so the columns alone would let two of
+        its cuts come closer than V1.b in one column.
+        """
+        space = self.geometry.cut_space[cut.layer]
+        for other in self.cuts:
+            if other.layer != cut.layer or other == cut:
+                continue
+            dx = max(other.x0 - cut.x1, cut.x0 - other.x1, 0.0)
+            dy = max(other.y0 - cut.y1, cut.y0 - other.y1, 0.0)
+            if math.hypot(dx, dy) < space - 1e-9:
+                return False
+        return True
 
     def free(self, index, y0, y1, net):
         space = self.geometry.m2_space
@@ -177,11 +203,26 @@ def stack(rules, template, placement, channels, geometry, space):
         lower = boxes
         channel = channels[index]
         metal_top = boxes["Metal1"].y1
-        count = len(channel.tracks)
         channel.y0 = snap(metal_top + geometry.m1_space)
-        channel.tracks = [snap(channel.y0 + geometry.trunk_width / 2 + k * geometry.track_pitch) for k in range(count)]
-        channel.height = snap(count * geometry.track_pitch - rules["M1.b"]) if count else 0.0
-        previous_top = snap(channel.y0 + channel.height) if count else metal_top
+        place_tracks(channel, geometry)
+        previous_top = snap(channel.y0 + channel.height) if channel.tracks else metal_top
+
+
+def place_tracks(channel, geometry):
+    """Track centres from the channel's bottom, each as wide as its widest trunk.
+
+    Two narrow trunks keep M1.b; a trunk wider than M1.e_w keeps M1.e.
+    """
+    y = channel.y0
+    tracks = []
+    for index, width in enumerate(channel.widths):
+        if index:
+            wide = max(width, channel.widths[index - 1]) > geometry.m1_wide + 1e-9
+            y = snap(y + (geometry.m1_space if wide else geometry.m1_narrow_space))
+        tracks.append(snap(y + width / 2))
+        y = snap(y + width)
+    channel.tracks = tracks
+    channel.height = snap(y - channel.y0) if tracks else 0.0
 
 
 def faces_down(instance, terminal):
@@ -216,32 +257,40 @@ def entries_by_channel(placement, supplies):
     return signal, supply
 
 
-def make_trunks(net, entries):
-    """A trunk in every channel that a net's terminals reach, all spanning the net."""
+def make_trunks(net, entries, current):
+    """A trunk in every channel that a net's terminals reach, all spanning the net and sized for current."""
     low = min(rect.x0 for _, _, rects, _ in entries for rect in rects)
     high = max(rect.x1 for _, _, rects, _ in entries for rect in rects)
     trunks = []
     for channel in sorted({entry[3] for entry in entries}):
         trunk = Trunk(net, low, high)
         trunk.channel = channel
+        trunk.current = current
         trunks.append(trunk)
     return trunks
 
 
-def route(rules, template, placement, ports, space):
+def route(rules, template, placement, ports, space, sizing):
     """Stack the bands, route every net, and return the routing with the slice depth.
 
     Each band has a channel above it. A signal net gets a trunk in every
     channel its terminals reach, joined by risers. Supply terminals of the
     lowest band join their rail directly; the others join a supply trunk
-    that rises to the rail.
+    that rises to the rail. sizing gives the mean current of every terminal,
+    port and rail, from which each trunk's width and each connection's
+    count of parallel columns and cuts follow.
     """
     geometry = Geometry(rules, template)
+    limits = sizing.limits
     supplies = {rail.net for rail in template.rails}
     signal, _ = terminals_of(placement, supplies)
     for port in ports:
         if port not in signal and port not in supplies:
             raise RouteError(f"port {port} joins no device")
+    instances = {instance.name: instance for instance in placement.instances()}
+
+    def current(entry):
+        return sizing.terminal(instances[entry[0]], entry[1])
 
     # Trunks of signal nets and of lifted supply terminals
     signal, supply = entries_by_channel(placement, supplies)
@@ -252,20 +301,25 @@ def route(rules, template, placement, ports, space):
             raise RouteError(f"net {net} has a single terminal and is no port")
         if any(entry[3] < 0 for entry in entries):
             raise RouteError(f"net {net} has a terminal that faces the rails")
-        trunks.extend(make_trunks(net, entries))
+        external = sizing.port(net) if net in ports else 0.0
+        trunks.extend(make_trunks(net, entries, (sum(current(e) for e in entries) + external) / 2))
     def direct(entry):
         return entry[3] < 0 or entry[3] == 0 and placement_band(placement, entry[0]) == 0
 
     lifted = {net: [e for e in entries if not direct(e)] for net, entries in supply.items()}
     lifted = {net: entries for net, entries in lifted.items() if entries}
     for net in sorted(lifted):
-        trunks.extend(make_trunks(net, lifted[net]))
+        trunks.extend(make_trunks(net, lifted[net], sum(current(e) for e in lifted[net])))
 
-    # Tracks of each channel, then the bands in y
+    # Widths from current, then tracks of each channel and the bands in y
+    for trunk in trunks:
+        trunk.width = limits.width("Metal1", trunk.current, geometry.trunk_width, grid=2 * rules.grid)
     channels = [Channel(index) for index in range(len(placement.bands))]
     for channel in channels:
         members = [t for t in trunks if t.channel == channel.index]
-        channel.tracks = [None] * assign_tracks(members, geometry.m1_space + 2 * geometry.end)
+        channel.widths = [0.0] * assign_tracks(members, geometry.m1_space + 2 * geometry.end)
+        for trunk in members:
+            channel.widths[trunk.track] = max(channel.widths[trunk.track], trunk.width)
     stack(rules, template, placement, channels, geometry, space)
 
     # Absolute terminals and Metal2 already drawn by devices
@@ -281,6 +335,9 @@ def route(rules, template, placement, ports, space):
     def track_of(trunk):
         return channels[trunk.channel].tracks[trunk.track]
 
+    def via1_count(amount):
+        return limits.cuts("Via1", amount)
+
     # Every connection, most constrained first
     depth = depth_for(rules, template, placement, [], channels, geometry)
     requests = []
@@ -289,7 +346,9 @@ def route(rules, template, placement, ports, space):
         for entry in supply[net]:
             instance_name, terminal, rects, channel = entry
             if direct(entry):
-                requests.append(supply_request(geometry, columns, net, rail, rects, f"{instance_name}.{terminal}"))
+                stacks = max(via1_count(current(entry)), limits.cuts("Via2", current(entry)))
+                requests.append(supply_request(geometry, columns, net, rail, rects, f"{instance_name}.{terminal}",
+                                               stacks))
     routed = dict(signal)
     for net, entries in supply.items():
         kept = [e for e in entries if not direct(e)]
@@ -298,31 +357,36 @@ def route(rules, template, placement, ports, space):
     for net in sorted(routed):
         own = sorted((t for t in trunks if t.net == net), key=lambda t: t.channel)
         by_channel = {t.channel: t for t in own}
-        for instance_name, terminal, rects, channel in routed[net]:
+        for entry in routed[net]:
+            instance_name, terminal, rects, channel = entry
             trunk = by_channel[channel]
             requests.append(branch_request(geometry, columns, trunk, rects, track_of(trunk),
-                                           f"{instance_name}.{terminal}"))
+                                           f"{instance_name}.{terminal}", via1_count(current(entry))))
         for lower, upper in zip(own, own[1:]):
-            requests.append(riser_request(geometry, columns, lower, upper, channels))
+            requests.append(riser_request(geometry, columns, lower, upper, channels,
+                                          via1_count(min(lower.current, upper.current))))
         if net in supplies and own:
-            requests.append(rail_riser_request(geometry, columns, own[0], track_of(own[0]), template.rail(net)))
+            trunk = own[0]
+            count = max(via1_count(trunk.current), limits.cuts("Via2", trunk.current))
+            requests.append(rail_riser_request(geometry, columns, trunk, track_of(trunk), template.rail(net), count))
         if net in ports and net not in supplies:
-            requests.append(pin_request(geometry, columns, own[-1], track_of(own[-1]), depth, template))
+            requests.append(pin_request(geometry, columns, own[-1], track_of(own[-1]), depth, template,
+                                        via1_count(sizing.port(net))))
     pins = {}
     for request in sorted(requests, key=lambda r: (len(r.options), r.label)):
-        taken = request.fill(columns, shapes)
+        taken, wires = request.fill(columns, shapes)
         for trunk in request.trunks:
             trunk.columns.extend(taken)
         if request.pin:
-            x = columns.xs[taken[0]]
-            half = snap(geometry.branch_width / 2)
-            pins[request.net] = Rect("Metal2", snap(x - half), snap(depth - template.pin_length), snap(x + half), depth)
+            wire = wires[0]
+            pins[request.net] = Rect("Metal2", wire.x0, snap(depth - template.pin_length), wire.x1, depth)
 
-    # Enough Via2 on each rail for the slice's current
+    # Enough Via2 on each rail for the slice's own current
     for net in sorted(supplies):
         count = sum(1 for shape in shapes if shape.net == net and shape.rect.layer == "Via2")
-        if count < template.rail_vias:
-            raise RouteError(f"{net}: {count} Via2 on the rail, fewer than the {template.rail_vias} its current needs")
+        needed = sizing.rail_vias(net)
+        if count < needed:
+            raise RouteError(f"{net}: {count} Via2 on the rail, fewer than the {needed} its current needs")
 
     # Trunks across their columns
     for trunk in trunks:
@@ -332,10 +396,10 @@ def route(rules, template, placement, ports, space):
         xs = [columns.xs[c] for c in trunk.columns]
         low = snap(min(xs) - geometry.half - geometry.m1_end)
         high = snap(max(xs) + geometry.half + geometry.m1_end)
-        least = rules.snap_up(geometry.m1_area / geometry.trunk_width)
+        least = rules.snap_up(geometry.m1_area / trunk.width)
         if high - low < least:
             high = snap(low + least)
-        half = snap(geometry.trunk_width / 2)
+        half = snap(trunk.width / 2)
         shapes.append(Shape(trunk.net, Rect("Metal1", low, snap(track_y - half), high, snap(track_y + half))))
     return Routing(shapes, pins, trunks, channels, depth)
 
@@ -349,7 +413,12 @@ def placement_band(placement, name):
 
 @dataclass
 class Request:
-    """One connection to make: the columns it may use, each with its Metal2 and cuts."""
+    """One connection to make: the columns it may use, each with its Metal2 and cuts.
+
+    Each option is (columns, wire, cuts); an option takes one column, or
+    several side by side under one wide wire. wanted options are taken where
+    free, and at least at_least of them, each in parallel with the others.
+    """
 
     net: str
     label: str
@@ -360,27 +429,33 @@ class Request:
     at_least: int = 1
 
     def fill(self, columns, shapes):
-        taken = []
-        for index, wire, cuts in self.options:
-            if not columns.fits(wire, self.net):
+        taken, wires = [], []
+        for indices, wire, cuts in self.options:
+            if any(index in taken for index in indices) or not columns.fits(wire, self.net, cuts):
                 continue
-            columns.block(wire, self.net, wide=False)
+            columns.block(wire, self.net, wide=wire.width > columns.geometry.m2_wide + 1e-9)
+            columns.cuts.extend(cuts)
             shapes.append(Shape(self.net, wire))
             shapes.extend(Shape(self.net, cut) for cut in cuts)
-            taken.append(index)
-            if len(taken) == self.wanted:
+            taken.extend(indices)
+            wires.append(wire)
+            if len(wires) == self.wanted:
                 break
-        if len(taken) < self.at_least:
-            raise RouteError(f"{self.label} (net {self.net}): no free column")
-        return taken
+        if len(wires) < self.at_least:
+            found = f"{len(wires)} of the {self.at_least} columns its current needs" if wires else "no free column"
+            raise RouteError(f"{self.label} (net {self.net}): {found}")
+        return taken, wires
 
 
 # Risers from each supply trunk down to its rail
 SUPPLY_CONNECTIONS = 2
 
 
-def supply_request(geometry, columns, net, rail, rects, label):
-    """Join a supply strap to its rail: stacked vias over the rail, else a branch."""
+def supply_request(geometry, columns, net, rail, rects, label, stacks=1):
+    """Join a supply strap to its rail: stacked vias over the rail, else a branch, in every free column.
+
+    stacks is the least count of columns, each with one Via1 and one Via2, that the strap's current needs.
+    """
     low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
     high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
     options = []
@@ -397,12 +472,12 @@ def supply_request(geometry, columns, net, rail, rects, label):
                 wire = geometry.pad(x, strap_y)
             else:
                 wire = geometry.branch(x, strap_y, rail_y)
-            options.append((index, wire, [geometry.cut("Via1", x, strap_y), geometry.cut("Via2", x, rail_y)]))
-    return Request(net, label, options, wanted=len(options) or 1, at_least=1)
+            options.append(((index,), wire, [geometry.cut("Via1", x, strap_y), geometry.cut("Via2", x, rail_y)]))
+    return Request(net, label, options, wanted=len(options) or 1, at_least=stacks)
 
 
-def branch_request(geometry, columns, trunk, rects, track_y, label):
-    """A Metal2 branch from a terminal to its trunk, nearest the trunk's middle first."""
+def branch_request(geometry, columns, trunk, rects, track_y, label, count=1):
+    """count Metal2 branches in parallel from a terminal to its trunk, nearest the trunk's middle first."""
     middle = (trunk.x0 + trunk.x1) / 2
     options = []
     for rect in rects:
@@ -415,7 +490,7 @@ def branch_request(geometry, columns, trunk, rects, track_y, label):
                     wire = Rect("Metal2", snap(x - half), rect.y0, snap(x + half), snap(track_y + geometry.end))
                 else:
                     wire = Rect("Metal2", snap(x - half), snap(track_y - geometry.end), snap(x + half), rect.y1)
-                options.append((index, wire, [geometry.cut("Via1", x, track_y)]))
+                options.append(((index,), wire, [geometry.cut("Via1", x, track_y)]))
             continue
         span = geometry.landing_range(rect)
         if span is None:
@@ -424,12 +499,12 @@ def branch_request(geometry, columns, trunk, rects, track_y, label):
         for index in columns.within(low, high):
             x = columns.xs[index]
             wire = geometry.branch(x, y, track_y)
-            options.append((index, wire, [geometry.cut("Via1", x, y), geometry.cut("Via1", x, track_y)]))
-    options.sort(key=lambda option: (abs(columns.xs[option[0]] - middle), option[0]))
-    return Request(trunk.net, label, options, trunks=[trunk])
+            options.append(((index,), wire, [geometry.cut("Via1", x, y), geometry.cut("Via1", x, track_y)]))
+    options.sort(key=lambda option: (abs(columns.xs[option[0][0]] - middle), option[0]))
+    return Request(trunk.net, label, options, wanted=count, trunks=[trunk], at_least=count)
 
 
-def rail_riser_request(geometry, columns, trunk, track_y, rail):
+def rail_riser_request(geometry, columns, trunk, track_y, rail, count=1):
     """Metal2 from a supply trunk down to its rail, ending in Via2."""
     low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
     high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
@@ -438,12 +513,13 @@ def rail_riser_request(geometry, columns, trunk, track_y, rail):
     options = []
     for index in sorted(columns.within(trunk.x0, trunk.x1), key=lambda i: (abs(columns.xs[i] - middle), i)):
         x = columns.xs[index]
-        options.append((index, geometry.branch(x, rail_y, track_y),
+        options.append(((index,), geometry.branch(x, rail_y, track_y),
                         [geometry.cut("Via2", x, rail_y), geometry.cut("Via1", x, track_y)]))
-    return Request(trunk.net, f"riser {trunk.net} to its rail", options, wanted=SUPPLY_CONNECTIONS, trunks=[trunk])
+    return Request(trunk.net, f"riser {trunk.net} to its rail", options, wanted=max(SUPPLY_CONNECTIONS, count),
+                   trunks=[trunk], at_least=count)
 
 
-def riser_request(geometry, columns, lower, upper, channels):
+def riser_request(geometry, columns, lower, upper, channels, count=1):
     """Metal2 joining a net's trunks in two channels, across the band between them."""
     low_y = channels[lower.channel].tracks[lower.track]
     high_y = channels[upper.channel].tracks[upper.track]
@@ -452,20 +528,29 @@ def riser_request(geometry, columns, lower, upper, channels):
     for index in sorted(columns.within(max(lower.x0, upper.x0), min(lower.x1, upper.x1)),
                         key=lambda i: (abs(columns.xs[i] - middle), i)):
         x = columns.xs[index]
-        options.append((index, geometry.branch(x, low_y, high_y),
+        options.append(((index,), geometry.branch(x, low_y, high_y),
                         [geometry.cut("Via1", x, low_y), geometry.cut("Via1", x, high_y)]))
-    return Request(lower.net, f"riser {lower.net} {lower.channel}-{upper.channel}", options, trunks=[lower, upper])
+    return Request(lower.net, f"riser {lower.net} {lower.channel}-{upper.channel}", options, wanted=count,
+                   trunks=[lower, upper], at_least=count)
 
 
-def pin_request(geometry, columns, trunk, track_y, depth, template):
-    """A Metal2 pin at the core-side edge, joined down to its trunk."""
-    middle = (trunk.x0 + trunk.x1) / 2
+def pin_request(geometry, columns, trunk, track_y, depth, template, count=1):
+    """A Metal2 pin at the core-side edge, joined down to its trunk by count cuts under one wire.
+
+    The pin is one shape, so that a block router's wire to it meets every cut.
+    """
     half = snap(geometry.branch_width / 2)
+    span = columns.within(trunk.x0, trunk.x1)
     options = []
-    for index in sorted(columns.within(trunk.x0, trunk.x1), key=lambda i: (abs(columns.xs[i] - middle), i)):
-        x = columns.xs[index]
-        wire = Rect("Metal2", snap(x - half), snap(track_y - geometry.end), snap(x + half), depth)
-        options.append((index, wire, [geometry.cut("Via1", x, track_y)]))
+    for start in range(len(span) - count + 1):
+        indices = tuple(span[start:start + count])
+        if indices[-1] - indices[0] != count - 1:
+            continue
+        xs = [columns.xs[index] for index in indices]
+        wire = Rect("Metal2", snap(xs[0] - half), snap(track_y - geometry.end), snap(xs[-1] + half), depth)
+        options.append((indices, wire, [geometry.cut("Via1", x, track_y) for x in xs]))
+    middle = (trunk.x0 + trunk.x1) / 2
+    options.sort(key=lambda option: (abs((option[1].x0 + option[1].x1) / 2 - middle), option[0]))
     return Request(trunk.net, f"port {trunk.net}", options, trunks=[trunk], pin=True)
 
 
@@ -474,7 +559,7 @@ def depth_for(rules, template, placement, shapes, channels, geometry):
     top = 0.0
     for channel in channels:
         if channel.tracks:
-            top = max(top, channel.tracks[-1] + geometry.trunk_width / 2 + template.core_keep["Metal1"])
+            top = max(top, channel.tracks[-1] + channel.widths[-1] / 2 + template.core_keep["Metal1"])
     for instance in placement.instances():
         for layer, box in instance.boxes().items():
             top = max(top, box.y1 + template.core_keep.get(layer, 0.0))

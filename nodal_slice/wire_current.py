@@ -76,6 +76,7 @@ class Terminal:
     current: str
     private: str = ""
     net: str = ""
+    into: float = 1.0
 
 
 @dataclass
@@ -113,10 +114,14 @@ def signal_ports(cell):
     return [port for port in cell.ports if port not in RAILS]
 
 
+def rail_ports(cell):
+    return [port for port in cell.ports if port in RAILS]
+
+
 def terminal_keys(cell):
-    """Every device terminal and signal port of a cell, as the currents file names them."""
+    """Every device terminal, signal port and rail of a cell, as the currents file names them."""
     keys = [f"{device.name}.{pin}" for device in cell.devices for pin in device.pins]
-    keys += [f"port.{port}" for port in signal_ports(cell)]
+    keys += [f"port.{port}" for port in signal_ports(cell) + rail_ports(cell)]
     return keys
 
 
@@ -157,7 +162,7 @@ def instrument(text, cell):
                 raise CurrentError(f"netlist line {number}: garbled stress probe '{line}'")
             plus, minus = words[1:3]
             private, net = (minus, plus) if minus.lower().startswith("stress_") else (plus, minus)
-            probes[private] = (words[0].lower(), net)
+            probes[private] = (words[0].lower(), net, 1.0 if private == minus else -1.0)
 
     # Rewrite each device line behind its terminal sources
     devices = {device.name.lower(): device for device in cell.devices}
@@ -186,8 +191,8 @@ def instrument(text, cell):
         for pin, node in zip(pins, nodes):
             key = f"{device.name}.{pin}"
             if node in probes:
-                source, net = probes.pop(node)
-                terminals.append(Terminal(key, f"i(v.{INSTANCE}.{source})", node.lower(), net))
+                source, net, into = probes.pop(node)
+                terminals.append(Terminal(key, f"i(v.{INSTANCE}.{source})", node.lower(), net, into))
                 renamed.append(node)
                 continue
             private = private_node(device.name, pin)
@@ -394,16 +399,23 @@ def measure(path, probed, cell, info):
     check_leads(columns, probed, cell, info)
     time = columns["time"]
     (first, second), (start, stop) = periods()
+    currents = {terminal.key: columns[terminal.current] for terminal in probed.terminals}
+
+    # Sum each rail's current into its devices, sample by sample
+    for rail in rail_ports(cell):
+        members = [terminal for terminal in probed.terminals if terminal.private and terminal.net == rail]
+        if not members:
+            raise CurrentError(f"rail {rail} joins no device terminal")
+        currents[f"port.{rail}"] = sum(terminal.into * columns[terminal.current] for terminal in members)
     found, unsettled = {}, []
-    for terminal in probed.terminals:
-        current = columns[terminal.current]
+    for key, current in currents.items():
         previous, _ = mean_and_peak(time, current, first, second)
         mean, peak = mean_and_peak(time, current, start, stop)
         try:
-            check_settled(terminal.key, previous, mean)
+            check_settled(key, previous, mean)
         except CurrentError as error:
             unsettled.append(str(error))
-        found[terminal.key] = {"mean": mean, "peak": peak, "previous": previous}
+        found[key] = {"mean": mean, "peak": peak, "previous": previous}
     if unsettled:
         raise CurrentError("not settled: " + "; ".join(unsettled[:3])
                            + (f" and {len(unsettled) - 3} more" if len(unsettled) > 3 else ""))
@@ -534,7 +546,7 @@ def commit(root=ROOT):
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                               text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!cells/*.currents.toml"],
+        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!*.currents.toml"],
                                  cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise CurrentError(f"the commit cannot be named ({error})") from error
@@ -558,9 +570,9 @@ def wait_all(pool, calls, describe):
     return results
 
 
-def run_cell(name, info, pool, root, out):
+def run_cell(name, info, pool, folder, out):
     """Every run of one cell; returns the runs' figures and the count of stress reference runs."""
-    path = Path(root) / "cells" / f"{name}.spice"
+    path = Path(folder) / f"{name}.spice"
     try:
         cell = netlist.read(path, name)
     except netlist.NetlistError as error:
@@ -592,11 +604,11 @@ def run_cell(name, info, pool, root, out):
     return cell, runs, currents, len(settings)
 
 
-def header(cell, runs, arcs_count, references, start):
+def header(cell, runs, arcs_count, references, start, folder="cells"):
     """Comment lines naming what was run."""
     supplies = ", ".join(f"{vdd:.1f}" for vdd in SUPPLIES[:-1]) + f" and {SUPPLIES[-1]:.1f}"
     temperatures = ", ".join(f"{temp:g}" for temp in TEMPERATURES[:-1]) + f" and {TEMPERATURES[-1]:g}"
-    lines = [f"Terminal currents of {cell.name} from ngspice on the schematic netlist cells/{cell.name}.spice,",
+    lines = [f"Terminal currents of {cell.name} from ngspice on the schematic netlist {folder}/{cell.name}.spice,",
              f"{len(runs)} runs at commit {start}.",
              f"Corners {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, each at {supplies} V and {temperatures} C, loads "
              f"{' and '.join(f'{load:g}' for load in LOADS)} pF,",
@@ -621,15 +633,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each (default: 3)")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--out", default="build", help="build folder, relative to the root")
+    parser.add_argument("--netlists", default="cells",
+                        help="folder of the netlists and their cells.toml, relative to the root (default: cells); "
+                             "each currents file is written beside its netlist")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     root = Path(arguments.root)
-    table = tomllib.loads((root / "cells" / "cells.toml").read_text())
+    folder = root / arguments.netlists
+    table = tomllib.loads((folder / "cells.toml").read_text())
     names = arguments.cells or sorted(table)
     unknown = [name for name in names if name not in table]
     if unknown:
-        parser.error(f"not in cells/cells.toml: {', '.join(unknown)}")
+        parser.error(f"not in {arguments.netlists}/cells.toml: {', '.join(unknown)}")
 
     start = cpu_seconds()
     total = 0
@@ -637,12 +653,13 @@ def main(argv=None):
         origin = commit(root)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             for name in names:
-                cell, runs, currents, references = run_cell(name, table[name], pool, root, root / arguments.out)
+                cell, runs, currents, references = run_cell(name, table[name], pool, folder, root / arguments.out)
                 arcs_count = len({run.arc for run in runs})
                 keys = terminal_keys(cell)
                 mean, peak = worst(currents, keys, with_arc=arcs_count > 1)
-                path = root / "cells" / f"{name}.currents.toml"
-                write(path, keys, mean, peak, len(runs), header(cell, runs, arcs_count, references, origin))
+                path = folder / f"{name}.currents.toml"
+                write(path, keys, mean, peak, len(runs),
+                      header(cell, runs, arcs_count, references, origin, arguments.netlists))
                 load(path, cell)
                 print(f"{name}: wrote {path}", flush=True)
                 total += len(runs) + references

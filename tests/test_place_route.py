@@ -21,11 +21,8 @@ def setup():
 @pytest.fixture(scope="module")
 def two_band(setup, tmp_path_factory):
     table, tmpl = setup
-    root = tmp_path_factory.mktemp("root")
-    (root / "cells").mkdir()
-    (root / "cells" / "two_band.spice").write_text((CASES / "two_band.spice").read_text())
     print("synthesising two_band")
-    return build.synthesise("two_band", root, table, tmpl, moves=20)
+    return build.synthesise("two_band", ROOT, table, tmpl, moves=20, cells=CASES / "router")
 
 
 # Devices the slice cannot hold
@@ -91,6 +88,8 @@ def test_two_bands_route_and_beat_the_baseline(two_band):
 def test_vias_on_neighbouring_tracks_keep_their_spacing(two_band, setup):
     table, tmpl = setup
     cuts = [s for s in two_band.routing.shapes if s.rect.layer == "Via1"]
+    steps = {round(upper - lower, 6) for channel in two_band.routing.channels
+             for lower, upper in zip(channel.tracks, channel.tracks[1:])}
     neighbours = 0
     for first in cuts:
         for second in cuts:
@@ -98,7 +97,7 @@ def test_vias_on_neighbouring_tracks_keep_their_spacing(two_band, setup):
                 continue
             dy = abs((first.rect.y0 + first.rect.y1) / 2 - (second.rect.y0 + second.rect.y1) / 2)
             dx = abs((first.rect.x0 + first.rect.x1) / 2 - (second.rect.x0 + second.rect.x1) / 2)
-            if dy == pytest.approx(tmpl.track_pitch) and dx <= tmpl.column_pitch + 1e-9:
+            if round(dy, 6) in steps and dx <= tmpl.column_pitch + 1e-9:
                 neighbours += 1
     print("via pairs on neighbouring tracks:", neighbours)
     assert neighbours > 0
@@ -117,7 +116,7 @@ def test_closest_sees_a_pair_just_inside_the_limit():
 # Latch-up reach of the tie strips
 def test_tie_reach_just_short_fails(setup):
     table, tmpl = setup
-    cell = netlist.read(CASES / "two_band.spice")
+    cell = netlist.read(CASES / "router" / "two_band.spice")
     fingers = place.initial_fingers(table, cell)
     order = [device.name for device in cell.devices]
     space = __import__("nodal_slice.footprint", fromlist=["x"]).space_function(table)

@@ -257,8 +257,13 @@ def test_worst_without_a_terminal_fails():
 def test_every_terminal_behind_its_own_source():
     print("instrumenting fsinv_x4 on top of its stress probes")
     cell, _, probed = probed_fsinv()
-    keys = [terminal.key for terminal in probed.terminals]
-    assert sorted(keys) == sorted(wc.terminal_keys(cell)) and len(keys) == len(set(keys)) == 50
+    keys = [terminal.key for terminal in probed.terminals] + [f"port.{rail}" for rail in wc.rail_ports(cell)]
+    assert sorted(keys) == sorted(wc.terminal_keys(cell)) and len(keys) == len(set(keys)) == 52
+
+    # The emitter probe points out of the device, every other into it
+    into = {terminal.key: terminal.into for terminal in probed.terminals}
+    assert into["XQ1.E"] == -1.0 and into["XQ1.C"] == 1.0 and into["XQ1.B"] == 1.0
+    assert into["XMN2.S"] == 1.0 and into["XMP1.S"] == 1.0
     lines = [line.split() for line in probed.text.splitlines() if line.strip() and not line.startswith("*")]
     sources = [words for words in lines if words[0].lower().startswith("v")]
     names = [words[0].lower() for words in sources]

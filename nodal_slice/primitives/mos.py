@@ -76,7 +76,7 @@ def on_grid(rules, value):
     return abs(snap(value, rules.grid) - value) < 1e-9
 
 
-def hv_mos(rules, kind, w, l=None, nf=1, landing=None):
+def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None):
     """An sg13_hv_nmos or sg13_hv_pmos of nf fingers, each w wide and l long.
 
     Sources sit on the even diffusion strips counted from the left, drains on
@@ -86,7 +86,8 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None):
     x, on which a Via1 lands with its Metal1 endcap along x. params also
     carries the Activ rect ("activ") and the gate-over-Activ rects ("gates")
     for the group's wells and implants. landing is the least length of every
-    terminal strap, so that a router column always lands on it.
+    terminal strap, so that a router column always lands on it. strap_least
+    is the least height of the source and drain straps, for their current.
     """
     # Check the parameters
     if kind not in MODELS:
@@ -125,7 +126,7 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None):
     strip_overhang = -column.upper.x0
 
     # Size the straps for one Via1 along x
-    strap_height = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"]))
+    strap_height = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"], strap_least or 0.0))
     strap_length = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c1"], landing or 0.0))
 
     # Space the diffusion strips
@@ -205,6 +206,8 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None):
     name = f"hv_{kind}_w{label(w)}_l{label(l)}_nf{nf}"
     if landing:
         name += f"_a{label(strap_length)}"
+    if strap_least:
+        name += f"_s{label(strap_height)}"
     cell = gdstk.Cell(name)
     vias.draw(cell, rects)
     return Primitive(
@@ -225,6 +228,9 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None):
             "model": MODELS[kind],
             "activ": [rects[0]],
             "gates": [g.moved(dx, dy) for g in gates],
+            "strip_width": strip_width,
+            "strip_contacts": count,
+            "gate_contacts": len(pad.cuts),
         },
     )
 

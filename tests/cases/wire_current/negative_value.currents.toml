@@ -14,6 +14,8 @@ netlist = "schematic"
 "XQ1.E" = 0.1000
 "XQ1.S" = 2.000e-05
 "port.A" = 0.05000
+"port.IOVDD" = 0.4000
+"port.IOVSS" = 0.4000
 "port.Y" = 0.4000
 
 [peak_ma]
@@ -26,6 +28,8 @@ netlist = "schematic"
 "XQ1.E" = 4.000
 "XQ1.S" = 0.01000
 "port.A" = 8.000
+"port.IOVDD" = 12.00
+"port.IOVSS" = 12.00
 "port.Y" = 12.00
 
 [mean_from]
@@ -38,6 +42,8 @@ netlist = "schematic"
 "XQ1.E" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
 "XQ1.S" = "tt 3.3 V 25 C 0.01 pF 0.02 ns"
 "port.A" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
+"port.IOVDD" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
+"port.IOVSS" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
 "port.Y" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
 
 [peak_from]
@@ -50,4 +56,6 @@ netlist = "schematic"
 "XQ1.E" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
 "XQ1.S" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
 "port.A" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
+"port.IOVDD" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
+"port.IOVSS" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
 "port.Y" = "tt 3.3 V 25 C 1.008 pF 0.02 ns"
