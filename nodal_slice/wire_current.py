@@ -429,22 +429,27 @@ def run_one(run, cell, info, probed, stressed, reference, folder, keep_waveforms
     folder.mkdir(parents=True, exist_ok=True)
     (folder / NETLIST).write_text(probed.text)
     text = compose(run, cell, info, probed)
+    record = None
     try:
-        where = stress.instances(text, stressed)
-        text = spice.insert_control(text, stress.control(stressed, where, "stress.data"))
+        if stressed is not None:
+            where = stress.instances(text, stressed)
+            text = spice.insert_control(text, stress.control(stressed, where, "stress.data"))
         spice.run(text, folder)
         found = measure(folder / WAVEFORMS, probed, cell, info)
-        record = stress.evaluate(folder / "stress.data", stressed, where, reference)
+        if stressed is not None:
+            record = stress.evaluate(folder / "stress.data", stressed, where, reference)
     except (spice.SpiceError, stress.StressError, CurrentError) as error:
         raise CurrentError(f"{run.folder_name}: {error} (run folder {folder})") from error
-    record.write(folder / "stress.json")
+    if record is not None:
+        record.write(folder / "stress.json")
     (folder / "currents.json").write_text(json.dumps(found, indent=1) + "\n")
 
     # Drop the waveforms once measured
     if not keep_waveforms:
         (folder / WAVEFORMS).unlink()
-        (folder / "stress.data").unlink()
-    return found, record.figures()
+        if record is not None:
+            (folder / "stress.data").unlink()
+    return found, record.figures() if record is not None else {}
 
 
 # Gather the worst of every terminal
@@ -579,28 +584,29 @@ def run_cell(name, info, pool, folder, out):
         raise CurrentError(str(error)) from error
     check_ports(cell, info)
     text = path.read_text()
-    stressed = stress.instrument(text, name)
-    probed = instrument(stressed.text, cell)
+    stressed = stress.instrument(text, name) if any(device.kind == "npn" for device in cell.devices) else None
+    probed = instrument(stressed.text if stressed else text, cell)
     runs = plan(name, info, spice.corners())
     base = Path(out) / "wire_current" / name
     shutil.rmtree(base, ignore_errors=True)
 
     # Find turn-on and thresholds once for each corner, supply and temperature
-    settings = list(dict.fromkeys(run.corner for run in runs))
+    settings = list(dict.fromkeys(run.corner for run in runs)) if stressed else []
     calls = [(corner, stress.reference, (corner, base / "reference" / corner.tag, stressed)) for corner in settings]
     references = wait_all(pool, calls, lambda corner, _, done, total:
                           f"{name}: stress reference {corner.tag} ({done}/{total})")
 
     # Run every toggle, corner, supply, temperature, load and slew
-    calls = [(run, run_one, (run, cell, info, probed, stressed, references[run.corner], base / run.folder_name))
+    calls = [(run, run_one, (run, cell, info, probed, stressed, references.get(run.corner), base / run.folder_name))
              for run in runs]
     results = wait_all(pool, calls, lambda run, found, done, total:
                        f"{name}: {run.folder_name} ({done}/{total}) " + ", ".join(
                            f"{key} {found[0][key]['mean'] * 1e3:.4f}/{found[0][key]['peak'] * 1e3:.3f} mA"
                            for key in (f"port.{port}" for port in signal_ports(cell))))
     currents = {run: found for run, (found, _) in results.items()}
-    summary = characterise_run.stress_summary({run: {"stress": record} for run, (_, record) in results.items()})
-    (base / "stress.json").write_text(json.dumps(summary, indent=1) + "\n")
+    if stressed:
+        summary = characterise_run.stress_summary({run: {"stress": record} for run, (_, record) in results.items()})
+        (base / "stress.json").write_text(json.dumps(summary, indent=1) + "\n")
     return cell, runs, currents, len(settings)
 
 
@@ -619,7 +625,9 @@ def header(cell, runs, arcs_count, references, start, folder="cells"):
              f"or {SETTLE_FLOOR * 1e9:g} nA.",
              "Mean is the charge through the terminal in the period, both directions counted, divided by the",
              "period. Peak is the largest |i| in it. Each is the worst over the runs, in mA, and *_from names",
-             f"its run. The {references} stress reference runs are not counted in runs."]
+             "its run. A rail's current is the sum of its device terminals at each sample."]
+    if references:
+        lines.append(f"The {references} stress reference runs are not counted in runs.")
     if arcs_count > 1:
         lines.append("Each input toggles in its own runs, once for every state of the other inputs that lets "
                      "an output follow it.")
