@@ -23,7 +23,7 @@ $(VENV)/ready: pyproject.toml
 
 # Router cases, layout and LEF only, for their own sign-off run
 cases: $(VENV)/ready
-	@$(call timed,case layouts,$(PYTHON) -m nodal_slice.build --netlists tests/cases/router --out build/cases --layout-only); exit $$status
+	@$(call timed,case layouts,$(PYTHON) -m nodal_slice.build --netlists tests/cases/router --out build/cases --layout-only --jobs $$(nproc)); exit $$status
 
 # Copy the built views over the committed ones
 # The Liberty goes first, because the Verilog models take their delays from lib/.

@@ -54,7 +54,7 @@ Serious findings
      - The shunt-tied-to-VSS fault would not be caught by the 50 % rise delay.
      - serious
      - MPS is sized for the full-swing tail, and the fault targets the rise-to-90 % row.
-     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.825 ns to 0.938 ns at tt, past the 0.91 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml``).
+     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.835 ns to 0.963 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 15.975 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns).
    * - R9
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
@@ -149,7 +149,7 @@ Second review of the plan
    * - S4
      - Rails sized for one slice, with Metal3 and Via2 left out of the current check.
      - Held for the plan. At most 4 slices between feeds, fed at both ends. Each Metal3 rail is sized for the larger of the mean current and a 144 mV peak drop with every slice drawing its 20.2 mA peak at once (3.11 um), and each slice joins each rail through at least 12 Via2.
-     - ``doc/studies/supply.rst`` (supply.sp, ff 3.6 V). ``nodal_slice/supply.py`` sizes the rails from ``cells/supply.toml``, and the router fails a slice with fewer Via2 on a rail than the count. The currents in the cell's own Metal1 and Metal2 are not sized yet: ``plan:study:wire_current``.
+     - ``doc/studies/supply.rst`` (supply.sp, ff 3.6 V). ``nodal_slice/supply.py`` sizes the rails from ``cells/supply.toml``. The router sizes each slice's own Via2 to each rail from that slice's mean and peak rail current, and its Metal1, Metal2, Via1 and MOS straps from the mean current of each terminal (``doc/studies/wire_current.rst``): fsinv_x4 needs 12 Via2 to IOVDD (20.13 mA peak) and 6 to IOVSS (10.78 mA).
    * - S5
      - With a slow input, the feedback shunt could hold Y near mid-rail.
      - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.

@@ -263,26 +263,32 @@ is given with its run.
      - 1
      - monotonic.sp, tt, ss and 3.6 V runs
    * - rise to 90 % into the reference load, 0.02 ns slew, from A at 50 %
-     - 0.91 ns at tt, 1.36 ns at ss
-     - 0.825 ns at tt, 1.239 ns at ss (after extraction)
+     - 0.87 ns at tt, 1.32 ns at ss
+     - 0.835 ns at tt, 1.256 ns at ss (after extraction)
      - rise90.sp, tt and ss
 
 The rise into the reference load with the smallest slew, from A at 50 %, is
-0.30 ns to 50 % and 0.83 ns to 90 % at tt, and 0.43 ns and 1.24 ns at ss
-(rise90.sp).
+0.32 ns to 50 % and 0.84 ns to 90 % at tt, and 0.47 ns and 1.26 ns at ss
+(rise90.sp after extraction, signoff run of ``signoff/nodal-slice.toml``).
 
-The rise-to-90 % limits guard the rise against regression. Each is about 10 %
-above the value after extraction at its corner (0.825 ns at tt and 1.239 ns at
-ss, rise90.sp run with ``benches/plain.py`` on the extracted netlist), rounded
-to 0.01 ns. They are not derived from the timing of the pad. A shunt gate
-tied to IOVSS must fail them.
+The rise-to-90 % limits guard the rise against regression. They lie 4 % and
+5 % above the values after extraction (0.835 ns at tt and 1.256 ns at ss,
+signoff run of ``signoff/nodal-slice.toml`` on the 15.975 um layout with its
+wires sized for current). They were 0.91 ns and 1.36 ns, 10 % over the
+14.94 um layout, and were brought down to 0.87 ns and 1.32 ns when an
+intermediate layout of the sizing rose in 0.788 ns and 1.203 ns; they were
+not raised again for the final layout. They are not derived from the timing
+of the pad. A shunt gate tied to IOVSS must fail them: it gives 0.963 ns at
+tt.
 
 After extraction
 ~~~~~~~~~~~~~~~~
 
 The same decks were run once with ``benches/plain.py`` on
 ``build/extracted/fsinv_x4.spice``, the netlist that ``signoff extract``
-writes from the layout (wiring capacitance only, 14.94 um deep layout).
+writes from the layout (wiring capacitance only, 14.94 um deep layout, before
+the wires were sized for current; the signoff run of the 15.975 um layout
+gives 18.6 mV, 0.835 ns and 1.256 ns for the three rows below).
 
 .. list-table::
    :header-rows: 1
@@ -329,50 +335,54 @@ The Verilog model carries the tt delays at 0.12 ns.
      - fall slew
    * - tt
      - 0.02 ns
-     - 306.4 ps
-     - 233.9 ps
-     - 770.9 ps
-     - 500.0 ps
+     - 319.2 ps
+     - 233.7 ps
+     - 773.4 ps
+     - 496.5 ps
    * - tt
      - 0.12 ns
-     - 332.1 ps
-     - 251.6 ps
-     - 770.9 ps
-     - 498.5 ps
+     - 344.3 ps
+     - 251.0 ps
+     - 773.3 ps
+     - 494.6 ps
    * - tt
      - 0.75 ns
-     - 495.5 ps
-     - 369.7 ps
-     - 801.5 ps
-     - 636.8 ps
+     - 507.6 ps
+     - 366.6 ps
+     - 803.6 ps
+     - 635.6 ps
    * - ss
      - 0.02 ns
-     - 450.9 ps
-     - 325.6 ps
-     - 1179.2 ps
-     - 764.3 ps
+     - 470.7 ps
+     - 322.1 ps
+     - 1185.5 ps
+     - 768.5 ps
    * - ss
      - 0.12 ns
-     - 476.2 ps
-     - 347.2 ps
-     - 1179.3 ps
-     - 762.3 ps
+     - 495.3 ps
+     - 343.3 ps
+     - 1185.5 ps
+     - 766.2 ps
    * - ss
      - 0.75 ns
-     - 635.7 ps
-     - 492.7 ps
-     - 1192.2 ps
-     - 858.3 ps
+     - 654.1 ps
+     - 487.7 ps
+     - 1197.6 ps
+     - 862.5 ps
 
-The capacitance of pin A is 83.5 fF at tt and 80.2 fF at ss, from the same
-libraries.
+The capacitance of pin A is 98.4 fF at tt and 95.1 fF at ss, from the same
+libraries (83.5 fF and 80.2 fF on the 14.94 um layout, before the wires were
+sized for current).
 
 Known misses
 ~~~~~~~~~~~~
 
 - The unshunted rise is unmet. Every rising edge of Y leaves each npn13G2
   unshunted while VCE is above BVCEO (1.4 V): up to 3.76 V at tt, 3.46 V at
-  ss, 4.14 V at 3.6 V and 125 C (tt, ss and ff), for 0.25 ns to 0.49 ns an
+  ss, 4.14 V at 3.6 V and 125 C (tt, ss and ff) on the 14.94 um layout, and
+  3.82 V at tt, 3.53 V at ss and 4.20 V at 3.6 V on the 15.975 um layout
+  with its wires sized for current (signoff run of
+  ``signoff/nodal-slice.toml``), for 0.25 ns to 0.49 ns an
   edge, with up to 4.69 mA of collector current in the window (ff, 3.6 V,
   125 C) and the base current reversed down to -0.61 mA. Three to six of the
   six index copies are flagged on falling edges as well (up to 3.36 V, 0.85 mA,

@@ -46,8 +46,8 @@ library (nodal_slice_ss_3p0V_125C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1195.2;
-    cell_leakage_power : 2957.59;
+    area : 1278;
+    cell_leakage_power : 2957.6;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ss_3p0V_125C) {
     }
     leakage_power () {
       when : "!A";
-      value : 2085.76;
+      value : 2067.02;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 3829.42;
+      value : 3848.19;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0802142;
-      rise_capacitance : 0.0801351;
-      fall_capacitance : 0.0802934;
+      capacitance : 0.095084;
+      rise_capacitance : 0.0949218;
+      fall_capacitance : 0.0952463;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.437763, 0.440291, 0.445198, 0.450939, 0.454365", \
-            "0.447055, 0.449405, 0.453656, 0.458481, 0.461644", \
-            "0.465254, 0.467787, 0.472101, 0.476187, 0.478851", \
-            "0.509051, 0.511969, 0.517212, 0.52179, 0.524151", \
-            "0.619001, 0.622361, 0.628907, 0.635744, 0.638267" \
+            "0.458001, 0.460265, 0.464972, 0.470729, 0.474122", \
+            "0.467357, 0.46948, 0.473412, 0.478045, 0.481123", \
+            "0.485267, 0.487604, 0.491592, 0.495342, 0.497837", \
+            "0.528521, 0.531264, 0.536196, 0.540372, 0.542416", \
+            "0.638301, 0.641485, 0.6477, 0.654052, 0.65622" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.716588, 0.748752, 0.851938, 1.17924, 1.61285", \
-            "0.716556, 0.748732, 0.851934, 1.17925, 1.61288", \
-            "0.717629, 0.748802, 0.851906, 1.17927, 1.61287", \
-            "0.720097, 0.749357, 0.851856, 1.17926, 1.61292", \
-            "0.73537, 0.76501, 0.86603, 1.19218, 1.62575" \
+            "0.711974, 0.743868, 0.84779, 1.18547, 1.63466", \
+            "0.711917, 0.743846, 0.847759, 1.18546, 1.63468", \
+            "0.711887, 0.743832, 0.847735, 1.1855, 1.63466", \
+            "0.711974, 0.743792, 0.84769, 1.18549, 1.6347", \
+            "0.726731, 0.758075, 0.860811, 1.19764, 1.64688" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.148499, 0.153968, 0.178068, 0.325636, 0.531968", \
-            "0.153856, 0.159577, 0.184193, 0.332092, 0.538411", \
-            "0.164873, 0.171665, 0.198238, 0.347214, 0.553504", \
-            "0.19071, 0.199662, 0.23386, 0.387044, 0.592966", \
-            "0.246718, 0.264109, 0.322949, 0.492718, 0.694853" \
+            "0.163009, 0.167599, 0.188116, 0.322108, 0.52202", \
+            "0.167975, 0.172883, 0.193968, 0.328425, 0.528336", \
+            "0.178068, 0.184198, 0.207509, 0.343325, 0.543224", \
+            "0.201741, 0.210433, 0.241145, 0.382749, 0.582391", \
+            "0.250442, 0.265833, 0.32171, 0.487709, 0.683836" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.549373, 0.55519, 0.583028, 0.764298, 1.1216", \
-            "0.546707, 0.552809, 0.581772, 0.763746, 1.12131", \
-            "0.550627, 0.555827, 0.581847, 0.762347, 1.12064", \
-            "0.578764, 0.583764, 0.607943, 0.770885, 1.11944", \
-            "0.714956, 0.715823, 0.727828, 0.85833, 1.17429" \
+            "0.585457, 0.589827, 0.611854, 0.768464, 1.09152", \
+            "0.582, 0.587091, 0.610248, 0.767849, 1.09115", \
+            "0.584484, 0.588622, 0.609349, 0.766235, 1.09038", \
+            "0.610126, 0.614034, 0.633986, 0.774502, 1.08917", \
+            "0.743869, 0.744032, 0.752449, 0.862531, 1.14476" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "2.55254, 2.55833, 2.56954, 2.58377, 2.58407", \
-            "2.5315, 2.53894, 2.55526, 2.57413, 2.58073", \
-            "2.50771, 2.51389, 2.531, 2.55889, 2.571", \
-            "2.49642, 2.49901, 2.50851, 2.53487, 2.55232", \
-            "2.54161, 2.53912, 2.53349, 2.53216, 2.53918" \
+            "2.71854, 2.7267, 2.7419, 2.7578, 2.75809", \
+            "2.69607, 2.70495, 2.72439, 2.74676, 2.75462", \
+            "2.66836, 2.67559, 2.69559, 2.7285, 2.74299", \
+            "2.64942, 2.65294, 2.66515, 2.69764, 2.71924", \
+            "2.68277, 2.6812, 2.67822, 2.6832, 2.69553" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.07487, 3.93262, 3.47176, 2.49027, 2.20052", \
-            "4.05611, 3.91699, 3.46237, 2.48544, 2.196", \
-            "4.00545, 3.87911, 3.4467, 2.47891, 2.18965", \
-            "3.88142, 3.78006, 3.4176, 2.47846, 2.18596", \
-            "3.93919, 3.82908, 3.45655, 2.52605, 2.21614" \
+            "4.49627, 4.34063, 3.83714, 2.69692, 2.22604", \
+            "4.46877, 4.31997, 3.82421, 2.69043, 2.22", \
+            "4.40421, 4.27013, 3.8015, 2.68079, 2.21076", \
+            "4.25269, 4.14589, 3.75777, 2.67652, 2.20297", \
+            "4.28757, 4.1734, 3.78129, 2.72333, 2.22861" \
           );
         }
       }

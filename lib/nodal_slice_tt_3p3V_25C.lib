@@ -46,8 +46,8 @@ library (nodal_slice_tt_3p3V_25C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1195.2;
-    cell_leakage_power : 11.8624;
+    area : 1278;
+    cell_leakage_power : 11.8683;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_tt_3p3V_25C) {
     }
     leakage_power () {
       when : "!A";
-      value : 5.45311;
+      value : 5.42966;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 18.2718;
+      value : 18.307;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0834639;
-      rise_capacitance : 0.0834768;
-      fall_capacitance : 0.083451;
+      capacitance : 0.0983517;
+      rise_capacitance : 0.098305;
+      fall_capacitance : 0.0983985;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.301966, 0.30283, 0.304345, 0.306371, 0.307988", \
-            "0.310533, 0.311433, 0.312817, 0.314029, 0.315329", \
-            "0.327983, 0.329112, 0.330927, 0.332093, 0.3331", \
-            "0.372581, 0.374014, 0.376636, 0.378951, 0.380105", \
-            "0.486209, 0.487852, 0.491228, 0.495485, 0.497386" \
+            "0.315137, 0.315852, 0.31738, 0.319174, 0.320766", \
+            "0.323584, 0.324364, 0.325532, 0.326543, 0.327771", \
+            "0.34068, 0.341738, 0.343391, 0.344285, 0.345111", \
+            "0.384947, 0.38628, 0.388714, 0.390734, 0.39165", \
+            "0.499048, 0.500568, 0.503676, 0.507579, 0.509197" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.466072, 0.488288, 0.557322, 0.770933, 1.05114", \
-            "0.466019, 0.488159, 0.557305, 0.770939, 1.05114", \
-            "0.466685, 0.488175, 0.557303, 0.770927, 1.05117", \
-            "0.466759, 0.488214, 0.5572, 0.770918, 1.05127", \
-            "0.49923, 0.521025, 0.588991, 0.801528, 1.08185" \
+            "0.462061, 0.484049, 0.553351, 0.773368, 1.06297", \
+            "0.461932, 0.483978, 0.553324, 0.77337, 1.06295", \
+            "0.461949, 0.483966, 0.553289, 0.773334, 1.06296", \
+            "0.461884, 0.48384, 0.553165, 0.773349, 1.06307", \
+            "0.494631, 0.516089, 0.584485, 0.803587, 1.09335" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.093012, 0.0976271, 0.120132, 0.233869, 0.379025", \
-            "0.0974189, 0.102316, 0.125227, 0.23907, 0.38424", \
-            "0.107155, 0.113035, 0.138031, 0.25163, 0.396733", \
-            "0.131226, 0.141083, 0.175288, 0.285678, 0.430003", \
-            "0.16575, 0.180672, 0.229527, 0.369704, 0.518153" \
+            "0.101779, 0.105799, 0.12458, 0.233716, 0.375681", \
+            "0.105832, 0.110148, 0.129555, 0.238756, 0.38072", \
+            "0.114908, 0.120228, 0.141502, 0.251022, 0.392951", \
+            "0.135571, 0.144221, 0.176176, 0.284488, 0.42577", \
+            "0.164886, 0.179683, 0.228048, 0.36661, 0.512911" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.325441, 0.329954, 0.353001, 0.500001, 0.766096", \
-            "0.325066, 0.329062, 0.351468, 0.499465, 0.765834", \
-            "0.335073, 0.33891, 0.358129, 0.498472, 0.765099", \
-            "0.381632, 0.384198, 0.399131, 0.521131, 0.772814", \
-            "0.562708, 0.560552, 0.559892, 0.636827, 0.859624" \
+            "0.345691, 0.34907, 0.367595, 0.496464, 0.749272", \
+            "0.344319, 0.347524, 0.366183, 0.49592, 0.74898", \
+            "0.353417, 0.35629, 0.371991, 0.494642, 0.748276", \
+            "0.398358, 0.40026, 0.412576, 0.517419, 0.756096", \
+            "0.580215, 0.577603, 0.574776, 0.635612, 0.843561" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.19949, 3.20857, 3.23274, 3.24965, 3.25876", \
-            "3.16584, 3.17533, 3.19919, 3.23261, 3.24694", \
-            "3.14146, 3.14721, 3.1654, 3.20465, 3.22747", \
-            "3.15668, 3.15666, 3.1591, 3.1781, 3.20012", \
-            "3.32596, 3.31968, 3.30046, 3.26123, 3.24366" \
+            "3.3964, 3.40916, 3.43606, 3.45772, 3.46791", \
+            "3.36033, 3.37125, 3.39913, 3.43836, 3.45519", \
+            "3.32883, 3.33572, 3.35727, 3.4038, 3.4311", \
+            "3.33097, 3.33205, 3.33777, 3.36457, 3.39304", \
+            "3.4842, 3.47939, 3.46416, 3.43301, 3.42194" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.19095, 4.03213, 3.55372, 2.73276, 2.68565", \
-            "4.16825, 4.01492, 3.54376, 2.7248, 2.67897", \
-            "4.12639, 3.99248, 3.54292, 2.71833, 2.67171", \
-            "4.13138, 4.00713, 3.59157, 2.73822, 2.68189", \
-            "4.86176, 4.69401, 4.14006, 2.92388, 2.80314" \
+            "4.54433, 4.36864, 3.84193, 2.82258, 2.69622", \
+            "4.5126, 4.34656, 3.82711, 2.8105, 2.6845", \
+            "4.45547, 4.31163, 3.82125, 2.79982, 2.67314", \
+            "4.43876, 4.3084, 3.86302, 2.81619, 2.6781", \
+            "5.20444, 5.03112, 4.44985, 3.03282, 2.79439" \
           );
         }
       }

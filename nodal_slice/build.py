@@ -3,6 +3,7 @@
 import argparse
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -139,6 +140,17 @@ def report(result):
         f"  bands {len(result.placement.bands)}, fingers {result.placement.fingers}",
         f"  order {result.placement.order}",
     ]
+    for index, band in enumerate(result.placement.bands):
+        names = [instance.name for instance in band.instances() if instance.kind in ("nmos", "pmos", "npn")]
+        lines.append(f"  band {index}: {' '.join(names)}")
+
+    # Trunks and rail cuts with the current that sized them
+    for trunk in sorted(result.routing.trunks, key=lambda t: (t.net, t.channel)):
+        lines.append(f"  trunk {trunk.net} channel {trunk.channel}: {trunk.current:.4f} mA, "
+                     f"Metal1 {trunk.width:g} um, {len(set(trunk.columns))} columns")
+    for net in sorted(result.routing.rail_vias):
+        placed, needed = result.routing.rail_vias[net]
+        lines.append(f"  rail {net}: {placed} Via2, {needed} needed")
     return "\n".join(lines)
 
 
@@ -155,6 +167,21 @@ def path_delays(root):
     return delays, note
 
 
+def lay_out(name, root, folder, out, info):
+    """Synthesise one cell and write its GDS, LEF and report; returns the report."""
+    print(f"building {name}", flush=True)
+    result = synthesise(name, root, cells=folder)
+    gds_path = out / "gds" / f"{name}.gds"
+    write_gds(result, gds_path)
+    pins = pins_of(result, info)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    lef.write(out / "lef" / f"{name}.lef", gds_path, name, result.width, result.depth, pins, GENERATOR)
+    text = report(result)
+    (out / "reports").mkdir(parents=True, exist_ok=True)
+    (out / "reports" / f"{name}.place.txt").write_text(text + "\n")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build nodal-slice cells into GDS, LEF and Verilog.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell in cells/cells.toml)")
@@ -164,7 +191,10 @@ def main(argv=None):
                         help="folder of the netlists and their cells.toml, relative to the root (default: cells)")
     parser.add_argument("--layout-only", action="store_true",
                         help="write GDS, LEF and the report only, with no Verilog model (cells with no Liberty)")
+    parser.add_argument("--jobs", type=int, default=1, help="cells laid out at once, one process each (default 1)")
     arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
     root = Path(arguments.root)
     out = Path(arguments.out)
     folder = root / arguments.netlists
@@ -181,21 +211,19 @@ def main(argv=None):
                   "characterise, then run make views.", file=sys.stderr)
             return 1
 
-    missing = []
-    for name in names:
-        print(f"building {name}", flush=True)
-        result = synthesise(name, root, cells=folder)
-        gds_path = out / "gds" / f"{name}.gds"
-        write_gds(result, gds_path)
-        pins = pins_of(result, table[name])
-        (out / "lef").mkdir(parents=True, exist_ok=True)
-        lef.write(out / "lef" / f"{name}.lef", gds_path, name, result.width, result.depth, pins, GENERATOR)
-        text = report(result)
-        (out / "reports").mkdir(parents=True, exist_ok=True)
-        (out / "reports" / f"{name}.place.txt").write_text(text + "\n")
+    # Lay out every cell, in parallel processes where asked
+    if arguments.jobs > 1 and len(names) > 1:
+        with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+            texts = list(pool.map(lay_out, names, [root] * len(names), [folder] * len(names),
+                                  [out] * len(names), [table[name] for name in names]))
+    else:
+        texts = [lay_out(name, root, folder, out, table[name]) for name in names]
+    for text in texts:
         print(text, flush=True)
 
-        # Verilog model with the Liberty's path delays
+    # Verilog model with the Liberty's path delays
+    missing = []
+    for name in names:
         if delays is None:
             continue
         try:

@@ -152,15 +152,16 @@ def make_instance(rules, device, fingers, cache, landing=None, supplies=(), sizi
     count = fingers[device.name]
     width = snap(device.params["w"] * device.params["m"] / count, rules.grid)
 
-    # Straps as high as their current needs
-    strap = None
+    # Straps and gate pad as large as their current needs
+    strap, gates = None, 1
     if sizing is not None:
         least = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"]))
         height = sizing.strap(device.name, least)
         strap = height if height > least + 1e-9 else None
-    key = (device.kind, width, device.params["l"], count, landing, strap)
+        gates = sizing.limits.cuts("Cont", sizing.figure(sizing.mean, f"{device.name}.G"))
+    key = (device.kind, width, device.params["l"], count, landing, strap, gates)
     if key not in cache:
-        cache[key] = mos.hv_mos(rules, device.kind, width, device.params["l"], count, landing, strap)
+        cache[key] = mos.hv_mos(rules, device.kind, width, device.params["l"], count, landing, strap, gates)
     if sizing is not None:
         check_current(device, cache[key], count, sizing)
     nets = {name: device.pins[name] for name in ("S", "D", "G")}
@@ -247,10 +248,16 @@ def pack_group(rules, space, family, members, cache):
     tap.x, tap.y = left, 0.0
 
     # Lift the members clear of the strip
+    # A source strap wider than M1.e_w keeps M1.e from the strip's metal,
+    # which runs beside it for the whole width of the device.
     lift = tap.primitive.height
+    tap_metal = tap.boxes()["Metal1"].y1
     for member in members:
         skip = MERGED if kind == "ntap" else set()
         lift = max(lift, fp.clearance(tap.boxes(), member_boxes(rules, member), space, "y", skip))
+        straps = member.primitive.terminals.get("S", [])
+        if member.kind in ("nmos", "pmos") and any(rect.height > rules["M1.e_w"] + 1e-9 for rect in straps):
+            lift = max(lift, tap_metal + rules["M1.e"] - member.boxes()["Metal1"].y0)
     lift = rules.snap_up(lift)
     for member in members:
         member.y = lift
@@ -388,13 +395,32 @@ def check_devices(rules, template, cell):
                              f"for the slice at any finger count")
 
 
-def initial_fingers(rules, cell):
-    """The netlist's finger counts where the kit allows them, else the fewest."""
+def carried_options(rules, device, sizing, landing, cache):
+    """Finger counts whose diffusion strips and contacts carry the device's current."""
+    options = finger_options(rules, device)
+    if sizing is None:
+        return options
+    kept, reasons = [], []
+    for count in options:
+        try:
+            make_instance(rules, device, {device.name: count}, cache, landing, (), sizing)
+        except PlaceError as error:
+            reasons.append(str(error))
+            continue
+        kept.append(count)
+    if not kept:
+        raise PlaceError(f"{device.name}: no finger count carries its current ({reasons[-1] if reasons else 'none'})")
+    return kept
+
+
+def initial_fingers(rules, cell, sizing=None, landing=None):
+    """The netlist's finger counts where the kit allows them and they carry the current, else the fewest."""
     fingers = {}
+    cache = {}
     for device in cell.devices:
         if device.kind == "npn":
             continue
-        options = finger_options(rules, device)
+        options = carried_options(rules, device, sizing, landing, cache)
         fingers[device.name] = device.params["ng"] if device.params["ng"] in options else options[0]
     return fingers
 
@@ -407,8 +433,9 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None):
     """
     generator = random.Random(seed)
     cache = {}
-    fingers = initial_fingers(rules, cell)
-    options = {device.name: finger_options(rules, device) for device in cell.devices if device.kind != "npn"}
+    fingers = initial_fingers(rules, cell, sizing, template.landing)
+    options = {device.name: carried_options(rules, device, sizing, template.landing, cache)
+               for device in cell.devices if device.kind != "npn"}
     order = [device.name for device in cell.devices]
 
     # Sort by family and kind as the starting order

@@ -45,6 +45,7 @@ class Routing:
     trunks: list
     channels: list
     depth: float
+    rail_vias: dict = field(default_factory=dict)
 
 
 class Geometry:
@@ -128,9 +129,12 @@ class Columns:
             self.used[index].append((rect.y0, rect.y1, net))
 
     def fits(self, rect, net, cuts=()):
+        """True where a wire and its cuts keep their spaces; a wide wire keeps Mn.e to every other."""
         if not all(self.cut_clear(cut) for cut in cuts):
             return False
-        return all(self.free(index, rect.y0, rect.y1, net) for index in self.near(rect, self.geometry.m2_space))
+        wide = rect.width > self.geometry.m2_wide + 1e-9
+        space = self.geometry.m2_wide_space if wide else self.geometry.m2_space
+        return all(self.free(index, rect.y0, rect.y1, net, space) for index in self.near(rect, space))
 
     def cut_clear(self, cut):
         """True where a cut keeps the via spacing to every cut placed, of any net, or lands on one.
@@ -148,8 +152,8 @@ class Columns:
                 return False
         return True
 
-    def free(self, index, y0, y1, net):
-        space = self.geometry.m2_space
+    def free(self, index, y0, y1, net, space=None):
+        space = self.geometry.m2_space if space is None else space
         for low, high, other in self.used[index]:
             if other == net:
                 continue
@@ -368,7 +372,8 @@ def route(rules, template, placement, ports, space, sizing):
         if net in supplies and own:
             trunk = own[0]
             count = max(via1_count(trunk.current), limits.cuts("Via2", trunk.current))
-            requests.append(rail_riser_request(geometry, columns, trunk, track_of(trunk), template.rail(net), count))
+            requests.append(rail_riser_request(geometry, columns, trunk, track_of(trunk), template.rail(net), count,
+                                               sizing.rail_vias(net)))
         if net in ports and net not in supplies:
             requests.append(pin_request(geometry, columns, own[-1], track_of(own[-1]), depth, template,
                                         via1_count(sizing.port(net))))
@@ -382,9 +387,11 @@ def route(rules, template, placement, ports, space, sizing):
             pins[request.net] = Rect("Metal2", wire.x0, snap(depth - template.pin_length), wire.x1, depth)
 
     # Enough Via2 on each rail for the slice's own current
+    rail_vias = {}
     for net in sorted(supplies):
         count = sum(1 for shape in shapes if shape.net == net and shape.rect.layer == "Via2")
         needed = sizing.rail_vias(net)
+        rail_vias[net] = (count, needed)
         if count < needed:
             raise RouteError(f"{net}: {count} Via2 on the rail, fewer than the {needed} its current needs")
 
@@ -401,7 +408,7 @@ def route(rules, template, placement, ports, space, sizing):
             high = snap(low + least)
         half = snap(trunk.width / 2)
         shapes.append(Shape(trunk.net, Rect("Metal1", low, snap(track_y - half), high, snap(track_y + half))))
-    return Routing(shapes, pins, trunks, channels, depth)
+    return Routing(shapes, pins, trunks, channels, depth, rail_vias)
 
 
 def placement_band(placement, name):
@@ -504,8 +511,13 @@ def branch_request(geometry, columns, trunk, rects, track_y, label, count=1):
     return Request(trunk.net, label, options, wanted=count, trunks=[trunk], at_least=count)
 
 
-def rail_riser_request(geometry, columns, trunk, track_y, rail, count=1):
-    """Metal2 from a supply trunk down to its rail, ending in Via2."""
+def rail_riser_request(geometry, columns, trunk, track_y, rail, count=1, rail_vias=1):
+    """Metal2 from a supply trunk down to its rail, ending in Via2.
+
+    At least count risers carry the trunk's current; up to the rail's own
+    Via2 count are taken where free, since the trunk may be the rail's only
+    feed.
+    """
     low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
     high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
     rail_y = min(max(track_y, low_rail), high_rail)
@@ -515,8 +527,8 @@ def rail_riser_request(geometry, columns, trunk, track_y, rail, count=1):
         x = columns.xs[index]
         options.append(((index,), geometry.branch(x, rail_y, track_y),
                         [geometry.cut("Via2", x, rail_y), geometry.cut("Via1", x, track_y)]))
-    return Request(trunk.net, f"riser {trunk.net} to its rail", options, wanted=max(SUPPLY_CONNECTIONS, count),
-                   trunks=[trunk], at_least=count)
+    return Request(trunk.net, f"riser {trunk.net} to its rail", options,
+                   wanted=max(SUPPLY_CONNECTIONS, count, rail_vias), trunks=[trunk], at_least=count)
 
 
 def riser_request(geometry, columns, lower, upper, channels, count=1):

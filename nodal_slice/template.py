@@ -249,7 +249,8 @@ def value_rows(tmpl):
         ("Metal2 column pitch", tmpl.column_pitch, "branch width, Mn.b, V1.b"),
         ("Metal2 pin length", tmpl.pin_length, "Mn.d, M2.c1"),
         ("least terminal strap", tmpl.landing, "two column pitches, V1.a, V1.c1"),
-        ("least Via2 between a slice and each rail", tmpl.rail_vias, "peak and mean current, Via2 RESISTANCE"),
+        ("Via2 to each rail for the slice of the supply figures", tmpl.rail_vias,
+         "peak and mean current, Via2 RESISTANCE; the router takes each cell's own count from its currents"),
         ("greatest distance to a tie", tmpl.tap_reach, "LU.a, LU.b"),
     ]
     for name in sorted(tmpl.side_keep):

@@ -229,3 +229,100 @@ def test_npn_collector_just_past_its_metal(setup, limits):
     figures[f"{device.name}.C"] = limit + 1e-4
     with pytest.raises(place.PlaceError, match="terminal C"):
         place.check_npn(device, primitive, sizing(limits, figures))
+
+
+def test_gate_pad_grows_with_its_current(setup, limits):
+    table, tmpl = setup
+    cell = netlist.read(CASES / "router" / "source_rail.spice")
+    device = next(d for d in cell.devices if d.name == "XM1")
+    fingers = place.initial_fingers(table, cell)
+    for gate, contacts in ((0.3, 1), (0.3001, 2), (1.2, 4)):
+        figures = {f"XM1.{t}": 0.01 for t in "DGSB"}
+        figures["XM1.G"] = gate
+        instance = place.make_instance(table, device, fingers, {}, tmpl.landing, {"IOVDD", "IOVSS"},
+                                       sizing(limits, figures))
+        assert instance.primitive.params["gate_contacts"] == contacts
+
+
+def test_wide_wire_keeps_the_wide_space(setup):
+    table, tmpl = setup
+    geometry = route.Geometry(table, tmpl)
+    pitch = tmpl.column_pitch
+    columns = route.Columns([1.0, 1.0 + pitch, 1.0 + 2 * pitch], geometry)
+    narrow = geometry.branch(1.0, 0.0, 3.0)
+    columns.block(narrow, "a", wide=False)
+    half = geometry.branch_width / 2
+
+    # A wide wire beside a narrow one of another net, 0.21 um apart, fails
+    gap = table["Mn.b"]
+    wide = Rect("Metal2", narrow.x1 + gap, 0.0, narrow.x1 + gap + 0.61, 3.0)
+    assert wide.width > table["Mn.e_w"]
+    assert not columns.fits(wide, "b")
+    moved = Rect("Metal2", narrow.x1 + table["Mn.e"], 0.0, narrow.x1 + table["Mn.e"] + 0.61, 3.0)
+    assert route.Columns([1.0 + 2 * pitch + 0.4], geometry).fits(moved, "b")
+    assert half > 0
+
+
+def test_finger_counts_that_overload_a_strip_are_left_out(setup, limits):
+    table, tmpl = setup
+    cell = netlist.read(CASES / "router" / "source_rail.spice")
+    device = next(d for d in cell.devices if d.name == "XM1")
+    everything = place.finger_options(table, device)
+    assert 1 in everything and 2 in everything
+
+    # 0.5 mA overloads a 0.26 um strip at one and two fingers, not at three or more
+    figures = {f"XM1.{t}": 0.01 for t in "DGSB"}
+    figures["XM1.S"] = figures["XM1.D"] = 0.5
+    kept = place.carried_options(table, device, sizing(limits, figures), tmpl.landing, {})
+    assert 1 not in kept and 2 not in kept
+    assert kept == [count for count in everything if count >= 3]
+    figures["XM1.S"] = figures["XM1.D"] = 100.0
+    with pytest.raises(place.PlaceError, match="no finger count"):
+        place.carried_options(table, device, sizing(limits, figures), tmpl.landing, {})
+
+
+def test_pmos_beside_the_ntap_strip_keeps_the_via_space(setup):
+    table, tmpl = setup
+    cell = netlist.read(CASES / "wires" / "p_beside_ntap.spice")
+    limits = wires.load_limits(ROOT / "cells" / "supply.toml")
+
+    # Light currents, which any finger count carries
+    mean = {f"{d.name}.{t}": 0.05 for d in cell.devices for t in d.pins}
+    mean.update({f"port.{port}": 0.05 for port in cell.ports})
+    cell_sizing = wires.sizing_for(cell, limits, mean, dict(mean), supply.load(ROOT / "cells" / "supply.toml"),
+                                   {"IOVDD", "IOVSS"})
+    space = __import__("nodal_slice.footprint", fromlist=["x"]).space_function(table)
+
+    # Two fingers put the ntap strap and the source strap in the same columns, 0.20 um apart unchecked
+    placement = place.place(table, space, tmpl, cell, "synthesised", ["XM2", "XM1"], {"XM1": 2, "XM2": 1}, {},
+                            cell_sizing)
+    routing = route.route(table, tmpl, placement, cell.ports, space, cell_sizing)
+    cuts = [shape.rect for shape in routing.shapes if shape.rect.layer == "Via1"]
+    cuts = list(dict.fromkeys(cuts))
+    closest = min(math.hypot(max(b.x0 - a.x1, a.x0 - b.x1, 0.0), max(b.y0 - a.y1, a.y0 - b.y1, 0.0))
+                  for index, a in enumerate(cuts) for b in cuts[index + 1:])
+    print(f"closest Via1 pair {closest:.3f} um")
+    assert closest >= table["V1.b"] - 1e-9
+
+
+def light_sizing(cell):
+    limits = wires.load_limits(ROOT / "cells" / "supply.toml")
+    mean = {f"{d.name}.{t}": 0.05 for d in cell.devices for t in d.pins}
+    mean.update({f"port.{port}": 0.05 for port in cell.ports})
+    return wires.sizing_for(cell, limits, mean, dict(mean), supply.load(ROOT / "cells" / "supply.toml"),
+                            {"IOVDD", "IOVSS"})
+
+
+def test_drain_on_a_rail_routes_in_the_first_band(setup):
+    table, tmpl = setup
+    space = __import__("nodal_slice.footprint", fromlist=["x"]).space_function(table)
+    for name in ("n_drain_rail", "p_drain_rail"):
+        cell = netlist.read(CASES / "router" / f"{name}.spice")
+        cell_sizing = light_sizing(cell)
+
+        # Two fingers each: the drain strap lies over every column of the source strap
+        placement = place.place(table, space, tmpl, cell, "synthesised", ["XM1", "XM2"], {"XM1": 2, "XM2": 2}, {},
+                                cell_sizing)
+        assert len(placement.bands) == 1
+        routing = route.route(table, tmpl, placement, cell.ports, space, cell_sizing)
+        print(f"{name}: routed, depth {routing.depth} um")

@@ -76,7 +76,7 @@ def on_grid(rules, value):
     return abs(snap(value, rules.grid) - value) < 1e-9
 
 
-def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None):
+def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None, gate_contacts=1):
     """An sg13_hv_nmos or sg13_hv_pmos of nf fingers, each w wide and l long.
 
     Sources sit on the even diffusion strips counted from the left, drains on
@@ -87,7 +87,8 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None):
     carries the Activ rect ("activ") and the gate-over-Activ rects ("gates")
     for the group's wells and implants. landing is the least length of every
     terminal strap, so that a router column always lands on it. strap_least
-    is the least height of the source and drain straps, for their current.
+    is the least height of the source and drain straps, and gate_contacts
+    the count of contacts in the gate pad, both for their current.
     """
     # Check the parameters
     if kind not in MODELS:
@@ -101,6 +102,8 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None):
         raise MosError(f"w = {w} um is outside the kit's {least_w} to {most_w} um for {MODELS[kind]}")
     if l < least_l - 1e-9 or l > most_l + 1e-9:
         raise MosError(f"l = {l} um is outside the kit's {least_l} to {most_l} um for {MODELS[kind]}")
+    if isinstance(gate_contacts, bool) or not isinstance(gate_contacts, int) or gate_contacts < 1:
+        raise MosError(f"gate_contacts must be a whole number of at least 1, not {gate_contacts!r}")
     if nf > most_nf:
         raise MosError(f"nf = {nf} is above the kit's {most_nf} for {MODELS[kind]}")
     if not on_grid(rules, w) or not on_grid(rules, l):
@@ -188,7 +191,7 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None):
     pad_x = rules.snap_up(pad_x)
     top = max(drain_strap_top, poly_top)
     pad_y = snap(top - alone.lower.y1, rules.grid)
-    pad = vias.contact_array(None, rules, pad_x, pad_y, 1, axis="x", bottom="GatPoly", endcap="x")
+    pad = vias.contact_array(None, rules, pad_x, pad_y, gate_contacts, axis="x", bottom="GatPoly", endcap="x")
     pad_poly = Rect("GatPoly", pad.lower.x0, min(pad.lower.y0, poly_bottom), pad.lower.x1, pad.lower.y1)
     gate_metal = landing_pad(rules, pad.upper, landing)
     rects.extend(pad.cuts)
@@ -208,6 +211,8 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None):
         name += f"_a{label(strap_length)}"
     if strap_least:
         name += f"_s{label(strap_height)}"
+    if gate_contacts > 1:
+        name += f"_g{gate_contacts}"
     cell = gdstk.Cell(name)
     vias.draw(cell, rects)
     return Primitive(

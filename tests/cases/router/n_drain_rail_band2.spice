@@ -1,8 +1,10 @@
-* Router case: nmos with their drains on IOVSS and a signal on their sources, in both bands
-* Each long-channel nmos is wider than half the slice at every finger count,
-* so one of the two lies in the second band.
+* Router case: nmos with their drains on IOVSS and a signal on their sources, above the first band
+* XF is a filler with every terminal on IOVSS, as wide as a band at every
+* finger count, so that no band holds it and another device. The placer puts
+* the nmos family in netlist order first, so both XM1 and XM2 follow XF.
 .subckt n_drain_rail_band2 A Y IOVDD IOVSS
-XM1 IOVSS A Y IOVSS sg13_hv_nmos w=40u l=10u ng=4 m=1
-XM2 IOVSS A Y IOVSS sg13_hv_nmos w=40u l=10u ng=4 m=1
-XM3 Y A IOVDD IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
+XF IOVSS IOVSS IOVSS IOVSS sg13_hv_nmos w=80u l=8.5u ng=8 m=1
+XM1 IOVSS A Y IOVSS sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+XM2 IOVSS A Y IOVSS sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+XM3 Y A IOVDD IOVDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1
 .ends n_drain_rail_band2

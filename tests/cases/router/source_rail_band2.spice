@@ -1,9 +1,8 @@
-* Router case: nmos and pmos with their sources on the rails, in both bands
-* Each long-channel device is wider than half the slice at every finger count,
-* so each kind has one device in a band above the first.
+* Router case: an nmos and a pmos with their sources on the rails, above the first band
+* XF is a filler with every terminal on IOVSS, as wide as a band at every
+* finger count, so that no band holds it and another device.
 .subckt source_rail_band2 A Y IOVDD IOVSS
-XM1 Y A IOVSS IOVSS sg13_hv_nmos w=40u l=10u ng=4 m=1
-XM2 Y A IOVSS IOVSS sg13_hv_nmos w=40u l=10u ng=4 m=1
-XM3 Y A IOVDD IOVDD sg13_hv_pmos w=40u l=10u ng=4 m=1
-XM4 Y A IOVDD IOVDD sg13_hv_pmos w=40u l=10u ng=4 m=1
+XF IOVSS IOVSS IOVSS IOVSS sg13_hv_nmos w=80u l=8.5u ng=8 m=1
+XM1 Y A IOVSS IOVSS sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+XM2 Y A IOVDD IOVDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1
 .ends source_rail_band2

@@ -1,0 +1,202 @@
+Wire current
+============
+
+The router sizes every wire and cut that it draws inside a slice from the
+mean current in it. This study gives the limits, the currents of fsinv_x4,
+two checks of those currents, and what the sizing did to the slice.
+
+Limits
+------
+
+The SG13G2 Process Specification, section 2.15 Maximum Current Densities,
+gives mean-current limits for 11 years at 105 C. A narrow line carries a fixed
+current and a wider one a current per um of width. ``cells/supply.toml`` holds
+them under ``[current_limits]``, and a unit test checks the densities and the
+per-cut figures against the DCCURRENTDENSITY of the kit's technology LEF.
+
+.. list-table:: SG13G2 Process Specification, section 2.15
+   :header-rows: 1
+
+   * - layer
+     - narrow line
+     - wider line
+   * - Metal1
+     - 0.36 mA up to 0.36 um
+     - 1 mA/um
+   * - Metal2
+     - 0.6 mA up to 0.3 um
+     - 2 mA/um
+   * - Cont
+     - 0.3 mA per contact
+     -
+   * - Via1, Via2
+     - 0.4 mA per cut
+     -
+
+The section gives no peak, pulsed or RMS limit. The peak current therefore
+sizes only the Via2 between the slice and each rail, through the 36 mV drop
+budget of ``cells/supply.toml`` (the supply rails study).
+
+Currents of fsinv_x4
+--------------------
+
+``python -m nodal_slice.wire_current fsinv_x4 --jobs 4`` at commit 6f1e53b ran
+the schematic netlist 108 times (tt, ss and ff at 3.0, 3.3 and 3.6 V and -40,
+25 and 125 C, 10 fF and 1.008 pF, 0.02 and 0.75 ns) with 27 stress reference
+runs, in 1186 s of ngspice CPU time. The figures are in
+``cells/fsinv_x4.currents.toml``. The largest are below, all at ff.
+
+.. list-table:: fsinv_x4, schematic, worst over the 108 runs
+   :header-rows: 1
+
+   * - terminal
+     - mean (mA)
+     - run of the mean
+     - peak (mA)
+   * - port.Y
+     - 0.7428
+     - 3.6 V 125 C, 1.008 pF, 0.02 ns
+     - 17.05
+   * - port.IOVSS
+     - 0.5842
+     - 3.6 V -40 C, 1.008 pF, 0.75 ns
+     - 10.78
+   * - port.IOVDD
+     - 0.5817
+     - 3.6 V -40 C, 1.008 pF, 0.75 ns
+     - 20.13
+   * - XMN2.S
+     - 0.5659
+     - 3.6 V -40 C, 1.008 pF, 0.75 ns
+     - 10.59
+   * - XMN2.D
+     - 0.5583
+     - 3.6 V -40 C, 1.008 pF, 0.75 ns
+     - 9.192
+   * - XMP1.S
+     - 0.3068
+     - 3.6 V -40 C, 1.008 pF, 0.75 ns
+     - 8.529
+   * - XMPS.D
+     - 0.2163
+     - 3.6 V -40 C, 1.008 pF, 0.75 ns
+     - 5.640
+   * - XMCXP.G
+     - 0.1424
+     - 3.6 V 125 C, 10 fF, 0.02 ns
+     - 5.346
+   * - XQ1.C (each npn13G2)
+     - 0.0737
+     - 3.6 V 125 C, 1.008 pF, 0.02 ns
+     - 5.027
+
+XMN2 carries more than the load's 2 C VDD f, because at the slowest input
+slew it conducts while the npn13G2 still pulls up.
+
+Checks
+------
+
+.. list-table:: the currents against a hand calculation and a second simulation
+   :header-rows: 1
+
+   * - figure
+     - here
+     - against
+     - gap
+   * - port.Y mean, ff 3.6 V -40 C, 1.008 pF, 0.02 ns (unit test)
+     - 0.7422 mA
+     - 2 x 1.008 pF x 3.6 V x 100 MHz = 0.7258 mA (hand)
+     - +2.3 %, from Y passing both rails a little
+   * - port.IOVDD mean, ff 3.6 V -40 C, 1.008 pF
+     - 0.5817 mA
+     - 0.575 mA, supply.sp (supply rails study)
+     - +1.2 %
+   * - port.IOVDD peak, ff 3.6 V 125 C, 1.008 pF
+     - 20.13 mA
+     - 20.2 mA, supply.sp (supply rails study)
+     - -0.3 %
+
+A width is checked against a hand calculation in the unit tests: 0.7258 mA on
+Metal1 is above the narrow line's 0.36 mA, so it needs 0.7258 um at 1 mA/um,
+0.73 um on the 0.01 um step of a centred line.
+
+How each piece is sized
+-----------------------
+
+A signal trunk takes half the sum of its net's terminal currents and its port
+current. Any wire of a net splits the terminals into two groups, and carries
+at most the smaller group's total, which is at most half the sum. The bound
+holds sample by sample, so it holds for the mean. It is an upper bound: the
+Y trunk of fsinv_x4 is sized for 0.958 mA, where the port alone draws
+0.743 mA. The other pieces are in the README (Wire sizing).
+
+Result on fsinv_x4
+------------------
+
+Built with ``python -m nodal_slice.build`` (seed 1, 200 moves) before and
+after the sizing, at the same netlist.
+
+.. list-table:: fsinv_x4 before and after the sizing
+   :header-rows: 1
+
+   * - figure
+     - before (commit e68880b)
+     - after
+   * - depth
+     - 14.94 um
+     - 15.975 um
+   * - netlist-order baseline
+     - 18.825 um (79.4 %)
+     - 20.96 um (76.2 %)
+   * - Y trunk, Metal1
+     - 0.21 um
+     - 0.96 um (0.958 mA)
+   * - X trunk, Metal1
+     - 0.21 um
+     - 0.46 um (0.456 mA)
+   * - IOVDD trunk of the second band, Metal1
+     - 0.21 um
+     - 0.51 um (0.504 mA)
+   * - A and Z trunks, Metal1
+     - 0.21 um
+     - 0.21 um (0.064 and 0.062 mA)
+   * - XMN2 source and drain straps
+     - 0.21 um
+     - 0.57 um (0.566 mA)
+   * - pin Y, Metal2
+     - 0.2 um, one Via1
+     - 0.61 um, two Via1
+   * - Via2 to IOVDD, placed and needed
+     - 12 needed for every slice
+     - 45 placed, 12 needed (20.13 mA peak)
+   * - Via2 to IOVSS, placed and needed
+     - 12 needed for every slice
+     - 286 placed, 6 needed (10.78 mA peak)
+   * - rise delay, tt Liberty, 0.504 pF, 0.12 ns
+     - 332.1 ps
+     - 344.3 ps
+   * - capacitance of pin A, tt Liberty
+     - 83.5 fF
+     - 98.4 fF
+   * - rise to 90 %, reference load, tt (rise90.sp after extraction)
+     - 0.825 ns
+     - 0.835 ns
+
+The sizing costs 1.035 um of depth (7 %), 12 ps of rise delay and 15 fF of
+input capacitance. The placer weighs depth alone, so a layout with wider
+wires can also be slower: an intermediate build of the same sizing (16.25 um
+deep, with another placement) had a rise delay of 315.1 ps. Where the extra input
+capacitance sits was not traced; the A trunk runs beside the wider Y trunk,
+whose coupling the pin capacitance counts twice, and is the first suspect.
+
+What is not sized
+-----------------
+
+- Peak current, which has no limit in the process specification, except
+  through the rail Via2 drop.
+- GatPoly and Activ, which have no current limit in section 2.15.
+- The contacts and metal inside the npn13G2, which is drawn at one size; its
+  terminal metal is checked at its narrow side, and passes.
+- The currents come from the schematic netlist. The wires of the layout add
+  capacitance that the sizing does not see; in fsinv_x4 the load of the
+  output dominates.

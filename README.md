@@ -12,7 +12,7 @@ Build the library (GDS, LEF, Verilog and the template table under `build/`):
 
     make
 
-Run the unit tests, the extraction, the characterisation and the whole sign-off, then print the open items and the run budget:
+Run the unit tests, the extraction, the characterisation, the whole sign-off of the library and of the router cases, then print the open items and the run budget:
 
     make check
 
@@ -93,26 +93,53 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 
 ## Wire currents
 
-The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.wire_current` gives that current for every device terminal and signal port of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
+The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
 
 The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it. A sequential cell or an input that is not unate stops the command with an error, because no sequence for it is written yet.
 
     build/venv/bin/python -m nodal_slice.wire_current --jobs 3
 
-Cell names limit the run to those cells, and `--jobs` sets how many ngspice runs go at once (default 3, one thread each). The command prints each run as it ends, then the run count and the ngspice CPU time.
+Cell names limit the run to those cells, `--netlists tests/cases/router` runs the router cases instead of `cells/`, and `--jobs` sets how many ngspice runs go at once (default 3, one thread each). The command prints each run as it ends, then the run count and the ngspice CPU time.
 
 | figure | definition |
 |---|---|
 | mean | charge through the terminal in the measured period, both directions counted, divided by the period |
 | peak | largest absolute current in the measured period |
 
-`cells/CELL.currents.toml` holds the worst mean and peak of every terminal over the runs, in mA to four significant figures, under `[mean_ma]` and `[peak_ma]`, and the run that gave each under `[mean_from]` and `[peak_from]`. A terminal is named by device and pin (`XMN2.D`, `XQ1.S`) and a port as `port.Y`. `nodal_slice.wire_current.load(path, cell)` reads the file back and fails on a missing file or table, a terminal of the netlist without an entry, an entry for no terminal, and a value that is not a current. The run folders, with deck, log, `currents.json` and stress record, are kept under `build/wire_current/CELL/`, and the waveforms are deleted once measured.
+`cells/CELL.currents.toml` holds the worst mean and peak of every terminal over the runs, in mA to four significant figures, under `[mean_ma]` and `[peak_ma]`, and the run that gave each under `[mean_from]` and `[peak_from]`. A terminal is named by device and pin (`XMN2.D`, `XQ1.S`) and a port as `port.Y`. A rail (`port.IOVDD`, `port.IOVSS`) carries the sum of its device terminals' currents, sample by sample, with each lead counted into its device. `nodal_slice.wire_current.load(path, cell)` reads the file back and fails on a missing file or table, a terminal of the netlist without an entry, an entry for no terminal, and a value that is not a current. The run folders, with deck, log, `currents.json` and stress record, are kept under `build/wire_current/CELL/`, and the waveforms are deleted once measured.
 
 The runs integrate with Gear's method at steps of at most 1.9 ps and solve with ngspice's own sparse solver. The trapezoidal rule rang from step to step in capacitive branch currents, which the mean counts as charge, and KLU lost the operating point at ss, 3.0 V, 125 C. With a 2 ps limit, some runs stopped with "timestep too small" at the third input edge. In a trial at ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF (not kept as a script), a 1 ps limit moved no mean by more than 0.6 % and no peak above 10 uA by more than 3 %.
 
 The unit tests run that corner once. The mean current of Y is 0.7422 mA, 2.3 % above 2 C VDD f (0.7258 mA), because Y overshoots both rails a little, and within 0.03 % of the load capacitance times the distance that Y travels in the period times the rate.
 
-The run at commit 7e613d6 (`--jobs 3`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 883 s of ngspice CPU time. In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA.
+The run of fsinv_x4 at commit 6f1e53b (`--jobs 4`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 1186 s of ngspice CPU time (883 s in a run at commit 7e613d6 with fewer other jobs). In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA. The router cases, which hold no npn13G2, run with no stress record; the run of four of them at commit a070f8d (the three band cases and two_band, 459 runs) took 1883 s of ngspice CPU time, and each case file names the commit it ran on.
+
+## Wire sizing
+
+`nodal_slice.build` reads `CELL.currents.toml` beside each netlist and sizes every wire and cut that it draws inside the slice from the mean currents in it, against the limits of the SG13G2 Process Specification, section 2.15 Maximum Current Densities. `cells/supply.toml` holds those limits under `[current_limits]`, and a unit test checks them against the technology LEF's DCCURRENTDENSITY. The build stops if a terminal of the netlist has no figure.
+
+| piece | current it is sized for | what grows |
+|---|---|---|
+| Metal1 trunk of a signal net | half the sum of the net's terminal currents and its port current | trunk width |
+| Metal1 trunk of a lifted supply terminal | the sum of the terminals it joins | trunk width |
+| Metal2 branch from a terminal | that terminal's current | parallel branches, one Via1 pair each |
+| riser between two channels | the smaller of the two trunk currents | parallel risers |
+| supply strap joined straight to its rail | that terminal's current | columns of stacked Via1 and Via2 |
+| signal pin | the port current | pin width, one Via1 per column under it |
+| MOS source and drain strap | the larger of the source and drain current | strap height |
+| MOS diffusion strip and its contacts | 2/nf of the strap current (all of it at one finger) | finger counts that overload a strip are refused |
+| MOS gate contact | the gate current | checked, never grown |
+| npn13G2 terminal metal | that terminal's current, at the narrow side of its metal | checked, never grown |
+| Via2 between the slice and each rail | the rail's mean current, and its peak current against the 36 mV via drop of `cells/supply.toml` | the least count the router must place |
+
+Half the sum bounds the current in any wire of a net: whatever splits the net's terminals into two groups carries at most the smaller group's total. The process specification gives only mean-current limits (11 years at 105 C), with no peak, pulsed or RMS limit, so the peak current sizes only the rail Via2 through the drop budget. `build/reports/CELL.place.txt` lists each trunk's current and width and each rail's Via2 count. `doc/studies/wire_current.rst` gives the figures of fsinv_x4.
+
+## Router cases
+
+`tests/cases/router/` holds small inverters that test the router where the library's cells do not reach: a MOS with its drain on a rail and a signal on its source, in the first band and in the bands above it, both kinds with their sources on the rails, a pmos beside the ntap strip, and the npn13G2 row of `two_band`. Each has its netlist, its entry in `cells.toml` and its generated currents file. `make check` builds them into `build/cases/` (GDS and LEF only) and runs `signoff run signoff/cases.toml` after the library's own run. That configuration signs them off as drawn blocks: DRC, LVS, extraction, LEF, and their static output levels after extraction at tt, ss and ff (`benches/cases_dc.sp`).
+
+    make cases
+    signoff run signoff/cases.toml
 
 ## Planted faults
 
