@@ -24,12 +24,12 @@ Serious findings
      - The base is driven, not shunted, while VCE is near the supply at the start of every rising edge, past BVCEO (1.4 V).
      - serious, unmet
      - None is possible by sizing. The limit stays binding and every flagged edge is listed as unmet with its peak VCE, collector current and duration.
-     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.bench`` at ff). The signoff rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending``, and the ff figures in ``plan:figure:unshunted_vce``.
+     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.bench`` at ff). The signoff run of ``signoff/nodal-slice.toml`` now holds ff as a corner: on the 15.975 um layout the peak unshunted VCE is 3.53 V (ss) to 4.21 V (ff, 3.6 V, 125 C), and the least base current -0.63 mA (ff, 3.6 V, 125 C). The rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending`` with their values.
    * - R3
      - Collector current two to four times ICMAX, and not recorded.
      - serious
      - k = 4 npn13G2 at Nx = 2, with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
-     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass with 2.03 mA per Nx unit at worst (stress_index.sp, tt 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml``). The ff corner is not among the signoff corners yet (``plan:corner:fast``).
+     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 15.975 um layout).
    * - R4
      - Shunted judged by gate overdrive alone passes crowbar states.
      - serious
@@ -39,7 +39,7 @@ Serious findings
      - Stress and minimum supply only at the least-stressed corners.
      - serious
      - Stress runs add 3.6 V at -40 C and 125 C, and mos_ff with hbt_bcs (second review, case 2).
-     - The sizing runs of the specification. The signoff stress rows run at tt and ss and at 3.6 V at -40 C and 125 C (stress_index.sp, signoff run of ``signoff/nodal-slice.toml``). The minimum-supply row stands as ``plan:study:minsupply``.
+     - The sizing runs of the specification. The signoff stress rows run at tt, ss and ff and at 3.6 V at -40 C and 125 C on each (stress_index.sp, signoff run of ``signoff/nodal-slice.toml``). The minimum-supply row stands as ``plan:study:minsupply``.
    * - R6
      - An output pin under c2p would put 3.3 V on thin-oxide gates.
      - serious
@@ -141,7 +141,7 @@ Second review of the plan
    * - S2
      - The peak collector current row ran at the largest slew only and never on fast devices.
      - Stress runs at the smallest and the largest Liberty slew with the largest load, at mos_ff with hbt_bcs as well, and k and MP1 sized from the worst.
-     - Held for the plan. stress.sp runs the smallest (0.02 ns) and largest (0.75 ns) slews at tt, ss and ff, each at 3.6 V, -40 C and 125 C, and k and MP1 are sized from the worst, which is ff at 125 C (5.08 mA). The worst case is hot, not the -40 C that the plan names. The signoff stress rows run stress_index.sp, with both slews and three loads, at tt and ss and at 3.6 V at -40 C and 125 C, but not at ff yet (``plan:corner:fast``).
+     - Held for the plan. stress.sp runs the smallest (0.02 ns) and largest (0.75 ns) slews at tt, ss and ff, each at 3.6 V, -40 C and 125 C, and k and MP1 are sized from the worst, which is ff at 125 C (5.08 mA). The worst case is hot, not the -40 C that the plan names. The signoff stress rows run stress_index.sp, with both slews and three loads, at tt, ss and ff (mos_ff with hbt_bcs) and at 3.6 V at -40 C and 125 C on each.
    * - S3
      - clkmux2l_fs did not say when its select latch opens.
      - Two select latches, each open while its own clock is low and enabled only after the other is off. The bench changes S across all phases of unequal A0 and A1.
@@ -153,7 +153,7 @@ Second review of the plan
    * - S5
      - With a slow input, the feedback shunt could hold Y near mid-rail.
      - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.
-     - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff rows ``crossings_rise_min``, ``crossings_rise_max``, ``crossings_fall_min`` and ``crossings_fall_max`` pass at tt and ss after extraction (signoff run of ``signoff/nodal-slice.toml``).
+     - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff rows ``crossings_rise_min``, ``crossings_rise_max``, ``crossings_fall_min`` and ``crossings_fall_max`` pass at tt, ss and ff after extraction (signoff run of ``signoff/nodal-slice.toml``).
 
 Changes from the plan
 ---------------------

@@ -394,9 +394,12 @@ Known misses
   the gate-drain capacitance of MN2 and MN1 when the load is small (10 fF).
   VCE then reaches 3.95 V to 4.04 V while the base is still shunted, against
   BVCBO 3.8 V (stress_index.sp after extraction, tt and ss at -40 C and
-  125 C, signoff run). The 3.67 V of stress.sp in the table above was taken
-  with the largest load only. At the corners' own supplies the shunted peak
-  is 3.70 V at tt and 3.32 V at ss.
+  125 C, signoff run, 14.94 um layout), and 4.01 V to 4.11 V on the
+  15.975 um layout at tt, ss and ff (signoff run of
+  ``signoff/nodal-slice.toml``). The 3.67 V of stress.sp in the table above
+  was taken with the largest load only. At the corners' own supplies the
+  shunted peak is 3.73 V at tt, 3.45 V at ss and 4.00 V at ff, whose own
+  supply is 3.6 V.
 - A 0.1 ns supply collapse with Y low into a grounded 1.008 pF gives up to
   1.86 V of reverse VBE, and a 0.1 ns power-up drives up to 7.65 mA per
   device (clamp.sp with tedge = 0.1 ns). Both lie outside the 0.5 ns event of

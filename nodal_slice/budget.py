@@ -15,7 +15,7 @@ CI_CORES = 2
 TABLE_POINTS = 25
 CONSTRAINT_POINTS = 4
 SEARCH_STEPS = 6
-CORNERS = 2
+CORNERS = 3
 
 CPU_LINE = re.compile(r"^ngspice CPU time, reference and bench: ([0-9.]+) s$", re.MULTILINE)
 

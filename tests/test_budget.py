@@ -29,7 +29,7 @@ def test_projection_by_hand():
     print("projecting two cells, one with the stage")
     plan = {"a": budget.Planned(1, 0, 0, True), "b": budget.Planned(1, 0, 0, False)}
     runs, characterisation, benches = budget.projection(2.0, {"swing": [10.0, 12.0], "stress_index": [50.0]}, plan)
-    assert runs == 2 * 26 * 2
+    assert runs == 2 * 26 * 3
     assert characterisation == pytest.approx(runs * 2.0)
     assert benches == pytest.approx(22.0 * 2 + 50.0 * 1)
 

@@ -358,3 +358,25 @@ def test_instrumented_cell_behaves_as_the_original(tmp_path):
     single = np.interp(results["probed"][:, 0], results["shared"][:, 0], results["shared"][:, 2])
     print(f"largest base current {np.max(np.abs(single)) * 1e3:.3f} mA")
     assert np.max(np.abs(summed - single)) < 0.02 * np.max(np.abs(single))
+
+
+# Base current over a whole window
+def test_window_that_starts_forward_and_reverses():
+    print("base current forward at the start of a flagged window, reversed for its second half")
+    time = np.linspace(0.0, 1e-9, 11)
+    flag = np.array([False] + [True] * 9 + [False])
+    vce = np.full(11, 2.0)
+    vce[2] = 3.0
+    vbe = np.full(11, 0.8)
+    emitter = np.linspace(0.0, 3.0, 11)
+    ic = np.full(11, 1e-3)
+    ib = np.array([0.0, 5e-5, 5e-5, 5e-5, 5e-5, 0.0, -1e-4, -1e-4, -1e-4, -1e-4, 0.0])
+    found = stress.windows(time, flag, vce, vbe, emitter, ic, ib)
+    assert len(found) == 1
+    window = found[0]
+    assert window["edge"] == "rising"
+    assert window["ib_least_ma"] == pytest.approx(-0.1)
+
+    # Reversed from 0.6 ns to 0.9 ns, and half of each step at the ends
+    assert window["ib_reversed_ns"] == pytest.approx(0.4)
+    assert window["vce_peak"] == pytest.approx(3.0)

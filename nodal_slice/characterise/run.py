@@ -14,7 +14,7 @@ from pathlib import Path
 from .. import spice, stress
 from . import deck, liberty, logic, measure, tables
 
-SIGNOFF_CORNERS = ("tt", "ss")
+SIGNOFF_CORNERS = ("tt", "ss", "ff")
 
 
 class CharacteriseError(RuntimeError):
@@ -249,12 +249,14 @@ def characterise_corner(corner, cells, table, out, jobs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise nodal-slice cells into Liberty at tt and ss.")
+    parser = argparse.ArgumentParser(description="Characterise nodal-slice cells into Liberty at tt, ss and ff.")
     parser.add_argument("cells", nargs="*",
                         help="cell names (default: every cell in cells/cells.toml); the libraries hold only these")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once (default: cores)")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--out", default="build", help="build folder, relative to the root")
+    parser.add_argument("--corners", nargs="+", default=list(SIGNOFF_CORNERS), choices=SIGNOFF_CORNERS,
+                        help="corners to characterise (default: all three)")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)
     out = root / arguments.out
@@ -269,7 +271,7 @@ def main(argv=None):
     try:
         available = spice.corners()
         total_runs, total_cpu = 0, 0.0
-        for name in SIGNOFF_CORNERS:
+        for name in arguments.corners:
             corner = available[name]
             library, runs, cpu, summary = characterise_corner(corner, cells, table, out, arguments.jobs)
             path = liberty.write(out / "lib" / f"{library.name}.lib", library)

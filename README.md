@@ -22,14 +22,14 @@ After a change that moves a view, run `make views` and commit `lef/`, `lib/`, `v
 
 ## Characterisation
 
-The characteriser writes the Liberty of every cell at the two sign-off corners, tt and ss, from ngspice runs on `build/extracted/CELL.spice`. That is the netlist that `signoff extract` writes and that `signoff` simulates again in its arcs check. `make check` runs it after the extraction. To run it alone, build and extract first:
+The characteriser writes the Liberty of every cell at the three sign-off corners, from ngspice runs on `build/extracted/CELL.spice`. That is the netlist that `signoff extract` writes and that `signoff` simulates again in its arcs check. `make check` runs it after the extraction. To run it alone, build and extract first:
 
     make
     signoff extract signoff/nodal-slice.toml
     build/venv/bin/python -m nodal_slice.characterise --jobs 3
     make views
 
-`--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. Cell names after the options limit the run to those cells, and the libraries then hold only them.
+The corners are tt and ss of the specification and ff, the fast stress corner, where the peak collector current and the least base current of the npn13G2 lie. `signoff/nodal-slice.toml` names all three, so the spec rows run at ff too. `--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. `--corners ff` limits the run to some corners. Cell names after the options limit the run to those cells, and the libraries then hold only them.
 
 Each run covers one point of the 5 x 5 table of input slew and load from the specification and gives both edges. The input falls at 0.2 ns and rises 8 ns later, and the output is loaded with a capacitor. The first run of each cell also solves the operating point of every input state. The run folders, with their deck, log, `figures.json` and the npn13G2 stress record `stress.json`, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured.
 
@@ -37,6 +37,7 @@ Each run covers one point of the 5 x 5 table of input slew and load from the spe
 |---|---|
 | `build/lib/nodal_slice_tt_3p3V_25C.lib` | Liberty at tt (3.3 V, 25 C) |
 | `build/lib/nodal_slice_ss_3p0V_125C.lib` | Liberty at ss (3.0 V, 125 C) |
+| `build/lib/nodal_slice_ff_3p6V_m40C.lib` | Liberty at ff (fast MOS, best-case npn13G2, 3.6 V, -40 C) |
 | `build/characterise/CORNER/stress.json` | worst of each stress figure over the corner's runs, with the run that gave it |
 
 The figures in the Liberty are defined as follows:
@@ -56,13 +57,14 @@ The Verilog models take their specify delays from the committed tt Liberty (cell
 
 The characteriser judges nothing. `signoff` checks the Liberty in its liberty and arcs checks, and the stress figures are for the stress rows.
 
-The last run (`--jobs 3` at commit 1a49d9d, on 8 cores shared with other work) took the following runs and CPU time. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
+The runs below took the following runs and CPU time: tt and ss with `--jobs 6` on the 15.975 um layout of commit 29b254d, and ff with `--jobs 4 --corners ff` on the same layout, both on 8 cores shared with other work. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
 
 | corner | ngspice runs | CPU time |
 |---|---|---|
-| tt | 26 | 96 s |
-| ss | 26 | 116 s |
-| both | 52 | 213 s |
+| tt | 26 | 101 s |
+| ss | 26 | 131 s |
+| ff | 26 | 103 s |
+| all three | 78 | 335 s |
 
 ## Running a bench
 
