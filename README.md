@@ -29,7 +29,7 @@ The characteriser writes the Liberty of every cell at the three sign-off corners
     build/venv/bin/python -m nodal_slice.characterise --jobs 3
     make views
 
-The corners are tt and ss of the specification and ff, the fast stress corner, where the peak collector current and the least base current of the npn13G2 lie. `signoff/nodal-slice.toml` names all three, so the spec rows run at ff too. `--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. `--corners ff` limits the run to some corners. Cell names after the options limit the run to those cells, and the libraries then hold only them.
+The corners are tt and ss of the specification and ff, the fast stress corner, where the peak collector current and the least base current of the npn13G2 lie. `signoff/nodal-slice.toml` names all three, so the spec rows run at ff too; there the stress rows run at 3.6 V, -40 C and 125 C, the first of which is ff's own condition. `--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. `--corners ff` limits the run to some corners. Cell names after the options limit the run to those cells, and the libraries then hold only them.
 
 Each run covers one point of the 5 x 5 table of input slew and load from the specification and gives both edges. The input falls at 0.2 ns and rises 8 ns later, and the output is loaded with a capacitor. The first run of each cell also solves the operating point of every input state. The run folders, with their deck, log, `figures.json` and the npn13G2 stress record `stress.json`, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured.
 
