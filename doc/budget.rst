@@ -102,6 +102,50 @@ times:
    * - ``.ci/run`` in all
      - 644 s
 
+Conditions added since
+----------------------
+
+The fast corner and the router cases added these runs to CI. The ff figures
+come from ``signoff run signoff/nodal-slice.toml -j 4`` on the 15.975 um
+layout (commit 2ebc7e7's tree, 8 cores shared with other work) and from
+``python -m nodal_slice.characterise --jobs 4 --corners ff``; the case
+figures from ``.ci/run`` on a clean clone of commit 29b254d, held to 2 cores.
+
+.. list-table:: Added runs, fsinv_x4 and the router cases
+   :header-rows: 1
+
+   * - item
+     - runs
+     - cost of one run
+     - in all
+   * - characterisation at ff
+     - 26
+     - 4.0 s CPU
+     - 103 s CPU
+   * - bench swing at ff
+     - 1
+     - 14.0 s CPU
+     - 14 s CPU
+   * - bench monotonic at ff
+     - 1
+     - 56.9 s CPU
+     - 57 s CPU
+   * - bench stress_index at ff, 3.6 V, -40 C and 125 C
+     - 2
+     - 96.4 s and 90.8 s CPU
+     - 187 s CPU
+   * - case layouts, eight cells in parallel
+     - 8
+     - 
+     - 169 s wall on 2 cores
+   * - ``signoff run signoff/cases.toml``, three corners
+     - 1
+     - 
+     - 21 s wall on 2 cores
+
+At ff the stress rows run only at 3.6 V, -40 C and 125 C: ff's own
+condition is the first of these, and running it twice cost 80 s of CPU.
+
 Run counts of the plan
 ----------------------
 
@@ -168,8 +212,10 @@ counts are estimates until each cell is written.
 Projection
 ----------
 
-For the thirteen cells at tt and ss, the plan needs 3,354 characterisation
-runs. Each cell is assumed to run the benches of fsinv_x4, and only the nine
+The figures below are for the thirteen cells at tt and ss, before ff was
+added. With ff as a third Liberty corner the plan needs 5,031 runs, and
+``nodal_slice.budget`` projects them with the costs of the run it reads.
+At tt and ss the plan needs 3,354 characterisation runs. Each cell is assumed to run the benches of fsinv_x4, and only the nine
 cells with the npn13G2 stage run stress_index. With the costs above:
 
 .. list-table:: Projected CPU time of the plan (nodal_slice.budget)
