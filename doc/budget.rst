@@ -105,7 +105,9 @@ times:
 Conditions added since
 ----------------------
 
-The fast corner and the router cases added these runs to CI. The ff figures
+The fast corner, the 0.1 ns supply step and the router cases added these
+runs to CI. The fast_step figures come from ``signoff run
+signoff/nodal-slice.toml --only spec -j 4`` on commit 2e9a0a3's tree. The ff figures
 come from ``signoff run signoff/nodal-slice.toml -j 4`` on the 15.975 um
 layout (commit 2ebc7e7's tree, 8 cores shared with other work) and from
 ``python -m nodal_slice.characterise --jobs 4 --corners ff``; the case
@@ -134,6 +136,10 @@ figures from ``.ci/run`` on a clean clone of commit 29b254d, held to 2 cores.
      - 2
      - 96.4 s and 90.8 s CPU
      - 187 s CPU
+   * - bench fast_step at tt and ss, and at 3.6 V, -40 C and 125 C on tt, ss and ff
+     - 8
+     - 66 s to 84 s CPU
+     - 588 s CPU
    * - case layouts, eight cells in parallel
      - 8
      - 
