@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, netlist, spice, stress
-from .characterise import logic, tables
+from .characterise import deck, logic, tables
 from .characterise import run as characterise_run
 
 ROOT = spice.ROOT
@@ -59,8 +59,8 @@ SETTLE_FLOOR = 1e-9
 # Private terminal nodes must stay on their nets, as the 0 V sources demand
 LEAD_TOLERANCE = 1e-3
 
-# Rails and their deck nodes
-RAILS = {"IOVDD": "vdd", "IOVSS": "0"}
+# Rails and their deck nodes, as the characteriser connects them
+RAILS = deck.SUPPLIES
 INSTANCE = "xdut"
 WAVEFORMS = "currents.data"
 NETLIST = "cell.spice"
