@@ -9,11 +9,11 @@ XMN1 X A Y IOVSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1
 * This gate capacitance holds the npn13G2 peak collector current into the
 * largest Liberty load below ICMAX. MP1 cannot do it alone, because it must
 * also be strong enough for the full-swing tail through MPS. It is split
-* between IOVSS and IOVDD so that a fast step on either rail drags the base
-* only part of the way, which keeps reverse VBE below BVEBO in a 0.5 ns
-* supply collapse or power-up.
-XMCXN IOVSS X IOVSS IOVSS sg13_hv_nmos w=18u l=2u ng=4 m=1
-XMCXP IOVDD X IOVDD IOVDD sg13_hv_pmos w=22u l=2u ng=5 m=1
+* between IOVSS and IOVDD, with less of it on IOVDD (12 um against 28 um), so
+* that a fast step on either rail drags the base only part of the way, and a
+* 0.1 ns power-up lifts it too little to pass ICMAX.
+XMCXN IOVSS X IOVSS IOVSS sg13_hv_nmos w=28u l=2u ng=7 m=1
+XMCXP IOVDD X IOVDD IOVDD sg13_hv_pmos w=12u l=2u ng=3 m=1
 
 * Pull up through emitter followers
 XQ1 IOVDD X Y IOVSS npn13G2 Nx=2
@@ -26,6 +26,16 @@ XMN2 Y A IOVSS IOVSS sg13_hv_nmos w=12u l=0.45u ng=3 m=1
 
 * Shunt base to emitter while Y is high
 XMPS X Z Y IOVDD sg13_hv_pmos w=32u l=0.45u ng=8 m=1
+
+* Clamp the base to the emitter
+* The base-collector junctions of four npn13G2 (Nx = 1) from Y to X, each
+* with its emitter on its base. They conduct when Y rises above X, and in
+* normal operation they see the forward VBE of Q1 to Q4 in reverse, well
+* under BVCBO.
+XQD1 X Y Y IOVSS npn13G2 Nx=1
+XQD2 X Y Y IOVSS npn13G2 Nx=1
+XQD3 X Y Y IOVSS npn13G2 Nx=1
+XQD4 X Y Y IOVSS npn13G2 Nx=1
 
 * Invert Y onto the shunt gate
 XMP5 Z Y IOVDD IOVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1

@@ -147,8 +147,10 @@ def make_instance(rules, device, fingers, cache, landing=None, supplies=(), sizi
         if sizing is not None:
             check_npn(device, cache[key], sizing)
 
-        # Turn the collector toward the rails, below the emitter
-        return Instance(device.name, "npn", cache[key], nets, flip=True)
+        # Turn a collector on a rail toward the rails, below the emitter
+        # A collector on a signal, as in a base-collector clamp, stays on top
+        # and leaves upward like every other signal terminal.
+        return Instance(device.name, "npn", cache[key], nets, flip=nets["C"] in supplies or not supplies)
     count = fingers[device.name]
     width = snap(device.params["w"] * device.params["m"] / count, rules.grid)
 
