@@ -19,17 +19,17 @@ Serious findings
      - MN1 pulled the base to VSS while the emitter was still high, so reverse VBE passed BVEBO (1.0 V) on every falling edge.
      - serious
      - MN1 runs from X to Y, so the base discharges into the emitter. MPS is wide (32 um).
-     - Peak reverse VBE is 0.072 V at worst (stress.sp, ss 3.6 V 125 C), and 0.895 V at worst in a 0.5 ns supply collapse, dip or power-up (clamp.sp, ss 3.6 V 125 C), both under 1.0 V. After extraction the signoff rows ``stress_vbe_reverse`` and ``stress_vbe_reverse_3v6`` pass with 0.035 V at worst (stress_index.sp, ss, signoff run of ``signoff/nodal-slice.toml``).
+     - Peak reverse VBE is 0.072 V at worst (stress.sp, ss 3.6 V 125 C), and 0.895 V at worst in a 0.5 ns supply collapse, dip or power-up (clamp.sp, ss 3.6 V 125 C), both under 1.0 V. After extraction the signoff rows ``stress_vbe_reverse`` and ``stress_vbe_reverse_3v6`` pass with 0.067 V at worst (stress_index.sp, ss 3.6 V 125 C), and in a 0.1 ns supply step, with the clamps, ``fast_step_vbe_reverse`` and ``fast_step_vbe_reverse_3v6`` pass with 0.956 V at worst (fast_step.sp, ss 3.6 V -40 C); signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout.
    * - R2
      - The base is driven, not shunted, while VCE is near the supply at the start of every rising edge, past BVCEO (1.4 V).
      - serious, unmet
      - None is possible by sizing. The limit stays binding and every flagged edge is listed as unmet with its peak VCE, collector current and duration.
-     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.bench`` at ff). The signoff run of ``signoff/nodal-slice.toml`` now holds ff as a corner: on the 15.975 um layout the peak unshunted VCE is 3.53 V (ss) to 4.21 V (ff, 3.6 V, 125 C), and the least base current -0.63 mA (ff, 3.6 V, 125 C). The rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending`` with their values.
+     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.bench`` at ff). The signoff run of ``signoff/nodal-slice.toml`` now holds ff as a corner: on the 17.66 um layout with the clamps the peak unshunted VCE is 3.46 V (ss) to 4.14 V (ff, 3.6 V, 125 C), and the least base current -0.61 mA (ff, 3.6 V, 125 C). The rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending`` with their values.
    * - R3
      - Collector current two to four times ICMAX, and not recorded.
      - serious
      - k = 4 npn13G2 at Nx = 2, with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
-     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 15.975 um layout).
+     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout). In a 0.1 ns supply step the rows ``fast_step_ic_nx`` and ``fast_step_ic_nx_3v6`` pass with 3.13 mA per Nx unit at worst (fast_step.sp, ff 3.6 V -40 C).
    * - R4
      - Shunted judged by gate overdrive alone passes crowbar states.
      - serious
@@ -54,7 +54,7 @@ Serious findings
      - The shunt-tied-to-VSS fault would not be caught by the 50 % rise delay.
      - serious
      - MPS is sized for the full-swing tail, and the fault targets the rise-to-90 % row.
-     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.835 ns to 0.963 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 15.975 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns).
+     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.865 ns to 0.979 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns).
    * - R9
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
@@ -84,8 +84,8 @@ Minor findings
      - covered by
    * - m1
      - A clamp with room for three contacts stays LVS clean with one removed.
-     - The clamp diode is dropped: no bench shows it holding reverse VBE below BVEBO where the stage without it does not.
-     - ``plan:fault:clamp_contact``.
+     - The clamp is four npn13G2 base-collector junctions (QD1 to QD4, Nx = 1), each with one collector contact; the 0.1 ns supply step needs them (clamp study).
+     - The planted fault ``clamp_contact`` removes that contact and must fail lvs (signoff run of ``signoff/nodal-slice.toml``).
    * - m2
      - An edited rule that moves only geometry under OBS changes no committed view.
      - The LEF writes every metal shape as OBS, shape for shape.
@@ -120,7 +120,7 @@ Minor findings
      - ``tests/test_place_route.py`` routes a two-band case and checks Metal1, Metal2 and Via1 spacing between nets, with vias on neighbouring tracks.
    * - m10
      - After the R1 fix the clamp diode had no job in a 0.5 ns supply collapse.
-     - Confirmed: with or without a 0.3 um clamp, reverse VBE differs by 0.018 V at most in 0.5 ns supply events (clamp.sp), so the clamp is dropped and its contact fault stays open.
+     - Confirmed for 0.5 ns events: with or without a 0.3 um clamp, reverse VBE differs by 0.018 V at most (clamp.sp). A 0.1 ns step does need one: no hv nmos clamp of up to 128 um held it, and four npn13G2 base-collector clamps with the base capacitance leaning to IOVSS did, in schematic runs at every stress condition (clamp study).
      - ``benches/clamp.sp``, ``doc/studies/clamp.rst``.
 
 Second review of the plan
@@ -149,7 +149,7 @@ Second review of the plan
    * - S4
      - Rails sized for one slice, with Metal3 and Via2 left out of the current check.
      - Held for the plan. At most 4 slices between feeds, fed at both ends. Each Metal3 rail is sized for the larger of the mean current and a 144 mV peak drop with every slice drawing its 20.2 mA peak at once (3.11 um), and each slice joins each rail through at least 12 Via2.
-     - ``doc/studies/supply.rst`` (supply.sp, ff 3.6 V). ``nodal_slice/supply.py`` sizes the rails from ``cells/supply.toml``. The router sizes each slice's own Via2 to each rail from that slice's mean and peak rail current, and its Metal1, Metal2, Via1 and MOS straps from the mean current of each terminal (``doc/studies/wire_current.rst``): fsinv_x4 needs 12 Via2 to IOVDD (20.13 mA peak) and 6 to IOVSS (10.78 mA).
+     - ``doc/studies/supply.rst`` (supply.sp, ff 3.6 V). ``nodal_slice/supply.py`` sizes the rails from ``cells/supply.toml``. The router sizes each slice's own Via2 to each rail from that slice's mean and peak rail current, and its Metal1, Metal2, Via1 and MOS straps from the mean current of each terminal (``doc/studies/wire_current.rst``): fsinv_x4 with its clamps needs 13 Via2 to IOVDD (22.88 mA peak) and 7 to IOVSS (10.94 mA). Its IOVDD peak now passes the 20.2 mA that sized the Metal3 rails, listed as ``plan:figure:rail_peak``.
    * - S5
      - With a slow input, the feedback shunt could hold Y near mid-rail.
      - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.
@@ -169,8 +169,8 @@ Two changes to the fsinv_x4 stage came out of the sizing study (``doc/studies/si
      - covered by
    * - A gate capacitance on the base X, split between MCXN (to IOVSS) and MCXP (to IOVDD)
      - With the plan's devices alone, a MP1 weak enough to keep each npn13G2 under 7 mA leaves the output 969 mV short at ss, and a MP1 strong enough for the tail drives 21 mA per device. Tying the whole capacitance to one rail gave 1.02 V to 1.08 V of reverse VBE in a 0.5 ns supply step.
-     - stress.sp, swing.sp and clamp.sp at every condition of the specification. A 0.1 ns supply step still gives up to 1.86 V of reverse VBE, listed as ``plan:figure:fast_supply_step``.
-   * - No clamp diode
-     - No bench shows it doing a job (m10).
-     - clamp.sp. The clamp-contact fault stays open as ``plan:fault:clamp_contact``.
+     - stress.sp, swing.sp and clamp.sp at every condition of the specification. The split is now 28 um to IOVSS and 12 um to IOVDD, so that a 0.1 ns power-up stays under ICMAX; the fast_step rows hold it after extraction.
+   * - The clamp diode is four npn13G2 base-collector junctions, not a CMOS diode
+     - A diode-connected hv nmos must pass its threshold, raised by body effect, and carry milliamperes with little overdrive: 128 um held reverse VBE only with the rise to 90 % past its guard (clamp study).
+     - clamp.sp in the clamp study, and the fast_step rows of ``signoff/nodal-slice.toml``. The clamps run outside the model card's stated VBE and VCE range while they conduct.
 

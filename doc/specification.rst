@@ -171,14 +171,14 @@ Devices
      - 2
    * - MCXN
      - sg13_hv_nmos (capacitor)
-     - 18 um
+     - 28 um
      - 2 um
-     - 4
+     - 7
    * - MCXP
      - sg13_hv_pmos (capacitor)
-     - 22 um
+     - 12 um
      - 2 um
-     - 5
+     - 3
    * - Q1 to Q4
      - npn13G2, Nx = 2
      - 
@@ -204,9 +204,20 @@ Devices
      - 2 um
      - 0.45 um
      - 1
+   * - QD1 to QD4
+     - npn13G2, Nx = 1, collector on X, base and emitter on Y (clamp)
+     - 
+     - 
+     - 
 
-The cell has no clamp diode (see the clamp study) and no input buffer (see the
-slow input study).
+The base-collector junctions of QD1 to QD4 clamp the base to the emitter:
+they conduct when Y rises above X, as in a fast collapse of IOVDD with Y
+low, and hold the reverse VBE of Q1 to Q4. Four devices of one emitter each
+give each clamp a single collector contact. The base capacitance leans to
+IOVSS (MCXN 28 um, MCXP 12 um), so that a fast power-up lifts the base too
+little to pass ICMAX. Both come from the clamp study, where an hv nmos clamp
+of up to 128 um did not hold the 0.1 ns step. The cell has no input buffer
+(see the slow input study).
 
 Limits and figures
 ~~~~~~~~~~~~~~~~~~
@@ -264,21 +275,22 @@ is given with its run.
      - monotonic.sp, tt, ss and 3.6 V runs
    * - rise to 90 % into the reference load, 0.02 ns slew, from A at 50 %
      - 0.87 ns at tt, 1.32 ns at ss
-     - 0.835 ns at tt, 1.256 ns at ss (after extraction)
+     - 0.865 ns at tt, 1.299 ns at ss (after extraction)
      - rise90.sp, tt and ss
 
 The rise into the reference load with the smallest slew, from A at 50 %, is
-0.32 ns to 50 % and 0.84 ns to 90 % at tt, and 0.47 ns and 1.26 ns at ss
+0.31 ns to 50 % and 0.86 ns to 90 % at tt, and 0.46 ns and 1.30 ns at ss
 (rise90.sp after extraction, signoff run of ``signoff/nodal-slice.toml``).
 
-The rise-to-90 % limits guard the rise against regression. They lie 4 % and
-5 % above the values after extraction (0.835 ns at tt and 1.256 ns at ss,
-signoff run of ``signoff/nodal-slice.toml`` on the 15.975 um layout with its
-wires sized for current). They were 0.91 ns and 1.36 ns, 10 % over the
-14.94 um layout, and were brought down to 0.87 ns and 1.32 ns when an
-intermediate layout of the sizing rose in 0.788 ns and 1.203 ns; they were
-not raised again for the final layout. They are not derived from the timing
-of the pad. A shunt gate tied to IOVSS must fail them: it gives 0.963 ns at
+The rise-to-90 % limits guard the rise against regression. They lie 0.6 %
+and 1.6 % above the values after extraction (0.865 ns at tt and 1.299 ns at
+ss, signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout with
+its wires sized for current and its clamps). They were 0.91 ns and 1.36 ns,
+10 % over the 14.94 um layout, and were brought down to 0.87 ns and 1.32 ns
+when an intermediate layout of the wire sizing rose in 0.788 ns and
+1.203 ns; they were not raised again. The clamps and the larger MCXN slow the
+rise, so the tt guard is nearly spent. They are not derived from the timing
+of the pad. A shunt gate tied to IOVSS must fail them: it gives 0.979 ns at
 tt.
 
 After extraction
@@ -287,8 +299,9 @@ After extraction
 The same decks were run once with ``benches/plain.py`` on
 ``build/extracted/fsinv_x4.spice``, the netlist that ``signoff extract``
 writes from the layout (wiring capacitance only, 14.94 um deep layout, before
-the wires were sized for current; the signoff run of the 15.975 um layout
-gives 18.6 mV, 0.835 ns and 1.256 ns for the three rows below).
+the wires were sized for current and the clamps added; the signoff run of
+the 17.66 um layout gives 21.1 mV, 0.865 ns and 1.299 ns for the three rows
+below).
 
 .. list-table::
    :header-rows: 1
@@ -335,44 +348,44 @@ The Verilog model carries the tt delays at 0.12 ns.
      - fall slew
    * - tt
      - 0.02 ns
-     - 319.2 ps
-     - 233.7 ps
-     - 773.4 ps
-     - 496.5 ps
+     - 311.9 ps
+     - 240.7 ps
+     - 813.7 ps
+     - 513.1 ps
    * - tt
      - 0.12 ns
-     - 344.3 ps
-     - 251.0 ps
-     - 773.3 ps
-     - 494.6 ps
+     - 337.2 ps
+     - 258.3 ps
+     - 813.7 ps
+     - 511.0 ps
    * - tt
      - 0.75 ns
-     - 507.6 ps
-     - 366.6 ps
-     - 803.6 ps
-     - 635.6 ps
+     - 501.2 ps
+     - 376.1 ps
+     - 846.6 ps
+     - 646.9 ps
    * - ss
      - 0.02 ns
-     - 470.7 ps
-     - 322.1 ps
-     - 1185.5 ps
-     - 768.5 ps
+     - 460.7 ps
+     - 332.7 ps
+     - 1242.8 ps
+     - 787.1 ps
    * - ss
      - 0.12 ns
-     - 495.3 ps
-     - 343.3 ps
-     - 1185.5 ps
-     - 766.2 ps
+     - 485.5 ps
+     - 354.2 ps
+     - 1242.8 ps
+     - 784.8 ps
    * - ss
      - 0.75 ns
-     - 654.1 ps
-     - 487.7 ps
-     - 1197.6 ps
-     - 862.5 ps
+     - 644.9 ps
+     - 499.2 ps
+     - 1257.6 ps
+     - 876.4 ps
 
-The capacitance of pin A is 98.4 fF at tt and 95.1 fF at ss, from the same
-libraries (83.5 fF and 80.2 fF on the 14.94 um layout, before the wires were
-sized for current).
+The capacitance of pin A is 90.9 fF at tt and 87.5 fF at ss, from the same
+libraries, on the 17.66 um layout with the clamps (83.5 fF and 80.2 fF on the
+14.94 um layout, before the wires were sized for current).
 
 Known misses
 ~~~~~~~~~~~~
@@ -380,8 +393,8 @@ Known misses
 - The unshunted rise is unmet. Every rising edge of Y leaves each npn13G2
   unshunted while VCE is above BVCEO (1.4 V): up to 3.76 V at tt, 3.46 V at
   ss, 4.14 V at 3.6 V and 125 C (tt, ss and ff) on the 14.94 um layout, and
-  3.82 V at tt, 3.53 V at ss and 4.20 V at 3.6 V on the 15.975 um layout
-  with its wires sized for current (signoff run of
+  3.77 V at tt, 3.46 V at ss and 4.14 V at 3.6 V on the 17.66 um layout
+  with its wires sized for current and its clamps (signoff run of
   ``signoff/nodal-slice.toml``), for 0.25 ns to 0.49 ns an
   edge, with up to 4.69 mA of collector current in the window (ff, 3.6 V,
   125 C) and the base current reversed down to -0.61 mA. Three to six of the
@@ -394,15 +407,19 @@ Known misses
   the gate-drain capacitance of MN2 and MN1 when the load is small (10 fF).
   VCE then reaches 3.95 V to 4.04 V while the base is still shunted, against
   BVCBO 3.8 V (stress_index.sp after extraction, tt and ss at -40 C and
-  125 C, signoff run, 14.94 um layout), and 4.01 V to 4.11 V on the
-  15.975 um layout at tt, ss and ff (signoff run of
+  125 C, signoff run, 14.94 um layout), and 3.90 V to 4.06 V on the
+  17.66 um layout at tt, ss and ff (signoff run of
   ``signoff/nodal-slice.toml``). The 3.67 V of stress.sp in the table above
   was taken with the largest load only. At the corners' own supplies the
-  shunted peak is 3.73 V at tt, 3.45 V at ss and 4.00 V at ff, whose own
+  shunted peak is 3.70 V at tt, 3.32 V at ss and 3.97 V at ff, whose own
   supply is 3.6 V.
-- A 0.1 ns supply collapse with Y low into a grounded 1.008 pF gives up to
-  1.86 V of reverse VBE, and a 0.1 ns power-up drives up to 7.65 mA per
-  device (clamp.sp with tedge = 0.1 ns). Both lie outside the 0.5 ns event of
-  the architecture.
+- Without the clamps, a 0.1 ns supply collapse with Y low into a grounded
+  1.008 pF gave up to 1.86 V of reverse VBE, and a 0.1 ns power-up up to
+  7.65 mA per device (clamp.sp with tedge = 0.1 ns, schematic). With them,
+  the fast_step rows hold after extraction at every stress condition:
+  reverse VBE 0.83 V to 0.96 V (worst ss 3.6 V -40 C) and 1.80 mA to
+  3.13 mA per Nx unit (worst ff 3.6 V -40 C), signoff run of
+  ``signoff/nodal-slice.toml``. The clamps conduct outside the VBE and VCE
+  range that the npn13G2 model card states.
 - Input slews above about 1.3 ns, outside the index, miss the swing margin at
   ss (39.7 mV at 1.5 ns, swing.sp, ss).

@@ -7,14 +7,14 @@ MACRO fsinv_x4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN fsinv_x4 0 0 ;
-  SIZE 80 BY 15.975 ;
+  SIZE 80 BY 17.66 ;
   SYMMETRY Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.445 15.255 30.645 15.975 ;
+        RECT 17.325 16.94 17.525 17.66 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO fsinv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 47.665 15.255 48.275 15.975 ;
+        RECT 37.825 16.94 38.435 17.66 ;
     END
   END Y
   PIN IOVDD
@@ -43,153 +43,139 @@ MACRO fsinv_x4
   END IOVSS
   OBS
     LAYER Metal1 ;
-      RECT 1.435 0.905 74.115 1.115 ;
-      POLYGON 60 1.5 60 2.05 60.26 2.05 60.26 1.71 61.66 1.71 61.66 2.05 61.92 2.05 61.92 1.71 63.32 1.71 63.32 2.05 63.58 2.05 63.58 1.5 ;
-      RECT 64.59 2.185 65.7 2.395 ;
-      POLYGON 60.83 1.89 60.83 2.44 64.41 2.44 64.41 1.89 64.15 1.89 64.15 2.23 62.75 2.23 62.75 1.89 62.49 1.89 62.49 2.23 61.09 2.23 61.09 1.89 ;
-      POLYGON 1.26 1.5 1.26 3.75 1.52 3.75 1.52 1.71 6.02 1.71 6.02 3.75 6.28 3.75 6.28 1.71 10.78 1.71 10.78 3.75 11.04 3.75 11.04 1.71 15.54 1.71 15.54 3.75 15.8 3.75 15.8 1.71 20.3 1.71 20.3 3.75 20.56 3.75 20.56 1.5 ;
-      POLYGON 24.41 1.5 24.41 3.75 24.67 3.75 24.67 1.71 26.07 1.71 26.07 3.75 26.33 3.75 26.33 1.5 ;
-      RECT 23.12 3.885 24.23 4.095 ;
-      RECT 27.34 3.885 28.45 4.095 ;
-      POLYGON 3.64 1.89 3.64 4.14 22.94 4.14 22.94 1.89 22.68 1.89 22.68 3.93 18.18 3.93 18.18 1.89 17.92 1.89 17.92 3.93 13.42 3.93 13.42 1.89 13.16 1.89 13.16 3.93 8.66 3.93 8.66 1.89 8.4 1.89 8.4 3.93 3.9 3.93 3.9 1.89 ;
-      POLYGON 25.24 1.89 25.24 4.14 27.16 4.14 27.16 1.89 26.9 1.89 26.9 3.93 25.5 3.93 25.5 1.89 ;
-      RECT 30.875 3.82 34.575 4.26 ;
-      RECT 39.735 3.82 43.435 4.26 ;
-      RECT 53.515 3.82 57.215 4.26 ;
-      RECT 68.125 3.82 71.825 4.26 ;
-      POLYGON 46.22 1.5 46.22 4.79 46.48 4.79 46.48 2.07 47.88 2.07 47.88 4.79 48.14 4.79 48.14 2.07 49.54 2.07 49.54 4.79 49.8 4.79 49.8 1.5 ;
-      RECT 49.98 5.285 51.09 5.495 ;
-      POLYGON 47.05 2.25 47.05 5.54 48.97 5.54 48.97 2.25 48.71 2.25 48.71 4.97 47.31 4.97 47.31 2.25 ;
-      RECT 31.45 4.51 32.15 6.065 ;
-      RECT 33.3 4.51 34 6.065 ;
-      RECT 40.31 4.51 41.01 6.065 ;
-      RECT 42.16 4.51 42.86 6.065 ;
-      RECT 54.09 4.51 54.79 6.065 ;
-      RECT 55.94 4.51 56.64 6.065 ;
-      RECT 68.7 4.51 69.4 6.065 ;
-      RECT 70.55 4.51 71.25 6.065 ;
-      RECT 30.825 6.3 34.625 6.54 ;
-      RECT 39.685 6.3 43.485 6.54 ;
-      RECT 53.465 6.3 57.265 6.54 ;
-      RECT 68.075 6.3 71.875 6.54 ;
-      RECT 23.84 6.76 68.41 7.22 ;
-      RECT 27.94 7.44 50.37 7.65 ;
-      RECT 64.02 7.44 64.72 7.65 ;
-      RECT 25.89 7.87 68.82 8.83 ;
-      RECT 3.085 9.585 69.985 9.795 ;
-      POLYGON 39.34 10.075 39.34 11.305 39.6 11.305 39.6 10.285 41 10.285 41 11.305 41.26 11.305 41.26 10.285 42.66 10.285 42.66 11.305 42.92 11.305 42.92 10.285 44.32 10.285 44.32 11.305 44.58 11.305 44.58 10.285 45.98 10.285 45.98 11.305 46.24 11.305 46.24 10.285 47.64 10.285 47.64 11.305 47.9 11.305 47.9 10.285 49.3 10.285 49.3 11.305 49.56 11.305 49.56 10.285 50.96 10.285 50.96 11.305 51.22 11.305 51.22 10.285 52.62 10.285 52.62 11.305 52.88 11.305 52.88 10.285 54.28 10.285 54.28 11.305 54.54 11.305 54.54 10.285 55.94 10.285 55.94 11.305 56.2 11.305 56.2 10.285 57.6 10.285 57.6 11.305 57.86 11.305 57.86 10.285 59.26 10.285 59.26 11.305 59.52 11.305 59.52 10.285 60.92 10.285 60.92 11.305 61.18 11.305 61.18 10.285 62.58 10.285 62.58 11.305 62.84 11.305 62.84 10.285 64.24 10.285 64.24 11.305 64.5 11.305 64.5 10.285 65.9 10.285 65.9 11.305 66.16 11.305 66.16 10.075 ;
-      RECT 66.34 11.44 67.45 11.65 ;
-      POLYGON 40.17 10.465 40.17 11.695 65.33 11.695 65.33 10.465 65.07 10.465 65.07 11.485 63.67 11.485 63.67 10.465 63.41 10.465 63.41 11.485 62.01 11.485 62.01 10.465 61.75 10.465 61.75 11.485 60.35 11.485 60.35 10.465 60.09 10.465 60.09 11.485 58.69 11.485 58.69 10.465 58.43 10.465 58.43 11.485 57.03 11.485 57.03 10.465 56.77 10.465 56.77 11.485 55.37 11.485 55.37 10.465 55.11 10.465 55.11 11.485 53.71 11.485 53.71 10.465 53.45 10.465 53.45 11.485 52.05 11.485 52.05 10.465 51.79 10.465 51.79 11.485 50.39 11.485 50.39 10.465 50.13 10.465 50.13 11.485 48.73 11.485 48.73 10.465 48.47 10.465 48.47 11.485 47.07 11.485 47.07 10.465 46.81 10.465 46.81 11.485 45.41 11.485 45.41 10.465 45.15 10.465 45.15 11.485 43.75 11.485 43.75 10.465 43.49 10.465 43.49 11.485 42.09 11.485 42.09 10.465 41.83 10.465 41.83 11.485 40.43 11.485 40.43 10.465 ;
-      POLYGON 3.06 10.075 3.06 12.325 3.32 12.325 3.32 10.285 4.72 10.285 4.72 12.325 4.98 12.325 4.98 10.285 6.38 10.285 6.38 12.325 6.64 12.325 6.64 10.285 8.04 10.285 8.04 12.325 8.3 12.325 8.3 10.285 9.7 10.285 9.7 12.325 9.96 12.325 9.96 10.075 ;
-      POLYGON 11.43 10.075 11.43 12.325 11.69 12.325 11.69 10.285 16.19 10.285 16.19 12.325 16.45 12.325 16.45 10.285 20.95 10.285 20.95 12.325 21.21 12.325 21.21 10.285 25.71 10.285 25.71 12.325 25.97 12.325 25.97 10.285 30.47 10.285 30.47 12.325 30.73 12.325 30.73 10.285 35.23 10.285 35.23 12.325 35.49 12.325 35.49 10.075 ;
-      POLYGON 67.65 10.075 67.65 12.325 67.91 12.325 67.91 10.285 68.76 10.285 68.76 10.075 ;
-      RECT 38.05 12.46 39.16 12.67 ;
-      RECT 68.92 12.46 70.03 12.67 ;
-      RECT 10.14 12.465 11.25 12.675 ;
-      POLYGON 3.89 10.465 3.89 12.715 9.13 12.715 9.13 10.465 8.87 10.465 8.87 12.505 7.47 12.505 7.47 10.465 7.21 10.465 7.21 12.505 5.81 12.505 5.81 10.465 5.55 10.465 5.55 12.505 4.15 12.505 4.15 10.465 ;
-      POLYGON 13.81 10.465 13.81 12.715 37.87 12.715 37.87 10.465 37.61 10.465 37.61 12.505 33.11 12.505 33.11 10.465 32.85 10.465 32.85 12.505 28.35 12.505 28.35 10.465 28.09 10.465 28.09 12.505 23.59 12.505 23.59 10.465 23.33 10.465 23.33 12.505 18.83 12.505 18.83 10.465 18.57 10.465 18.57 12.505 14.07 12.505 14.07 10.465 ;
-      POLYGON 68.48 10.465 68.48 12.505 67.63 12.505 67.63 12.715 68.74 12.715 68.74 10.465 ;
-      RECT 9.49 12.935 68.41 13.445 ;
-      RECT 8.67 13.665 40.53 14.125 ;
-      RECT 10.72 14.345 30.69 14.555 ;
-      RECT 64.43 14.345 68 14.555 ;
-      RECT 47.62 14.775 69.23 15.735 ;
+      RECT 1.445 0.905 76.505 1.115 ;
+      POLYGON 65.72 1.59 65.72 3.84 65.98 3.84 65.98 1.8 66.83 1.8 66.83 1.59 ;
+      RECT 10.165 3.66 12.115 3.9 ;
+      RECT 17.175 3.66 19.125 3.9 ;
+      RECT 54.025 3.66 55.975 3.9 ;
+      RECT 61.035 3.66 62.985 3.9 ;
+      RECT 66.99 3.975 68.1 4.185 ;
+      POLYGON 1.26 1.59 1.26 4.2 1.52 4.2 1.52 2.16 2.92 2.16 2.92 4.2 3.18 4.2 3.18 2.16 4.58 2.16 4.58 4.2 4.84 4.2 4.84 2.16 6.24 2.16 6.24 4.2 6.5 4.2 6.5 1.59 ;
+      POLYGON 66.55 1.98 66.55 4.02 65.7 4.02 65.7 4.23 66.81 4.23 66.81 1.98 ;
+      RECT 27.495 3.91 31.195 4.35 ;
+      RECT 36.355 3.91 40.055 4.35 ;
+      RECT 45.215 3.91 48.915 4.35 ;
+      RECT 70.525 3.91 74.225 4.35 ;
+      POLYGON 21.86 1.61 21.86 4.54 22.12 4.54 22.12 1.82 23.52 1.82 23.52 4.54 23.78 4.54 23.78 1.61 ;
+      RECT 6.68 4.695 7.79 4.905 ;
+      RECT 23.96 4.715 25.07 4.925 ;
+      POLYGON 22.69 2 22.69 4.72 22.265 4.72 22.265 4.93 23.375 4.93 23.375 4.72 22.95 4.72 22.95 2 ;
+      POLYGON 2.09 2.34 2.09 4.95 5.67 4.95 5.67 2.34 5.41 2.34 5.41 4.38 4.01 4.38 4.01 2.34 3.75 2.34 3.75 4.38 2.35 4.38 2.35 2.34 ;
+      RECT 10.79 4.135 11.49 5.69 ;
+      RECT 17.8 4.135 18.5 5.69 ;
+      RECT 54.65 4.135 55.35 5.69 ;
+      RECT 61.66 4.135 62.36 5.69 ;
+      RECT 28.07 4.6 28.77 6.155 ;
+      RECT 29.92 4.6 30.62 6.155 ;
+      RECT 36.93 4.6 37.63 6.155 ;
+      RECT 38.78 4.6 39.48 6.155 ;
+      RECT 45.79 4.6 46.49 6.155 ;
+      RECT 47.64 4.6 48.34 6.155 ;
+      RECT 71.1 4.6 71.8 6.155 ;
+      RECT 72.95 4.6 73.65 6.155 ;
+      RECT 10.215 5.93 12.065 6.17 ;
+      RECT 17.225 5.93 19.075 6.17 ;
+      RECT 54.075 5.93 55.925 6.17 ;
+      RECT 61.085 5.93 62.935 6.17 ;
+      RECT 27.445 6.39 31.245 6.63 ;
+      RECT 36.305 6.39 40.105 6.63 ;
+      RECT 45.165 6.39 48.965 6.63 ;
+      RECT 70.475 6.39 74.275 6.63 ;
+      RECT 4.57 6.85 71.28 7.82 ;
+      RECT 7.44 8.04 24.54 8.25 ;
+      RECT 56.23 8.04 66.36 8.25 ;
+      RECT 11.13 8.47 70.87 8.94 ;
+      RECT 1.415 9.16 19.355 9.37 ;
+      RECT 20.4 9.75 67.92 9.96 ;
+      POLYGON 47.08 10.255 47.08 10.805 47.34 10.805 47.34 10.465 48.74 10.465 48.74 10.805 49 10.805 49 10.465 50.4 10.465 50.4 10.805 50.66 10.805 50.66 10.255 ;
+      RECT 50.84 10.94 51.95 11.15 ;
+      POLYGON 47.91 10.645 47.91 11.195 49.83 11.195 49.83 10.645 49.57 10.645 49.57 10.985 48.17 10.985 48.17 10.645 ;
+      POLYGON 28.75 10.255 28.75 11.825 29.01 11.825 29.01 10.465 30.41 10.465 30.41 11.825 30.67 11.825 30.67 10.465 32.07 10.465 32.07 11.825 32.33 11.825 32.33 10.465 33.73 10.465 33.73 11.825 33.99 11.825 33.99 10.465 35.39 10.465 35.39 11.825 35.65 11.825 35.65 10.465 37.05 10.465 37.05 11.825 37.31 11.825 37.31 10.465 38.71 10.465 38.71 11.825 38.97 11.825 38.97 10.465 40.37 10.465 40.37 11.825 40.63 11.825 40.63 10.465 42.03 10.465 42.03 11.825 42.29 11.825 42.29 10.465 43.69 10.465 43.69 11.825 43.95 11.825 43.95 10.465 45.35 10.465 45.35 11.825 45.61 11.825 45.61 10.255 ;
+      RECT 45.79 11.98 46.9 12.19 ;
+      POLYGON 29.58 10.645 29.58 12.215 44.78 12.215 44.78 10.645 44.52 10.645 44.52 12.005 43.12 12.005 43.12 10.645 42.86 10.645 42.86 12.005 41.46 12.005 41.46 10.645 41.2 10.645 41.2 12.005 39.8 12.005 39.8 10.645 39.54 10.645 39.54 12.005 38.14 12.005 38.14 10.645 37.88 10.645 37.88 12.005 36.48 12.005 36.48 10.645 36.22 10.645 36.22 12.005 34.82 12.005 34.82 10.645 34.56 10.645 34.56 12.005 33.16 12.005 33.16 10.645 32.9 10.645 32.9 12.005 31.5 12.005 31.5 10.645 31.24 10.645 31.24 12.005 29.84 12.005 29.84 10.645 ;
+      POLYGON 20.38 10.255 20.38 12.505 20.64 12.505 20.64 10.465 22.04 10.465 22.04 12.505 22.3 12.505 22.3 10.465 23.7 10.465 23.7 12.505 23.96 12.505 23.96 10.465 25.36 10.465 25.36 12.505 25.62 12.505 25.62 10.465 27.02 10.465 27.02 12.505 27.28 12.505 27.28 10.255 ;
+      POLYGON 52.13 10.255 52.13 12.505 52.39 12.505 52.39 10.465 56.89 10.465 56.89 12.505 57.15 12.505 57.15 10.465 61.65 10.465 61.65 12.505 61.91 12.505 61.91 10.465 66.41 10.465 66.41 12.505 66.67 12.505 66.67 10.255 ;
+      RECT 66.85 12.64 67.96 12.85 ;
+      RECT 27.46 12.645 28.57 12.855 ;
+      POLYGON 21.21 10.645 21.21 12.895 26.45 12.895 26.45 10.645 26.19 10.645 26.19 12.685 24.79 12.685 24.79 10.645 24.53 10.645 24.53 12.685 23.13 12.685 23.13 10.645 22.87 10.645 22.87 12.685 21.47 12.685 21.47 10.645 ;
+      POLYGON 54.51 10.645 54.51 12.895 64.29 12.895 64.29 10.645 64.03 10.645 64.03 12.685 59.53 12.685 59.53 10.645 59.27 10.645 59.27 12.685 54.77 12.685 54.77 10.645 ;
+      POLYGON 1.26 9.855 1.26 13.805 1.52 13.805 1.52 10.065 6.02 10.065 6.02 13.805 6.28 13.805 6.28 10.065 10.78 10.065 10.78 13.805 11.04 13.805 11.04 10.065 15.54 10.065 15.54 13.805 15.8 13.805 15.8 9.855 ;
+      RECT 18.36 13.97 19.47 14.18 ;
+      POLYGON 3.64 10.245 3.64 14.195 18.18 14.195 18.18 10.245 17.92 10.245 17.92 13.985 13.42 13.985 13.42 10.245 13.16 10.245 13.16 13.985 8.66 13.985 8.66 10.245 8.4 10.245 8.4 13.985 3.9 13.985 3.9 10.245 ;
+      RECT 7.85 14.535 13.06 14.745 ;
+      RECT 26.71 14.415 54.88 14.865 ;
+      RECT 37.78 15.085 51.19 16.055 ;
+      RECT 17.28 16.275 27.82 16.485 ;
+      RECT 46.39 16.275 56.52 16.485 ;
+      RECT 18.92 16.705 67.18 17.175 ;
     LAYER Metal2 ;
-      RECT 1.485 0.91 73.955 1.11 ;
-      RECT 1.075 1.505 20.655 1.705 ;
-      RECT 60.115 1.505 63.705 1.705 ;
-      RECT 46.175 1.685 49.765 1.885 ;
-      RECT 31.005 3.94 34.595 4.14 ;
-      RECT 39.615 3.94 43.615 4.14 ;
-      RECT 53.555 3.94 57.145 4.14 ;
-      RECT 68.315 3.94 71.905 4.14 ;
-      RECT 3.795 3.055 3.995 4.18 ;
-      RECT 4.205 3.055 4.405 4.18 ;
-      RECT 4.615 3.055 4.815 4.18 ;
-      RECT 5.025 3.055 5.225 4.18 ;
-      RECT 5.435 3.055 5.635 4.18 ;
-      RECT 5.845 3.055 6.045 4.18 ;
-      RECT 6.255 3.055 6.455 4.18 ;
-      RECT 6.665 3.055 6.865 4.18 ;
-      RECT 7.075 3.055 7.275 4.18 ;
-      RECT 7.485 3.055 7.685 4.18 ;
-      RECT 7.895 3.055 8.095 4.18 ;
-      RECT 8.305 3.055 8.505 4.18 ;
-      RECT 8.715 3.055 8.915 4.18 ;
-      RECT 9.125 3.055 9.325 4.18 ;
-      RECT 9.535 3.055 9.735 4.18 ;
-      RECT 9.945 3.055 10.145 4.18 ;
-      RECT 10.355 3.055 10.555 4.18 ;
-      RECT 10.765 3.055 10.965 4.18 ;
-      RECT 11.175 3.055 11.375 4.18 ;
-      RECT 11.585 3.055 11.785 4.18 ;
-      RECT 11.995 3.055 12.195 4.18 ;
-      RECT 12.405 3.055 12.605 4.18 ;
-      RECT 12.815 3.055 13.015 4.18 ;
-      RECT 13.225 3.055 13.425 4.18 ;
-      RECT 13.635 3.055 13.835 4.18 ;
-      RECT 14.045 3.055 14.245 4.18 ;
-      RECT 14.455 3.055 14.655 4.18 ;
-      RECT 14.865 3.055 15.065 4.18 ;
-      RECT 15.275 3.055 15.475 4.18 ;
-      RECT 15.685 3.055 15.885 4.18 ;
-      RECT 16.095 3.055 16.295 4.18 ;
-      RECT 16.505 3.055 16.705 4.18 ;
-      RECT 16.915 3.055 17.115 4.18 ;
-      RECT 17.325 3.055 17.525 4.18 ;
-      RECT 17.735 3.055 17.935 4.18 ;
-      RECT 18.145 3.055 18.345 4.18 ;
-      RECT 18.555 3.055 18.755 4.18 ;
-      RECT 18.965 3.055 19.165 4.18 ;
-      RECT 19.375 3.055 19.575 4.18 ;
-      RECT 19.785 3.055 19.985 4.18 ;
-      RECT 20.195 3.055 20.395 4.18 ;
-      RECT 20.605 3.055 20.805 4.18 ;
-      RECT 21.015 3.055 21.215 4.18 ;
-      RECT 21.425 3.055 21.625 4.18 ;
-      RECT 21.835 3.055 22.035 4.18 ;
-      RECT 22.245 3.055 22.445 4.18 ;
-      RECT 22.655 3.055 22.855 4.18 ;
-      RECT 23.885 3.845 24.085 7.135 ;
-      RECT 26.755 3.89 26.955 7.135 ;
-      RECT 34.135 6.275 34.335 7.135 ;
-      RECT 53.815 6.275 54.015 7.135 ;
-      RECT 68.165 6.275 68.365 7.135 ;
-      RECT 27.985 3.845 28.185 7.69 ;
-      RECT 50.125 5.245 50.325 7.69 ;
-      RECT 64.065 2.19 64.265 7.69 ;
-      RECT 25.935 1.46 26.135 8.495 ;
-      POLYGON 30.875 4.51 30.875 6.065 33.725 6.065 33.725 8.495 33.925 8.495 33.925 6.065 34.575 6.065 34.575 4.51 ;
-      POLYGON 39.735 4.51 39.735 6.065 43.155 6.065 43.155 8.495 43.355 8.495 43.355 6.065 43.435 6.065 43.435 4.51 ;
-      POLYGON 53.515 4.51 53.515 6.065 54.225 6.065 54.225 8.495 54.425 8.495 54.425 6.065 57.215 6.065 57.215 4.51 ;
-      RECT 64.885 2.145 65.085 8.495 ;
-      POLYGON 68.125 4.51 68.125 6.065 68.575 6.065 68.575 8.495 68.775 8.495 68.775 6.065 71.825 6.065 71.825 4.51 ;
-      RECT 9.535 10.035 9.735 13.335 ;
-      RECT 34.545 6.4 34.745 13.335 ;
-      RECT 34.955 6.4 35.155 13.335 ;
-      RECT 35.365 6.4 35.565 13.335 ;
-      RECT 35.775 6.4 35.975 13.335 ;
-      RECT 36.185 6.4 36.385 13.335 ;
-      RECT 36.595 6.4 36.795 13.335 ;
-      RECT 37.005 6.4 37.205 13.335 ;
-      RECT 37.415 6.4 37.615 13.335 ;
-      RECT 37.825 6.4 38.025 13.335 ;
-      RECT 38.645 6.4 38.845 13.335 ;
-      RECT 39.055 6.4 39.255 13.335 ;
-      RECT 39.465 6.4 39.665 13.335 ;
-      RECT 68.165 10.035 68.365 13.335 ;
-      RECT 8.715 12.465 8.915 14.04 ;
-      RECT 38.235 6.845 38.435 14.04 ;
-      RECT 39.875 6.275 40.075 14.04 ;
-      RECT 40.285 11.445 40.485 14.04 ;
-      RECT 10.765 12.425 10.965 14.595 ;
-      RECT 64.475 7.4 64.675 14.595 ;
-      RECT 66.525 11.4 66.725 14.595 ;
-      RECT 67.755 12.465 67.955 14.595 ;
-      RECT 30.445 7.4 30.645 15.255 ;
-      POLYGON 47.665 5.11 47.665 15.255 48.275 15.255 48.275 5.11 48.075 5.11 48.075 15.11 47.865 15.11 47.865 5.11 ;
-      RECT 48.485 8.205 48.685 15.4 ;
-      RECT 68.985 12.42 69.185 15.4 ;
+      RECT 1.485 0.91 76.415 1.11 ;
+      RECT 65.855 1.595 66.985 1.795 ;
+      RECT 1.075 1.775 6.715 1.975 ;
+      RECT 27.315 4.03 31.315 4.23 ;
+      RECT 36.335 4.03 39.925 4.23 ;
+      RECT 45.355 4.03 48.945 4.23 ;
+      RECT 70.365 4.03 74.365 4.23 ;
+      RECT 4.615 4.52 4.815 7.48 ;
+      RECT 5.025 4.52 5.225 7.48 ;
+      POLYGON 11.585 3.635 11.585 4.135 10.215 4.135 10.215 5.69 11.585 5.69 11.585 7.48 11.785 7.48 11.785 5.69 12.065 5.69 12.065 4.135 11.785 4.135 11.785 3.635 ;
+      POLYGON 18.555 3.635 18.555 4.135 17.225 4.135 17.225 5.69 18.555 5.69 18.555 7.48 18.755 7.48 18.755 5.69 19.075 5.69 19.075 4.135 18.755 4.135 18.755 3.635 ;
+      RECT 23.475 1.57 23.675 7.48 ;
+      POLYGON 27.495 4.6 27.495 6.155 30.445 6.155 30.445 7.48 30.645 7.48 30.645 6.155 31.195 6.155 31.195 4.6 ;
+      POLYGON 45.215 4.6 45.215 6.155 46.025 6.155 46.025 7.48 46.225 7.48 46.225 6.155 48.915 6.155 48.915 4.6 ;
+      POLYGON 54.225 3.635 54.225 4.135 54.075 4.135 54.075 5.69 54.225 5.69 54.225 7.48 54.425 7.48 54.425 5.69 55.925 5.69 55.925 4.135 54.425 4.135 54.425 3.635 ;
+      POLYGON 61.195 3.635 61.195 4.135 61.085 4.135 61.085 5.69 61.195 5.69 61.195 7.48 61.395 7.48 61.395 5.69 62.935 5.69 62.935 4.135 61.395 4.135 61.395 3.635 ;
+      RECT 67.345 3.935 67.545 7.48 ;
+      POLYGON 70.525 4.6 70.525 6.155 71.035 6.155 71.035 7.48 71.235 7.48 71.235 6.155 74.225 6.155 74.225 4.6 ;
+      RECT 7.485 4.655 7.685 8.29 ;
+      RECT 24.295 4.675 24.495 8.29 ;
+      RECT 66.115 3.98 66.315 8.29 ;
+      RECT 11.175 5.905 11.375 8.85 ;
+      RECT 18.145 5.905 18.345 8.85 ;
+      RECT 23.065 4.68 23.265 8.85 ;
+      RECT 30.855 6.365 31.055 8.85 ;
+      RECT 39.465 6.365 39.665 8.85 ;
+      RECT 45.615 6.365 45.815 8.85 ;
+      RECT 54.635 5.905 54.835 8.85 ;
+      RECT 61.605 5.905 61.805 8.85 ;
+      RECT 70.625 6.365 70.825 8.85 ;
+      RECT 7.895 3.055 8.095 14.785 ;
+      RECT 8.305 3.055 8.505 14.785 ;
+      RECT 8.715 3.055 8.915 14.785 ;
+      RECT 9.125 3.055 9.325 14.785 ;
+      RECT 9.535 3.055 9.735 14.785 ;
+      RECT 10.355 9.12 10.555 14.785 ;
+      RECT 12.405 3.055 12.605 14.785 ;
+      RECT 12.815 3.055 13.015 14.785 ;
+      RECT 26.755 10.215 26.955 14.785 ;
+      RECT 40.695 6.4 40.895 14.785 ;
+      RECT 41.105 6.4 41.305 14.785 ;
+      RECT 41.515 6.4 41.715 14.785 ;
+      RECT 41.925 6.4 42.125 14.785 ;
+      RECT 42.745 6.4 42.945 14.785 ;
+      RECT 43.155 6.4 43.355 14.785 ;
+      RECT 43.565 6.4 43.765 14.785 ;
+      RECT 43.975 6.4 44.175 14.785 ;
+      RECT 44.385 6.4 44.585 14.785 ;
+      RECT 44.795 6.4 44.995 14.785 ;
+      RECT 45.205 6.4 45.405 14.785 ;
+      RECT 46.845 6.4 47.045 14.785 ;
+      RECT 47.255 6.4 47.455 14.785 ;
+      RECT 52.175 10.215 52.375 14.785 ;
+      RECT 54.635 12.645 54.835 14.785 ;
+      RECT 38.645 7.19 38.845 15.715 ;
+      RECT 50.945 10.9 51.145 15.715 ;
+      RECT 27.575 12.605 27.775 16.525 ;
+      RECT 46.435 11.94 46.635 16.525 ;
+      RECT 49.305 10.945 49.505 16.525 ;
+      RECT 56.275 8 56.475 16.525 ;
+      RECT 17.325 8 17.525 16.94 ;
+      POLYGON 36.355 4.6 36.355 6.155 38.235 6.155 38.235 15.425 38.025 15.425 38.025 7.19 37.825 7.19 37.825 16.94 38.435 16.94 38.435 6.155 40.055 6.155 40.055 4.6 ;
+      RECT 18.965 13.93 19.165 17.085 ;
+      RECT 25.935 12.645 26.135 17.085 ;
+      RECT 40.285 8.56 40.485 17.085 ;
+      RECT 42.335 8.56 42.535 17.085 ;
+      RECT 66.935 12.6 67.135 17.085 ;
   END
 END fsinv_x4
 

@@ -46,8 +46,8 @@ library (nodal_slice_ff_3p6V_m40C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1278;
-    cell_leakage_power : 82.4436;
+    area : 1412.8;
+    cell_leakage_power : 82.5124;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ff_3p6V_m40C) {
     }
     leakage_power () {
       when : "!A";
-      value : 4.28617;
+      value : 4.44604;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 160.601;
+      value : 160.579;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.102364;
-      rise_capacitance : 0.102173;
-      fall_capacitance : 0.102555;
+      capacitance : 0.0949145;
+      rise_capacitance : 0.0948387;
+      fall_capacitance : 0.0949903;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.225595, 0.225715, 0.225755, 0.225586, 0.226044", \
-            "0.233123, 0.233397, 0.233541, 0.23289, 0.233012", \
-            "0.249756, 0.250248, 0.250942, 0.250667, 0.250613", \
-            "0.294558, 0.295244, 0.29652, 0.297516, 0.297837", \
-            "0.404256, 0.405017, 0.406604, 0.408672, 0.409566" \
+            "0.220029, 0.220185, 0.220377, 0.220342, 0.220822", \
+            "0.227582, 0.227886, 0.228134, 0.227683, 0.227935", \
+            "0.244504, 0.245016, 0.245783, 0.245721, 0.245826", \
+            "0.289612, 0.290296, 0.291652, 0.29294, 0.293461", \
+            "0.399341, 0.400117, 0.40181, 0.404166, 0.405291" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.32301, 0.339048, 0.387828, 0.537158, 0.731854", \
-            "0.323011, 0.33897, 0.387792, 0.537172, 0.731848", \
-            "0.323115, 0.338949, 0.387764, 0.53716, 0.731878", \
-            "0.324915, 0.340801, 0.389526, 0.538979, 0.733861", \
-            "0.36961, 0.38543, 0.434094, 0.584531, 0.78163" \
+            "0.352425, 0.368125, 0.41669, 0.566987, 0.76254", \
+            "0.352418, 0.368027, 0.416712, 0.566973, 0.762597", \
+            "0.352349, 0.367983, 0.416704, 0.566978, 0.762555", \
+            "0.354878, 0.370719, 0.419276, 0.56949, 0.765289", \
+            "0.400492, 0.416275, 0.464752, 0.615773, 0.813272" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.0772615, 0.0813691, 0.102147, 0.191019, 0.302944", \
-            "0.0808498, 0.0850574, 0.105925, 0.19481, 0.306739", \
-            "0.089551, 0.0944006, 0.116373, 0.204643, 0.31644", \
-            "0.106124, 0.114877, 0.144491, 0.232968, 0.343588", \
-            "0.11718, 0.129483, 0.170098, 0.288389, 0.415477" \
+            "0.0832743, 0.0871403, 0.106287, 0.195845, 0.308798", \
+            "0.0867603, 0.0908373, 0.1103, 0.199752, 0.312685", \
+            "0.0951344, 0.0997619, 0.120698, 0.209658, 0.322439", \
+            "0.112998, 0.121263, 0.15001, 0.238118, 0.349579", \
+            "0.126759, 0.138749, 0.178562, 0.295573, 0.422083" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.248097, 0.251699, 0.269203, 0.37956, 0.581365", \
-            "0.24968, 0.252413, 0.268137, 0.378949, 0.581155", \
-            "0.264378, 0.266707, 0.279296, 0.380531, 0.580381", \
-            "0.324325, 0.324976, 0.331737, 0.41354, 0.598985", \
-            "0.533114, 0.529609, 0.522093, 0.554194, 0.710773" \
+            "0.26215, 0.26531, 0.281978, 0.391912, 0.595354", \
+            "0.263415, 0.265813, 0.281154, 0.39116, 0.595065", \
+            "0.276379, 0.278703, 0.291122, 0.39244, 0.594089", \
+            "0.332885, 0.333589, 0.340917, 0.424394, 0.611702", \
+            "0.537884, 0.534669, 0.528183, 0.562007, 0.72173" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.20638, 4.22236, 4.25816, 4.30013, 4.3167", \
-            "4.15831, 4.17019, 4.20389, 4.26063, 4.29055", \
-            "4.1335, 4.13893, 4.15788, 4.21131, 4.25138", \
-            "4.21286, 4.21047, 4.2043, 4.20479, 4.22338", \
-            "4.68287, 4.67484, 4.64658, 4.56374, 4.49743" \
+            "5.38808, 5.40143, 5.43133, 5.47058, 5.48697", \
+            "5.3375, 5.3485, 5.38023, 5.43586, 5.46259", \
+            "5.32103, 5.32531, 5.34144, 5.3901, 5.4276", \
+            "5.42757, 5.42344, 5.41242, 5.40303, 5.41498", \
+            "5.94223, 5.93276, 5.89972, 5.80409, 5.7273" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.90603, 4.72897, 4.211, 3.31256, 3.30478", \
-            "4.89299, 4.71939, 4.19935, 3.29719, 3.28974", \
-            "4.91309, 4.75338, 4.22838, 3.29195, 3.28102", \
-            "5.19774, 5.02741, 4.46643, 3.37162, 3.33315", \
-            "7.04165, 6.79062, 5.95724, 3.96283, 3.7006" \
+            "4.0444, 3.85485, 3.29819, 2.33302, 2.32972", \
+            "4.0277, 3.84509, 3.28681, 2.31962, 2.31641", \
+            "4.01687, 3.8527, 3.30625, 2.31611, 2.30938", \
+            "4.23963, 4.06736, 3.50041, 2.3917, 2.35959", \
+            "6.00674, 5.75856, 4.93073, 2.94741, 2.71693" \
           );
         }
       }

@@ -46,8 +46,8 @@ library (nodal_slice_ss_3p0V_125C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1278;
-    cell_leakage_power : 2957.6;
+    area : 1412.8;
+    cell_leakage_power : 3473.31;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ss_3p0V_125C) {
     }
     leakage_power () {
       when : "!A";
-      value : 2067.02;
+      value : 3121.87;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 3848.19;
+      value : 3824.76;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.095084;
-      rise_capacitance : 0.0949218;
-      fall_capacitance : 0.0952463;
+      capacitance : 0.0875466;
+      rise_capacitance : 0.0874092;
+      fall_capacitance : 0.087684;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.458001, 0.460265, 0.464972, 0.470729, 0.474122", \
-            "0.467357, 0.46948, 0.473412, 0.478045, 0.481123", \
-            "0.485267, 0.487604, 0.491592, 0.495342, 0.497837", \
-            "0.528521, 0.531264, 0.536196, 0.540372, 0.542416", \
-            "0.638301, 0.641485, 0.6477, 0.654052, 0.65622" \
+            "0.44742, 0.449776, 0.454602, 0.460744, 0.464426", \
+            "0.456539, 0.458715, 0.462927, 0.468089, 0.471504", \
+            "0.474543, 0.476882, 0.481108, 0.485518, 0.488408", \
+            "0.518077, 0.520803, 0.525965, 0.530872, 0.533432", \
+            "0.628036, 0.631208, 0.6377, 0.64493, 0.647679" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.711974, 0.743868, 0.84779, 1.18547, 1.63466", \
-            "0.711917, 0.743846, 0.847759, 1.18546, 1.63468", \
-            "0.711887, 0.743832, 0.847735, 1.1855, 1.63466", \
-            "0.711974, 0.743792, 0.84769, 1.18549, 1.6347", \
-            "0.726731, 0.758075, 0.860811, 1.19764, 1.64688" \
+            "0.770687, 0.801608, 0.904167, 1.24285, 1.69271", \
+            "0.770674, 0.801604, 0.904123, 1.24286, 1.69269", \
+            "0.771251, 0.801641, 0.904132, 1.24285, 1.69273", \
+            "0.772656, 0.801959, 0.904052, 1.24286, 1.69277", \
+            "0.790136, 0.819445, 0.9201, 1.25757, 1.70737" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.163009, 0.167599, 0.188116, 0.322108, 0.52202", \
-            "0.167975, 0.172883, 0.193968, 0.328425, 0.528336", \
-            "0.178068, 0.184198, 0.207509, 0.343325, 0.543224", \
-            "0.201741, 0.210433, 0.241145, 0.382749, 0.582391", \
-            "0.250442, 0.265833, 0.32171, 0.487709, 0.683836" \
+            "0.173783, 0.178657, 0.199658, 0.332745, 0.535744", \
+            "0.179035, 0.184164, 0.205598, 0.339173, 0.542146", \
+            "0.189651, 0.195797, 0.219145, 0.354238, 0.557173", \
+            "0.213313, 0.221854, 0.252188, 0.393894, 0.596482", \
+            "0.265774, 0.280974, 0.335012, 0.499231, 0.698064" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.585457, 0.589827, 0.611854, 0.768464, 1.09152", \
-            "0.582, 0.587091, 0.610248, 0.767849, 1.09115", \
-            "0.584484, 0.588622, 0.609349, 0.766235, 1.09038", \
-            "0.610126, 0.614034, 0.633986, 0.774502, 1.08917", \
-            "0.743869, 0.744032, 0.752449, 0.862531, 1.14476" \
+            "0.599553, 0.604701, 0.628322, 0.787104, 1.1212", \
+            "0.596679, 0.602204, 0.626778, 0.786501, 1.12084", \
+            "0.598812, 0.603515, 0.625598, 0.784843, 1.12001", \
+            "0.622045, 0.626505, 0.647694, 0.792152, 1.11832", \
+            "0.745967, 0.746939, 0.757876, 0.876397, 1.17182" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "2.71854, 2.7267, 2.7419, 2.7578, 2.75809", \
-            "2.69607, 2.70495, 2.72439, 2.74676, 2.75462", \
-            "2.66836, 2.67559, 2.69559, 2.7285, 2.74299", \
-            "2.64942, 2.65294, 2.66515, 2.69764, 2.71924", \
-            "2.68277, 2.6812, 2.67822, 2.6832, 2.69553" \
+            "3.47112, 3.47676, 3.4895, 3.50277, 3.50381", \
+            "3.44802, 3.45552, 3.47237, 3.49264, 3.49963", \
+            "3.42088, 3.42733, 3.44542, 3.47561, 3.48868", \
+            "3.40613, 3.40888, 3.41919, 3.44818, 3.46729", \
+            "3.4527, 3.45011, 3.4443, 3.44341, 3.45098" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.49627, 4.34063, 3.83714, 2.69692, 2.22604", \
-            "4.46877, 4.31997, 3.82421, 2.69043, 2.22", \
-            "4.40421, 4.27013, 3.8015, 2.68079, 2.21076", \
-            "4.25269, 4.14589, 3.75777, 2.67652, 2.20297", \
-            "4.28757, 4.1734, 3.78129, 2.72333, 2.22861" \
+            "3.81988, 3.67104, 3.17225, 2.00834, 1.59061", \
+            "3.79948, 3.65345, 3.16076, 2.00298, 1.58627", \
+            "3.74091, 3.60689, 3.13738, 1.99488, 1.57891", \
+            "3.57789, 3.47004, 3.07782, 1.98979, 1.57276", \
+            "3.5404, 3.42853, 3.04407, 2.02181, 1.59805" \
           );
         }
       }

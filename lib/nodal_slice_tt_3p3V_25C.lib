@@ -46,8 +46,8 @@ library (nodal_slice_tt_3p3V_25C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1278;
-    cell_leakage_power : 11.8683;
+    area : 1412.8;
+    cell_leakage_power : 12.1702;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_tt_3p3V_25C) {
     }
     leakage_power () {
       when : "!A";
-      value : 5.42966;
+      value : 6.01146;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 18.307;
+      value : 18.3289;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0983517;
-      rise_capacitance : 0.098305;
-      fall_capacitance : 0.0983985;
+      capacitance : 0.0908541;
+      rise_capacitance : 0.0909362;
+      fall_capacitance : 0.090772;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.315137, 0.315852, 0.31738, 0.319174, 0.320766", \
-            "0.323584, 0.324364, 0.325532, 0.326543, 0.327771", \
-            "0.34068, 0.341738, 0.343391, 0.344285, 0.345111", \
-            "0.384947, 0.38628, 0.388714, 0.390734, 0.39165", \
-            "0.499048, 0.500568, 0.503676, 0.507579, 0.509197" \
+            "0.307392, 0.308188, 0.309806, 0.311878, 0.313601", \
+            "0.315784, 0.316595, 0.317962, 0.319313, 0.320706", \
+            "0.333111, 0.33417, 0.335949, 0.337208, 0.338254", \
+            "0.377677, 0.379006, 0.38157, 0.384057, 0.385284", \
+            "0.491956, 0.493467, 0.49683, 0.501245, 0.503219" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.462061, 0.484049, 0.553351, 0.773368, 1.06297", \
-            "0.461932, 0.483978, 0.553324, 0.77337, 1.06295", \
-            "0.461949, 0.483966, 0.553289, 0.773334, 1.06296", \
-            "0.461884, 0.48384, 0.553165, 0.773349, 1.06307", \
-            "0.494631, 0.516089, 0.584485, 0.803587, 1.09335" \
+            "0.502219, 0.523448, 0.591927, 0.813677, 1.10557", \
+            "0.502121, 0.52342, 0.591887, 0.813715, 1.10557", \
+            "0.50235, 0.5234, 0.591857, 0.813663, 1.10561", \
+            "0.502286, 0.52327, 0.591693, 0.81368, 1.10571", \
+            "0.537802, 0.558535, 0.625962, 0.846628, 1.13862" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.101779, 0.105799, 0.12458, 0.233716, 0.375681", \
-            "0.105832, 0.110148, 0.129555, 0.238756, 0.38072", \
-            "0.114908, 0.120228, 0.141502, 0.251022, 0.392951", \
-            "0.135571, 0.144221, 0.176176, 0.284488, 0.42577", \
-            "0.164886, 0.179683, 0.228048, 0.36661, 0.512911" \
+            "0.110201, 0.114148, 0.132173, 0.240748, 0.384516", \
+            "0.11436, 0.11862, 0.137073, 0.245847, 0.389665", \
+            "0.123322, 0.128557, 0.148901, 0.258261, 0.402", \
+            "0.144782, 0.152716, 0.183169, 0.291933, 0.434899", \
+            "0.177715, 0.191975, 0.239166, 0.376118, 0.522242" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.345691, 0.34907, 0.367595, 0.496464, 0.749272", \
-            "0.344319, 0.347524, 0.366183, 0.49592, 0.74898", \
-            "0.353417, 0.35629, 0.371991, 0.494642, 0.748276", \
-            "0.398358, 0.40026, 0.412576, 0.517419, 0.756096", \
-            "0.580215, 0.577603, 0.574776, 0.635612, 0.843561" \
+            "0.362157, 0.365652, 0.384152, 0.513102, 0.769555", \
+            "0.360734, 0.364263, 0.382478, 0.512469, 0.769237", \
+            "0.368866, 0.371699, 0.387636, 0.510972, 0.768374", \
+            "0.409603, 0.411742, 0.424754, 0.532572, 0.775354", \
+            "0.583888, 0.58176, 0.580556, 0.646877, 0.860793" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.3964, 3.40916, 3.43606, 3.45772, 3.46791", \
-            "3.36033, 3.37125, 3.39913, 3.43836, 3.45519", \
-            "3.32883, 3.33572, 3.35727, 3.4038, 3.4311", \
-            "3.33097, 3.33205, 3.33777, 3.36457, 3.39304", \
-            "3.4842, 3.47939, 3.46416, 3.43301, 3.42194" \
+            "4.34244, 4.35205, 4.37587, 4.39592, 4.40595", \
+            "4.30466, 4.31455, 4.33994, 4.37651, 4.39276", \
+            "4.27545, 4.28158, 4.30129, 4.34465, 4.37047", \
+            "4.29001, 4.28999, 4.29271, 4.31395, 4.33903", \
+            "4.47104, 4.46471, 4.44506, 4.40419, 4.38608" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.54433, 4.36864, 3.84193, 2.82258, 2.69622", \
-            "4.5126, 4.34656, 3.82711, 2.8105, 2.6845", \
-            "4.45547, 4.31163, 3.82125, 2.79982, 2.67314", \
-            "4.43876, 4.3084, 3.86302, 2.81619, 2.6781", \
-            "5.20444, 5.03112, 4.44985, 3.03282, 2.79439" \
+            "3.82077, 3.6475, 3.0968, 2.02128, 1.91023", \
+            "3.79135, 3.62404, 3.08332, 2.01367, 1.90137", \
+            "3.72507, 3.57795, 3.07018, 2.00493, 1.89208", \
+            "3.65675, 3.52445, 3.07276, 2.01913, 1.89765", \
+            "4.32523, 4.15423, 3.57985, 2.20694, 2.01006" \
           );
         }
       }

@@ -231,9 +231,11 @@ def test_instrument_changes_only_the_npn_lines():
     inst = stress.instrument(text, "fsinv_x4")
     original = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
     added = [line for line in inst.text.splitlines() if line.strip() and not line.startswith("*")]
-    kept = [line for line in original if not re.match(r"XQ\d", line)]
-    assert [line for line in added if not re.match(r"(XQ\d|vstress_)", line)] == kept
-    assert len([line for line in added if line.startswith("vstress_")]) == 3 * 4
+    kept = [line for line in original if not re.match(r"XQD?\d", line)]
+    assert [line for line in added if not re.match(r"(XQD?\d|vstress_)", line)] == kept
+
+    # Four drivers and four clamps, three leads each
+    assert len([line for line in added if line.startswith("vstress_")]) == 3 * 8
     assert "XQ1 stress_c1 stress_b1 stress_e1 IOVSS npn13G2 Nx=2" in added
 
 

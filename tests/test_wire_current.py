@@ -258,7 +258,7 @@ def test_every_terminal_behind_its_own_source():
     print("instrumenting fsinv_x4 on top of its stress probes")
     cell, _, probed = probed_fsinv()
     keys = [terminal.key for terminal in probed.terminals] + [f"port.{rail}" for rail in wc.rail_ports(cell)]
-    assert sorted(keys) == sorted(wc.terminal_keys(cell)) and len(keys) == len(set(keys)) == 52
+    assert sorted(keys) == sorted(wc.terminal_keys(cell)) and len(keys) == len(set(keys)) == 68
 
     # The emitter probe points out of the device, every other into it
     into = {terminal.key: terminal.into for terminal in probed.terminals}
@@ -267,7 +267,7 @@ def test_every_terminal_behind_its_own_source():
     lines = [line.split() for line in probed.text.splitlines() if line.strip() and not line.startswith("*")]
     sources = [words for words in lines if words[0].lower().startswith("v")]
     names = [words[0].lower() for words in sources]
-    assert len(names) == len(set(names)) == 48
+    assert len(names) == len(set(names)) == 64
     devices = [words for words in lines if words[0].upper() in {device.name for device in cell.devices}]
     assert len(devices) == len(cell.devices)
     for words in devices:
@@ -358,7 +358,7 @@ def test_output_current_matches_two_c_vdd_f(tmp_path):
     run = inverter_run(corner, 0.02, 1.008)
     # Plain stress reference: the record is not under test here
     thresholds = {f"{kind}:{length:.4g}": [[0.0, 0.6], [4.0, 0.6]] for kind in "np" for length in (0.45e-6, 2e-6)}
-    reference = stress.Reference("ff", 3.6, -40.0, {"2": 0.7}, thresholds)
+    reference = stress.Reference("ff", 3.6, -40.0, {"1": 0.7, "2": 0.7}, thresholds)
     found, _ = wc.run_one(run, cell, FSINV_INFO, probed, stressed, reference, tmp_path, keep_waveforms=True)
 
     # Compare with 2 C VDD f, and with C times the distance Y travels

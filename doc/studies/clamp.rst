@@ -875,9 +875,12 @@ The following limits of this result must be kept in mind.
 Known misses
 ------------
 
-These misses are those of the present cell, which this study leaves
-unchanged. In the schematic runs above, fsinv_x4_split_p12_npnbc_4x1 removes
-both.
+These were the misses of fsinv_x4 before this study. fsinv_x4_split_p12_npnbc_4x1
+is now ``cells/fsinv_x4.spice``. After extraction its 0.1 ns supply step holds
+at every stress condition: reverse VBE 0.83 V to 0.96 V and 1.80 mA to
+3.13 mA per Nx unit (fast_step.sp, the fast_step rows of the signoff run of
+``signoff/nodal-slice.toml`` on the 17.66 um layout), and the planted fault
+``clamp_contact``, which removes the clamps' collector contact, fails lvs.
 
 - A supply collapse of 0.1 ns with Y low and a grounded load gives 1.60 V to
   1.86 V of reverse VBE (table above), past BVEBO. It lies outside the 0.5 ns

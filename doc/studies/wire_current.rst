@@ -189,6 +189,37 @@ deep, with another placement) had a rise delay of 315.1 ps. Where the extra inpu
 capacitance sits was not traced; the A trunk runs beside the wider Y trunk,
 whose coupling the pin capacitance counts twice, and is the first suspect.
 
+After the clamps
+----------------
+
+The clamp study then added four npn13G2 base-collector clamps and moved base
+capacitance from MCXP to MCXN. ``python -m nodal_slice.wire_current
+fsinv_x4 --jobs 7`` at commit e12162e ran the same 108 runs again (1336 s of
+ngspice CPU time). In these toggling runs the clamps carry 1.4 uA mean and 0.13 mA peak on their
+collectors; port.Y is 0.7430 mA, IOVDD 0.5841 mA mean and 22.88 mA peak, and
+IOVSS 0.5864 mA and 10.94 mA.
+
+.. list-table:: fsinv_x4 with its clamps (python -m nodal_slice.build)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - depth
+     - 17.66 um
+   * - netlist-order baseline
+     - 21.1 um (83.7 %)
+   * - Y trunk, Metal1
+     - 0.97 um (0.962 mA)
+   * - X trunk, Metal1
+     - 0.47 um (0.465 mA)
+   * - Via2 to IOVDD, placed and needed
+     - 47 placed, 13 needed (22.88 mA peak)
+   * - Via2 to IOVSS, placed and needed
+     - 204 placed, 7 needed (10.94 mA peak)
+
+The IOVDD peak passes the 20.2 mA that sized the Metal3 rails; that miss
+stands in ``signoff/pending`` as ``plan:figure:rail_peak``.
+
 What is not sized
 -----------------
 

@@ -57,14 +57,14 @@ The Verilog models take their specify delays from the committed tt Liberty (cell
 
 The characteriser judges nothing. `signoff` checks the Liberty in its liberty and arcs checks, and the stress figures are for the stress rows.
 
-The runs below took the following runs and CPU time: tt and ss with `--jobs 6` on the 15.975 um layout of commit 29b254d, and ff with `--jobs 4 --corners ff` on the same layout, both on 8 cores shared with other work. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
+The run below (`--jobs 7` on the 17.66 um layout of commit e12162e, on 8 cores shared with other work) took the following runs and CPU time. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
 
 | corner | ngspice runs | CPU time |
 |---|---|---|
 | tt | 26 | 101 s |
-| ss | 26 | 131 s |
-| ff | 26 | 103 s |
-| all three | 78 | 335 s |
+| ss | 26 | 114 s |
+| ff | 26 | 84 s |
+| all three | 78 | 298 s |
 
 ## Running a bench
 
@@ -112,7 +112,7 @@ Cell names limit the run to those cells, `--netlists tests/cases/router` runs th
 
 The runs integrate with Gear's method at steps of at most 1.9 ps and solve with ngspice's own sparse solver. The trapezoidal rule rang from step to step in capacitive branch currents, which the mean counts as charge, and KLU lost the operating point at ss, 3.0 V, 125 C. With a 2 ps limit, some runs stopped with "timestep too small" at the third input edge. In a trial at ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF (not kept as a script), a 1 ps limit moved no mean by more than 0.6 % and no peak above 10 uA by more than 3 %.
 
-The unit tests run that corner once. The mean current of Y is 0.7422 mA, 2.3 % above 2 C VDD f (0.7258 mA), because Y overshoots both rails a little, and within 0.03 % of the load capacitance times the distance that Y travels in the period times the rate.
+The unit tests run that corner once. The mean current of Y is 0.7423 mA with the clamps (0.7422 mA before them), 2.3 % above 2 C VDD f (0.7258 mA), because Y overshoots both rails a little, and within 0.03 % of the load capacitance times the distance that Y travels in the period times the rate.
 
 The run of fsinv_x4 at commit 6f1e53b (`--jobs 4`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 1186 s of ngspice CPU time (883 s in a run at commit 7e613d6 with fewer other jobs). In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA. The router cases, which hold no npn13G2, run with no stress record; the run of four of them at commit a070f8d (the three band cases and two_band, 459 runs) took 1883 s of ngspice CPU time, and each case file names the commit it ran on.
 
@@ -152,6 +152,7 @@ Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of 
 | shunt gate tied to IOVSS | `cells/fsinv_x4.spice` | the rise-to-90 % row at tt |
 | shunt gate tied to IOVDD | `cells/fsinv_x4.spice` | the swing row |
 | Via1 endcap enclosure one grid step short | `nodal_slice/route.py` | drc |
+| npn13G2 of one emitter without its collector contact (the base-collector clamps XQD1 to XQD4) | `nodal_slice/primitives/npn.py` | lvs |
 
 ## Run budget
 
