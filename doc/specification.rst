@@ -257,6 +257,14 @@ is given with its run.
      - 1.0 V
      - 0.895 V
      - clamp.sp, ss 3.6 V 125 C
+   * - peak reverse VBE, 0.1 ns supply collapse, dip or power-up
+     - 1.0 V
+     - 0.956 V
+     - fast_step.sp after extraction, ss 3.6 V -40 C
+   * - peak IC per Nx unit, 0.1 ns supply collapse, dip or power-up
+     - 3.5 mA
+     - 3.13 mA
+     - fast_step.sp after extraction, ff 3.6 V -40 C
    * - peak VCE while unshunted (lower bound, VBE >= V_on)
      - 1.4 V
      - 3.66 V
