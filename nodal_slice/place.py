@@ -150,14 +150,14 @@ def make_instance(rules, device, fingers, cache, landing=None, supplies=(), sizi
         # Turn a collector on a rail toward the rails, below the emitter
         # A collector on a signal, as in a base-collector clamp, stays on top
         # and leaves upward like every other signal terminal.
-        return Instance(device.name, "npn", cache[key], nets, flip=nets["C"] in supplies or not supplies)
+        return Instance(device.name, "npn", cache[key], nets, flip=nets["C"] in supplies)
     count = fingers[device.name]
     width = snap(device.params["w"] * device.params["m"] / count, rules.grid)
 
     # Straps and gate pad as large as their current needs
     strap, gates = None, 1
     if sizing is not None:
-        least = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"]))
+        least = mos.least_strap(rules)
         height = sizing.strap(device.name, least)
         strap = height if height > least + 1e-9 else None
         gates = sizing.limits.cuts("Cont", sizing.figure(sizing.mean, f"{device.name}.G"))

@@ -62,7 +62,6 @@ class Geometry:
         self.m3_end = rules["M3.c1"]
         self.trunk_width = template.trunk_width
         self.branch_width = template.branch_width
-        self.track_pitch = template.track_pitch
         self.m1_space = max(rules["M1.b"], rules["M1.e"])
         self.m1_narrow_space = rules["M1.b"]
         self.m1_wide = rules["M1.e_w"]

@@ -134,7 +134,8 @@ Result on fsinv_x4
 ------------------
 
 Built with ``python -m nodal_slice.build`` (seed 1, 200 moves) before and
-after the sizing, at the same netlist.
+after the sizing, at the same netlist: before at commit e68880b, after at
+commit 29b254d, whose views and Liberty the figures come from.
 
 .. list-table:: fsinv_x4 before and after the sizing
    :header-rows: 1

@@ -72,6 +72,11 @@ def label(value):
     return f"{snap(value):g}".replace(".", "p")
 
 
+def least_strap(rules):
+    """Least height of a source or drain strap: one Via1 with its side enclosure, and M1.a."""
+    return rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"]))
+
+
 def on_grid(rules, value):
     return abs(snap(value, rules.grid) - value) < 1e-9
 
@@ -129,7 +134,7 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None, gate_co
     strip_overhang = -column.upper.x0
 
     # Size the straps for one Via1 along x
-    strap_height = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c"], rules["M1.a"], strap_least or 0.0))
+    strap_height = rules.snap_up(max(least_strap(rules), strap_least or 0.0))
     strap_length = rules.snap_up(max(rules["V1.a"] + 2 * rules["V1.c1"], landing or 0.0))
 
     # Space the diffusion strips
