@@ -7,7 +7,9 @@ CONFIG := signoff/nodal-slice.toml
 CASES := signoff/cases.toml
 
 # Run a recipe line and print how long it took
-timed = start=$$(date +%s); $(2); status=$$?; echo "== $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+# and keep its time in build/stages.tsv for the run budget
+timed = start=$$(date +%s); $(2); status=$$?; took=$$(( $$(date +%s) - start )); \
+	echo "== $(1) took $$took s on $$(nproc) cores"; mkdir -p build; printf '%s\t%s\n' "$(1)" "$$took" >> build/stages.tsv
 
 .PHONY: all cases views check test extract characterise signoff budget clean
 

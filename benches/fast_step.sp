@@ -58,11 +58,12 @@ x10 s10 y10 s10 0 fsinv_x4
 xl10 y10 s10 0 pgate_load
 
 .control
-* Stop 6.8 ns after the last event, at steps of 10 ps at most
-* Against 25 ns at 5 ps (ff, 3.6 V, -40 C, extracted) this moved the peak
-* reverse VBE by 1 mV and the peak collector current by 0.2 %, at a third of
-* the CPU time.
-tran 1p 14n 0 10p
+* Stop 6.8 ns after the last event, at steps of 50 ps at most
+* Against 25 ns at 5 ps (ff, 3.6 V, -40 C, extracted) a 14 ns run at 10 ps
+* moved the peak reverse VBE by 1 mV and the peak collector current by 0.2 %.
+* The runner's trtol of 1 lets the steps grow between events; the time-step
+* study (python -m nodal_slice.timestep) gives each figure's move.
+tran 1p 14n 0 50p
 
 * Peak of Y - X per copy
 let r1 = v(y1) - v(x1.x)

@@ -46,11 +46,12 @@ xslow_large aslow yslow_large vdd 0 fsinv_x4
 cslow_large yslow_large 0 {cmax}
 
 .control
-* End half a maximum step off the 5 ps time grid
-* ngspice stepped on multiples of 5 ps here, and a stop time on that grid
-* left a last step of about 1e-22 s, which did not converge with the stress
-* probes' 0 V sources in the npn13G2 leads (timestep too small at the stop).
-tran 1p 21.0025n 0 5p
+* End off the grid of whole maximum steps
+* In a quiet stretch ngspice takes whole maximum steps, and a stop time on
+* that grid left a last step of about 1e-22 s, which did not converge with
+* the stress probes' 0 V sources in the npn13G2 leads (timestep too small at
+* the stop). Steps are 50 ps at most, with the runner's trtol of 1.
+tran 1p 21.0025n 0 50p
 meas tran vsupply find v(vdd) at=1n
 print vsupply
 .endc

@@ -16,141 +16,94 @@ How the costs are measured
   reference run included) at the end of each run, and ``signoff run`` keeps
   that output in each run's ``command.log``.
 - ``signoff run`` gives the wall time of each check in its ``report.json``.
+- The Makefile writes the wall time of each stage to ``build/stages.tsv``.
 
 Every ngspice run uses one thread. The CPU time of a run rises when the
-machine is loaded, so the figures below are those of one run on this
-8-core machine, not a bound.
+machine is loaded, so the figures below are those of one run, not a bound.
 
 Measured costs
 --------------
 
-The characterisation figures come from ``python -m nodal_slice.characterise
---jobs 2`` on commit f113df8 with the machine otherwise idle. The bench and
-check figures come from ``signoff run signoff/nodal-slice.toml -j 4`` on
-commit 53d85fc, the run that the unshunted rise study names.
+The figures come from ``make check`` on this machine's 8 cores, on the tree
+of the simulation cost study (``doc/studies/timestep.rst``): MOS fingers as
+one device, steps of 50 ps at most with trtol 1, and the coarser stress
+reference sweep.
 
-.. list-table:: CPU time of one run, fsinv_x4
+.. list-table:: CPU time of the runs of fsinv_x4
    :header-rows: 1
 
    * - item
      - runs
      - CPU a run
      - CPU in all
-   * - characterisation, tt and ss
-     - 52
-     - 4.0 s
-     - 210 s
-   * - bench swing
+     - before the cost study
+   * - characterisation, tt, ss and ff
+     - 78
+     - 0.75 s
+     - 59 s
+     - 322 s
+   * - bench swing (tt, ss, ff)
+     - 3
+     - 2.0 s
+     - 6 s
+     - 46 s
+   * - bench rise90 (tt, ss)
      - 2
-     - 16.5 s
-     - 33 s
-   * - bench rise90
-     - 2
-     - 10.4 s
+     - 2.1 s
+     - 4 s
      - 21 s
-   * - bench monotonic
-     - 2
-     - 75.0 s
-     - 150 s
-   * - bench stress_index
-     - 6
-     - 88.9 s
-     - 533 s
+   * - bench monotonic (tt, ss, ff)
+     - 3
+     - 5.2 s
+     - 16 s
+     - 207 s
+   * - bench stress_index (tt, ss, and 3.6 V at -40 C and 125 C on tt, ss and ff)
+     - 8
+     - 9.8 s
+     - 78 s
+     - about 720 s
+   * - bench fast_step (the same conditions)
+     - 8
+     - 13.7 s
+     - 109 s
+     - 588 s
 
-Each bench run includes the stress reference run of its condition (about
-3.4 s). The characterisation count includes one reference run per corner.
+The characterisation figure before the study is the run of ``python -m
+nodal_slice.characterise --jobs 8`` at the start of the study. The bench
+figures before it come from the bench tables of earlier versions of this page
+(swing 14 s to 16.5 s, rise90 10.4 s, monotonic 57 s to 75 s, stress_index 89
+s to 96 s, fast_step 66 s to 84 s a run). Each bench run includes the stress
+reference run of its condition, now about 1.2 s.
 
-.. list-table:: Wall time of the signoff checks, fsinv_x4, -j 4
+.. list-table:: Wall time of the stages and checks of the same run, 8 cores
    :header-rows: 1
 
-   * - check
+   * - stage or check
      - wall time
-   * - drc
-     - 14 s
-   * - logic
-     - 20 s
-   * - arcs
+   * - layout (fsinv_x4)
      - 98 s
-   * - spec (the benches above)
-     - 226 s
-   * - faults (three)
-     - 75 s
-   * - whole ``signoff run``
-     - 303 s, with 990 s of user CPU
-
-With fsinv_x4 alone, ``.ci/run`` on a clean clone of commit 35aa87d, held to
-2 cores of this machine with ``taskset`` and an empty HOME, took these stage
-times:
-
-.. list-table:: CI stage times, fsinv_x4 only, 2 cores
-   :header-rows: 1
-
-   * - stage
-     - wall time
-   * - Python environment
-     - 24 s
-   * - layout
-     - 33 s
-   * - unit tests (340)
-     - 49 s
+   * - unit tests (453)
+     - 80 s
    * - extraction
      - 2 s
    * - characterisation
-     - 120 s
-   * - ``signoff run`` (arcs 177 s, spec 331 s, faults 85 s)
-     - 417 s
-   * - ``.ci/run`` in all
-     - 644 s
-
-Conditions added since
-----------------------
-
-The fast corner, the 0.1 ns supply step and the router cases added these
-runs to CI. The fast_step figures come from ``signoff run
-signoff/nodal-slice.toml --only spec -j 4`` on commit 2e9a0a3's tree. The ff figures
-come from ``signoff run signoff/nodal-slice.toml -j 4`` on the 15.975 um
-layout (commit 2ebc7e7's tree, 8 cores shared with other work) and from
-``python -m nodal_slice.characterise --jobs 4 --corners ff``; the case
-figures from ``.ci/run`` on a clean clone of commit 29b254d, held to 2 cores.
-
-.. list-table:: Added runs, fsinv_x4 and the router cases
-   :header-rows: 1
-
-   * - item
-     - runs
-     - cost of one run
-     - in all
-   * - characterisation at ff
-     - 26
-     - 4.0 s CPU
-     - 103 s CPU
-   * - bench swing at ff
-     - 1
-     - 14.0 s CPU
-     - 14 s CPU
-   * - bench monotonic at ff
-     - 1
-     - 56.9 s CPU
-     - 57 s CPU
-   * - bench stress_index at ff, 3.6 V, -40 C and 125 C
-     - 2
-     - 96.4 s and 90.8 s CPU
-     - 187 s CPU
-   * - bench fast_step at tt and ss, and at 3.6 V, -40 C and 125 C on tt, ss and ff
-     - 8
-     - 66 s to 84 s CPU
-     - 588 s CPU
-   * - case layouts, eight cells in parallel
-     - 8
-     - 
-     - 169 s wall on 2 cores
-   * - ``signoff run signoff/cases.toml``, three corners
-     - 1
-     - 
-     - 21 s wall on 2 cores
-
-At ff the stress rows run only at 3.6 V, -40 C and 125 C: ff's own
-condition is the first of these, and running it twice cost 80 s of CPU.
+     - 16 s
+   * - case layouts (eight cells)
+     - 99 s
+   * - signoff check drc
+     - 16 s
+   * - signoff check logic
+     - 13 s
+   * - signoff check arcs
+     - 32 s
+   * - signoff check spec (the benches above)
+     - 47 s
+   * - signoff check faults (four)
+     - 125 s
+   * - ``signoff run`` in all
+     - 173 s
+   * - cases signoff run
+     - 14 s
 
 Run counts of the plan
 ----------------------
@@ -218,42 +171,60 @@ counts are estimates until each cell is written.
 Projection
 ----------
 
-The figures below are for the thirteen cells at tt and ss, before ff was
-added. With ff as a third Liberty corner the plan needs 5,031 runs, and
-``nodal_slice.budget`` projects them with the costs of the run it reads.
-At tt and ss the plan needs 3,354 characterisation runs. Each cell is assumed to run the benches of fsinv_x4, and only the nine
-cells with the npn13G2 stage run stress_index. With the costs above:
+``nodal_slice.budget`` projects every stage of CI for the thirteen cells at
+tt, ss and ff on 2 cores. Characterisation takes the plan's runs at the
+measured CPU time a run, and the bench runs take the measured CPU time of
+fsinv_x4's benches for every cell (stress_index and fast_step only for the
+nine cells with the npn13G2 stage), both spread over the 2 cores. A stage or
+check that runs once per cell (layout, extraction, drc, lvs, pex, logic,
+liberty) grows with the cell count. The arcs check grows with the timing
+arcs, constraints and pulse widths of the plan (55 against the 1 of
+fsinv_x4), and the faults check with the planned faults (six against four).
+The unit tests, the router cases and their sign-off run are counted once.
 
-.. list-table:: Projected CPU time of the plan (nodal_slice.budget)
+.. list-table:: Projected CI time of the plan on 2 cores (make check on 8 cores, tree of the cost study)
    :header-rows: 1
 
    * - stage
-     - CPU time
-     - on 2 cores
-   * - characterisation
-     - 225 min
-     - 113 min
-   * - benches inside ``signoff run``
-     - 124 min
-     - 62 min
-   * - in all, before layout, extraction, unit tests and the other checks
-     - 349 min
-     - 175 min
+     - minutes
+   * - characterisation (5,031 runs)
+     - 31.5
+   * - signoff arcs
+     - 29.1
+   * - bench runs inside ``signoff run``
+     - 16.8
+   * - layout
+     - 10.6
+   * - signoff drc
+     - 3.4
+   * - signoff faults
+     - 3.1
+   * - signoff logic
+     - 2.7
+   * - case layouts
+     - 1.6
+   * - unit tests
+     - 1.3
+   * - the rest
+     - 1.6
+   * - all of CI
+     - 102
 
-The plan does not fit. Characterisation alone takes almost twice the whole
-60 minutes, against the 15 minutes that the architecture gives it, because a
-run costs 4 s here against the 0.4 s to 0.8 s the architecture assumed. The
-projection is listed as unmet in ``signoff/pending`` (``plan:study:budget``).
+The plan does not fit. Before the cost study, characterisation and the bench
+runs alone projected to 269 min to 332 min. They now project to 48 min, but
+the stages and checks that the study did not touch take about 54 min on
+their own, and the largest of them, the sign-off's own arcs check, is not
+the project's to change. The checks were measured on 8 cores, so on 2 cores
+they take longer still. The projection stays unmet in ``signoff/pending``
+(``plan:study:budget``).
 
-Ways to make room, none of them tried yet:
+Ways to make room that were not tried:
 
-- a larger time-step limit in characterisation (10 ps today; a trial during
-  the characteriser's development, not kept as a script, moved no delay or
-  slew by more than 0.33 ps between 2 ps and 10 ps),
-- one stress reference run per condition, shared by every bench and cell,
-- the monotonic copies folded into stress_index, whose copies already span
-  the index corners,
-- a coarser maximum step in the benches (1 ps today), checked against the
-  figures it moves.
+- a stop time that follows the load, since the 8 ns window that each edge
+  gets is set by the tail at 1.008 pF and ss, while 10 fF at tt settles
+  within 1 mV in 1.6 ns,
+- one ngspice process for the five loads of a slew, which would share the
+  model parsing (about 0.3 s a run),
+- a faster placement search, since the layout of one cell takes 98 s.
 
 No condition or index corner is to be dropped to make room.

@@ -356,44 +356,46 @@ The Verilog model carries the tt delays at 0.12 ns.
      - fall slew
    * - tt
      - 0.02 ns
-     - 311.9 ps
-     - 240.7 ps
+     - 312.8 ps
+     - 240.9 ps
      - 813.7 ps
-     - 513.1 ps
+     - 512.6 ps
    * - tt
      - 0.12 ns
-     - 337.2 ps
-     - 258.3 ps
-     - 813.7 ps
-     - 511.0 ps
+     - 337.5 ps
+     - 258.2 ps
+     - 814.1 ps
+     - 512.4 ps
    * - tt
      - 0.75 ns
-     - 501.2 ps
-     - 376.1 ps
-     - 846.6 ps
-     - 646.9 ps
+     - 501.5 ps
+     - 375.9 ps
+     - 846.8 ps
+     - 650.1 ps
    * - ss
      - 0.02 ns
-     - 460.7 ps
-     - 332.7 ps
-     - 1242.8 ps
-     - 787.1 ps
+     - 461.7 ps
+     - 333.4 ps
+     - 1242.2 ps
+     - 787.0 ps
    * - ss
      - 0.12 ns
-     - 485.5 ps
-     - 354.2 ps
-     - 1242.8 ps
-     - 784.8 ps
+     - 485.4 ps
+     - 354.4 ps
+     - 1242.6 ps
+     - 785.0 ps
    * - ss
      - 0.75 ns
-     - 644.9 ps
-     - 499.2 ps
+     - 645.1 ps
+     - 499.1 ps
      - 1257.6 ps
-     - 876.4 ps
+     - 878.6 ps
 
-The capacitance of pin A is 90.9 fF at tt and 87.5 fF at ss, from the same
+The capacitance of pin A is 91.0 fF at tt and 87.6 fF at ss, from the same
 libraries, on the 17.66 um layout with the clamps (83.5 fF and 80.2 fF on the
-14.94 um layout, before the wires were sized for current).
+14.94 um layout, before the wires were sized for current). The libraries were
+written with the settings of the simulation cost study, which moved no delay
+or slew of the three libraries by more than 3.2 ps.
 
 Known misses
 ~~~~~~~~~~~~
@@ -417,17 +419,21 @@ Known misses
   BVCBO 3.8 V (stress_index.sp after extraction, tt and ss at -40 C and
   125 C, signoff run, 14.94 um layout), and 3.90 V to 4.06 V on the
   17.66 um layout at tt, ss and ff (signoff run of
-  ``signoff/nodal-slice.toml``). The 3.67 V of stress.sp in the table above
-  was taken with the largest load only. At the corners' own supplies the
-  shunted peak is 3.70 V at tt, 3.32 V at ss and 3.97 V at ff, whose own
-  supply is 3.6 V.
+  ``signoff/nodal-slice.toml``). With the settings of the simulation cost
+  study, whose 50 ps steps with trtol 1 find the short peak that a fixed 5 ps
+  step missed by up to 81 mV, the same layout gives 3.96 V to 4.11 V
+  (``make check`` on the tree of that study). The 3.67 V of stress.sp in the
+  table above was taken with the largest load only. At the corners' own
+  supplies the shunted peak is 3.70 V at tt, 3.40 V at ss and 3.97 V at ff,
+  whose own supply is 3.6 V.
 - Without the clamps, a 0.1 ns supply collapse with Y low into a grounded
   1.008 pF gave up to 1.86 V of reverse VBE, and a 0.1 ns power-up up to
   7.65 mA per device (clamp.sp with tedge = 0.1 ns, schematic). With them,
   the fast_step rows hold after extraction at every stress condition:
   reverse VBE 0.83 V to 0.96 V (worst ss 3.6 V -40 C) and 1.80 mA to
   3.13 mA per Nx unit (worst ff 3.6 V -40 C), signoff run of
-  ``signoff/nodal-slice.toml``. The clamps conduct outside the VBE and VCE
+  ``signoff/nodal-slice.toml`` (0.83 V to 0.96 V and 1.79 mA to 3.11 mA with
+  the settings of the simulation cost study). The clamps conduct outside the VBE and VCE
   range that the npn13G2 model card states.
 - Input slews above about 1.3 ns, outside the index, miss the swing margin at
   ss (39.7 mV at 1.5 ns, swing.sp, ss).

@@ -47,7 +47,7 @@ library (nodal_slice_ff_3p6V_m40C) {
   }
   cell (fsinv_x4) {
     area : 1412.8;
-    cell_leakage_power : 82.5124;
+    cell_leakage_power : 82.4373;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ff_3p6V_m40C) {
     }
     leakage_power () {
       when : "!A";
-      value : 4.44604;
+      value : 4.36291;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 160.579;
+      value : 160.512;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0949145;
-      rise_capacitance : 0.0948387;
-      fall_capacitance : 0.0949903;
+      capacitance : 0.0948155;
+      rise_capacitance : 0.0947911;
+      fall_capacitance : 0.0948398;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.220029, 0.220185, 0.220377, 0.220342, 0.220822", \
-            "0.227582, 0.227886, 0.228134, 0.227683, 0.227935", \
-            "0.244504, 0.245016, 0.245783, 0.245721, 0.245826", \
-            "0.289612, 0.290296, 0.291652, 0.29294, 0.293461", \
-            "0.399341, 0.400117, 0.40181, 0.404166, 0.405291" \
+            "0.221896, 0.221182, 0.222024, 0.221495, 0.221505", \
+            "0.22855, 0.228564, 0.228662, 0.228781, 0.228466", \
+            "0.24548, 0.245708, 0.245931, 0.246076, 0.245979", \
+            "0.2903, 0.290649, 0.292485, 0.293607, 0.294202", \
+            "0.400078, 0.400717, 0.402591, 0.404647, 0.405674" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.352425, 0.368125, 0.41669, 0.566987, 0.76254", \
-            "0.352418, 0.368027, 0.416712, 0.566973, 0.762597", \
-            "0.352349, 0.367983, 0.416704, 0.566978, 0.762555", \
-            "0.354878, 0.370719, 0.419276, 0.56949, 0.765289", \
-            "0.400492, 0.416275, 0.464752, 0.615773, 0.813272" \
+            "0.352872, 0.368221, 0.41712, 0.56762, 0.761609", \
+            "0.352213, 0.367478, 0.417403, 0.567636, 0.761035", \
+            "0.352613, 0.367917, 0.41721, 0.56725, 0.760914", \
+            "0.35525, 0.370703, 0.419712, 0.570114, 0.764634", \
+            "0.400783, 0.416632, 0.465706, 0.616494, 0.813431" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.0832743, 0.0871403, 0.106287, 0.195845, 0.308798", \
-            "0.0867603, 0.0908373, 0.1103, 0.199752, 0.312685", \
-            "0.0951344, 0.0997619, 0.120698, 0.209658, 0.322439", \
-            "0.112998, 0.121263, 0.15001, 0.238118, 0.349579", \
-            "0.126759, 0.138749, 0.178562, 0.295573, 0.422083" \
+            "0.0832706, 0.087165, 0.106453, 0.195918, 0.308955", \
+            "0.0867745, 0.0908142, 0.110344, 0.199835, 0.312831", \
+            "0.0951016, 0.0996958, 0.120672, 0.209676, 0.322518", \
+            "0.112831, 0.120776, 0.149752, 0.238036, 0.349447", \
+            "0.126166, 0.137981, 0.178159, 0.295326, 0.421857" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.26215, 0.26531, 0.281978, 0.391912, 0.595354", \
-            "0.263415, 0.265813, 0.281154, 0.39116, 0.595065", \
-            "0.276379, 0.278703, 0.291122, 0.39244, 0.594089", \
-            "0.332885, 0.333589, 0.340917, 0.424394, 0.611702", \
-            "0.537884, 0.534669, 0.528183, 0.562007, 0.72173" \
+            "0.261048, 0.264322, 0.281254, 0.393448, 0.596422", \
+            "0.261767, 0.264215, 0.280779, 0.392817, 0.596277", \
+            "0.275761, 0.277045, 0.290348, 0.39351, 0.594969", \
+            "0.334389, 0.33312, 0.342913, 0.426222, 0.614089", \
+            "0.540225, 0.536385, 0.529932, 0.56459, 0.721976" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "5.38808, 5.40143, 5.43133, 5.47058, 5.48697", \
-            "5.3375, 5.3485, 5.38023, 5.43586, 5.46259", \
-            "5.32103, 5.32531, 5.34144, 5.3901, 5.4276", \
-            "5.42757, 5.42344, 5.41242, 5.40303, 5.41498", \
-            "5.94223, 5.93276, 5.89972, 5.80409, 5.7273" \
+            "5.3842, 5.39865, 5.43008, 5.46792, 5.48406", \
+            "5.33813, 5.34955, 5.38196, 5.43594, 5.46368", \
+            "5.32041, 5.32522, 5.34254, 5.39142, 5.42865", \
+            "5.42834, 5.4238, 5.41425, 5.40442, 5.41605", \
+            "5.94729, 5.93798, 5.90511, 5.80924, 5.73219" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.0444, 3.85485, 3.29819, 2.33302, 2.32972", \
-            "4.0277, 3.84509, 3.28681, 2.31962, 2.31641", \
-            "4.01687, 3.8527, 3.30625, 2.31611, 2.30938", \
-            "4.23963, 4.06736, 3.50041, 2.3917, 2.35959", \
-            "6.00674, 5.75856, 4.93073, 2.94741, 2.71693" \
+            "4.00305, 3.82048, 3.26463, 2.32661, 2.32513", \
+            "3.9842, 3.79831, 3.2626, 2.31554, 2.31469", \
+            "3.98196, 3.78864, 3.27646, 2.30917, 2.30964", \
+            "4.22699, 4.05031, 3.48655, 2.38689, 2.35686", \
+            "6.00081, 5.74246, 4.92355, 2.93507, 2.71981" \
           );
         }
       }

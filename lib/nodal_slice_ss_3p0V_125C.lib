@@ -47,7 +47,7 @@ library (nodal_slice_ss_3p0V_125C) {
   }
   cell (fsinv_x4) {
     area : 1412.8;
-    cell_leakage_power : 3473.31;
+    cell_leakage_power : 3473.25;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ss_3p0V_125C) {
     }
     leakage_power () {
       when : "!A";
-      value : 3121.87;
+      value : 3121.8;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 3824.76;
+      value : 3824.7;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0875466;
-      rise_capacitance : 0.0874092;
-      fall_capacitance : 0.087684;
+      capacitance : 0.087585;
+      rise_capacitance : 0.087558;
+      fall_capacitance : 0.0876121;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.44742, 0.449776, 0.454602, 0.460744, 0.464426", \
-            "0.456539, 0.458715, 0.462927, 0.468089, 0.471504", \
-            "0.474543, 0.476882, 0.481108, 0.485518, 0.488408", \
-            "0.518077, 0.520803, 0.525965, 0.530872, 0.533432", \
-            "0.628036, 0.631208, 0.6377, 0.64493, 0.647679" \
+            "0.448661, 0.450538, 0.45575, 0.461686, 0.465224", \
+            "0.457158, 0.459677, 0.463831, 0.46869, 0.47184", \
+            "0.474772, 0.476866, 0.481485, 0.485424, 0.488798", \
+            "0.518151, 0.52096, 0.526329, 0.530462, 0.533178", \
+            "0.628694, 0.631644, 0.637839, 0.645068, 0.648084" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.770687, 0.801608, 0.904167, 1.24285, 1.69271", \
-            "0.770674, 0.801604, 0.904123, 1.24286, 1.69269", \
-            "0.771251, 0.801641, 0.904132, 1.24285, 1.69273", \
-            "0.772656, 0.801959, 0.904052, 1.24286, 1.69277", \
-            "0.790136, 0.819445, 0.9201, 1.25757, 1.70737" \
+            "0.770317, 0.802694, 0.904868, 1.24225, 1.69148", \
+            "0.771242, 0.80115, 0.904975, 1.24251, 1.69129", \
+            "0.77179, 0.801832, 0.904955, 1.24262, 1.69114", \
+            "0.773375, 0.801944, 0.904869, 1.24264, 1.69136", \
+            "0.792363, 0.821591, 0.921472, 1.2576, 1.70643" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.173783, 0.178657, 0.199658, 0.332745, 0.535744", \
-            "0.179035, 0.184164, 0.205598, 0.339173, 0.542146", \
-            "0.189651, 0.195797, 0.219145, 0.354238, 0.557173", \
-            "0.213313, 0.221854, 0.252188, 0.393894, 0.596482", \
-            "0.265774, 0.280974, 0.335012, 0.499231, 0.698064" \
+            "0.174485, 0.179376, 0.200497, 0.333368, 0.536149", \
+            "0.179393, 0.18451, 0.206172, 0.339449, 0.542363", \
+            "0.189487, 0.195725, 0.219167, 0.354427, 0.557149", \
+            "0.213481, 0.221661, 0.251785, 0.393863, 0.59615", \
+            "0.267746, 0.282082, 0.335631, 0.499115, 0.697963" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.599553, 0.604701, 0.628322, 0.787104, 1.1212", \
-            "0.596679, 0.602204, 0.626778, 0.786501, 1.12084", \
-            "0.598812, 0.603515, 0.625598, 0.784843, 1.12001", \
-            "0.622045, 0.626505, 0.647694, 0.792152, 1.11832", \
-            "0.745967, 0.746939, 0.757876, 0.876397, 1.17182" \
+            "0.599537, 0.605322, 0.629159, 0.786989, 1.12137", \
+            "0.596075, 0.602473, 0.626851, 0.78755, 1.12105", \
+            "0.599077, 0.603378, 0.625763, 0.784956, 1.12021", \
+            "0.624704, 0.628759, 0.649827, 0.792196, 1.11897", \
+            "0.748396, 0.749447, 0.758521, 0.878598, 1.17313" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.47112, 3.47676, 3.4895, 3.50277, 3.50381", \
-            "3.44802, 3.45552, 3.47237, 3.49264, 3.49963", \
-            "3.42088, 3.42733, 3.44542, 3.47561, 3.48868", \
-            "3.40613, 3.40888, 3.41919, 3.44818, 3.46729", \
-            "3.4527, 3.45011, 3.4443, 3.44341, 3.45098" \
+            "3.47345, 3.47907, 3.49071, 3.50112, 3.50433", \
+            "3.44861, 3.45625, 3.47343, 3.49271, 3.49959", \
+            "3.42145, 3.42809, 3.44649, 3.47636, 3.4893", \
+            "3.40644, 3.4093, 3.42007, 3.44873, 3.46783", \
+            "3.45352, 3.4508, 3.44512, 3.44432, 3.45153" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.81988, 3.67104, 3.17225, 2.00834, 1.59061", \
-            "3.79948, 3.65345, 3.16076, 2.00298, 1.58627", \
-            "3.74091, 3.60689, 3.13738, 1.99488, 1.57891", \
-            "3.57789, 3.47004, 3.07782, 1.98979, 1.57276", \
-            "3.5404, 3.42853, 3.04407, 2.02181, 1.59805" \
+            "3.81533, 3.66823, 3.16839, 2.0048, 1.59034", \
+            "3.79424, 3.64819, 3.15771, 2.00052, 1.58546", \
+            "3.73383, 3.59947, 3.13301, 1.99388, 1.57847", \
+            "3.57757, 3.46661, 3.07194, 1.98915, 1.5725", \
+            "3.53825, 3.42764, 3.0425, 2.0216, 1.59854" \
           );
         }
       }

@@ -47,7 +47,7 @@ library (nodal_slice_tt_3p3V_25C) {
   }
   cell (fsinv_x4) {
     area : 1412.8;
-    cell_leakage_power : 12.1702;
+    cell_leakage_power : 12.1072;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_tt_3p3V_25C) {
     }
     leakage_power () {
       when : "!A";
-      value : 6.01146;
+      value : 5.94991;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 18.3289;
+      value : 18.2645;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0908541;
-      rise_capacitance : 0.0909362;
-      fall_capacitance : 0.090772;
+      capacitance : 0.0909529;
+      rise_capacitance : 0.0909363;
+      fall_capacitance : 0.0909694;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.307392, 0.308188, 0.309806, 0.311878, 0.313601", \
-            "0.315784, 0.316595, 0.317962, 0.319313, 0.320706", \
-            "0.333111, 0.33417, 0.335949, 0.337208, 0.338254", \
-            "0.377677, 0.379006, 0.38157, 0.384057, 0.385284", \
-            "0.491956, 0.493467, 0.49683, 0.501245, 0.503219" \
+            "0.308844, 0.309917, 0.310938, 0.312754, 0.314205", \
+            "0.316136, 0.317103, 0.319145, 0.319789, 0.320719", \
+            "0.334229, 0.334892, 0.337087, 0.33749, 0.338338", \
+            "0.377652, 0.379814, 0.381978, 0.384111, 0.3851", \
+            "0.492414, 0.493951, 0.497234, 0.501515, 0.503374" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.502219, 0.523448, 0.591927, 0.813677, 1.10557", \
-            "0.502121, 0.52342, 0.591887, 0.813715, 1.10557", \
-            "0.50235, 0.5234, 0.591857, 0.813663, 1.10561", \
-            "0.502286, 0.52327, 0.591693, 0.81368, 1.10571", \
-            "0.537802, 0.558535, 0.625962, 0.846628, 1.13862" \
+            "0.502132, 0.524438, 0.593163, 0.8137, 1.10402", \
+            "0.50293, 0.524121, 0.591474, 0.81383, 1.1047", \
+            "0.503034, 0.524228, 0.593336, 0.81409, 1.10476", \
+            "0.503028, 0.522764, 0.593159, 0.813129, 1.10387", \
+            "0.538066, 0.559618, 0.627598, 0.846829, 1.13722" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.110201, 0.114148, 0.132173, 0.240748, 0.384516", \
-            "0.11436, 0.11862, 0.137073, 0.245847, 0.389665", \
-            "0.123322, 0.128557, 0.148901, 0.258261, 0.402", \
-            "0.144782, 0.152716, 0.183169, 0.291933, 0.434899", \
-            "0.177715, 0.191975, 0.239166, 0.376118, 0.522242" \
+            "0.110309, 0.11445, 0.132421, 0.240861, 0.384728", \
+            "0.114509, 0.118744, 0.137337, 0.245956, 0.389858", \
+            "0.12328, 0.128516, 0.149003, 0.25824, 0.401978", \
+            "0.144253, 0.152468, 0.183009, 0.291772, 0.434763", \
+            "0.177832, 0.192091, 0.238639, 0.375902, 0.522182" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.362157, 0.365652, 0.384152, 0.513102, 0.769555", \
-            "0.360734, 0.364263, 0.382478, 0.512469, 0.769237", \
-            "0.368866, 0.371699, 0.387636, 0.510972, 0.768374", \
-            "0.409603, 0.411742, 0.424754, 0.532572, 0.775354", \
-            "0.583888, 0.58176, 0.580556, 0.646877, 0.860793" \
+            "0.361335, 0.364836, 0.38329, 0.512564, 0.76954", \
+            "0.359961, 0.36348, 0.38147, 0.512471, 0.769137", \
+            "0.368797, 0.371866, 0.386944, 0.512371, 0.768346", \
+            "0.411314, 0.413839, 0.426861, 0.534637, 0.7766", \
+            "0.587076, 0.583043, 0.583748, 0.650081, 0.862133" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.34244, 4.35205, 4.37587, 4.39592, 4.40595", \
-            "4.30466, 4.31455, 4.33994, 4.37651, 4.39276", \
-            "4.27545, 4.28158, 4.30129, 4.34465, 4.37047", \
-            "4.29001, 4.28999, 4.29271, 4.31395, 4.33903", \
-            "4.47104, 4.46471, 4.44506, 4.40419, 4.38608" \
+            "4.34323, 4.35302, 4.3739, 4.39521, 4.40375", \
+            "4.30563, 4.31568, 4.34154, 4.37757, 4.39316", \
+            "4.27625, 4.28238, 4.30293, 4.34635, 4.37113", \
+            "4.28986, 4.28968, 4.29347, 4.31576, 4.34063", \
+            "4.47364, 4.4673, 4.44791, 4.40707, 4.38913" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.82077, 3.6475, 3.0968, 2.02128, 1.91023", \
-            "3.79135, 3.62404, 3.08332, 2.01367, 1.90137", \
-            "3.72507, 3.57795, 3.07018, 2.00493, 1.89208", \
-            "3.65675, 3.52445, 3.07276, 2.01913, 1.89765", \
-            "4.32523, 4.15423, 3.57985, 2.20694, 2.01006" \
+            "3.7986, 3.62525, 3.07623, 2.01356, 1.90801", \
+            "3.7669, 3.6017, 3.06079, 2.00715, 1.90016", \
+            "3.70076, 3.55679, 3.04885, 1.99819, 1.89216", \
+            "3.6415, 3.50727, 3.05372, 2.01444, 1.89841", \
+            "4.31322, 4.1391, 3.57157, 2.20423, 2.01212" \
           );
         }
       }

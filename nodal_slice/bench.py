@@ -8,12 +8,18 @@ import resource
 import sys
 from pathlib import Path
 
-from . import kit, spice, stress
+from . import kit, reduce, spice, stress
+from .netlist import NetlistError
 
 CELL = "fsinv_x4"
 ROOT = spice.ROOT
 LOAD_FIXTURE = Path("benches") / "fixtures" / "pgate_load.sp"
 DEFAULT_NETLIST = Path("build") / "extracted" / f"{CELL}.spice"
+
+# Truncation error tolerance of every bench, with 50 ps steps at most
+# The time-step study (python -m nodal_slice.timestep) gives each figure's
+# move from a 2 ps run.
+TRTOL = 1
 
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -79,7 +85,7 @@ def compose(deck_text, includes, control_lines):
     # Newton steps it returned one that left a private collector node 0.33 V
     # off IOVDD. KLU solved the same runs with every lead on its net.
     head = [lines[0]] + [f".include {Path(path).resolve()}" for path in includes]
-    head.append(".option klu")
+    head += [".option klu", f".option trtol={TRTOL:g}"]
     return "\n".join(head + body) + "\n"
 
 
@@ -147,8 +153,12 @@ def run(deck, corner, header, netlist, folder):
     deck_text = deck.read_text()
     names = printed(deck_text)
 
-    # Instrument the cell
-    inst = stress.instrument(netlist.read_text(), CELL)
+    # Fingers as one device, then instrument the cell
+    try:
+        text = reduce.parallel(netlist.read_text())
+    except NetlistError as error:
+        raise BenchError(f"{netlist}: {error}") from error
+    inst = stress.instrument(text, CELL)
     cell = folder / f"{CELL}.stress.spice"
     cell.write_text(inst.text)
     where = stress.instances(deck_text, inst)

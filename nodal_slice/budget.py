@@ -55,7 +55,23 @@ PLAN = {
 }
 
 # Benches that need the npn13G2 stage
-STAGE_BENCHES = {"stress_index"}
+STAGE_BENCHES = {"stress_index", "fast_step"}
+
+# Stage times that make writes, a name and whole seconds a line; the last line of a stage counts
+STAGES = "build/stages.tsv"
+
+# Growth of each stage with the plan
+# A stage run once per cell spreads over the CI cores; a fixed one runs once.
+# Characterisation and the spec benches are projected from their CPU time.
+PER_CELL_STAGES = {"layout", "extraction"}
+FIXED_STAGES = {"unit tests", "case layouts", "cases signoff run"}
+
+# Checks of a signoff run: once per cell, by timing arc, or per fault
+PER_CELL_CHECKS = {"drc", "lvs", "pex", "lef", "original", "logic", "liberty", "rebuilt"}
+ARC_CHECKS = {"arcs"}
+FAULT_CHECKS = {"faults"}
+# The four built faults and plan:fault:mux_swap, plan:fault:rule_edit
+PLANNED_FAULTS = 6
 
 
 def characterisation_cost(folder):
@@ -93,14 +109,77 @@ def bench_costs(folder, benches):
 
 def check_seconds(report):
     """Wall seconds of each check of a signoff report."""
+    return read_report(report)[0]
+
+
+def read_report(report):
+    """Wall seconds of each check of a signoff report, and its fault count."""
     path = Path(report)
     if not path.is_file():
         raise BudgetError(f"signoff report missing: {path}")
     try:
         checks = json.loads(path.read_text())["checks"]
-        return {name: float(entry["seconds"]) for name, entry in checks.items()}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        seconds = {name: float(entry["seconds"]) for name, entry in checks.items()}
+        faults = len(checks["faults"].get("items", [])) if "faults" in checks else 0
+        return seconds, faults
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
         raise BudgetError(f"{path}: not a signoff report ({error})") from error
+
+
+def stage_seconds(path):
+    """Wall seconds of each stage that make timed."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"stage times missing: {path}; run make check")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        name, _, text = line.rpartition("\t")
+        try:
+            found[name] = float(text)
+        except ValueError as error:
+            raise BudgetError(f"{path} line {number}: not a stage and its seconds ({line!r})") from error
+        if not name or found[name] < 0:
+            raise BudgetError(f"{path} line {number}: not a stage and its seconds ({line!r})")
+    wanted = PER_CELL_STAGES | FIXED_STAGES
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise BudgetError(f"{path}: no time for {', '.join(missing)}")
+    return found
+
+
+def arc_units(cell):
+    """Timing arcs, constraints and pulse widths: what the arcs check simulates for a cell."""
+    return cell.arcs + cell.constraints + cell.pulses
+
+
+def whole_ci(stages, checks, faults, measured_cells, characterisation, bench_cpu, plan=PLAN):
+    """Projected wall seconds of each CI stage on the CI cores, for the plan."""
+    cells = len(plan)
+    built = [PLAN[name] for name in measured_cells]
+    if not built:
+        raise BudgetError("no measured cell of the plan")
+    units = sum(arc_units(cell) for cell in plan.values()) / sum(arc_units(cell) for cell in built)
+    out = {}
+    for name, wall in stages.items():
+        if name in PER_CELL_STAGES:
+            out[name] = wall / len(built) * cells / CI_CORES
+        elif name in FIXED_STAGES:
+            out[name] = wall
+    out["characterisation"] = characterisation / CI_CORES
+    out["signoff benches"] = bench_cpu / CI_CORES
+    for name, wall in checks.items():
+        if name == "spec":
+            continue
+        if name in PER_CELL_CHECKS:
+            wall *= cells / len(built)
+        elif name in ARC_CHECKS:
+            wall *= units
+        elif name in FAULT_CHECKS:
+            if faults < 1:
+                raise BudgetError("the signoff report lists no fault")
+            wall *= PLANNED_FAULTS / faults
+        out[f"signoff {name}"] = wall
+    return out
 
 
 def projection(run_cost, benches, plan=PLAN):
@@ -118,11 +197,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measured run costs and the CI projection for the planned cells.")
     parser.add_argument("--characterise", default="build/characterise")
     parser.add_argument("--signoff", default="build/signoff/nodal-slice")
+    parser.add_argument("--stages", default=STAGES)
+    parser.add_argument("--cells", nargs="+", default=["fsinv_x4"], help="cells the measured run built")
     arguments = parser.parse_args(argv)
     signoff = Path(arguments.signoff)
     try:
+        unknown = [cell for cell in arguments.cells if cell not in PLAN]
+        if unknown:
+            raise BudgetError(f"not in the plan: {', '.join(unknown)}")
         char_runs, char_cpu = characterisation_cost(arguments.characterise)
-        seconds = check_seconds(signoff / "report.json")
+        stages = stage_seconds(arguments.stages)
+        seconds, faults = read_report(signoff / "report.json")
         names = sorted(path.name for path in (signoff / "spec").iterdir() if path.is_dir()) \
             if (signoff / "spec").is_dir() else []
         if not names:
@@ -142,12 +227,24 @@ def main(argv=None):
         if wall >= 1:
             print(f"{'signoff check ' + name:28s} {'':6s} {'':14s} {wall:9.1f} wall")
 
+    for name, wall in stages.items():
+        print(f"{'stage ' + name:28s} {'':6s} {'':14s} {wall:9.1f} wall")
+
     # Project the planned cells
     runs, characterisation, bench_cpu = projection(run_cost, benches)
-    minutes = (characterisation + bench_cpu) / CI_CORES / 60
+    try:
+        parts = whole_ci(stages, seconds, faults, arguments.cells, characterisation, bench_cpu)
+    except BudgetError as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    print(f"{'projected stage':28s} {'min on ' + str(CI_CORES) + ' cores':>16s}")
+    for name, wall in sorted(parts.items(), key=lambda item: -item[1]):
+        if wall >= 30:
+            print(f"{name:28s} {wall / 60:16.1f}")
+    minutes = sum(parts.values()) / 60
     print(f"plan of {len(PLAN)} cells at {CORNERS} corners: {runs} characterisation runs, "
           f"{characterisation / 60:.0f} CPU min; benches {bench_cpu / 60:.0f} CPU min; "
-          f"{minutes:.0f} min on {CI_CORES} cores against {CI_MINUTES} min for all of CI")
+          f"all of CI {minutes:.0f} min on {CI_CORES} cores against {CI_MINUTES} min")
     return 0
 
 

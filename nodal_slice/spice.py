@@ -65,16 +65,48 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner):
-    """Model, temperature and supply lines of one corner, as the kit names its libraries."""
+# Kit corner libraries and the device models each defines
+LIBRARIES = {
+    "cornerMOSlv.lib": ("sg13_lv_nmos", "sg13_lv_pmos"),
+    "cornerMOShv.lib": ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap"),
+    "cornerRES.lib": ("rsil", "rppd", "rhigh", "ntap1", "ptap1", "rparasitic"),
+    "cornerCAP.lib": ("cap_cmim", "cap_rfcmim", "cparasitic"),
+    "cornerHBT.lib": ("npn13g2", "npn13g2l", "npn13g2v", "pnpmpa"),
+    "cornerDIO.lib": (),
+}
+
+
+def libraries_for(text):
+    """Kit libraries that the subcircuit calls of a netlist need; all of them for a model none defines."""
+    joined = re.sub(r"\n\s*\+", " ", text)
+    defined = {line.split()[1].lower() for line in joined.splitlines()
+               if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+    wanted = set()
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1].lower() if positional else ""
+        if model in defined:
+            continue
+        found = [name for name, models in LIBRARIES.items() if model in models]
+        if not found:
+            return list(LIBRARIES)
+        wanted.update(found)
+    return [name for name in LIBRARIES if name in wanted]
+
+
+def header(corner, text=None):
+    """Model, temperature and supply lines of one corner, as the kit names its libraries.
+
+    With netlist text, only the libraries that its devices need; otherwise all."""
     models = kit.kit_dir() / "libs.tech" / "ngspice" / "models"
-    lines = [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
-        f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
+    sections = {"cornerMOSlv.lib": f"mos_{corner.process}", "cornerMOShv.lib": f"mos_{corner.process}",
+                "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}",
+                "cornerHBT.lib": f"hbt_{corner.hbt}", "cornerDIO.lib": f"dio_{corner.process}"}
+    names = list(LIBRARIES) if text is None else libraries_for(text)
+    lines = [f".lib {models / name} {sections[name]}" for name in names] + [
         ".option seed=1",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",

@@ -30,6 +30,13 @@ THRESHOLD_VDS = 0.1
 BODY_BIASES = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6, 4.0)
 DEFAULT_LENGTHS = (0.45e-6,)
 
+# Sweep steps (V)
+# meas interpolates between points. The time-step study (python -m
+# nodal_slice.timestep) gives the move of every turn-on and threshold from
+# steps of 0.5 mV and 1 mV.
+VBE_STEP = 0.005
+VGS_STEP = 0.01
+
 # Private lead nodes must stay on their nets, as the 0 V sources demand
 LEAD_TOLERANCE = 1e-3
 
@@ -233,7 +240,7 @@ def chains(mos, base, emitter):
 # Reference deck
 def reference_deck(corner, lengths=DEFAULT_LENGTHS, nx_values=(1, 2)):
     """V_on of npn13G2 and MOS thresholds against body bias, as DC sweeps."""
-    lines = ["* stress reference: npn13G2 turn-on and MOS thresholds", spice.header(corner).rstrip()]
+    lines = ["* stress reference: npn13G2 turn-on and MOS thresholds"]
     for nx in nx_values:
         lines += [f"vcon{nx} con{nx} 0 {ON_VCE}", f"xqon{nx} con{nx} bon 0 0 npn13G2 Nx={nx}"]
     lines.append("vbon bon 0 0.7")
@@ -250,10 +257,12 @@ def reference_deck(corner, lengths=DEFAULT_LENGTHS, nx_values=(1, 2)):
                 f"egp{tag} sp{tag} gp{tag} vgs 0 1",
                 f"xmp{tag} dp{tag} gp{tag} sp{tag} 0 sg13_hv_pmos w=1u l={length * 1e6:.4g}u",
             ]
-    lines += ["vgs vgs 0 0", ".control", "dc vbon 0.3 1.1 0.0005"]
+    # Only the kit libraries of these devices
+    lines.insert(1, spice.header(corner, "\n".join(lines)).rstrip())
+    lines += ["vgs vgs 0 0", ".control", f"dc vbon 0.3 1.1 {VBE_STEP:g}"]
     for nx in nx_values:
         lines.append(f"meas dc von_{nx} find v(bon) when i(vcon{nx})={-ON_CURRENT_PER_NX * nx:g}")
-    lines.append("dc vgs 0 3 0.001")
+    lines.append(f"dc vgs 0 3 {VGS_STEP:g}")
     for count, length in enumerate(lengths):
         current = THRESHOLD_CURRENT * 1e-6 / length
         for step, _ in enumerate(BODY_BIASES):

@@ -72,7 +72,8 @@ def test_title_line_then_includes_then_body():
     assert text[1] == ".include /kit/header.spice"
     assert text[2] == ".include /kit/io.spi"
     assert text[3] == ".option klu"
-    assert text[4] == "vdd vdd 0 {vdd}"
+    assert text[4] == ".option trtol=1"
+    assert text[5] == "vdd vdd 0 {vdd}"
 
 
 def test_stress_lines_go_after_the_tran_and_before_endc():

@@ -11,9 +11,12 @@ from . import logic, tables
 START = 0.2
 WINDOW = 8.0
 STOP = START + 2 * WINDOW
-# Limit the step to 10 ps. At the four corners of the index at tt and ss, a
-# 2 ps limit or reltol 1e-4 moved no delay or slew by more than 0.33 ps.
-MAX_STEP = "10p"
+# Limit the step to 50 ps, with trtol 1 in place of ngspice's 7
+# Fast edges then take short steps and quiet stretches long ones. The
+# time-step study (python -m nodal_slice.timestep) gives each figure's move
+# from a 2 ps run.
+MAX_STEP = "50p"
+TRTOL = 1
 
 # Operating points for leakage: ngspice's own gmin, then nearly none
 DEFAULT_GMIN = "1e-12"
@@ -59,15 +62,18 @@ def windows():
     return ((0.0, (START + WINDOW) * 1e-9), ((START + WINDOW) * 1e-9, STOP * 1e-9))
 
 
-def compose(corner, point, ports, info, states=True):
-    """Deck text of one table point: the input falls, then rises, in one transient."""
+def compose(corner, point, ports, info, states=True, netlist_text=None):
+    """Deck text of one table point: the input falls, then rises, in one transient.
+
+    With the cell's netlist text, the header holds only the kit libraries it needs."""
     vdd = corner.vdd
     ramp = tables.ramp_time(point.slew)
     pin = point.arc.pin
     side = dict(point.arc.side)
     lines = [f"* {point.cell}: {pin} to {point.arc.output} at {point.slew:g} ns and {point.load:g} pF, "
              f"written by nodal_slice.characterise",
-             spice.header(corner).rstrip(),
+             spice.header(corner, netlist_text).rstrip(),
+             f".option trtol={TRTOL:g}",
              f".include {NETLIST}",
              "",
              "* Supply through 1 mOhm, as in the benches: an ideal rail source stopped some runs",

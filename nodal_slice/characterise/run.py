@@ -11,7 +11,8 @@ import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from .. import spice, stress
+from .. import reduce, spice, stress
+from ..netlist import NetlistError
 from . import deck, liberty, logic, measure, tables
 
 SIGNOFF_CORNERS = ("tt", "ss", "ff")
@@ -73,7 +74,7 @@ def run_point(corner, point, info, ports, inst, ref, folder, static=None):
     """Run one table point with its stress record, and measure it."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck.NETLIST).write_text(inst.text)
-    text = deck.compose(corner, point, ports, info, states=static is None)
+    text = deck.compose(corner, point, ports, info, states=static is None, netlist_text=inst.text)
     where = stress.instances(text, inst)
     text = deck.insert_control(text, stress.control(inst, where, "stress.data"))
     try:
@@ -217,7 +218,10 @@ def characterise_corner(corner, cells, table, out, jobs):
         if not netlist.is_file():
             raise CharacteriseError(f"extracted netlist missing: {netlist}; run signoff extract first")
         shutil.rmtree(base / cell, ignore_errors=True)
-        text = netlist.read_text()
+        try:
+            text = reduce.parallel(netlist.read_text())
+        except NetlistError as error:
+            raise CharacteriseError(f"{netlist}: {error}") from error
         ports = spice.subckt_ports(text, cell)
         inst = stress.instrument(text, cell)
         print(f"{corner.name}: {cell} stress reference", flush=True)

@@ -51,24 +51,24 @@ The figures in the Liberty are defined as follows:
 | pin capacitance | charge into the pin over each edge divided by the swing, the largest over the runs |
 | leakage | power from every source in each input state, with gmin at 1e-15 S |
 
-The transient step is limited to 10 ps. In a trial at the four corners of the index at tt and ss (24 runs, not kept as a script), a 2 ps limit or a reltol of 1e-4 moved no delay or slew by more than 0.33 ps.
+Before it simulates, the characteriser writes each group of identical parallel MOS fingers of the extracted netlist as one device with `m` set to their count (`nodal_slice/reduce.py`). The fingers share their nets and parameters, so the circuit is the same. The deck holds only the kit libraries whose devices the netlist calls. The transient step is limited to 50 ps with trtol 1, so fast edges get short steps. `doc/studies/timestep.rst` gives how far each figure moved from a 2 ps run (at most 2.0 ps of delay, 3.4 ps of slew and 0.9 % of energy).
 
 The Verilog models take their specify delays from the committed tt Liberty (cell_rise and cell_fall at 0.504 pF and 0.12 ns), so `make views` copies the Liberty first and then builds again. The build stops if that Liberty is missing.
 
 The characteriser judges nothing. `signoff` checks the Liberty in its liberty and arcs checks, and the stress figures are for the stress rows.
 
-The run below (`--jobs 7` on the 17.66 um layout of commit e12162e, on 8 cores shared with other work) took the following runs and CPU time. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
+The run below (`make characterise`, `--jobs` of 8, on the 17.66 um layout of commit e12162e) took the following runs and CPU time. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
 
 | corner | ngspice runs | CPU time |
 |---|---|---|
-| tt | 26 | 101 s |
-| ss | 26 | 114 s |
-| ff | 26 | 84 s |
-| all three | 78 | 298 s |
+| tt | 26 | 15.3 s |
+| ss | 26 | 27.9 s |
+| ff | 26 | 14.6 s |
+| all three | 78 | 57.8 s |
 
 ## Running a bench
 
-`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell with a 0 V source in every npn13G2 lead, prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
+`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. It solves with KLU and trtol 1, and each deck limits its step to 50 ps. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
 
     signoff extract signoff/nodal-slice.toml
     build/venv/bin/python -m nodal_slice.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
@@ -156,7 +156,13 @@ Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of 
 
 ## Run budget
 
-`make check` ends with `python -m nodal_slice.budget`, which reads the CPU time of the characterisation and of every bench run that the check just made and projects the CI time of the planned cells on 2 cores. `doc/budget.rst` gives the figures of one run.
+`make check` ends with `python -m nodal_slice.budget`. It reads the CPU time of the characterisation and of every bench run that the check just made, the wall time of each signoff check, and the time of each make stage (`build/stages.tsv`, written by the Makefile). It then projects every stage of CI for the thirteen planned cells on 2 cores. `doc/budget.rst` gives the figures of one run.
+
+To see how far the simulation settings move the figures, run the cost study after an extraction:
+
+    build/venv/bin/python -m nodal_slice.timestep --jobs 4
+
+It runs the characteriser's index corners, the five benches and the stress reference at a 2 ps step, at the former step and at the committed one, at tt, ss and ff, and prints the largest move of each figure.
 
 ## Repository
 
