@@ -24,10 +24,11 @@ machine is loaded, so the figures below are those of one run, not a bound.
 Measured costs
 --------------
 
-The figures come from ``make check`` on this machine's 8 cores, on the tree
+The figures come from ``.ci/run`` on a clean clone of commit 5d8f3eb, held to
+2 cores of this machine with ``taskset`` and an empty HOME, on the settings
 of the simulation cost study (``doc/studies/timestep.rst``): MOS fingers as
 one device, steps of 50 ps at most with trtol 1, and the coarser stress
-reference sweep.
+reference sweep. It passed in 905 s of ``make check``.
 
 .. list-table:: CPU time of the runs of fsinv_x4
    :header-rows: 1
@@ -39,71 +40,71 @@ reference sweep.
      - before the cost study
    * - characterisation, tt, ss and ff
      - 78
-     - 0.75 s
-     - 59 s
+     - 0.78 s
+     - 61 s
      - 322 s
    * - bench swing (tt, ss, ff)
      - 3
-     - 2.0 s
+     - 2.1 s
      - 6 s
      - 46 s
    * - bench rise90 (tt, ss)
      - 2
-     - 2.1 s
+     - 2.2 s
      - 4 s
      - 21 s
    * - bench monotonic (tt, ss, ff)
      - 3
-     - 5.2 s
-     - 16 s
+     - 6.0 s
+     - 18 s
      - 207 s
    * - bench stress_index (tt, ss, and 3.6 V at -40 C and 125 C on tt, ss and ff)
      - 8
-     - 9.8 s
-     - 78 s
+     - 11.4 s
+     - 91 s
      - about 720 s
    * - bench fast_step (the same conditions)
      - 8
-     - 13.7 s
-     - 109 s
+     - 15.1 s
+     - 121 s
      - 588 s
 
-The characterisation figure before the study is the run of ``python -m
-nodal_slice.characterise --jobs 8`` at the start of the study. The bench
-figures before it come from the bench tables of earlier versions of this page
-(swing 14 s to 16.5 s, rise90 10.4 s, monotonic 57 s to 75 s, stress_index 89
-s to 96 s, fast_step 66 s to 84 s a run). Each bench run includes the stress
-reference run of its condition, now about 1.2 s.
+The characterisation figure before the study is a run of ``python -m
+nodal_slice.characterise --jobs 8`` on 8 cores at the start of the study. The
+bench figures before it come from the bench tables of earlier versions of
+this page (swing 14 s to 16.5 s, rise90 10.4 s, monotonic 57 s to 75 s,
+stress_index 89 s to 96 s, fast_step 66 s to 84 s a run). Each bench run
+includes the stress reference run of its condition, now about 1.2 s.
 
-.. list-table:: Wall time of the stages and checks of the same run, 8 cores
+.. list-table:: Wall time of the stages and checks of the same run, 2 cores
    :header-rows: 1
 
    * - stage or check
      - wall time
    * - layout (fsinv_x4)
-     - 98 s
+     - 90 s
    * - unit tests (453)
      - 80 s
    * - extraction
-     - 2 s
+     - 3 s
    * - characterisation
-     - 16 s
+     - 35 s
    * - case layouts (eight cells)
-     - 99 s
+     - 210 s
    * - signoff check drc
-     - 16 s
+     - 36 s
    * - signoff check logic
-     - 13 s
+     - 23 s
    * - signoff check arcs
-     - 32 s
+     - 70 s
    * - signoff check spec (the benches above)
-     - 47 s
+     - 177 s
    * - signoff check faults (four)
-     - 125 s
+     - 278 s
    * - ``signoff run`` in all
-     - 173 s
+     - 456 s
    * - cases signoff run
-     - 14 s
+     - 31 s
 
 Run counts of the plan
 ----------------------
@@ -182,40 +183,41 @@ arcs, constraints and pulse widths of the plan (55 against the 1 of
 fsinv_x4), and the faults check with the planned faults (six against four).
 The unit tests, the router cases and their sign-off run are counted once.
 
-.. list-table:: Projected CI time of the plan on 2 cores (make check on 8 cores, tree of the cost study)
+.. list-table:: Projected CI time of the plan on 2 cores (.ci/run of commit 5d8f3eb)
    :header-rows: 1
 
    * - stage
      - minutes
-   * - characterisation (5,031 runs)
-     - 31.5
    * - signoff arcs
-     - 29.1
+     - 64.3
+   * - characterisation (5,031 runs)
+     - 32.6
    * - bench runs inside ``signoff run``
-     - 16.8
+     - 19.0
    * - layout
-     - 10.6
+     - 9.8
    * - signoff drc
-     - 3.4
+     - 7.8
    * - signoff faults
-     - 3.1
+     - 7.0
    * - signoff logic
-     - 2.7
+     - 5.0
    * - case layouts
-     - 1.6
+     - 3.5
    * - unit tests
      - 1.3
    * - the rest
-     - 1.6
+     - 2.1
    * - all of CI
-     - 102
+     - 152
 
 The plan does not fit. Before the cost study, characterisation and the bench
-runs alone projected to 269 min to 332 min. They now project to 48 min, but
-the stages and checks that the study did not touch take about 54 min on
-their own, and the largest of them, the sign-off's own arcs check, is not
-the project's to change. The checks were measured on 8 cores, so on 2 cores
-they take longer still. The projection stays unmet in ``signoff/pending``
+runs alone projected to 269 min to 332 min on 2 cores. They now project to
+52 min, but the stages and checks that the study did not touch take about
+101 min on their own. The largest of them, the sign-off's own arcs check, is
+not the project's to change. On 8 cores the same projection gives 102 min
+(``make check`` on the same tree), because the sign-off checks run their
+simulations in parallel. The projection stays unmet in ``signoff/pending``
 (``plan:study:budget``).
 
 Ways to make room that were not tried:
@@ -225,6 +227,6 @@ Ways to make room that were not tried:
   within 1 mV in 1.6 ns,
 - one ngspice process for the five loads of a slew, which would share the
   model parsing (about 0.3 s a run),
-- a faster placement search, since the layout of one cell takes 98 s.
+- a faster placement search, since the layout of one cell takes 90 s.
 
 No condition or index corner is to be dropped to make room.

@@ -37,8 +37,8 @@ areas) and the same parameters. They carry the same voltages, and PSP's
 ``tests/test_reduce.py`` runs an inverter drawn as single fingers and its
 reduced netlist through the same transient and finds the output within 1 uV
 and the supply current within 1 nA. On the characteriser's point at 0.75 ns
-and 1.008 pF (tt), the reduction alone left every delay and slew the same to
-0.01 ps and cut the run from 4.0 s to 1.3 s of analysis time. The leakage of
+and 1.008 pF (tt), the reduction alone left both delays and the time to 90 %
+the same to 0.01 ps and cut the run from 4.0 s to 1.3 s of analysis time. The leakage of
 the Liberty moved by about 1 % (6.011 pW to 5.950 pW for ``!A`` at tt), the
 only figure that did. At the 1e-15 S gmin of the leakage runs, the fewer
 devices leave fewer gmin paths.
