@@ -25,16 +25,15 @@ $(VENV)/ready: pyproject.toml
 
 # Router cases, layout and LEF only, for their own sign-off run
 cases: $(VENV)/ready
-	@$(call timed,case layouts,$(PYTHON) -m nodal_slice.build --netlists tests/cases/router --out build/cases --layout-only --jobs $$(nproc)); exit $$status
+	@$(call timed,case layouts,$(PYTHON) -m nodal_slice.build --netlists tests/cases/router --config $(CASES) --out build/cases --layout-only --jobs $$(nproc)); exit $$status
 
 # Copy the built views over the committed ones
 # The Liberty goes first, because the Verilog models take their delays from lib/.
+# Only the cells of cells/cells.toml are copied, and views of other cells are removed.
 views: $(VENV)/ready
 	cp build/lib/*.lib lib/
 	$(MAKE) all
-	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
-	cp build/doc/template_values.rst doc/
+	$(PYTHON) -m nodal_slice.views.install
 
 test: all
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests); exit $$status

@@ -1,6 +1,7 @@
 # Slice build
 
 import argparse
+import datetime
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -20,6 +21,16 @@ GENERATOR = "nodal_slice.build"
 # Placer search
 SEED = 1
 MOVES = 200
+
+# GDS timestamp, fixed so that two builds of the same sources are equal byte for byte
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
+
+# Suffix of a view being written, moved into place once all of a cell's views are
+PART = ".part"
+
+
+class BuildError(RuntimeError):
+    """The cells, their netlists and their entries disagree, or a cell could not be built."""
 
 
 @dataclass
@@ -111,7 +122,7 @@ def write_gds(result, path):
         library.add(cell)
     library.add(top)
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    library.write_gds(str(path), timestamp=GDS_TIMESTAMP)
 
 
 def pins_of(result, info):
@@ -167,19 +178,94 @@ def path_delays(root):
     return delays, note
 
 
+def views(out, name):
+    """Every file the build writes for one cell."""
+    return {"gds": out / "gds" / f"{name}.gds", "lef": out / "lef" / f"{name}.lef",
+            "report": out / "reports" / f"{name}.place.txt", "verilog": out / "verilog" / f"{name}.v"}
+
+
+def part(path):
+    return path.with_name(path.name + PART)
+
+
 def lay_out(name, root, folder, out, info):
-    """Synthesise one cell and write its GDS, LEF and report; returns the report."""
+    """Synthesise one cell and write its GDS, LEF and report under their part names; returns the report."""
     print(f"building {name}", flush=True)
     result = synthesise(name, root, cells=folder)
-    gds_path = out / "gds" / f"{name}.gds"
-    write_gds(result, gds_path)
+    paths = views(out, name)
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(result, part(paths["gds"]))
     pins = pins_of(result, info)
-    (out / "lef").mkdir(parents=True, exist_ok=True)
-    lef.write(out / "lef" / f"{name}.lef", gds_path, name, result.width, result.depth, pins, GENERATOR)
+    lef.write(part(paths["lef"]), part(paths["gds"]), name, result.width, result.depth, pins, GENERATOR)
     text = report(result)
-    (out / "reports").mkdir(parents=True, exist_ok=True)
-    (out / "reports" / f"{name}.place.txt").write_text(text + "\n")
+    part(paths["report"]).write_text(text + "\n")
     return text
+
+
+def lay_out_safely(name, root, folder, out, info):
+    """The report of one cell, or the error that stopped it."""
+    try:
+        return lay_out(name, root, folder, out, info), None
+    except (netlist.NetlistError, place.PlaceError, route.RouteError, wires.WireError, wire_current.CurrentError,
+            supply.SupplyError, BuildError) as error:
+        return None, f"{name}: {error}"
+
+
+def settle(out, name, kinds, keep):
+    """Move a cell's part files into place, or remove every file of the cell."""
+    paths = views(out, name)
+    for kind, path in paths.items():
+        if keep and kind in kinds:
+            part(path).replace(path)
+        else:
+            part(path).unlink(missing_ok=True)
+            path.unlink(missing_ok=True)
+
+
+# Check the cells before anything is written
+def intake(folder, table, config=None):
+    """Every netlist with an entry and the reverse, each entry's pins against its ports, and the sign-off's cells."""
+    problems = []
+    entries = folder / "cells.toml"
+    netlists = {path.stem for path in folder.glob("*.spice")}
+    for name in sorted(netlists - set(table)):
+        problems.append(f"{folder / (name + '.spice')}: no entry for {name} in {entries}")
+    for name in sorted(set(table) - netlists):
+        problems.append(f"{entries}: {name} has no netlist {folder / (name + '.spice')}")
+    for name in sorted(netlists & set(table)):
+        path = folder / f"{name}.spice"
+        try:
+            cell = netlist.read(path, name)
+        except netlist.NetlistError as error:
+            problems.append(str(error))
+            continue
+        missing = [rail for rail in template.RAIL_NETS if rail not in cell.ports]
+        if missing:
+            problems.append(f"{path}: .subckt {name} has no port {' or '.join(missing)}; its ports are "
+                            f"{', '.join(cell.ports)}, and the template's rails are {' and '.join(template.RAIL_NETS)}")
+            continue
+        entry = table[name]
+        pins = list(entry.get("inputs", [])) + list(entry.get("outputs", []))
+        signals = [port for port in cell.ports if port not in template.RAIL_NETS]
+        for port in signals:
+            if port not in pins:
+                problems.append(f"{path}: port {port} of {name} is neither an input nor an output in {entries}")
+        for pin in pins:
+            if pin not in signals:
+                problems.append(f"{entries}: pin {pin} of {name} is not a port of .subckt {name} in {path}")
+    if config is not None:
+        try:
+            listed = tomllib.loads(Path(config).read_text())["library"]["cells"]
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+            problems.append(f"{config}: no [library] cells list ({error})")
+        else:
+            for name in sorted(set(listed) - set(table)):
+                problems.append(f"{config}: {name} is not in {entries}")
+            for name in sorted(set(table) - set(listed)):
+                problems.append(f"{entries}: {name} is not among the cells of {config}")
+    if problems:
+        raise BuildError("\n".join(problems))
 
 
 def main(argv=None):
@@ -189,6 +275,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="output folder")
     parser.add_argument("--netlists", default="cells",
                         help="folder of the netlists and their cells.toml, relative to the root (default: cells)")
+    parser.add_argument("--config", default="signoff/nodal-slice.toml",
+                        help="sign-off configuration whose cells must equal cells.toml's, relative to the root "
+                             "(default: signoff/nodal-slice.toml)")
     parser.add_argument("--layout-only", action="store_true",
                         help="write GDS, LEF and the report only, with no Verilog model (cells with no Liberty)")
     parser.add_argument("--jobs", type=int, default=1, help="cells laid out at once, one process each (default 1)")
@@ -198,7 +287,21 @@ def main(argv=None):
     root = Path(arguments.root)
     out = Path(arguments.out)
     folder = root / arguments.netlists
-    table = tomllib.loads((folder / "cells.toml").read_text())
+
+    # Check the cells before anything is written
+    try:
+        entries = folder / "cells.toml"
+        if not entries.is_file():
+            raise BuildError(f"cell entries missing: {entries}")
+        table = tomllib.loads(entries.read_text())
+        intake(folder, table, root / arguments.config)
+    except (BuildError, tomllib.TOMLDecodeError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    unknown = [name for name in arguments.cells if name not in table]
+    if unknown:
+        print(f"build: not in {entries}: {', '.join(unknown)}", file=sys.stderr)
+        return 1
     names = arguments.cells or sorted(table)
 
     # Read the committed Liberty first, so that no model is written without delays
@@ -212,32 +315,35 @@ def main(argv=None):
             return 1
 
     # Lay out every cell, in parallel processes where asked
+    infos = [table[name] for name in names]
     if arguments.jobs > 1 and len(names) > 1:
         with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-            texts = list(pool.map(lay_out, names, [root] * len(names), [folder] * len(names),
-                                  [out] * len(names), [table[name] for name in names]))
+            results = list(pool.map(lay_out_safely, names, [root] * len(names), [folder] * len(names),
+                                    [out] * len(names), infos))
     else:
-        texts = [lay_out(name, root, folder, out, table[name]) for name in names]
-    for text in texts:
-        print(text, flush=True)
+        results = [lay_out_safely(name, root, folder, out, info) for name, info in zip(names, infos)]
 
     # Verilog model with the Liberty's path delays
-    missing = []
-    for name in names:
-        if delays is None:
-            continue
-        try:
-            cell_delays = delays(name)
-        except liberty.LibertyError as error:
-            missing.append(str(error))
-            continue
-        (out / "verilog").mkdir(parents=True, exist_ok=True)
-        verilog.write(out / "verilog" / f"{name}.v", name, table[name]["inputs"], table[name]["outputs"],
-                      table[name]["function"], GENERATOR, cell_delays, note)
+    failed = []
+    for name, (text, error) in zip(names, results):
+        if error is None and delays is not None:
+            try:
+                cell_delays = delays(name)
+                verilog.write(part(views(out, name)["verilog"]), name, table[name]["inputs"],
+                              table[name]["outputs"], table[name]["function"], GENERATOR, cell_delays, note)
+            except liberty.LibertyError as exc:
+                error = f"{name}: no Verilog model ({exc}); characterise, then run make views"
+        if error is None:
+            print(text, flush=True)
+        else:
+            failed.append(error)
 
-    if missing:
-        print("build: no Verilog model for " + "; ".join(missing) + ". Characterise, then run make views.",
-              file=sys.stderr)
+        # Move the cell's views into place, or leave none of them
+        kinds = ("gds", "lef", "report") if delays is None else ("gds", "lef", "report", "verilog")
+        settle(out, name, kinds, keep=error is None)
+
+    if failed:
+        print("build: " + "\n".join(failed), file=sys.stderr)
         return 1
     return 0
 

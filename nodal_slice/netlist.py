@@ -13,6 +13,9 @@ class NetlistError(RuntimeError):
 MOS_MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 NPN_MODELS = {"npn13G2": "npn"}
 
+# Diffusion areas and perimeters, as the kit's netlists give them; the layout sets its own
+LAYOUT_PARAMS = {"ad", "as", "pd", "ps"}
+
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -59,11 +62,24 @@ def value(text, where):
     return float(number) * scale
 
 
+def strip_comment(line):
+    """A netlist line without its end-of-line comment, as ngspice reads it.
+
+    A ';' or '//' starts a comment anywhere, and a '$' only after a space, tab
+    or comma, so that a net such as Z$1 keeps its name."""
+    for index, char in enumerate(line):
+        if char == ";" or line.startswith("//", index):
+            return line[:index]
+        if char == "$" and index > 0 and line[index - 1] in " \t,":
+            return line[:index]
+    return line
+
+
 def logical_lines(text):
     """Join continuation lines and drop comments, keeping the first line number."""
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.split("$")[0].split(";")[0].rstrip()
+        stripped = strip_comment(raw).rstrip()
         if not stripped.strip() or stripped.lstrip().startswith("*"):
             continue
         if stripped.lstrip().startswith("+"):
@@ -108,7 +124,11 @@ def read_mos(words, where, number):
     }
     if parsed["ng"] < 1 or parsed["m"] < 1 or parsed["w"] <= 0 or parsed["l"] <= 0:
         raise NetlistError(f"{where}: sizes must be positive")
-    unknown = set(params) - {"w", "l", "ng", "m"}
+    # Read the diffusion sizes, which the layout sets
+    for key in LAYOUT_PARAMS & set(params):
+        if value(params[key], where) < 0:
+            raise NetlistError(f"{where}: {key} must not be negative")
+    unknown = set(params) - {"w", "l", "ng", "m"} - LAYOUT_PARAMS
     if unknown:
         raise NetlistError(f"{where}: unknown MOS parameters {sorted(unknown)}")
     pins = {"D": drain, "G": gate, "S": source, "B": bulk}

@@ -7,6 +7,9 @@ from dataclasses import dataclass, field
 from . import footprint as fp
 from . import kit, layers
 
+# Supply rails of every slice, from the pad-side edge
+RAIL_NETS = ("IOVSS", "IOVDD")
+
 PAD_CELL = "sg13g2_IOPadOut30mA"
 FILLER_CELL = "sg13g2_Filler200"
 
@@ -214,7 +217,7 @@ def build(rules, supply):
     # Supply rails on Metal3 from the pad-side edge, spaced as wide lines
     rails = []
     y = None
-    for net in ("IOVSS", "IOVDD"):
+    for net in RAIL_NETS:
         rail_width = rules.snap_up(max(rules["Mn.a"], supply.rail_width(net, width)))
         space_wide = wide_space(rules, rail_width)
         if y is None:

@@ -87,7 +87,9 @@ def test_verilog_refuses_missing_delays(tmp_path, delays):
 def test_build_without_liberty_fails(tmp_path, capsys):
     print("building with no committed Liberty")
     (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "cells.toml").write_text((ROOT / "cells" / "cells.toml").read_text())
+    (tmp_path / "signoff").mkdir()
+    for path in ("cells/cells.toml", "cells/fsinv_x4.spice", "signoff/nodal-slice.toml"):
+        (tmp_path / path).write_text((ROOT / path).read_text())
     assert build.main(["--root", str(tmp_path), "--out", str(tmp_path / "build")]) == 1
     message = capsys.readouterr().err
     print(message)

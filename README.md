@@ -18,7 +18,24 @@ Run the unit tests, the extraction, the characterisation, the whole sign-off of 
 
 Both commands set up the Python environment in `build/venv` on first use. The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-After a change that moves a view, run `make views` and commit `lef/`, `lib/`, `verilog/` and `doc/template_values.rst`. Sign-off compares the committed views with the ones just built.
+After a change that moves a view, run `make views` and commit `lef/`, `lib/`, `verilog/` and `doc/template_values.rst`. Sign-off compares the committed views with the ones just built. `make views` copies only the cells of `cells/cells.toml` and removes the committed LEF and Verilog of any cell no longer listed.
+
+## Adding a cell
+
+A cell touches these files:
+
+| file | holds |
+|---|---|
+| `cells/CELL.spice` | the netlist, one `.subckt CELL` whose ports are the cell's pins and the rails IOVDD and IOVSS |
+| `cells/cells.toml` | an entry `[CELL]` with `inputs`, `outputs` and `function`, which name exactly the ports other than the rails |
+| `cells/CELL.currents.toml` | the terminal currents that size the wires, written by `python -m nodal_slice.wire_current CELL` |
+| `signoff/nodal-slice.toml` | the cell in `[library] cells`, and its benches and spec rows |
+| `lef/CELL.lef`, `verilog/CELL.v`, `lib/*.lib` | the committed views, written by `make views` after characterisation |
+| `signoff/pending` | a row for each figure the cell does not meet yet |
+
+Write the netlist as the kit writes its own: `sg13_hv_nmos` and `sg13_hv_pmos` with `w`, `l`, `ng` and `m`, and `npn13G2` with `Nx`. The reader also takes `ad`, `as`, `pd` and `ps`, and ignores them, because the layout sets the diffusions. Comments follow ngspice: a `;` or `//` starts one anywhere, and a `$` only after a space, tab or comma, so a net such as `Z$1` keeps its name.
+
+Before it writes anything, the build checks that every netlist in `cells/` has an entry and the reverse, that each entry's pins are exactly its subcircuit's ports other than the rails, that every cell has the ports IOVDD and IOVSS, and that the cells of `signoff/nodal-slice.toml` (or the file given with `--config`) are those of `cells.toml`. It stops on the first disagreement and names the file, the cell and the port. Each cell's GDS, LEF, Verilog and report are written under a `.part` name and moved into place only when all of them are written, so a cell that fails leaves none of its files in `build/`. The GDS carries a fixed timestamp, so two builds of the same sources are equal byte for byte.
 
 ## Characterisation
 
