@@ -2,12 +2,11 @@
 # Plain ngspice bench runner
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from nodal_slice import spice, stress
+from nodal_slice import kit, spice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -71,13 +70,10 @@ def figures(log):
 
 def kit_io_netlist():
     """The kit's sg13g2_io SPICE netlist, which holds the pad clamp subcircuits."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
-    if not path.is_file():
-        raise BenchError(f"kit sg13g2_io netlist missing: {path}")
-    return path
+    try:
+        return kit.require(kit.io_spice())
+    except kit.KitError as error:
+        raise BenchError(str(error)) from error
 
 
 def stress_cell(cell, deck_text):

@@ -31,7 +31,7 @@ class BenchError(RuntimeError):
 
 def fixtures():
     """The kit's sg13g2_io netlist and the pgate load built from it."""
-    paths = [kit.kit_dir() / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi", ROOT / LOAD_FIXTURE]
+    paths = [kit.io_spice(), ROOT / LOAD_FIXTURE]
     for path in paths:
         if not path.is_file():
             raise BenchError(f"fixture missing: {path}")

@@ -18,7 +18,7 @@ def table():
     """Layer name (Metal1.drawing) to (layer, datatype), read from the kit's sg13g2.lyp."""
     global _table
     if _table is None:
-        path = kit.require(kit.klayout_tech() / "sg13g2.lyp")
+        path = kit.require(kit.layer_properties())
         found = {name: (int(layer), int(datatype)) for name, layer, datatype in ENTRY.findall(path.read_text())}
         if not found:
             raise LayerError(f"no layers read from {path}")

@@ -112,9 +112,8 @@ class Rules:
 
 
 def load(json_path=None, deck_path=None):
-    decks = kit.drc_decks()
-    json_path = Path(json_path or decks / "sg13g2_tech_default.json")
-    deck_path = Path(deck_path or decks / "sg13g2_maximal.drc")
+    json_path = Path(json_path or kit.rule_table())
+    deck_path = Path(deck_path or kit.drc_deck())
     values = read_json(json_path)
     sources = {name: json_path.name for name in values}
     deck = read_deck(deck_path)

@@ -101,12 +101,11 @@ def header(corner, text=None):
     """Model, temperature and supply lines of one corner, as the kit names its libraries.
 
     With netlist text, only the libraries that its devices need; otherwise all."""
-    models = kit.kit_dir() / "libs.tech" / "ngspice" / "models"
     sections = {"cornerMOSlv.lib": f"mos_{corner.process}", "cornerMOShv.lib": f"mos_{corner.process}",
                 "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}",
                 "cornerHBT.lib": f"hbt_{corner.hbt}", "cornerDIO.lib": f"dio_{corner.process}"}
     names = list(LIBRARIES) if text is None else libraries_for(text)
-    lines = [f".lib {models / name} {sections[name]}" for name in names] + [
+    lines = [f".lib {kit.ngspice_model(name)} {sections[name]}" for name in names] + [
         ".option seed=1",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
@@ -116,7 +115,7 @@ def header(corner, text=None):
 
 def spiceinit():
     """The kit's own .spiceinit, limited to one thread."""
-    path = kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    path = kit.ngspice_init()
     if not path.is_file():
         raise SpiceError(f"kit .spiceinit missing: {path}")
     return path.read_text() + "\nset num_threads=1\n"
@@ -145,7 +144,7 @@ def run(deck_text, folder, name="deck.sp"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / name).write_text(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=kit.NAME, OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "run.log").write_text(log)

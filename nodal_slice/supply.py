@@ -13,13 +13,9 @@ class SupplyError(RuntimeError):
     """A supply figure or a kit current limit is missing or garbled."""
 
 
-def tech_lef():
-    return kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-
-
 def layer_figures(path=None):
     """DCCURRENTDENSITY AVERAGE and RESISTANCE of each layer in the kit's technology LEF."""
-    path = kit.require(path or tech_lef())
+    path = kit.require(path or kit.tech_lef())
     current, resistance = {}, {}
     for name, body in re.findall(r"^LAYER\s+(\S+)(.*?)^END\s+\1", path.read_text(), re.S | re.M):
         match = re.search(r"^\s*DCCURRENTDENSITY\s+AVERAGE\s+([0-9.]+)\s*;", body, re.M)

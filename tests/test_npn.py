@@ -23,7 +23,7 @@ def run_pcell(nx, gds, library=LIBRARY):
     binary = shutil.which("klayout")
     if binary is None:
         pytest.fail("klayout binary not found on PATH")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_dir() / "libs.tech" / "klayout"))
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_dir()))
     command = [binary, "-zz", "-rd", f"nx={nx}", "-rd", f"gds={gds}", "-rd", f"library={library}", "-r", str(HELPER)]
     print("running:", " ".join(command))
     return subprocess.run(command, env=env, capture_output=True, text=True)

@@ -275,7 +275,7 @@ def ngspice_needed():
 
 def model_card():
     """IS, NF, XIS, EAIS and TNOM of the kit's npn13G2 card, IS for Nx = 1."""
-    text = (kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
+    text = kit.ngspice_model("sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
     card = text[text.index(".model npn13G2_NX_vbic"):]
     numbers = {}
     for name in ("nf", "xis", "eais", "tnom"):

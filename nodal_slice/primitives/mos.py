@@ -32,7 +32,7 @@ def tech_params():
     """techParams of the kit's PCell technology file (sg13g2_tech.json)."""
     global _tech_params
     if _tech_params is None:
-        path = kit.require(kit.kit_dir() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json")
+        path = kit.require(kit.pcell_tech())
         try:
             _tech_params = json.loads(path.read_text())["techParams"]
         except (json.JSONDecodeError, KeyError, TypeError) as error:

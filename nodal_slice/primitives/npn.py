@@ -52,8 +52,6 @@ PCELL = {
     "area_label_at": (-1.977, -2.546),
 }
 
-# Kit PCell source
-PCELL_SOURCE = ("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "ihp", "npn13G2_code.py")
 DEFAULT = re.compile(r"specs\(\s*'(\w+)'\s*,\s*'([^']*)'")
 MICRONS = re.compile(r"^([0-9]+(?:\.[0-9]+)?)u$")
 
@@ -63,7 +61,7 @@ class PcellError(RuntimeError):
 
 
 def pcell_source():
-    return kit.require(kit.kit_dir().joinpath(*PCELL_SOURCE))
+    return kit.require(kit.npn_pcell_source())
 
 
 def emitter_size(path=None):
