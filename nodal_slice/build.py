@@ -76,9 +76,9 @@ def cell_sizing(cell, folder, root, figures, tmpl):
     return wires.sizing_for(cell, limits, mean, peak, figures, {rail.net for rail in tmpl.rails})
 
 
-def label(top, layer, text, rect):
+def label(top, layer, text, rect, grid):
     """Pin shape and its text, as the kit's LVS reads a port."""
-    add_rect(top, f"{layer}.pin", rect.x0, rect.y0, rect.x1, rect.y1)
+    add_rect(top, f"{layer}.pin", rect.x0, rect.y0, rect.x1, rect.y1, grid)
     number, datatype = layers.get(f"{layer}.text")
     top.add(gdstk.Label(text, ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2), layer=number, texttype=datatype))
 
@@ -87,6 +87,7 @@ def write_gds(result, path):
     """The slice as GDS: primitives as cells, everything else in the top cell."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell(result.name)
+    grid = result.template.grid
     cells = {}
     for instance in result.placement.instances():
         primitive = instance.primitive
@@ -97,16 +98,16 @@ def write_gds(result, path):
         else:
             top.add(gdstk.Reference(primitive.cell, (instance.x, instance.y)))
     for rect in result.placement.implants():
-        add_rect(top, rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
+        add_rect(top, rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, grid)
     for shape in result.routing.shapes:
         rect = shape.rect
-        add_rect(top, rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
+        add_rect(top, rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, grid)
     for rail in result.template.rails:
-        add_rect(top, "Metal3", 0.0, rail.y0, result.width, rail.y1)
+        add_rect(top, "Metal3", 0.0, rail.y0, result.width, rail.y1, grid)
     for rail in result.template.rails:
-        label(top, "Metal3", rail.net, route.Rect("Metal3", 0.0, rail.y0, result.width, rail.y1))
+        label(top, "Metal3", rail.net, route.Rect("Metal3", 0.0, rail.y0, result.width, rail.y1), grid)
     for port, rect in result.routing.pins.items():
-        label(top, "Metal2", port, rect)
+        label(top, "Metal2", port, rect, grid)
     for cell in cells.values():
         library.add(cell)
     library.add(top)

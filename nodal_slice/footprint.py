@@ -59,8 +59,9 @@ class Box:
     x1: float
     y1: float
 
-    def moved(self, dx, dy):
-        return Box(snap(self.x0 + dx), snap(self.y0 + dy), snap(self.x1 + dx), snap(self.y1 + dy))
+    def moved(self, dx, dy, grid):
+        return Box(snap(self.x0 + dx, grid), snap(self.y0 + dy, grid), snap(self.x1 + dx, grid),
+                   snap(self.y1 + dy, grid))
 
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
@@ -77,7 +78,7 @@ def add(boxes, name, box):
 
 
 def of_primitive(primitive):
-    """Bounding box of each spacing class a primitive draws, in its own frame."""
+    """Bounding box of each spacing class a primitive draws, in its own frame, on its own grid."""
     by_number = {}
     for name, source in layers.table().items():
         if name.endswith(".drawing"):
@@ -88,7 +89,7 @@ def of_primitive(primitive):
         if kit_name is None:
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        box = Box(snap(x0), snap(y0), snap(x1), snap(y1))
+        box = Box(*(snap(value, primitive.grid) for value in (x0, y0, x1, y1)))
         for name in classes_of(primitive.kind, kit_name):
             add(boxes, name, box)
     return boxes
@@ -110,8 +111,8 @@ def merged(*prints):
     return result
 
 
-def shifted(boxes, dx, dy):
-    return {name: box.moved(dx, dy) for name, box in boxes.items()}
+def shifted(boxes, dx, dy, grid):
+    return {name: box.moved(dx, dy, grid) for name, box in boxes.items()}
 
 
 def space_function(rules):

@@ -30,12 +30,17 @@ class Instance:
     y: float = 0.0
     flip: bool = False
 
+    @property
+    def grid(self):
+        return self.primitive.grid
+
     def place_rect(self, rect):
         """A rect of the primitive in the slice frame, mirrored in y when flipped."""
         if self.flip:
             height = self.primitive.height
-            rect = Rect(rect.layer, rect.x0, snap(height - rect.y1), rect.x1, snap(height - rect.y0))
-        return rect.moved(self.x, self.y)
+            rect = Rect(rect.layer, rect.x0, snap(height - rect.y1, self.grid), rect.x1,
+                        snap(height - rect.y0, self.grid))
+        return rect.moved(self.x, self.y, self.grid)
 
     def terminal_rects(self, terminal):
         return [self.place_rect(rect) for rect in self.primitive.terminals[terminal]]
@@ -45,10 +50,11 @@ class Instance:
             boxes = fp.of_primitive(self.primitive)
             if self.flip:
                 height = self.primitive.height
-                boxes = {name: fp.Box(box.x0, snap(height - box.y1), box.x1, snap(height - box.y0))
+                boxes = {name: fp.Box(box.x0, snap(height - box.y1, self.grid), box.x1,
+                                      snap(height - box.y0, self.grid))
                          for name, box in boxes.items()}
             self._boxes = boxes
-        return fp.shifted(self._boxes, self.x, self.y)
+        return fp.shifted(self._boxes, self.x, self.y, self.grid)
 
     def rects(self, key):
         return [self.place_rect(rect) for rect in self.primitive.params.get(key, [])]
@@ -58,6 +64,7 @@ class Instance:
 class Group:
     family: str
     members: list
+    grid: float
     tap: Instance = None
     implants: list = field(default_factory=list)
     width: float = 0.0
@@ -68,9 +75,9 @@ class Group:
 
     def move(self, dx, dy):
         for instance in self.instances():
-            instance.x = snap(instance.x + dx)
-            instance.y = snap(instance.y + dy)
-        self.implants = [rect.moved(dx, dy) for rect in self.implants]
+            instance.x = snap(instance.x + dx, self.grid)
+            instance.y = snap(instance.y + dy, self.grid)
+        self.implants = [rect.moved(dx, dy, self.grid) for rect in self.implants]
 
     @property
     def x(self):
@@ -158,7 +165,9 @@ def make_instance(rules, device, fingers, cache, landing=None, supplies=(), sizi
     strap, gates = None, 1
     if sizing is not None:
         least = mos.least_strap(rules)
-        height = sizing.strap(device.name, least)
+
+        # Grow a strap two grid steps at a time, so that the Via1 centred on it stays on the grid
+        height = sizing.strap(device.name, least, 2 * rules.grid)
         strap = height if height > least + 1e-9 else None
         gates = sizing.limits.cuts("Cont", sizing.figure(sizing.mean, f"{device.name}.G"))
     key = (device.kind, width, device.params["l"], count, landing, strap, gates)
@@ -236,10 +245,10 @@ def pack_group(rules, space, family, members, cache):
             skip = MERGED if previous.kind == member.kind and member.kind in ("nmos", "pmos") else set()
             shift = fp.clearance(member_boxes(rules, previous), member_boxes(rules, member), space, "x", skip)
             x = rules.snap_up(max(shift, previous.x + previous.primitive.width))
-        member.x = snap(x)
+        member.x = snap(x, rules.grid)
     left = min(member.x for member in members)
     right = max(member.x + member.primitive.width for member in members)
-    span = snap(right - left)
+    span = snap(right - left, rules.grid)
 
     # Tie strip under the members
     kind, net = TIE[family]
@@ -281,7 +290,7 @@ def pack_group(rules, space, family, members, cache):
         activs = [rect for member in run for rect in member.rects("activ")]
         gates = [rect for member in run for rect in member.rects("gates")]
         implants.extend(wells.group_layers(rules, run[0].kind, activs, gates, ties=ties))
-    group = Group(family, list(members), tap, implants)
+    group = Group(family, list(members), rules.grid, tap, implants)
 
     # Extent at the origin
     boxes = group.boxes()
@@ -289,8 +298,8 @@ def pack_group(rules, space, family, members, cache):
     y0 = min(box.y0 for box in boxes.values())
     group.move(-x0, -y0)
     boxes = group.boxes()
-    group.width = snap(max(box.x1 for box in boxes.values()))
-    group.height = snap(max(box.y1 for box in boxes.values()))
+    group.width = snap(max(box.x1 for box in boxes.values()), rules.grid)
+    group.height = snap(max(box.y1 for box in boxes.values()), rules.grid)
     return group
 
 

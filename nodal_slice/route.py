@@ -53,9 +53,10 @@ class Geometry:
 
     def __init__(self, rules, template):
         self.rules = rules
+        self.grid = rules.grid
         self.via = rules["V1.a"]
         self.via2 = rules["Vn.a"]
-        self.half = snap(self.via / 2)
+        self.half = snap(self.via / 2, self.grid)
         self.m1_side = rules["V1.c"]
         self.m1_end = rules["V1.c1"]
         self.m2_end = max(rules["M2.c1"], rules["Vn.c1"])
@@ -70,40 +71,43 @@ class Geometry:
         self.m2_wide_space = max(rules["Mn.b"], rules["Mn.e"])
         self.m2_area = rules["Mn.d"]
         self.m1_area = rules["M1.d"]
-        self.end = snap(self.half + self.m2_end)
+        self.end = snap(self.half + self.m2_end, self.grid)
         self.cut_space = {"Via1": rules["V1.b"], "Via2": rules["Vn.b"]}
 
     def cut(self, layer, x, y):
         size = self.via if layer == "Via1" else self.via2
         half = size / 2
-        return Rect(layer, snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+        grid = self.grid
+        return Rect(layer, snap(x - half, grid), snap(y - half, grid), snap(x + half, grid), snap(y + half, grid))
 
     def landing_range(self, rect):
         """Via centres along a horizontal Metal1 strap that keep its enclosures."""
         if rect.height + 1e-9 < self.via + 2 * self.m1_side:
             return None
         margin = self.half + self.m1_end
-        low, high = snap(rect.x0 + margin), snap(rect.x1 - margin)
+        low, high = snap(rect.x0 + margin, self.grid), snap(rect.x1 - margin, self.grid)
         if high < low - 1e-9:
             return None
-        return low, high, snap((rect.y0 + rect.y1) / 2)
+        return low, high, snap((rect.y0 + rect.y1) / 2, self.grid)
 
     def pad(self, x, y):
         """Metal2 of a stacked Via1 and Via2, laid along x to leave the column above free."""
         length = self.rules.snap_up(max(self.m2_area / self.branch_width, self.via + 2 * self.m2_end))
-        half_length = snap(length / 2)
-        half = snap(self.branch_width / 2)
-        return Rect("Metal2", snap(x - half_length), snap(y - half), snap(x + half_length), snap(y + half))
+        grid = self.grid
+        half_length = snap(length / 2, grid)
+        half = snap(self.branch_width / 2, grid)
+        return Rect("Metal2", snap(x - half_length, grid), snap(y - half, grid), snap(x + half_length, grid),
+                    snap(y + half, grid))
 
     def branch(self, x, y0, y1):
         """Metal2 from one via centre to another, with its endcaps and least area."""
         low, high = min(y0, y1), max(y0, y1)
-        bottom, top = snap(low - self.end), snap(high + self.end)
+        bottom, top = snap(low - self.end, self.grid), snap(high + self.end, self.grid)
         least = self.rules.snap_up(self.m2_area / self.branch_width)
         if top - bottom < least:
-            top = snap(bottom + least)
-        half = snap(self.branch_width / 2)
-        return Rect("Metal2", snap(x - half), bottom, snap(x + half), top)
+            top = snap(bottom + least, self.grid)
+        half = snap(self.branch_width / 2, self.grid)
+        return Rect("Metal2", snap(x - half, self.grid), bottom, snap(x + half, self.grid), top)
 
 
 class Columns:
@@ -206,9 +210,9 @@ def stack(rules, template, placement, channels, geometry, space):
         lower = boxes
         channel = channels[index]
         metal_top = boxes["Metal1"].y1
-        channel.y0 = snap(metal_top + geometry.m1_space)
+        channel.y0 = snap(metal_top + geometry.m1_space, rules.grid)
         place_tracks(channel, geometry)
-        previous_top = snap(channel.y0 + channel.height) if channel.tracks else metal_top
+        previous_top = snap(channel.y0 + channel.height, rules.grid) if channel.tracks else metal_top
 
 
 def place_tracks(channel, geometry):
@@ -221,11 +225,11 @@ def place_tracks(channel, geometry):
     for index, width in enumerate(channel.widths):
         if index:
             wide = max(width, channel.widths[index - 1]) > geometry.m1_wide + 1e-9
-            y = snap(y + (geometry.m1_space if wide else geometry.m1_narrow_space))
-        tracks.append(snap(y + width / 2))
-        y = snap(y + width)
+            y = snap(y + (geometry.m1_space if wide else geometry.m1_narrow_space), geometry.grid)
+        tracks.append(snap(y + width / 2, geometry.grid))
+        y = snap(y + width, geometry.grid)
     channel.tracks = tracks
-    channel.height = snap(y - channel.y0) if tracks else 0.0
+    channel.height = snap(y - channel.y0, geometry.grid) if tracks else 0.0
 
 
 def faces_down(instance, terminal):
@@ -383,7 +387,7 @@ def route(rules, template, placement, ports, space, sizing):
             trunk.columns.extend(taken)
         if request.pin:
             wire = wires[0]
-            pins[request.net] = Rect("Metal2", wire.x0, snap(depth - template.pin_length), wire.x1, depth)
+            pins[request.net] = Rect("Metal2", wire.x0, snap(depth - template.pin_length, rules.grid), wire.x1, depth)
 
     # Enough Via2 on each rail for the slice's own current
     rail_vias = {}
@@ -400,13 +404,14 @@ def route(rules, template, placement, ports, space, sizing):
             raise RouteError(f"trunk of {trunk.net} in channel {trunk.channel} joins nothing")
         track_y = track_of(trunk)
         xs = [columns.xs[c] for c in trunk.columns]
-        low = snap(min(xs) - geometry.half - geometry.m1_end)
-        high = snap(max(xs) + geometry.half + geometry.m1_end)
+        low = snap(min(xs) - geometry.half - geometry.m1_end, rules.grid)
+        high = snap(max(xs) + geometry.half + geometry.m1_end, rules.grid)
         least = rules.snap_up(geometry.m1_area / trunk.width)
         if high - low < least:
-            high = snap(low + least)
-        half = snap(trunk.width / 2)
-        shapes.append(Shape(trunk.net, Rect("Metal1", low, snap(track_y - half), high, snap(track_y + half))))
+            high = snap(low + least, rules.grid)
+        half = snap(trunk.width / 2, rules.grid)
+        bottom, top = snap(track_y - half, rules.grid), snap(track_y + half, rules.grid)
+        shapes.append(Shape(trunk.net, Rect("Metal1", low, bottom, high, top)))
     return Routing(shapes, pins, trunks, channels, depth, rail_vias)
 
 
@@ -462,8 +467,8 @@ def supply_request(geometry, columns, net, rail, rects, label, stacks=1):
 
     stacks is the least count of columns, each with one Via1 and one Via2, that the strap's current needs.
     """
-    low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
-    high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
+    low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end, geometry.grid)
+    high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end, geometry.grid)
     options = []
     for rect in rects:
         span = geometry.landing_range(rect)
@@ -485,17 +490,20 @@ def supply_request(geometry, columns, net, rail, rects, label, stacks=1):
 def branch_request(geometry, columns, trunk, rects, track_y, label, count=1):
     """count Metal2 branches in parallel from a terminal to its trunk, nearest the trunk's middle first."""
     middle = (trunk.x0 + trunk.x1) / 2
+    grid = geometry.grid
     options = []
     for rect in rects:
         if rect.layer == "Metal2":
             half = geometry.branch_width / 2
-            low, high = snap(rect.x0 + half), snap(rect.x1 - half)
+            low, high = snap(rect.x0 + half, grid), snap(rect.x1 - half, grid)
             for index in columns.within(low, high):
                 x = columns.xs[index]
                 if track_y > rect.y1:
-                    wire = Rect("Metal2", snap(x - half), rect.y0, snap(x + half), snap(track_y + geometry.end))
+                    wire = Rect("Metal2", snap(x - half, grid), rect.y0, snap(x + half, grid),
+                                snap(track_y + geometry.end, grid))
                 else:
-                    wire = Rect("Metal2", snap(x - half), snap(track_y - geometry.end), snap(x + half), rect.y1)
+                    wire = Rect("Metal2", snap(x - half, grid), snap(track_y - geometry.end, grid),
+                                snap(x + half, grid), rect.y1)
                 options.append(((index,), wire, [geometry.cut("Via1", x, track_y)]))
             continue
         span = geometry.landing_range(rect)
@@ -517,8 +525,8 @@ def rail_riser_request(geometry, columns, trunk, track_y, rail, count=1, rail_vi
     Via2 count are taken where free, since the trunk may be the rail's only
     feed.
     """
-    low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end)
-    high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end)
+    low_rail = snap(rail.y0 + geometry.via2 / 2 + geometry.m3_end, geometry.grid)
+    high_rail = snap(rail.y1 - geometry.via2 / 2 - geometry.m3_end, geometry.grid)
     rail_y = min(max(track_y, low_rail), high_rail)
     middle = (trunk.x0 + trunk.x1) / 2
     options = []
@@ -550,7 +558,7 @@ def pin_request(geometry, columns, trunk, track_y, depth, template, count=1):
 
     The pin is one shape, so that a block router's wire to it meets every cut.
     """
-    half = snap(geometry.branch_width / 2)
+    half = snap(geometry.branch_width / 2, geometry.grid)
     span = columns.within(trunk.x0, trunk.x1)
     options = []
     for start in range(len(span) - count + 1):
@@ -558,7 +566,8 @@ def pin_request(geometry, columns, trunk, track_y, depth, template, count=1):
         if indices[-1] - indices[0] != count - 1:
             continue
         xs = [columns.xs[index] for index in indices]
-        wire = Rect("Metal2", snap(xs[0] - half), snap(track_y - geometry.end), snap(xs[-1] + half), depth)
+        wire = Rect("Metal2", snap(xs[0] - half, geometry.grid), snap(track_y - geometry.end, geometry.grid),
+                    snap(xs[-1] + half, geometry.grid), depth)
         options.append((indices, wire, [geometry.cut("Via1", x, track_y) for x in xs]))
     middle = (trunk.x0 + trunk.x1) / 2
     options.sort(key=lambda option: (abs((option[1].x0 + option[1].x1) / 2 - middle), option[0]))

@@ -165,6 +165,7 @@ class Template:
     pad_keep: dict
     core_keep: dict
     filler_overhang: float
+    grid: float
     rails: list = field(default_factory=list)
     trunk_width: float = 0.0
     track_pitch: float = 0.0
@@ -226,7 +227,7 @@ def build(rules, supply):
 
     return Template(
         width=width, side_keep=side_keep, pad_keep=pad_keep, core_keep=core_keep,
-        filler_overhang=overhang, rails=rails, trunk_width=trunk_width, track_pitch=track_pitch,
+        filler_overhang=overhang, grid=rules.grid, rails=rails, trunk_width=trunk_width, track_pitch=track_pitch,
         branch_width=branch_width, column_pitch=column_pitch, pin_length=pin_length, landing=landing,
         rail_vias=supply.rail_vias(),
         tap_reach=min(rules["LU.a"], rules["LU.b"]),

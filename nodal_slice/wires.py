@@ -32,7 +32,7 @@ class Limits:
             return self.narrow_ma[layer]
         return self.ma_per_um[layer] * width
 
-    def width(self, layer, current, least, grid=0.005):
+    def width(self, layer, current, least, grid):
         """Least width on the grid, at least least, that carries current."""
         if current < 0 or not math.isfinite(current):
             raise WireError(f"{layer}: current {current!r} mA is not a mean current")
@@ -121,10 +121,10 @@ class Sizing:
         for_drop = math.ceil(peak * 1e-3 * self.via_resistance / self.via_drop - 1e-9)
         return max(self.limits.cuts("Via2", mean), for_drop)
 
-    def strap(self, name, default):
-        """Height of a MOS source and drain strap for its current."""
+    def strap(self, name, default, grid):
+        """Height of a MOS source and drain strap for its current, in steps of grid."""
         current = max(self.figure(self.mean, f"{name}.S"), self.figure(self.mean, f"{name}.D"))
-        return self.limits.width("Metal1", current, default, grid=0.01)
+        return self.limits.width("Metal1", current, default, grid)
 
 
 def sizing_for(cell, limits, mean, peak, supply, rails):

@@ -445,7 +445,7 @@ def test_tie_space_to_psd():
     found = wells.group_layers(RULES, "pmos", [activ], [gate], ties=[tie])
     nwell = layer_of(found, "NWell")
     assert nwell.y1 - tie.y1 >= RULES["NW.e1"] - 1e-9
-    close = tie.moved(0.0, -GRID)
+    close = tie.moved(0.0, -GRID, GRID)
     with pytest.raises(wells.WellError):
         wells.group_layers(RULES, "pmos", [activ], [gate], ties=[close])
 

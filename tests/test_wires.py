@@ -52,7 +52,7 @@ def test_cuts_just_past_each_count(limits):
 def test_current_that_is_no_mean_fails(limits):
     for value in (-0.1, math.nan, math.inf):
         with pytest.raises(wires.WireError):
-            limits.width("Metal1", value, 0.21)
+            limits.width("Metal1", value, 0.21, grid=0.005)
         with pytest.raises(wires.WireError):
             limits.cuts("Via1", value)
 
@@ -96,7 +96,7 @@ def test_source_and_drain_take_the_larger_in_both_orders(limits):
         assert figures.terminal(device, "S") == 0.5
         assert figures.terminal(device, "D") == 0.5
         assert figures.terminal(device, "G") == 0.01
-        assert figures.strap("M1", 0.21) == pytest.approx(0.5)
+        assert figures.strap("M1", 0.21, 0.01) == pytest.approx(0.5)
 
 
 def test_tap_carries_the_bulk_currents(limits):

@@ -7,8 +7,8 @@ import gdstk
 from .. import layers
 
 
-def snap(value, grid=0.005):
-    """Nearest grid point, in um."""
+def snap(value, grid):
+    """Nearest point of the grid to value, in um; grid is the rule table's."""
     return round(round(value / grid) * grid, 6)
 
 
@@ -20,16 +20,19 @@ class Rect:
     x1: float
     y1: float
 
-    def moved(self, dx, dy):
-        return Rect(self.layer, snap(self.x0 + dx), snap(self.y0 + dy), snap(self.x1 + dx), snap(self.y1 + dy))
+    def moved(self, dx, dy, grid):
+        return Rect(self.layer, snap(self.x0 + dx, grid), snap(self.y0 + dy, grid), snap(self.x1 + dx, grid),
+                    snap(self.y1 + dy, grid))
 
     @property
     def width(self):
-        return snap(self.x1 - self.x0)
+        """Extent along x. The edges lie on the grid, so only float noise is rounded off."""
+        return round(self.x1 - self.x0, 6)
 
     @property
     def height(self):
-        return snap(self.y1 - self.y0)
+        """Extent along y, rounded as width is."""
+        return round(self.y1 - self.y0, 6)
 
 
 @dataclass
@@ -38,24 +41,27 @@ class Primitive:
 
     Terminals map a net-facing name (D, G, S, B; C, B, E for the npn) to the
     metal rectangles where the router may land a via. The origin is the lower
-    left corner of the extent, which covers every drawn layer.
+    left corner of the extent, which covers every drawn layer. grid is the
+    grid of the rule table it was drawn with.
     """
 
     name: str
     kind: str
     cell: gdstk.Cell
+    grid: float
     terminals: dict = field(default_factory=dict)
     width: float = 0.0
     height: float = 0.0
     params: dict = field(default_factory=dict)
 
 
-def add_rect(cell, layer, x0, y0, x1, y1):
+def add_rect(cell, layer, x0, y0, x1, y1, grid):
     number, datatype = layers.get(layer)
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
-    return Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1))
+    rect = Rect(layer, snap(x0, grid), snap(y0, grid), snap(x1, grid), snap(y1, grid))
+    cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1), layer=number, datatype=datatype))
+    return rect
 
 
-def add_polygon(cell, layer, points):
+def add_polygon(cell, layer, points, grid):
     number, datatype = layers.get(layer)
-    cell.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in points], layer=number, datatype=datatype))
+    cell.add(gdstk.Polygon([(snap(x, grid), snap(y, grid)) for x, y in points], layer=number, datatype=datatype))

@@ -67,9 +67,9 @@ def limits(rules, kind):
     return least_w, most_w, least_l, most_l, most_nf
 
 
-def label(value):
+def label(value, grid):
     """A size for a cell name: 0.45 becomes 0p45."""
-    return f"{snap(value):g}".replace(".", "p")
+    return f"{snap(value, grid):g}".replace(".", "p")
 
 
 def least_strap(rules):
@@ -163,8 +163,8 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None, gate_co
     # Draw the diffusion strips
     sources, drains = [], []
     for i, x in enumerate(strip_x):
-        rects.extend(r.moved(x, 0.0) for r in column.cuts)
-        metal = column.upper.moved(x, 0.0)
+        rects.extend(r.moved(x, 0.0, rules.grid) for r in column.cuts)
+        metal = column.upper.moved(x, 0.0, rules.grid)
         if i % 2 == 0:
             metal = Rect("Metal1", metal.x0, source_strap_bottom, metal.x1, metal.y1)
             sources.append(metal)
@@ -206,28 +206,29 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None, gate_co
     # Move the origin to the lower left of the extent
     dx = -min(r.x0 for r in rects)
     dy = -min(r.y0 for r in rects)
-    rects = [r.moved(dx, dy) for r in rects]
+    rects = [r.moved(dx, dy, rules.grid) for r in rects]
     width = snap(max(r.x1 for r in rects), rules.grid)
     height = snap(max(r.y1 for r in rects), rules.grid)
 
     # Draw the cell
-    name = f"hv_{kind}_w{label(w)}_l{label(l)}_nf{nf}"
+    name = f"hv_{kind}_w{label(w, rules.grid)}_l{label(l, rules.grid)}_nf{nf}"
     if landing:
-        name += f"_a{label(strap_length)}"
+        name += f"_a{label(strap_length, rules.grid)}"
     if strap_least:
-        name += f"_s{label(strap_height)}"
+        name += f"_s{label(strap_height, rules.grid)}"
     if gate_contacts > 1:
         name += f"_g{gate_contacts}"
     cell = gdstk.Cell(name)
-    vias.draw(cell, rects)
+    vias.draw(cell, rects, rules.grid)
     return Primitive(
         name=name,
         kind=kind,
         cell=cell,
+        grid=rules.grid,
         terminals={
-            "S": [source_strap.moved(dx, dy)],
-            "D": [drain_strap.moved(dx, dy)],
-            "G": [gate_metal.moved(dx, dy)],
+            "S": [source_strap.moved(dx, dy, rules.grid)],
+            "D": [drain_strap.moved(dx, dy, rules.grid)],
+            "G": [gate_metal.moved(dx, dy, rules.grid)],
         },
         width=width,
         height=height,
@@ -237,7 +238,7 @@ def hv_mos(rules, kind, w, l=None, nf=1, landing=None, strap_least=None, gate_co
             "nf": nf,
             "model": MODELS[kind],
             "activ": [rects[0]],
-            "gates": [g.moved(dx, dy) for g in gates],
+            "gates": [g.moved(dx, dy, rules.grid) for g in gates],
             "strip_width": strip_width,
             "strip_contacts": count,
             "gate_contacts": len(pad.cuts),

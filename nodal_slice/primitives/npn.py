@@ -242,22 +242,23 @@ def npn13g2(rules, nx):
     # Draw
     name = f"npn13g2_nx{nx}"
     cell = gdstk.Cell(name)
+    grid = rules.grid
     for layer, box in boxes:
-        add_rect(cell, layer, *moved(box))
+        add_rect(cell, layer, *moved(box), grid)
     for layer, points in polygons:
-        add_polygon(cell, layer, [(x + dx, y + dy) for x, y in points])
+        add_polygon(cell, layer, [(x + dx, y + dy) for x, y in points], grid)
     for layer, text, (x, y) in labels:
         number, datatype = layers.get(layer)
-        cell.add(gdstk.Label(text, (snap(x + dx), snap(y + dy)), layer=number, texttype=datatype))
+        cell.add(gdstk.Label(text, (snap(x + dx, grid), snap(y + dy, grid)), layer=number, texttype=datatype))
 
     terminals = {
-        "C": [Rect("Metal1", *(snap(value) for value in moved(collector)))],
-        "B": [Rect("Metal1", *(snap(value) for value in moved(base)))],
-        "E": [Rect("Metal2", *(snap(value) for value in moved(emitter)))],
+        "C": [Rect("Metal1", *(snap(value, grid) for value in moved(collector)))],
+        "B": [Rect("Metal1", *(snap(value, grid) for value in moved(base)))],
+        "E": [Rect("Metal2", *(snap(value, grid) for value in moved(emitter)))],
     }
-    width_um = snap(max(x for x, _ in corners) + dx)
-    height_um = snap(max(y for _, y in corners) + dy)
-    return Primitive(name=name, kind="npn", cell=cell, terminals=terminals,
+    width_um = snap(max(x for x, _ in corners) + dx, grid)
+    height_um = snap(max(y for _, y in corners) + dy, grid)
+    return Primitive(name=name, kind="npn", cell=cell, grid=grid, terminals=terminals,
                      width=width_um, height=height_um, params={"Nx": nx})
 
 

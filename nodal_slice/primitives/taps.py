@@ -43,16 +43,17 @@ def tap(rules, kind, length, extra, suffix):
     # Move the origin to the lower left of the extent
     dx = -min(r.x0 for r in rects)
     dy = -min(r.y0 for r in rects)
-    rects = [r.moved(dx, dy) for r in rects]
+    rects = [r.moved(dx, dy, rules.grid) for r in rects]
 
-    name = f"{kind}_l{f'{snap(length):g}'.replace('.', 'p')}{suffix}"
+    name = f"{kind}_l{f'{snap(length, rules.grid):g}'.replace('.', 'p')}{suffix}"
     cell = gdstk.Cell(name)
-    vias.draw(cell, rects)
+    vias.draw(cell, rects, rules.grid)
     return Primitive(
         name=name,
         kind=kind,
         cell=cell,
-        terminals={"T": [strap.moved(dx, dy)]},
+        grid=rules.grid,
+        terminals={"T": [strap.moved(dx, dy, rules.grid)]},
         width=snap(max(r.x1 for r in rects), rules.grid),
         height=snap(max(r.y1 for r in rects), rules.grid),
         params={"length": snap(length, rules.grid), "activ": [rects[0]]},

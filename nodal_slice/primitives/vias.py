@@ -163,10 +163,10 @@ def _grow_to(rules, low, high, least):
     return low - half, high + half
 
 
-def draw(cell, rects):
+def draw(cell, rects, grid):
     """Add Rects to a gdstk cell and return them."""
     for r in rects:
-        add_rect(cell, r.layer, r.x0, r.y0, r.x1, r.y1)
+        add_rect(cell, r.layer, r.x0, r.y0, r.x1, r.y1, grid)
     return list(rects)
 
 
@@ -186,7 +186,7 @@ def contact_array(cell, rules, x, y, count=1, axis="x", bottom="Activ", endcap="
     lower = enclosing_rect(rules, "Cont", bottom, cuts, axis, bottom in min_area) if draw_bottom else None
     row = ViaRow(cuts, lower, upper)
     if cell is not None:
-        draw(cell, row.rects)
+        draw(cell, row.rects, rules.grid)
     return row
 
 
@@ -203,7 +203,7 @@ def via_row(cell, rules, cut, x, y, count=1, axis="x", lower_endcap="x", upper_e
     upper = enclosing_rect(rules, cut, spec["upper"], cuts, upper_endcap, spec["upper"] in min_area)
     row = ViaRow(cuts, lower, upper)
     if cell is not None:
-        draw(cell, row.rects)
+        draw(cell, row.rects, rules.grid)
     return row
 
 
@@ -255,5 +255,5 @@ def via_stack(cell, rules, x, y, top="Metal2", count=1, axis="x", endcaps=None, 
     for row in rows:
         found.extend(row.rects)
     if cell is not None:
-        draw(cell, found)
+        draw(cell, found, rules.grid)
     return found
