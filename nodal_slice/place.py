@@ -109,13 +109,22 @@ class Band:
             group.move(dx, dy)
 
 
-@dataclass
+@dataclass(slots=True)
 class Placement:
+    """Placed bands of one cell, with what the router made of them.
+
+    The evaluator that search() is given sets routing where the router
+    succeeds and failure, the router's message, where it refuses. With
+    slots, an attribute that is not declared here cannot be set.
+    """
+
     cell: object
     mode: str
     bands: list
     fingers: dict
     order: list
+    routing: object = None
+    failure: str = ""
 
     def instances(self):
         return [instance for band in self.bands for instance in band.instances()]
@@ -439,8 +448,9 @@ def initial_fingers(rules, cell, sizing=None, landing=None):
 def search(rules, space, template, cell, evaluate, moves, seed, sizing=None):
     """Improve finger counts and order by random moves, keeping any that does not deepen the slice.
 
-    evaluate(placement) returns the depth, or None where the placement cannot
-    be routed. The search uses a fixed seed and a fixed count of moves.
+    evaluate(placement) returns the depth and sets placement.routing, or
+    returns None and sets placement.failure where the placement cannot be
+    routed. The search uses a fixed seed and a fixed count of moves.
     """
     generator = random.Random(seed)
     cache = {}

@@ -1,5 +1,6 @@
 # Placer and router tests
 
+import dataclasses
 from pathlib import Path
 
 import klayout.db as db
@@ -124,3 +125,31 @@ def test_tie_reach_just_short_fails(setup):
     short = table.replaced(LU__a=1.0, LU__b=1.0)
     with pytest.raises(place.PlaceError, match="LU.a"):
         place.place(short, space, tmpl, cell, "baseline", order, fingers, {})
+
+
+# Result that the router hands back to the placer
+def test_placement_declares_the_router_result():
+    names = [field.name for field in dataclasses.fields(place.Placement)]
+    print("Placement fields:", names)
+    assert "routing" in names and "failure" in names
+    placement = place.Placement(None, "baseline", [], {}, [])
+    assert placement.routing is None and placement.failure == ""
+    with pytest.raises(AttributeError):
+        placement.depth = 1.0
+
+
+def test_search_reports_the_router_failure(setup):
+    table, tmpl = setup
+    cell = netlist.read(CASES / "router" / "two_band.spice")
+    space = __import__("nodal_slice.footprint", fromlist=["x"]).space_function(table)
+    tried = []
+
+    def refuse(placement):
+        tried.append(placement.mode)
+        placement.failure = "no free column for the test"
+        return None
+
+    with pytest.raises(place.PlaceError, match="no free column for the test"):
+        place.search(table, space, tmpl, cell, refuse, 3, 1)
+    print(f"placements refused: {len(tried)}")
+    assert tried == ["synthesised"] * 4
