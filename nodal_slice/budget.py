@@ -70,7 +70,7 @@ FIXED_STAGES = {"unit tests", "case layouts", "cases signoff run"}
 PER_CELL_CHECKS = {"drc", "lvs", "pex", "lef", "original", "logic", "liberty", "rebuilt"}
 ARC_CHECKS = {"arcs"}
 FAULT_CHECKS = {"faults"}
-# The four built faults and plan:fault:mux_swap, plan:fault:rule_edit
+# The five built faults and plan:fault:mux_swap
 PLANNED_FAULTS = 6
 
 

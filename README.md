@@ -153,6 +153,7 @@ Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of 
 | shunt gate tied to IOVDD | `cells/fsinv_x4.spice` | the swing row |
 | Via1 endcap enclosure one grid step short | `nodal_slice/route.py` | drc |
 | npn13G2 of one emitter without its collector contact (the base-collector clamps XQD1 to XQD4) | `nodal_slice/primitives/npn.py` | lvs |
+| Metal1 space M1.b of the loaded rule table raised from 0.18 um to 0.20 um | `nodal_slice/rules.py` | rebuilt (lef/fsinv_x4.lef) |
 
 ## Run budget
 
