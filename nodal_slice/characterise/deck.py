@@ -70,9 +70,15 @@ def compose(corner, point, ports, info, states=True, netlist_text=None):
     ramp = tables.ramp_time(point.slew)
     pin = point.arc.pin
     side = dict(point.arc.side)
+
+    # Solve with KLU, as the bench runner does
+    # Sparse 1.3 failed the transient operating point of the five-follower
+    # extraction at ss (0.02 ns into 0.01 pF, timestep too small at an npn13G2
+    # clamp), and KLU solved the same deck.
     lines = [f"* {point.cell}: {pin} to {point.arc.output} at {point.slew:g} ns and {point.load:g} pF, "
              f"written by nodal_slice.characterise",
              spice.header(corner, netlist_text).rstrip(),
+             ".option klu",
              f".option trtol={TRTOL:g}",
              f".include {NETLIST}",
              "",
