@@ -46,8 +46,8 @@ library (nodal_slice_ff_3p6V_m40C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1412.8;
-    cell_leakage_power : 82.4373;
+    area : 1406.4;
+    cell_leakage_power : 71.7187;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ff_3p6V_m40C) {
     }
     leakage_power () {
       when : "!A";
-      value : 4.36291;
+      value : 2.36771;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 160.512;
+      value : 141.07;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0948155;
-      rise_capacitance : 0.0947911;
-      fall_capacitance : 0.0948398;
+      capacitance : 0.0902961;
+      rise_capacitance : 0.0902121;
+      fall_capacitance : 0.0903801;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.221896, 0.221182, 0.222024, 0.221495, 0.221505", \
-            "0.22855, 0.228564, 0.228662, 0.228781, 0.228466", \
-            "0.24548, 0.245708, 0.245931, 0.246076, 0.245979", \
-            "0.2903, 0.290649, 0.292485, 0.293607, 0.294202", \
-            "0.400078, 0.400717, 0.402591, 0.404647, 0.405674" \
+            "0.136632, 0.137016, 0.137267, 0.13696, 0.13778", \
+            "0.143896, 0.144361, 0.144484, 0.144351, 0.145349", \
+            "0.160876, 0.160996, 0.162093, 0.162133, 0.162933", \
+            "0.204489, 0.20513, 0.206372, 0.207596, 0.208477", \
+            "0.281923, 0.282491, 0.284109, 0.286786, 0.288022" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.352872, 0.368221, 0.41712, 0.56762, 0.761609", \
-            "0.352213, 0.367478, 0.417403, 0.567636, 0.761035", \
-            "0.352613, 0.367917, 0.41721, 0.56725, 0.760914", \
-            "0.35525, 0.370703, 0.419712, 0.570114, 0.764634", \
-            "0.400783, 0.416632, 0.465706, 0.616494, 0.813431" \
+            "0.220731, 0.231341, 0.272902, 0.419767, 0.619854", \
+            "0.223503, 0.231525, 0.272304, 0.420717, 0.620301", \
+            "0.223955, 0.232399, 0.272991, 0.420813, 0.620353", \
+            "0.233172, 0.243937, 0.284845, 0.432103, 0.633071", \
+            "0.286465, 0.299248, 0.343353, 0.501143, 0.71546" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.0832706, 0.087165, 0.106453, 0.195918, 0.308955", \
-            "0.0867745, 0.0908142, 0.110344, 0.199835, 0.312831", \
-            "0.0951016, 0.0996958, 0.120672, 0.209676, 0.322518", \
-            "0.112831, 0.120776, 0.149752, 0.238036, 0.349447", \
-            "0.126166, 0.137981, 0.178159, 0.295326, 0.421857" \
+            "0.0918641, 0.0955964, 0.113604, 0.217097, 0.350818", \
+            "0.094441, 0.0984411, 0.117245, 0.220801, 0.354369", \
+            "0.101158, 0.105895, 0.127319, 0.230416, 0.363916", \
+            "0.117669, 0.125652, 0.157429, 0.259571, 0.391179", \
+            "0.140127, 0.153235, 0.197164, 0.327858, 0.469438" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.261048, 0.264322, 0.281254, 0.393448, 0.596422", \
-            "0.261767, 0.264215, 0.280779, 0.392817, 0.596277", \
-            "0.275761, 0.277045, 0.290348, 0.39351, 0.594969", \
-            "0.334389, 0.33312, 0.342913, 0.426222, 0.614089", \
-            "0.540225, 0.536385, 0.529932, 0.56459, 0.721976" \
+            "0.264497, 0.265837, 0.286573, 0.432226, 0.664538", \
+            "0.262699, 0.266732, 0.284819, 0.431077, 0.664363", \
+            "0.273896, 0.275017, 0.292807, 0.430997, 0.663549", \
+            "0.325889, 0.325379, 0.335515, 0.461114, 0.677086", \
+            "0.515273, 0.512885, 0.51149, 0.591196, 0.780972" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "5.3842, 5.39865, 5.43008, 5.46792, 5.48406", \
-            "5.33813, 5.34955, 5.38196, 5.43594, 5.46368", \
-            "5.32041, 5.32522, 5.34254, 5.39142, 5.42865", \
-            "5.42834, 5.4238, 5.41425, 5.40442, 5.41605", \
-            "5.94729, 5.93798, 5.90511, 5.80924, 5.73219" \
+            "4.43529, 4.44503, 4.46994, 4.49856, 4.50968", \
+            "4.39759, 4.40639, 4.4318, 4.47382, 4.49394", \
+            "4.4055, 4.40676, 4.41392, 4.44635, 4.47067", \
+            "4.56579, 4.55687, 4.53346, 4.49898, 4.49401", \
+            "5.22355, 5.20982, 5.16093, 5.03161, 4.9364" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.00305, 3.82048, 3.26463, 2.32661, 2.32513", \
-            "3.9842, 3.79831, 3.2626, 2.31554, 2.31469", \
-            "3.98196, 3.78864, 3.27646, 2.30917, 2.30964", \
-            "4.22699, 4.05031, 3.48655, 2.38689, 2.35686", \
-            "6.00081, 5.74246, 4.92355, 2.93507, 2.71981" \
+            "3.34861, 3.13761, 2.48569, 1.71005, 1.7283", \
+            "3.30624, 3.10901, 2.46282, 1.69507, 1.71285", \
+            "3.22989, 3.043, 2.44276, 1.68614, 1.70321", \
+            "3.32816, 3.12664, 2.51702, 1.7724, 1.75474", \
+            "4.66989, 4.4332, 3.65241, 2.29544, 2.14861" \
           );
         }
       }

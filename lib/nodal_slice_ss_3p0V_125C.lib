@@ -46,8 +46,8 @@ library (nodal_slice_ss_3p0V_125C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1412.8;
-    cell_leakage_power : 3473.25;
+    area : 1406.4;
+    cell_leakage_power : 3873.79;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ss_3p0V_125C) {
     }
     leakage_power () {
       when : "!A";
-      value : 3121.8;
+      value : 3407.31;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 3824.7;
+      value : 4340.26;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.087585;
-      rise_capacitance : 0.087558;
-      fall_capacitance : 0.0876121;
+      capacitance : 0.0828172;
+      rise_capacitance : 0.0828035;
+      fall_capacitance : 0.0828308;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.448661, 0.450538, 0.45575, 0.461686, 0.465224", \
-            "0.457158, 0.459677, 0.463831, 0.46869, 0.47184", \
-            "0.474772, 0.476866, 0.481485, 0.485424, 0.488798", \
-            "0.518151, 0.52096, 0.526329, 0.530462, 0.533178", \
-            "0.628694, 0.631644, 0.637839, 0.645068, 0.648084" \
+            "0.279238, 0.280773, 0.284063, 0.287963, 0.291202", \
+            "0.287413, 0.288219, 0.291986, 0.295499, 0.298136", \
+            "0.305426, 0.306603, 0.309577, 0.311581, 0.314815", \
+            "0.348561, 0.35041, 0.354062, 0.356902, 0.360156", \
+            "0.453744, 0.456055, 0.4608, 0.465851, 0.467885" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.770317, 0.802694, 0.904868, 1.24225, 1.69148", \
-            "0.771242, 0.80115, 0.904975, 1.24251, 1.69129", \
-            "0.77179, 0.801832, 0.904955, 1.24262, 1.69114", \
-            "0.773375, 0.801944, 0.904869, 1.24264, 1.69136", \
-            "0.792363, 0.821591, 0.921472, 1.2576, 1.70643" \
+            "0.489282, 0.513781, 0.601871, 0.932385, 1.38544", \
+            "0.491884, 0.513555, 0.602241, 0.932406, 1.38546", \
+            "0.501722, 0.518097, 0.60242, 0.932391, 1.38554", \
+            "0.510096, 0.521825, 0.602507, 0.932705, 1.38601", \
+            "0.547392, 0.562491, 0.645798, 0.973873, 1.42838" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.174485, 0.179376, 0.200497, 0.333368, 0.536149", \
-            "0.179393, 0.18451, 0.206172, 0.339449, 0.542363", \
-            "0.189487, 0.195725, 0.219167, 0.354427, 0.557149", \
-            "0.213481, 0.221661, 0.251785, 0.393863, 0.59615", \
-            "0.267746, 0.282082, 0.335631, 0.499115, 0.697963" \
+            "0.195833, 0.201389, 0.223631, 0.372524, 0.611717", \
+            "0.2, 0.205988, 0.228718, 0.378502, 0.617729", \
+            "0.208675, 0.215307, 0.240408, 0.392817, 0.63202", \
+            "0.22961, 0.238384, 0.269828, 0.431922, 0.670701", \
+            "0.283181, 0.298561, 0.354896, 0.538086, 0.773205" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.599537, 0.605322, 0.629159, 0.786989, 1.12137", \
-            "0.596075, 0.602473, 0.626851, 0.78755, 1.12105", \
-            "0.599077, 0.603378, 0.625763, 0.784956, 1.12021", \
-            "0.624704, 0.628759, 0.649827, 0.792196, 1.11897", \
-            "0.748396, 0.749447, 0.758521, 0.878598, 1.17313" \
+            "0.622925, 0.628596, 0.65823, 0.84186, 1.25414", \
+            "0.620564, 0.626004, 0.656253, 0.840883, 1.25346", \
+            "0.619451, 0.624656, 0.651009, 0.83868, 1.25291", \
+            "0.63651, 0.643863, 0.668128, 0.842563, 1.25031", \
+            "0.749407, 0.748948, 0.763262, 0.916286, 1.29486" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.47345, 3.47907, 3.49071, 3.50112, 3.50433", \
-            "3.44861, 3.45625, 3.47343, 3.49271, 3.49959", \
-            "3.42145, 3.42809, 3.44649, 3.47636, 3.4893", \
-            "3.40644, 3.4093, 3.42007, 3.44873, 3.46783", \
-            "3.45352, 3.4508, 3.44512, 3.44432, 3.45153" \
+            "2.86859, 2.87232, 2.88077, 2.88757, 2.89125", \
+            "2.84921, 2.85504, 2.86712, 2.88133, 2.88676", \
+            "2.82732, 2.83245, 2.84745, 2.8698, 2.87959", \
+            "2.82436, 2.82587, 2.83261, 2.85216, 2.86578", \
+            "2.90188, 2.89632, 2.88392, 2.87008, 2.87005" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.81533, 3.66823, 3.16839, 2.0048, 1.59034", \
-            "3.79424, 3.64819, 3.15771, 2.00052, 1.58546", \
-            "3.73383, 3.59947, 3.13301, 1.99388, 1.57847", \
-            "3.57757, 3.46661, 3.07194, 1.98915, 1.5725", \
-            "3.53825, 3.42764, 3.0425, 2.0216, 1.59854" \
+            "3.4102, 3.25862, 2.73686, 1.45783, 1.20036", \
+            "3.38462, 3.23703, 2.72149, 1.44795, 1.19206", \
+            "3.31936, 3.17954, 2.68574, 1.43482, 1.18143", \
+            "3.13573, 3.01844, 2.58975, 1.41982, 1.17288", \
+            "3.0177, 2.89344, 2.467, 1.42477, 1.19999" \
           );
         }
       }

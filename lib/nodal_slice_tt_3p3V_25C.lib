@@ -46,8 +46,8 @@ library (nodal_slice_tt_3p3V_25C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1412.8;
-    cell_leakage_power : 12.1072;
+    area : 1406.4;
+    cell_leakage_power : 11.458;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_tt_3p3V_25C) {
     }
     leakage_power () {
       when : "!A";
-      value : 5.94991;
+      value : 4.56208;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 18.2645;
+      value : 18.3538;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0909529;
-      rise_capacitance : 0.0909363;
-      fall_capacitance : 0.0909694;
+      capacitance : 0.0862069;
+      rise_capacitance : 0.0861436;
+      fall_capacitance : 0.0862703;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.308844, 0.309917, 0.310938, 0.312754, 0.314205", \
-            "0.316136, 0.317103, 0.319145, 0.319789, 0.320719", \
-            "0.334229, 0.334892, 0.337087, 0.33749, 0.338338", \
-            "0.377652, 0.379814, 0.381978, 0.384111, 0.3851", \
-            "0.492414, 0.493951, 0.497234, 0.501515, 0.503374" \
+            "0.191217, 0.191737, 0.193033, 0.19409, 0.19619", \
+            "0.1996, 0.199575, 0.200234, 0.201243, 0.202828", \
+            "0.216296, 0.216899, 0.217885, 0.21892, 0.220292", \
+            "0.26007, 0.261209, 0.263004, 0.265038, 0.266221", \
+            "0.356045, 0.357129, 0.360093, 0.364189, 0.365989" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.502132, 0.524438, 0.593163, 0.8137, 1.10402", \
-            "0.50293, 0.524121, 0.591474, 0.81383, 1.1047", \
-            "0.503034, 0.524228, 0.593336, 0.81409, 1.10476", \
-            "0.503028, 0.522764, 0.593159, 0.813129, 1.10387", \
-            "0.538066, 0.559618, 0.627598, 0.846829, 1.13722" \
+            "0.317028, 0.332764, 0.391163, 0.609566, 0.905178", \
+            "0.320161, 0.333003, 0.392118, 0.609178, 0.905182", \
+            "0.327402, 0.334153, 0.392704, 0.609609, 0.904549", \
+            "0.332415, 0.340724, 0.397053, 0.614317, 0.909718", \
+            "0.374472, 0.389663, 0.451059, 0.674532, 0.979844" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.110309, 0.11445, 0.132421, 0.240861, 0.384728", \
-            "0.114509, 0.118744, 0.137337, 0.245956, 0.389858", \
-            "0.12328, 0.128516, 0.149003, 0.25824, 0.401978", \
-            "0.144253, 0.152468, 0.183009, 0.291772, 0.434763", \
-            "0.177832, 0.192091, 0.238639, 0.375902, 0.522182" \
+            "0.122955, 0.127141, 0.145246, 0.268068, 0.438131", \
+            "0.126178, 0.130797, 0.14944, 0.273037, 0.442987", \
+            "0.133456, 0.1388, 0.159848, 0.284935, 0.45476", \
+            "0.153824, 0.161254, 0.191972, 0.318629, 0.487422", \
+            "0.188067, 0.202807, 0.254518, 0.408796, 0.576731" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.361335, 0.364836, 0.38329, 0.512564, 0.76954", \
-            "0.359961, 0.36348, 0.38147, 0.512471, 0.769137", \
-            "0.368797, 0.371866, 0.386944, 0.512371, 0.768346", \
-            "0.411314, 0.413839, 0.426861, 0.534637, 0.7766", \
-            "0.587076, 0.583043, 0.583748, 0.650081, 0.862133" \
+            "0.371796, 0.374506, 0.397208, 0.558228, 0.860099", \
+            "0.368577, 0.374191, 0.397781, 0.55713, 0.859739", \
+            "0.37354, 0.377022, 0.398757, 0.555456, 0.859042", \
+            "0.411935, 0.413423, 0.4313, 0.573507, 0.86333", \
+            "0.571521, 0.570904, 0.572657, 0.681531, 0.94135" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.34323, 4.35302, 4.3739, 4.39521, 4.40375", \
-            "4.30563, 4.31568, 4.34154, 4.37757, 4.39316", \
-            "4.27625, 4.28238, 4.30293, 4.34635, 4.37113", \
-            "4.28986, 4.28968, 4.29347, 4.31576, 4.34063", \
-            "4.47364, 4.4673, 4.44791, 4.40707, 4.38913" \
+            "3.58239, 3.58969, 3.60473, 3.61971, 3.62568", \
+            "3.55227, 3.5606, 3.57988, 3.6077, 3.61854", \
+            "3.53259, 3.53728, 3.55332, 3.58535, 3.60369", \
+            "3.57486, 3.57298, 3.5675, 3.57372, 3.58843", \
+            "3.82047, 3.81036, 3.77975, 3.71738, 3.68489" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.7986, 3.62525, 3.07623, 2.01356, 1.90801", \
-            "3.7669, 3.6017, 3.06079, 2.00715, 1.90016", \
-            "3.70076, 3.55679, 3.04885, 1.99819, 1.89216", \
-            "3.6415, 3.50727, 3.05372, 2.01444, 1.89841", \
-            "4.31322, 4.1391, 3.57157, 2.20423, 2.01212" \
+            "3.3025, 3.11861, 2.52456, 1.44412, 1.43618", \
+            "3.26468, 3.09119, 2.50603, 1.43316, 1.42591", \
+            "3.16928, 3.01215, 2.46257, 1.4215, 1.41167", \
+            "3.02878, 2.87942, 2.3844, 1.43211, 1.41577", \
+            "3.50376, 3.32867, 2.73336, 1.60831, 1.54269" \
           );
         }
       }

@@ -234,8 +234,8 @@ def test_instrument_changes_only_the_npn_lines():
     kept = [line for line in original if not re.match(r"XQD?\d", line)]
     assert [line for line in added if not re.match(r"(XQD?\d|vstress_)", line)] == kept
 
-    # Four drivers and four clamps, three leads each
-    assert len([line for line in added if line.startswith("vstress_")]) == 3 * 8
+    # Five drivers and four clamps, three leads each
+    assert len([line for line in added if line.startswith("vstress_")]) == 3 * 9
     assert "XQ1 stress_c1 stress_b1 stress_e1 IOVSS npn13G2 Nx=2" in added
 
 
@@ -335,7 +335,7 @@ def test_instrumented_cell_behaves_as_the_original(tmp_path):
     print("fsinv_x4 schematic with and without stress probes")
     text = (ROOT / "cells" / "fsinv_x4.spice").read_text()
     inst = stress.instrument(text, "fsinv_x4")
-    # One 0 V source in the shared base lead, for the sum of the four base currents
+    # One 0 V source in the shared base lead, for the sum of the five base currents
     shared = re.sub(r"^(XQ\d) IOVDD X ", r"\1 IOVDD XB ", text, flags=re.MULTILINE)
     shared = shared.replace(".ends fsinv_x4", "vbase X XB 0\n.ends fsinv_x4")
     body = "vdd vdd 0 {vdd}\nva a 0 pulse({vdd} 0 0.5n 50p 50p 1.5n 4n)\nxdut a y vdd 0 fsinv_x4\ncl y 0 0.5p\n"
@@ -345,7 +345,7 @@ def test_instrumented_cell_behaves_as_the_original(tmp_path):
         folder.mkdir()
         (folder / "cell.spice").write_text(netlist)
         probes = {"plain": "v(y)", "shared": "v(y) i(v.xdut.vbase)",
-                  "probed": "v(y) " + " ".join(f"i(v.xdut.vstress_b{index})" for index in range(1, 5))}[name]
+                  "probed": "v(y) " + " ".join(f"i(v.xdut.vstress_b{index})" for index in range(1, 6))}[name]
         deck = ("* instrumented against plain\n" + spice.header(corner) + ".include cell.spice\n" + body
                 + f".control\ntran 1p 4n 0 5p\nset wr_singlescale\nset wr_vecnames\nwrdata out.data {probes}\n"
                 + "linearize\n.endc\n.end\n")
@@ -356,7 +356,7 @@ def test_instrumented_cell_behaves_as_the_original(tmp_path):
     for name in ("shared", "probed"):
         again = np.interp(grid, results[name][:, 0], results[name][:, 1])
         assert np.max(np.abs(again - results["plain"][:, 1])) < 1e-3
-    summed = np.sum(results["probed"][:, 2:6], axis=1)
+    summed = np.sum(results["probed"][:, 2:7], axis=1)
     single = np.interp(results["probed"][:, 0], results["shared"][:, 0], results["shared"][:, 2])
     print(f"largest base current {np.max(np.abs(single)) * 1e3:.3f} mA")
     assert np.max(np.abs(summed - single)) < 0.02 * np.max(np.abs(single))

@@ -258,7 +258,7 @@ def test_every_terminal_behind_its_own_source():
     print("instrumenting fsinv_x4 on top of its stress probes")
     cell, _, probed = probed_fsinv()
     keys = [terminal.key for terminal in probed.terminals] + [f"port.{rail}" for rail in wc.rail_ports(cell)]
-    assert sorted(keys) == sorted(wc.terminal_keys(cell)) and len(keys) == len(set(keys)) == 68
+    assert sorted(keys) == sorted(wc.terminal_keys(cell)) and len(keys) == len(set(keys)) == 72
 
     # The emitter probe points out of the device, every other into it
     into = {terminal.key: terminal.into for terminal in probed.terminals}
@@ -267,7 +267,7 @@ def test_every_terminal_behind_its_own_source():
     lines = [line.split() for line in probed.text.splitlines() if line.strip() and not line.startswith("*")]
     sources = [words for words in lines if words[0].lower().startswith("v")]
     names = [words[0].lower() for words in sources]
-    assert len(names) == len(set(names)) == 64
+    assert len(names) == len(set(names)) == 68
     devices = [words for words in lines if words[0].upper() in {device.name for device in cell.devices}]
     assert len(devices) == len(cell.devices)
     for words in devices:
