@@ -358,7 +358,7 @@ Sizings tried at the same depth
 -------------------------------
 
 The slice is 80 um wide whatever the devices, so a sizing may spend width as
-long as the placer still reaches the depth of the committed layout, 17.66 um.
+long as the placer still reaches the depth of the former layout, 17.66 um.
 This section looks for the sizing with the shortest rise to 90 % into the
 reference load that keeps every specification row that holds today, at no
 more depth. The three rows that fail today (stress_vce_unshunted,
@@ -407,7 +407,7 @@ MP1 cannot grow alone. It raises the collector current into 1.008 pF in
 stress_index.sp, and in the power-up of fast_step.sp with A low it is on and
 lifts the base with IOVDD. At 24 um with four npn13G2 the fast_step peak is
 3.71 mA per Nx unit (ff, 3.6 V, -40 C) against ICMAX (3.5 mA). A fifth
-npn13G2 shares that current. In the committed layout the npn13G2 band already
+npn13G2 shares that current. In the former layout the npn13G2 band already
 runs from 1.24 um to 76.65 um of the 80 um, so a fifth device pushes MOS
 devices or clamps into the MOS band, and that band must give up width. The
 base capacitance therefore drops to three quarters (MCXN 21 um, MCXP 9 um, the
@@ -416,32 +416,33 @@ layout of q6_mp1_30_mn5_4 came out at 18.79 um.
 
 The other devices behave as follows in the single-change runs:
 
-- MPS is best near 24 um. Wider, it loads X and Z and the rise slows (0.984 ns
-  at 64 um). Narrower, the tail through it slows and the energy rises
-  (1.066 ns and 16.12 pJ at 8 um).
+- MPS is best near 24 um. Wider, the rise slows (0.922 ns at 48 um and
+  0.984 ns at 64 um), which points to the capacitance it adds on X and Z.
+  Narrower, the tail slows and the energy rises (1.066 ns and 16.12 pJ at
+  8 um).
 - MN5 at 4 um lowers the threshold of the feedback inverter, so the shunt
-  turns on earlier in the rise and the tail starts sooner (0.862 ns). At 8 um
-  it turns on too early and steals base current (0.894 ns), and at 1 um the
-  tail starts late (0.947 ns). MP5 at 1 um saves a little energy.
+  turns on earlier in the rise (0.862 ns). At 8 um the rise slows again
+  (0.894 ns), and at 1 um it is slowest (0.947 ns). MP5 at 1 um saves a
+  little energy.
 - MN1 and MN2 do not move the rise. A smaller MN1 (3 um) costs energy
   (12.65 pJ), and a larger MN2 (18 um) costs energy too (11.88 pJ). MN2 at
   10 um in q5_h lowered the stress_index collector current from 3.34 mA to
   3.24 mA per Nx unit against q5_a.
 - More npn13G2 with nothing else changed slow the rise a little (0.876 ns with
-  five), because they add base capacitance.
+  five), which points to the base capacitance they add.
 
 Results
 ~~~~~~~
 
 Every netlist is ``benches/studies/fsinv_x4_size_NAME.spice``, a copy of the
-committed fsinv_x4 with the changes named. Every figure in the table below is
+former fsinv_x4 (commit 7f9201c) with the changes named. Every figure in the table below is
 from the schematic with ``benches/plain.py``. The rise and the energy are from
 rise_energy.sp at tt. The collector current and the reverse VBE are the worst
 of the stress record over the conditions run. For most variants these are
 only the conditions where today's worst lies (stress_index.sp at ff, 3.6 V,
 125 C, and fast_step.sp at ff and ss, 3.6 V, -40 C). Today's fsinv_x4 and
-q5_a, q5_g, q5_h and q5_i ran at every condition of the index, and give their
-worst there. A blank cell was not run.
+q5_a, q5_g, q5_h, q5_i and q5_h_mp1_26 ran at every condition of the index,
+and give their worst there. A blank cell was not run.
 
 The depths are from ``nodal_slice.build --layout-only`` on a screening
 currents file, made from the committed one by scaling each MOS terminal with
@@ -839,6 +840,60 @@ is that of the pick, built with its own wire_current run.
      - 3.23
      - 0.913
      - 
+   * - q5_h_mn5_5
+     - 5 npn13G2, MP1 24 um, MCXN 21 um, MCXP 9 um, MN2 10 um, MPS 24 um, MP5 1 um, MN5 5 um
+     - 0.201
+     - 0.637
+     - 10.02
+     - 3.25
+     - 3.34
+     - 0.912
+     - 
+   * - q5_h_mn5_3
+     - 5 npn13G2, MP1 24 um, MCXN 21 um, MCXP 9 um, MN2 10 um, MPS 24 um, MP5 1 um, MN5 3 um
+     - 0.200
+     - 0.629
+     - 9.97
+     - 3.33
+     - 3.28
+     - 0.925
+     - 17.53
+   * - q5_h_mps_28
+     - 5 npn13G2, MP1 24 um, MCXN 21 um, MCXP 9 um, MN2 10 um, MPS 28 um, MP5 1 um, MN5 4 um
+     - 0.202
+     - 0.621
+     - 10.15
+     - 3.22
+     - 3.38
+     - 0.908
+     - 17.97
+   * - q5_h_mp1_26
+     - 5 npn13G2, MP1 26 um, MCXN 21 um, MCXP 9 um, MN2 10 um, MPS 24 um, MP5 1 um, MN5 4 um
+     - 0.189
+     - 0.598
+     - 10.03
+     - 3.54
+     - 3.32
+     - 0.914
+     - 18.38
+   * - q5_h_mn1_5
+     - 5 npn13G2, MP1 24 um, MN1 5 um, MCXN 21 um, MCXP 9 um, MN2 10 um, MPS 24 um, MP5 1 um, MN5 4 um
+     - 0.200
+     - 0.629
+     - 10.00
+     - 3.38
+     - 3.36
+     - 0.915
+     - 
+   * - q5_h_mn2_8
+     - 5 npn13G2, MP1 24 um, MCXN 21 um, MCXP 9 um, MN2 8 um, MPS 24 um, MP5 1 um, MN5 4 um
+     - 0.200
+     - 0.630
+     - 9.98
+     - 3.25
+     - 3.23
+     - 0.915
+     - 
 
 The five-device sizings at MP1 30 um rise fastest (0.593 ns for
 q5_mp1_30_mn5_4), and q5_mp1_24_cap75_mn5_4 reaches 0.621 ns, but their
@@ -846,6 +901,12 @@ screening layouts were 18.68 um and 17.91 um deep. Of the sizings that placed
 within 17.66 um on the screening currents (q5_g, q5_h and q5_i), q5_h rises
 fastest, and it came out at 17.68 um there, 0.02 um over, so it was the one
 given its own currents file.
+
+The six q5_h_* sizings each move one device of q5_h. Only MP1 at 26 um
+(0.598 ns) and MPS at 28 um (0.621 ns) rise clearly sooner, and their
+screening layouts were 18.38 um and 17.97 um deep. MP1 at 26 um also takes
+stress_ic_nx to 3.54 mA per Nx unit (schematic, ff, 3.6 V, 125 C), over
+ICMAX. MN5 at 3 um placed at 17.53 um but rises within 1 ps of q5_h.
 
 .. list-table:: Candidates at every condition of the index, schematic
    :header-rows: 1
