@@ -821,7 +821,7 @@ is that of the pick, built with its own wire_current run.
      - 3.24
      - 3.37
      - 0.908
-     - 17.68 (17.58)
+     - 17.675 (17.58)
    * - q5_i
      - 5 npn13G2, MP1 22 um, MCXN 20 um, MCXP 8 um, MPS 24 um, MP5 1 um, MN5 4 um
      - 0.205
@@ -898,12 +898,12 @@ is that of the pick, built with its own wire_current run.
 The five-device sizings at MP1 30 um rise fastest (0.593 ns for
 q5_mp1_30_mn5_4), and q5_mp1_24_cap75_mn5_4 reaches 0.621 ns, but their
 screening layouts were 18.68 um and 17.91 um deep. Of the sizings that placed
-within 17.66 um on the screening currents (q5_g, q5_h and q5_i), q5_h rises
-fastest, and it came out at 17.68 um there, 0.02 um over, so it was the one
-given its own currents file.
+within or near 17.66 um on the screening currents (q5_g at 17.48 um, q5_i at
+17.54 um and q5_h at 17.675 um), q5_h rises fastest. It was given its own
+currents file, with which it placed at 17.58 um.
 
 The six q5_h_* sizings each move one device of q5_h. Only MP1 at 26 um
-(0.598 ns) and MPS at 28 um (0.621 ns) rise clearly sooner, and their
+(0.598 ns) and MPS at 28 um (0.621 ns) rise sooner, and their
 screening layouts were 18.38 um and 17.97 um deep. MP1 at 26 um also takes
 stress_ic_nx to 3.54 mA per Nx unit (schematic, ff, 3.6 V, 125 C), over
 ICMAX. MN5 at 3 um placed at 17.53 um but rises within 1 ps of q5_h.
