@@ -28,8 +28,8 @@ Serious findings
    * - R3
      - Collector current two to four times ICMAX, and not recorded.
      - serious
-     - k = 4 npn13G2 at Nx = 2, with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
-     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout). In a 0.1 ns supply step the rows ``fast_step_ic_nx`` and ``fast_step_ic_nx_3v6`` pass with 3.13 mA per Nx unit at worst (fast_step.sp, ff 3.6 V -40 C).
+     - k = 5 npn13G2 at Nx = 2 (4 in the first sizing), with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
+     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout). In a 0.1 ns supply step the rows ``fast_step_ic_nx`` and ``fast_step_ic_nx_3v6`` pass with 3.13 mA per Nx unit at worst (fast_step.sp, ff 3.6 V -40 C). With the five-follower sizing of the sizing study the rows pass with 2.96 mA (stress_index.sp, ff 3.6 V 125 C) and 3.29 mA (fast_step.sp, ff 3.6 V -40 C) per Nx unit at worst, signoff run on the 17.58 um layout.
    * - R4
      - Shunted judged by gate overdrive alone passes crowbar states.
      - serious
@@ -54,12 +54,12 @@ Serious findings
      - The shunt-tied-to-VSS fault would not be caught by the 50 % rise delay.
      - serious
      - MPS is sized for the full-swing tail, and the fault targets the rise-to-90 % row.
-     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.865 ns to 0.979 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns).
+     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.865 ns to 0.979 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns). The five-follower sizing rises in 0.624 ns at tt, and the guard was set again to 0.65 ns: the fault gives 0.717 ns and is caught (signoff faults check on the 17.58 um layout).
    * - R9
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
      - Smaller tables, budgets kept by run count.
-     - Unmet, ``plan:study:budget``. ``doc/budget.rst`` counts the runs of the thirteen planned cells and projects 175 min on 2 cores against 60 min, from a measured 4.0 s of CPU a characterisation run (``nodal_slice.characterise --jobs 2`` on commit f113df8) and the bench costs of one ``signoff run``. ``nodal_slice.budget`` prints the projection at the end of every ``make check``.
+     - Unmet, ``plan:study:budget``. ``doc/budget.rst`` counts the runs of the thirteen planned cells and projects every CI stage. The simulation cost study (MOS fingers as one device, 50 ps steps with trtol 1) cut a characterisation run from 4.1 s to 0.78 s of CPU and the bench runs of fsinv_x4 from about 1,580 s to 241 s, so characterisation and the benches project to 52 min. With the sign-off's own checks and the other stages the plan projects to 152 min on 2 cores against 60 min (``.ci/run`` of commit 5d8f3eb), the largest part being the arcs check at 64 min. ``nodal_slice.budget`` prints the projection at the end of every ``make check``.
    * - R10
      - The full-swing tail and minimum supply had no time budget.
      - serious

@@ -7,6 +7,10 @@ MN1 discharges the base into the emitter, and MPS, switched by the feedback
 inverter MP5 and MN5 through Z, shunts the base to the emitter once Y is high.
 The netlist is ``cells/fsinv_x4.spice``.
 
+The sections up to "Sizings tried at the same depth" describe the first
+sizing, with four followers, and the runs made on it. The cell now has the
+sizing kept at the end of this study ("The pick"), with five followers.
+
 Each figure names the deck in ``benches/`` that produced it and the corner. The
 decks were run with ``benches/plain.py`` on the schematic netlist. The corner
 tt is mos_tt with hbt_typ, ss is mos_ss with hbt_wcs, and ff is mos_ff with
@@ -78,8 +82,8 @@ between the rails because a capacitor tied to one rail drags the base with
 that rail in a fast supply step (see the clamp study). MCXN and MCXP are not in
 the device table of the architecture, which needs a row for them.
 
-Chosen sizes
-------------
+First sizes
+-----------
 
 Every MOS is at L = 0.45 um, the 3.3 V minimum (Gat.a3), except the two
 capacitors, whose longer gate gives more capacitance per contact.
@@ -1010,8 +1014,8 @@ The pick is q5_h, now ``cells/fsinv_x4.spice``: five npn13G2 (Nx = 2), MP1
 with MN1 and the four clamps as before. Its wire_current run (108 runs, on
 the netlist of commit e1d4579) gave the currents file, and the build placed it
 at 17.58 um. The placer put two of the clamps in the MOS band. The device
-table under Chosen sizes above, and the device and figure tables of the
-specification, still give the former sizing.
+table under First sizes above gives the former sizing, and the specification
+gives this one.
 
 .. list-table:: The pick after extraction against today's layout
    :header-rows: 1
@@ -1041,11 +1045,11 @@ specification, still give the former sizing.
      - 0.0074
      - 0.033
    * - t_rise90_tt (ns)
-     - 0.87
+     - 0.87, now 0.65
      - 0.865
      - 0.624
    * - t_rise90_ss (ns)
-     - 1.32
+     - 1.32, now 0.98
      - 1.299
      - 0.935
    * - 50 % crossings per edge, tt, ss and ff
@@ -1116,14 +1120,14 @@ ff, 3.6 V.
 Consequences outside the rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The planted fault that ties the shunt gate to IOVSS no longer fails
-  t_rise90_tt. After extraction it rises to 90 % in 0.717 ns (signoff faults
-  check), 15 % slower than the pick but under the 0.87 ns guard, so the
-  faults check of the whole run fails. The guard was set over today's
-  extracted value, and it needs to be set again over the pick's (0.624 ns at
-  tt, 0.935 ns at ss) before the fault can catch anything. The limit is left
-  as it is here. The two shunt fault patches were rewritten against the new
-  netlist, because their context no longer matched.
+- The planted fault that ties the shunt gate to IOVSS rises to 90 % in
+  0.717 ns after extraction (signoff faults check), 15 % slower than the pick
+  but under the former 0.87 ns guard. The guards were set over the former
+  extracted values, so they were set again over the pick's (0.624 ns at tt,
+  0.935 ns at ss) with the same share of headroom: 0.65 ns at tt and 0.98 ns
+  at ss. The fault is then caught by t_rise90_tt (0.717 ns against 0.65 ns,
+  signoff run on the tree of the merge). The two shunt fault patches were
+  rewritten against the new netlist, because their context no longer matched.
 - The peak IOVDD current in the wire_current run rises from 22.88 mA to
   36.73 mA (ff, 3.6 V, 125 C, 0.02 ns into 1.008 pF), and that of Y from
   18.17 mA to 30.51 mA, because the base now slews faster into the largest
