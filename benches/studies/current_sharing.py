@@ -16,6 +16,7 @@ NETLISTS = {
     "none": "build/extracted/fsinv_x4.spice",
     "typ": "build/yard/npn_leads/fsinv_x4_typ.spice",
     "high": "build/yard/npn_leads/fsinv_x4_high.spice",
+    "low": "build/yard/npn_leads/fsinv_x4_low.spice",
 }
 DECKS = ("fast_step", "stress_index")
 CONDITIONS = (("ff", 3.6, -40), ("ff", 3.6, 125), ("tt", 3.3, 25))
@@ -54,8 +55,10 @@ def main():
     parser = argparse.ArgumentParser(description="Peak IC per Nx unit of each npn13G2 with and without lead "
                                                  "resistance.")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--leads", nargs="+", default=list(NETLISTS), choices=list(NETLISTS),
+                        help="lead resistance sets to run (default: all)")
     arguments = parser.parse_args()
-    work = [(deck, lead, *condition) for condition in CONDITIONS for deck in DECKS for lead in NETLISTS]
+    work = [(deck, lead, *condition) for condition in CONDITIONS for deck in DECKS for lead in arguments.leads]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         folders = list(pool.map(lambda item: run(*item), work))
 

@@ -20,11 +20,12 @@ PORT_TEXT = {"Y": (10, 25), "IOVDD": (30, 25)}
 
 # Sheet resistance (ohm/sq) and resistance per 0.19 um x 0.19 um cut (ohm)
 # typ is the kit's typical ITF (sg13g2_typ.itf, CONDUCTOR RPSQ and VIA RPV),
-# high the high-end corner of the kit's Magic extraction rules
-# (ihp-sg13g2-extract.tech, variants hrhc and hrlc).
+# high and low the high-end and low-end corners of the kit's Magic
+# extraction rules (ihp-sg13g2-extract.tech, variants hrhc and lrlc).
 SHEETS = {
     "typ": {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Via1": 9.0, "Via2": 9.0},
     "high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Via1": 20.0, "Via2": 20.0},
+    "low": {"Metal1": 0.085, "Metal2": 0.073, "Metal3": 0.073, "Via1": 5.0, "Via2": 5.0},
 }
 CUT_AREA = 0.0361
 
@@ -173,7 +174,7 @@ def build_network(boxes, cuts, sheets, terminals, feeds):
         below, above = ("cut", count, "below"), ("cut", count, "above")
         if not (attach(lower, x, y, below) and attach(upper, x, y, above)):
             raise WiringError(f"{name} at ({x:.3f}, {y:.3f}) lands on no {lower} or {upper} of the net")
-        network.add(below, above, sheets[name] * CUT_AREA / CUT_AREA)
+        network.add(below, above, sheets[name])
 
     # Join overlapping boxes of one layer at the middle of their overlap
     for layer, group in boxes.items():
@@ -290,14 +291,8 @@ def lead_networks(gds, report, sheets):
                               [("IOVDD", "Metal3", rail[0].left, middle), ("IOVDD", "Metal3", rail[0].right, middle)])
     collector_ports = [f"{name}.C" for name in names] + ["IOVDD"]
 
-    counts = {}
-    for name in names:
-        counts[name] = {"E": sum(1 for cut in y_cuts if cut[0] == "Via1" and
-                                 contains(found[name]["E"][1], cut[3], cut[4])),
-                        "C": sum(1 for cut in v_cuts if cut[0] == "Via1" and
-                                 contains(found[name]["C"][1], cut[3], cut[4]))}
     return (names, emitter.reduce(emitter_ports), emitter_ports,
-            collector.reduce(collector_ports), collector_ports, counts, found)
+            collector.reduce(collector_ports), collector_ports, found)
 
 
 def driving_point(matrix, port):
@@ -367,7 +362,7 @@ def main():
     for corner, sheets in SHEETS.items():
         print(f"reading {arguments.gds} with the {corner} sheet and via resistances", flush=True)
         try:
-            names, emitter, emitter_ports, collector, collector_ports, counts, found = lead_networks(
+            names, emitter, emitter_ports, collector, collector_ports, found = lead_networks(
                 ROOT / arguments.gds, report, sheets)
             title = (f"fsinv_x4 extracted, with the {corner} wiring resistance of each Nx = 2 npn13G2 lead, "
                      f"written by benches/studies/npn_wiring.py")
@@ -382,8 +377,7 @@ def main():
             e = driving_point(emitter, i)
             c = driving_point(collector, i)
             where = found[name]["E"][1].center().x
-            print(f"{corner} {name} at x {where:.2f} um: emitter {e:.3f} ohm ({counts[name]['E']} Via1 on its pin), "
-                  f"collector {c:.3f} ohm ({counts[name]['C']} Via1 on its pin)", flush=True)
+            print(f"{corner} {name} at x {where:.2f} um: emitter {e:.3f} ohm, collector {c:.3f} ohm", flush=True)
         path = out / f"fsinv_x4_{corner}.spice"
         path.write_text(text)
         print(f"wrote {path}", flush=True)
