@@ -1,0 +1,379 @@
+Current sharing among the npn13G2
+==================================
+
+The pull-up of fsinv_x4 is four npn13G2 emitter followers in parallel, XQ1
+to XQ4 (Nx = 2 each), with their collectors on IOVDD, their bases on X and
+their emitters on Y. The netlist that ``signoff extract`` writes carries
+wiring capacitance but no resistance, so in every simulation of the extracted
+netlist the four devices share the current exactly. This study gives the
+wiring resistance of each device's emitter and collector lead in the drawn
+layout, and the peak collector current of each device once that resistance
+is in the netlist.
+
+Every figure here is from the 17.66 um layout that ``make`` builds at commit
+7f9201c (``build/gds/fsinv_x4.gds``) and from the netlist that
+``signoff extract signoff/nodal-slice.toml`` writes from it.
+
+Lead paths
+----------
+
+The placer puts the four devices in band 0, left to right XQ2, XQ1, XQ4 and
+XQ3 (``build/reports/fsinv_x4.place.txt``). The centres of their emitter pins
+are at x = 29.34 um, 38.20 um, 47.06 um and 72.38 um, and the Y pin is at
+x = 38.13 um on the core-side edge.
+
+Each collector is the Metal1 pin of the kit's npn13G2 PCell. It is joined
+straight to the Metal3 IOVDD rail below it by stacked Via1 and Via2 columns,
+eight under XQ1 and XQ4 and nine under XQ2 and XQ3.
+
+Each emitter is the Metal2 pin of the PCell. The router leaves it on a
+0.2 um Metal2 branch that drops through one Via1 onto the Metal1 trunk of Y
+in channel 0 (0.97 um wide). Three 0.2 um Metal2 risers, each with one Via1
+onto that trunk, carry Y from the trunk at x = 37.9 um to 38.7 um up to the
+pin. The branch of XQ1 lies in the same column as one of the risers, so XQ1
+reaches the Y pin on Metal2 alone, with no cut in its path. The other three
+each pass one Via1 and the length of the trunk to the risers.
+
+Method
+------
+
+The resistance was measured from the GDS with KLayout's Python module
+(``benches/studies/npn_wiring.py``), not extracted with Magic's extresist
+flow. The script reads every Metal1, Via1, Metal2, Via2 and Metal3 shape,
+traces the Y and IOVDD nets through the cuts, and builds a resistor network
+of each net: a wire between two points on it is its sheet resistance times
+length over width along its long side, and each cut is one via resistance
+(the kit's cuts are all 0.19 um x 0.19 um, the size the resistance is given
+for, and a cut drawn twice at one place counts once). Each device pin is
+one node, as LVS reads it. The network is then reduced to the device pins
+and the common node, which is the Y pin for the emitters and both ends of
+the IOVDD rail for the collectors. KLayout was chosen because every wire and
+cut of each path can be listed and checked by hand, and because the reduced
+network goes straight into a copy of the extracted netlist. The extresist
+flow was not tried.
+
+Note that the rail is taken as fed from both ends of the slice, where it
+abuts its neighbours. Where the I/O ring feeds it is outside the slice.
+
+The script reads three sets of sheet and via resistance from the kit's own
+files:
+
+.. list-table:: Wiring resistance
+   :header-rows: 1
+
+   * - set
+     - Metal1 (ohm/sq)
+     - Metal2, Metal3 (ohm/sq)
+     - Via1, Via2 (ohm per cut)
+     - source
+   * - typ
+     - 0.110
+     - 0.088
+     - 9
+     - kit ITF, sg13g2_typ.itf (TECHNOLOGY = sg13g2), CONDUCTOR RPSQ and VIA RPV
+   * - high
+     - 0.135
+     - 0.103
+     - 20
+     - kit Magic extraction rules, ihp-sg13g2-extract.tech, high-end corner resistances (variants hrhc, hrlc)
+   * - low
+     - 0.085
+     - 0.073
+     - 5
+     - the same file, low-end corner resistances (variants lrhc, lrlc)
+
+The typ values of the Magic rules are the same as the ITF's. Neither file
+gives a temperature coefficient, so the same values are used at -40 C and
+125 C.
+
+As a hand check of the collector of XQ2 with the typ set, nine stacked
+columns of 18 ohm give 2.0 ohm, and the 3.105 um rail gives 0.83 ohm to the
+left end and 1.44 ohm to the right end, 0.53 ohm in parallel. The sum is
+2.53 ohm against the script's 2.51 ohm.
+
+Resistance of each lead
+-----------------------
+
+Each figure is the resistance from one pin to the common node with the other
+three pins of that net left open (``npn_wiring.py``, GDS of the 17.66 um
+layout).
+
+.. list-table:: Lead resistance (ohm)
+   :header-rows: 1
+
+   * - device
+     - emitter, low
+     - emitter, typ
+     - emitter, high
+     - collector, low
+     - collector, typ
+     - collector, high
+   * - XQ1
+     - 2.64
+     - 3.28
+     - 3.99
+     - 1.71
+     - 2.80
+     - 5.64
+   * - XQ2
+     - 9.38
+     - 15.58
+     - 31.71
+     - 1.53
+     - 2.51
+     - 5.04
+   * - XQ3
+     - 11.81
+     - 18.71
+     - 35.53
+     - 1.26
+     - 2.18
+     - 4.65
+   * - XQ4
+     - 9.62
+     - 15.87
+     - 32.05
+     - 1.69
+     - 2.78
+     - 5.62
+
+The emitter leads differ by 12 ohm to 15 ohm at typ, almost all of it the
+one Via1 of the branch and the Via1 of the risers, which XQ1 does not pass.
+The collector leads differ by less than 1 ohm.
+
+Netlist with the leads
+----------------------
+
+``npn_wiring.py`` writes ``build/yard/npn_leads/fsinv_x4_SET.spice`` for each
+set: a copy of ``build/extracted/fsinv_x4.spice`` in which the four Nx = 2
+npn13G2 sit on their own emitter and collector nodes, joined to Y and IOVDD
+by the reduced network (a resistor from each pin to the common node and one
+between each pair of pins). The four extracted instances share every net and
+parameter, so they are renamed XQ1 to XQ4 in layout order. The other devices
+and the wiring capacitance stay on Y and IOVDD, which now stand for the pin
+and the rail.
+
+Runs
+----
+
+``benches/studies/current_sharing.py`` runs ``benches/fast_step.sp`` and
+``benches/stress_index.sp`` through ``nodal_slice.bench`` on the extracted
+netlist (no lead resistance) and on each of the three copies, at ff 3.6 V
+-40 C, ff 3.6 V 125 C and tt 3.3 V 25 C, two runs at a time. All 48 runs
+ended cleanly and wrote their stress records. The run folders are
+``build/yard/share/DECK_SET_CORNER_VDD_TEMP``.
+
+The stress record finds a shunted base by a chain of channels from base to
+emitter. In the copies the emitter of each npn13G2 is behind a resistor,
+which is no channel, so every instant reads as unshunted there and the VCE
+and time-over-BVCEO figures of those runs mean nothing. Only the collector
+current is taken from them.
+
+Peak collector current
+----------------------
+
+Each figure is the peak collector current per Nx unit of one device, the
+largest over the copies of the deck. In fast_step.sp that is always the
+power-up copy with A low into 1.008 pF (x7), and in stress_index.sp the
+copy with the 0.02 ns slew into 1.008 pF (xfast_large). Without lead
+resistance the four devices carry the same current, so that column holds one
+figure.
+
+.. list-table:: Peak IC per Nx unit (mA), fast_step.sp, extracted, nodal_slice.bench
+   :header-rows: 1
+
+   * - condition
+     - leads
+     - XQ1
+     - XQ2
+     - XQ3
+     - XQ4
+   * - ff 3.6 V -40 C
+     - none
+     - 3.110
+     - 3.110
+     - 3.110
+     - 3.110
+   * - ff 3.6 V -40 C
+     - low
+     - **4.114**
+     - 2.624
+     - 2.327
+     - 2.534
+   * - ff 3.6 V -40 C
+     - typ
+     - **4.605**
+     - 2.304
+     - 2.027
+     - 2.220
+   * - ff 3.6 V -40 C
+     - high
+     - **5.429**
+     - 1.723
+     - 1.547
+     - 1.670
+   * - ff 3.6 V 125 C
+     - none
+     - 2.997
+     - 2.997
+     - 2.997
+     - 2.997
+   * - ff 3.6 V 125 C
+     - low
+     - **3.845**
+     - 2.562
+     - 2.305
+     - 2.483
+   * - ff 3.6 V 125 C
+     - typ
+     - **4.280**
+     - 2.276
+     - 2.032
+     - 2.201
+   * - ff 3.6 V 125 C
+     - high
+     - **5.027**
+     - 1.744
+     - 1.584
+     - 1.695
+   * - tt 3.3 V 25 C
+     - none
+     - 2.412
+     - 2.412
+     - 2.412
+     - 2.412
+   * - tt 3.3 V 25 C
+     - low
+     - 2.868
+     - 2.016
+     - 1.835
+     - 1.961
+   * - tt 3.3 V 25 C
+     - typ
+     - 3.116
+     - 1.786
+     - 1.612
+     - 1.734
+   * - tt 3.3 V 25 C
+     - high
+     - **3.560**
+     - 1.368
+     - 1.250
+     - 1.332
+
+.. list-table:: Peak IC per Nx unit (mA), stress_index.sp, extracted, nodal_slice.bench
+   :header-rows: 1
+
+   * - condition
+     - leads
+     - XQ1
+     - XQ2
+     - XQ3
+     - XQ4
+   * - ff 3.6 V -40 C
+     - none
+     - 2.123
+     - 2.123
+     - 2.123
+     - 2.123
+   * - ff 3.6 V -40 C
+     - low
+     - 2.749
+     - 1.782
+     - 1.586
+     - 1.722
+   * - ff 3.6 V -40 C
+     - typ
+     - 3.115
+     - 1.587
+     - 1.401
+     - 1.531
+   * - ff 3.6 V -40 C
+     - high
+     - **3.780**
+     - 1.218
+     - 1.094
+     - 1.181
+   * - ff 3.6 V 125 C
+     - none
+     - 2.325
+     - 2.325
+     - 2.325
+     - 2.325
+   * - ff 3.6 V 125 C
+     - low
+     - 2.780
+     - 1.885
+     - 1.702
+     - 1.829
+   * - ff 3.6 V 125 C
+     - typ
+     - 3.046
+     - 1.661
+     - 1.489
+     - 1.608
+   * - ff 3.6 V 125 C
+     - high
+     - **3.526**
+     - 1.265
+     - 1.151
+     - 1.230
+   * - tt 3.3 V 25 C
+     - none
+     - 1.368
+     - 1.368
+     - 1.368
+     - 1.368
+   * - tt 3.3 V 25 C
+     - low
+     - 1.667
+     - 1.203
+     - 1.102
+     - 1.172
+   * - tt 3.3 V 25 C
+     - typ
+     - 1.856
+     - 1.099
+     - 0.998
+     - 1.068
+   * - tt 3.3 V 25 C
+     - high
+     - 2.254
+     - 0.894
+     - 0.819
+     - 0.871
+
+Figures in bold are over ICMAX, 3.5 mA per Nx unit (SG13G2 Process
+Specification, Bipolar Parameters, npn13g2).
+
+Result
+------
+
+With no lead resistance every device meets ICMAX in every run above. With
+the drawn wiring, XQ1 takes the largest share in every run, and it is the
+only device over ICMAX. It fails the fast_step row at ff 3.6 V at both
+temperatures with every set of wiring resistance (3.85 mA to 5.43 mA per Nx
+unit), the stress_index row at ff 3.6 V with the high set (3.53 mA and
+3.78 mA), and the fast_step deck at tt 3.3 V 25 C with the high set
+(3.56 mA). XQ2, XQ3 and XQ4 stay at or below 2.63 mA per Nx unit in every
+run. So the fast_step and stress rows that the extracted netlist meets
+(3.11 mA per Nx unit at ff 3.6 V -40 C) are not met by the drawn layout once
+its wiring resistance is counted.
+
+XQ1 wins because its emitter reaches the Y pin with no cut, while each of
+the others passes two Via1 in series (about 12 ohm more at typ). At a few mA
+a device's own emitter resistance is of the same order, so that difference
+moves current from the other three into XQ1. A layout that gives the four
+emitter paths the same cuts, or that puts more cuts in series with each
+emitter than the spread between them, would share the current more evenly.
+Neither was tried here.
+
+Not covered
+-----------
+
+- The ss corner and the tt runs at 3.6 V were not run.
+- The Metal3 rail feed is assumed at both slice ends. A feed at one end
+  would add up to 2.3 ohm (typ) to the collector of the device farthest from
+  it.
+- No temperature coefficient of the wiring resistance was applied.
+- The base leads (X) and the clamps QD1 to QD4 were left without resistance.
