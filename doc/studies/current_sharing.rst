@@ -363,10 +363,18 @@ its wiring resistance is counted.
 XQ1 wins because its emitter reaches the Y pin with no cut, while each of
 the others passes two Via1 in series (about 12 ohm more at typ). At a few mA
 a device's own emitter resistance is of the same order, so that difference
-moves current from the other three into XQ1. A layout that gives the four
-emitter paths the same cuts, or that puts more cuts in series with each
-emitter than the spread between them, would share the current more evenly.
-Neither was tried here.
+moves current from the other three into XQ1.
+
+One trial shows how far a balanced path goes. A copy of the typ netlist with
+12.3 ohm in series with the emitter of XQ1 (its emitter moved to a new node,
+with the resistor from there to e_xq1), so that its lead is 15.6 ohm as
+XQ2's, gives 3.21 mA per Nx unit on XQ1 and 2.32 mA to 2.64 mA on the others
+at ff 3.6 V -40 C, and 3.09 mA and 2.29 mA to 2.58 mA at ff 3.6 V 125 C
+(fast_step.sp, nodal_slice.bench, run folders
+``build/yard/share/fast_step_typbal_ff_3.6V_-40C`` and ``_125C``). XQ1 still
+leads, because the other three share the trunk and the risers, but it meets
+ICMAX. A layout change that gives XQ1 its own cut, or routes every emitter
+the same way, was not tried.
 
 Not covered
 -----------
