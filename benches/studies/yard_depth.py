@@ -74,8 +74,9 @@ def main():
     shutil.copyfile(ROOT / "cells" / "cells.toml", ROOT / folder / "cells.toml")
 
     # Generate the terminal currents
-    run([PYTHON, "-m", "nodal_slice.wire_current", "fsinv_x4", "--jobs", str(arguments.jobs),
-         "--netlists", str(folder), "--out", str(out)])
+    currents = run([PYTHON, "-m", "nodal_slice.wire_current", "fsinv_x4", "--jobs", str(arguments.jobs),
+                    "--netlists", str(folder), "--out", str(out)])
+    print(currents.strip().splitlines()[-1], flush=True)
 
     # Lay out and read the depth from the report
     run([PYTHON, "-m", "nodal_slice.build", "--out", str(out), "--netlists", str(folder), "--layout-only",
