@@ -7,7 +7,9 @@
 * is timed from A at 50 % to Y at 50 % and at 90 %.
 * Figures in ns: rise50_cN and rise90_cN, where N is the load in tenths of
 * a pF (rise50_cmax for 1.008 pF, rise50_cx for {cx}), and fall50_cmax from
-* the edge at 6 ns.
+* the edge at 6 ns. rise50_cx1 times the first rise into {cx}, from A at 1 ns,
+* which starts from the operating point and so holds at loads too large for
+* the output to settle within the half period.
 
 .param half=5n ramp=0.125n cx=0.8p
 
@@ -101,6 +103,7 @@ meas tran t50_14 when v(y14)=$&v50 rise=2
 meas tran t50_15 when v(y15)=$&v50 rise=2
 meas tran t50_m when v(ym)=$&v50 rise=2
 meas tran t50_x when v(yx)=$&v50 rise=2
+meas tran t50_x1 when v(yx)=$&v50 rise=1
 meas tran t90_1 when v(y1)=$&v90 rise=2
 meas tran t90_5 when v(y5)=$&v90 rise=2
 meas tran t90_10 when v(y10)=$&v90 rise=2
@@ -128,6 +131,7 @@ let rise50_c14 = 1e9 * t50_14 - 11
 let rise50_c15 = 1e9 * t50_15 - 11
 let rise50_cmax = 1e9 * t50_m - 11
 let rise50_cx = 1e9 * t50_x - 11
+let rise50_cx1 = 1e9 * t50_x1 - 1
 let rise90_c1 = 1e9 * t90_1 - 11
 let rise90_c5 = 1e9 * t90_5 - 11
 let rise90_c10 = 1e9 * t90_10 - 11
@@ -136,6 +140,6 @@ let rise90_cmax = 1e9 * t90_m - 11
 let fall50_cmax = 1e9 * tf50_m - 6
 print rise50_c1 rise50_c2 rise50_c3 rise50_c4 rise50_c5 rise50_c6 rise50_c7 rise50_c8
 print rise50_c9 rise50_c10 rise50_c11 rise50_c12 rise50_c13 rise50_c14 rise50_c15 rise50_cmax
-print rise50_cx rise90_c1 rise90_c5 rise90_c10 rise90_c15 rise90_cmax fall50_cmax
+print rise50_cx rise50_cx1 rise90_c1 rise90_c5 rise90_c10 rise90_c15 rise90_cmax fall50_cmax
 .endc
 .end
