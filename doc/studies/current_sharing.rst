@@ -159,8 +159,9 @@ Runs
 ``benches/studies/current_sharing.py`` runs ``benches/fast_step.sp`` and
 ``benches/stress_index.sp`` through ``nodal_slice.bench`` on the extracted
 netlist (no lead resistance) and on each of the three copies, at ff 3.6 V
--40 C, ff 3.6 V 125 C and tt 3.3 V 25 C, two runs at a time. All 48 runs
-ended cleanly and wrote their stress records. The run folders are
+-40 C, ff 3.6 V 125 C and tt 3.3 V 25 C, two runs at a time. The low set
+was added in a second call with ``--leads low``. All 24 runs ended cleanly
+and wrote their stress records. The run folders are
 ``build/yard/share/DECK_SET_CORNER_VDD_TEMP``.
 
 The stress record finds a shunted base by a chain of channels from base to
