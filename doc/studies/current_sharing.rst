@@ -166,9 +166,11 @@ and wrote their stress records. The run folders are
 
 The stress record finds a shunted base by a chain of channels from base to
 emitter. In the copies the emitter of each npn13G2 is behind a resistor,
-which is no channel, so every instant reads as unshunted there and the VCE
-and time-over-BVCEO figures of those runs mean nothing. Only the collector
-current is taken from them.
+which is no channel, so the record no longer sees the shunt. At ff 3.6 V
+-40 C, stress_index.sp reads 11.7 ns over BVCEO with the typ set against
+1.27 ns without lead resistance. The VCE and time-over-BVCEO figures of the
+copies are therefore not used, and only the collector current is taken from
+them.
 
 Peak collector current
 ----------------------
