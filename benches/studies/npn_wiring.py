@@ -19,9 +19,9 @@ DEVICE_TEXT = (63, 0)
 PORT_TEXT = {"Y": (10, 25), "IOVDD": (30, 25)}
 
 # Sheet resistance (ohm/sq) and resistance per 0.19 um x 0.19 um cut (ohm)
-# typ is the kit's typical ITF (sg13g2_typ.itf, CONDUCTOR RPSQ and VIA RPV),
-# high and low the high-end and low-end corners of the kit's Magic
-# extraction rules (ihp-sg13g2-extract.tech, variants hrhc and lrlc).
+# typ is the kit's typical ITF (TECHNOLOGY = sg13g2, CONDUCTOR RPSQ and VIA
+# RPV), high and low the high-end and low-end corner resistances of the kit's
+# Magic technology, section Device and Parasitic extraction.
 SHEETS = {
     "typ": {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Via1": 9.0, "Via2": 9.0},
     "high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Via1": 20.0, "Via2": 20.0},

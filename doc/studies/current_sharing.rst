@@ -41,10 +41,11 @@ The resistance was measured from the GDS with KLayout's Python module
 (``benches/studies/npn_wiring.py``), not extracted with Magic's extresist
 flow. The script reads every Metal1, Via1, Metal2, Via2 and Metal3 shape,
 traces the Y and IOVDD nets through the cuts, and builds a resistor network
-of each net: a wire between two points on it is its sheet resistance times
-length over width along its long side, and each cut is one via resistance
-(the kit's cuts are all 0.19 um x 0.19 um, the size the resistance is given
-for, and a cut drawn twice at one place counts once). Each device pin is
+of each net. A drawn wire between two points on it counts as its sheet
+resistance times the length between them over its width, along its long
+side. Each cut counts as one via resistance, because every cut of the kit is
+0.19 um x 0.19 um, the size the via resistance is given for. A cut drawn
+twice at one place counts once. Each device pin is
 one node, as LVS reads it. The network is then reduced to the device pins
 and the common node, which is the Y pin for the emitters and both ends of
 the IOVDD rail for the collectors. KLayout was chosen because every wire and
@@ -70,19 +71,19 @@ files:
      - 0.110
      - 0.088
      - 9
-     - kit ITF, sg13g2_typ.itf (TECHNOLOGY = sg13g2), CONDUCTOR RPSQ and VIA RPV
+     - the kit's typical ITF (TECHNOLOGY = sg13g2), CONDUCTOR RPSQ and VIA RPV
    * - high
      - 0.135
      - 0.103
      - 20
-     - kit Magic extraction rules, ihp-sg13g2-extract.tech, high-end corner resistances (variants hrhc, hrlc)
+     - the kit's Magic technology (IHP SG13G2: Open Source rules and DRC), section Device and Parasitic extraction, high-end corner resistances
    * - low
      - 0.085
      - 0.073
      - 5
-     - the same file, low-end corner resistances (variants lrhc, lrlc)
+     - the same section, low-end corner resistances
 
-The typ values of the Magic rules are the same as the ITF's. Neither file
+The typical values of that Magic section are the same as the ITF's. Neither
 gives a temperature coefficient, so the same values are used at -40 C and
 125 C.
 
