@@ -1,8 +1,8 @@
 * cinv_yard_cap: hv CMOS inverter with the input capacitance of fsinv_x4, for the yardstick study
 * A yardstick, not a library cell. It carries the name and ports of
-* fsinv_x4 so that the benches and decks run it unchanged. The nmos is 2:1
-* against the pmos, and the pair is sized so that pin A takes the charge of
-* fsinv_x4's own pin A (MP1, MN1 and MN2) on the schematic.
+* fsinv_x4 so that the benches and decks run it unchanged. The pmos is twice
+* as wide as the nmos, and the pair is sized so that pin A takes the charge
+* of fsinv_x4's own pin A (MP1, MN1 and MN2) on the schematic.
 .subckt fsinv_x4 A Y IOVDD IOVSS
 
 * Pull up

@@ -131,10 +131,10 @@ placer's search finds. All three failures above were of that kind, with too
 few Via2 on the IOVSS rail for its current (8 placed against 32 needed with
 the nmos in one 75 um piece, 46 against 65 at 288 um and 48 against 67 at
 297 um). The depth is therefore not a smooth function of size, and those
-candidates have none. cinv_yard_depth
-is the largest candidate that built no deeper than 17.66 um. The next
-candidate that built, 300 um, is 0.105 um too deep. The wire_current runs of the 276 um, 294 um and
-297 um candidates took 734 s, 707 s and 600 s of ngspice CPU time.
+candidates have none. cinv_yard_depth is the largest candidate that built no
+deeper than 17.66 um. The next candidate that built, 300 um, is 0.105 um too
+deep. The wire_current runs of the 276 um, 294 um and 297 um candidates took
+734 s, 707 s and 600 s of ngspice CPU time.
 
 Rise and energy
 ---------------
@@ -219,8 +219,8 @@ Swing
      - 0.53 mV
      - below 0.001 mV
 
-The limit is 33 mV for both. The yardsticks have no VBE to make up, so they
-close the swing long before the end of the half period.
+The limit is 33 mV for both. The yardsticks pull Y up through a channel
+alone, with no VBE to make up through a shunt.
 
 Into the largest load
 ---------------------
@@ -295,7 +295,7 @@ logs), and a run with the set load at the crossover gave rise times within
 found by bisection with the set load, timing the first rise from the
 operating point (``rise50_cx1``), because at 10 pF and above Y does not settle
 within the half period. At 1 pF the first and second rise of fsinv_x4 differ
-by 0.2 ps.
+by 0.3 ps.
 
 .. list-table:: Load above which fsinv_x4 rises to 50 % first, 0.1 ns input
    :header-rows: 1
@@ -327,7 +327,7 @@ give the interval (``crossover.py --bisect``, run folders under
 
 Both crossovers of cinv_yard_cap lie inside the range of the Liberty index,
 so fsinv_x4 rises sooner only at its largest loads, by 69 ps at 1.008 pF (tt,
-schematic). Those of cinv_yard_depth lie more than twelve times beyond the
+schematic). Those of cinv_yard_depth lie at more than twelve times the
 largest Liberty load, where fsinv_x4 is not characterised and its collector
 current was not checked. Inside the index the depth yardstick rises to 50 %
 more than four times sooner (0.070 ns against 0.313 ns at 1.008 pF, tt).
