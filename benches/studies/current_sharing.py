@@ -57,8 +57,16 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--leads", nargs="+", default=list(NETLISTS), choices=list(NETLISTS),
                         help="lead resistance sets to run (default: all)")
+    parser.add_argument("--conditions", nargs="+", metavar="CORNER:VDD:TEMP",
+                        help="conditions to run (default: ff 3.6 V -40 C and 125 C, tt 3.3 V 25 C)")
     arguments = parser.parse_args()
-    work = [(deck, lead, *condition) for condition in CONDITIONS for deck in DECKS for lead in arguments.leads]
+    conditions = CONDITIONS
+    if arguments.conditions:
+        conditions = []
+        for text in arguments.conditions:
+            corner, vdd, temp = text.split(":")
+            conditions.append((corner, float(vdd), float(temp)))
+    work = [(deck, lead, *condition) for condition in conditions for deck in DECKS for lead in arguments.leads]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         folders = list(pool.map(lambda item: run(*item), work))
 

@@ -161,8 +161,9 @@ Runs
 ``benches/stress_index.sp`` through ``nodal_slice.bench`` on the extracted
 netlist (no lead resistance) and on each of the three copies, at ff 3.6 V
 -40 C, ff 3.6 V 125 C and tt 3.3 V 25 C, two runs at a time. The low set
-was added in a second call with ``--leads low``. All 24 runs ended cleanly
-and wrote their stress records. The run folders are
+was added in a second call with ``--leads low``, and tt at 3.6 V, -40 C and
+125 C in a third with ``--conditions tt:3.6:-40 tt:3.6:125``. All 40 runs
+ended cleanly and wrote their stress records. The run folders are
 ``build/yard/share/DECK_SET_CORNER_VDD_TEMP``.
 
 The stress record finds a shunted base by a chain of channels from base to
@@ -240,6 +241,54 @@ figure.
      - 1.744
      - 1.584
      - 1.695
+   * - tt 3.6 V -40 C
+     - none
+     - 2.875
+     - 2.875
+     - 2.875
+     - 2.875
+   * - tt 3.6 V -40 C
+     - low
+     - **3.541**
+     - 2.445
+     - 2.211
+     - 2.374
+   * - tt 3.6 V -40 C
+     - typ
+     - **3.887**
+     - 2.169
+     - 1.943
+     - 2.101
+   * - tt 3.6 V -40 C
+     - high
+     - **4.502**
+     - 1.664
+     - 1.510
+     - 1.618
+   * - tt 3.6 V 125 C
+     - none
+     - 2.825
+     - 2.825
+     - 2.825
+     - 2.825
+   * - tt 3.6 V 125 C
+     - low
+     - 3.439
+     - 2.434
+     - 2.221
+     - 2.369
+   * - tt 3.6 V 125 C
+     - typ
+     - **3.774**
+     - 2.185
+     - 1.976
+     - 2.121
+   * - tt 3.6 V 125 C
+     - high
+     - **4.370**
+     - 1.708
+     - 1.563
+     - 1.663
    * - tt 3.3 V 25 C
      - none
      - 2.412
@@ -322,6 +371,54 @@ figure.
      - 1.265
      - 1.151
      - 1.230
+   * - tt 3.6 V -40 C
+     - none
+     - 1.812
+     - 1.812
+     - 1.812
+     - 1.812
+   * - tt 3.6 V -40 C
+     - low
+     - 2.250
+     - 1.570
+     - 1.423
+     - 1.525
+   * - tt 3.6 V -40 C
+     - typ
+     - 2.511
+     - 1.420
+     - 1.275
+     - 1.376
+   * - tt 3.6 V -40 C
+     - high
+     - 3.032
+     - 1.128
+     - 1.023
+     - 1.097
+   * - tt 3.6 V 125 C
+     - none
+     - 2.012
+     - 2.012
+     - 2.012
+     - 2.012
+   * - tt 3.6 V 125 C
+     - low
+     - 2.335
+     - 1.676
+     - 1.533
+     - 1.632
+   * - tt 3.6 V 125 C
+     - typ
+     - 2.530
+     - 1.494
+     - 1.356
+     - 1.452
+   * - tt 3.6 V 125 C
+     - high
+     - 2.916
+     - 1.170
+     - 1.073
+     - 1.140
    * - tt 3.3 V 25 C
      - none
      - 1.368
@@ -355,19 +452,26 @@ Result
 
 With no lead resistance every device meets ICMAX in every run above. With
 the drawn wiring, XQ1 takes the largest share in every run, and it is the
-only device over ICMAX. It fails the fast_step row at ff 3.6 V at both
-temperatures with every set of wiring resistance (3.85 mA to 5.43 mA per Nx
-unit), the stress_index row at ff 3.6 V with the high set (3.53 mA and
-3.78 mA), and the fast_step deck at tt 3.3 V 25 C with the high set
-(3.56 mA). XQ2, XQ3 and XQ4 stay at or below 2.63 mA per Nx unit in every
-run. So the fast_step and stress rows that the extracted netlist meets
-(3.11 mA per Nx unit at ff 3.6 V -40 C) are not met by the drawn layout once
-its wiring resistance is counted.
+only device over ICMAX, in 12 of the 30 runs with lead resistance.
+
+- fast_step.sp, ff 3.6 V at -40 C and 125 C, every set (3.85 mA to 5.43 mA
+  per Nx unit)
+- fast_step.sp, tt 3.6 V at -40 C with every set and at 125 C with the typ
+  and high sets (3.54 mA to 4.50 mA)
+- fast_step.sp, tt 3.3 V 25 C, high set (3.56 mA)
+- stress_index.sp, ff 3.6 V at -40 C and 125 C, high set (3.78 mA and
+  3.53 mA)
+
+XQ2, XQ3 and XQ4 stay at or below 2.63 mA per Nx unit in every run. So the
+fast_step rows and the 3.6 V stress rows, which the extracted netlist meets
+(3.11 mA per Nx unit at ff 3.6 V -40 C in fast_step.sp), would not be met by
+the drawn layout once its wiring resistance is counted.
 
 XQ1 wins because its emitter reaches the Y pin with no cut, while each of
-the others passes two Via1 in series (about 12 ohm more at typ). At a few mA
-a device's own emitter resistance is of the same order, so that difference
-moves current from the other three into XQ1.
+the others passes the Via1 of its branch and then the riser Via1 (about
+12 ohm more at typ). The dynamic emitter resistance of a device at its peak
+(VT/IE, about 4 ohm at 6 mA) is smaller than that difference, so the
+difference moves current from the other three into XQ1.
 
 One trial shows how far a balanced path goes. A copy of the typ netlist with
 12.3 ohm in series with the emitter of XQ1 (its emitter moved to a new node,
@@ -383,7 +487,7 @@ the same way, was not tried.
 Not covered
 -----------
 
-- The ss corner and the tt runs at 3.6 V were not run.
+- The ss corner was not run.
 - The Metal3 rail feed is assumed at both slice ends. A feed at one end
   would add up to 2.3 ohm (typ) to the collector of the device farthest from
   it.
