@@ -452,7 +452,7 @@ Result
 
 With no lead resistance every device meets ICMAX in every run above. With
 the drawn wiring, XQ1 takes the largest share in every run, and it is the
-only device over ICMAX, in 12 of the 30 runs with lead resistance.
+only device over ICMAX, in 14 of the 30 runs with lead resistance.
 
 - fast_step.sp, ff 3.6 V at -40 C and 125 C, every set (3.85 mA to 5.43 mA
   per Nx unit)
