@@ -46,7 +46,9 @@ resistance times the length between them over its width, along its long
 side. Each cut counts as one via resistance, because every cut of the kit is
 0.19 um x 0.19 um, the size the via resistance is given for. A cut drawn
 twice at one place counts once. Each device pin is
-one node, as LVS reads it. The network is then reduced to the device pins
+one node, as LVS reads it. A wire that overlaps a pin joins it at the middle
+of the overlap, which adds about 0.35 ohm of Metal2 to each emitter branch,
+the same for all four devices. The network is then reduced to the device pins
 and the common node, which is the Y pin for the emitters and both ends of
 the IOVDD rail for the collectors. KLayout was chosen because every wire and
 cut of each path can be listed and checked by hand, and because the reduced
