@@ -65,8 +65,8 @@ at the corners of the Liberty index (0.02 ns and 0.75 ns, 10 fF and
 
 The gates on A of fsinv_x4 are MP1 (18 um), MN1 (6 um) and MN2 (12 um).
 cinv_yard_cap was sized to them in three runs of pin_cap.sp at tt: 24 um and
-12 um gave 79.3 fF, 25.2 um and 12.6 um gave 83.2 fF, and 25 um and 12.5 um,
-within 0.3 % of fsinv_x4, were kept.
+12 um gave 79.3 fF, 25.2 um and 12.6 um gave 83.2 fF, and 25 um and 12.5 um
+were kept. They are 0.3 % below fsinv_x4 at tt and 0.4 % below at ss.
 
 Depth
 -----
