@@ -163,9 +163,10 @@ Runs
 ``benches/stress_index.sp`` through ``nodal_slice.bench`` on the extracted
 netlist (no lead resistance) and on each of the three copies, at ff 3.6 V
 -40 C, ff 3.6 V 125 C and tt 3.3 V 25 C, two runs at a time. The low set
-was added in a second call with ``--leads low``, and tt at 3.6 V, -40 C and
-125 C in a third with ``--conditions tt:3.6:-40 tt:3.6:125``. All 40 runs
-ended cleanly and wrote their stress records. The run folders are
+was added in a second call with ``--leads low``, tt at 3.6 V, -40 C and
+125 C in a third with ``--conditions tt:3.6:-40 tt:3.6:125``, and ss at the
+same supply and temperatures in a fourth. All 56 runs ended cleanly and
+wrote their stress records. The run folders are
 ``build/yard/share/DECK_SET_CORNER_VDD_TEMP``.
 
 The stress record finds a shunted base by a chain of channels from base to
@@ -291,6 +292,54 @@ figure.
      - 1.708
      - 1.563
      - 1.663
+   * - ss 3.6 V -40 C
+     - none
+     - 2.610
+     - 2.610
+     - 2.610
+     - 2.610
+   * - ss 3.6 V -40 C
+     - low
+     - 3.043
+     - 2.224
+     - 2.041
+     - 2.169
+   * - ss 3.6 V -40 C
+     - typ
+     - 3.286
+     - 1.991
+     - 1.809
+     - 1.936
+   * - ss 3.6 V -40 C
+     - high
+     - **3.735**
+     - 1.552
+     - 1.423
+     - 1.513
+   * - ss 3.6 V 125 C
+     - none
+     - 2.630
+     - 2.630
+     - 2.630
+     - 2.630
+   * - ss 3.6 V 125 C
+     - low
+     - 3.072
+     - 2.279
+     - 2.102
+     - 2.224
+   * - ss 3.6 V 125 C
+     - typ
+     - 3.327
+     - 2.060
+     - 1.884
+     - 2.006
+   * - ss 3.6 V 125 C
+     - high
+     - **3.798**
+     - 1.637
+     - 1.510
+     - 1.598
    * - tt 3.3 V 25 C
      - none
      - 2.412
@@ -421,6 +470,54 @@ figure.
      - 1.170
      - 1.073
      - 1.140
+   * - ss 3.6 V -40 C
+     - none
+     - 1.491
+     - 1.491
+     - 1.491
+     - 1.491
+   * - ss 3.6 V -40 C
+     - low
+     - 1.792
+     - 1.321
+     - 1.215
+     - 1.289
+   * - ss 3.6 V -40 C
+     - typ
+     - 1.981
+     - 1.212
+     - 1.103
+     - 1.179
+   * - ss 3.6 V -40 C
+     - high
+     - 2.379
+     - 0.991
+     - 0.908
+     - 0.966
+   * - ss 3.6 V 125 C
+     - none
+     - 1.686
+     - 1.686
+     - 1.686
+     - 1.686
+   * - ss 3.6 V 125 C
+     - low
+     - 1.915
+     - 1.438
+     - 1.331
+     - 1.405
+   * - ss 3.6 V 125 C
+     - typ
+     - 2.082
+     - 1.311
+     - 1.202
+     - 1.277
+   * - ss 3.6 V 125 C
+     - high
+     - 2.395
+     - 1.054
+     - 0.973
+     - 1.029
    * - tt 3.3 V 25 C
      - none
      - 1.368
@@ -454,12 +551,14 @@ Result
 
 With no lead resistance every device meets ICMAX in every run above. With
 the drawn wiring, XQ1 takes the largest share in every run, and it is the
-only device over ICMAX, in 14 of the 30 runs with lead resistance.
+only device over ICMAX, in 16 of the 42 runs with lead resistance.
 
 - fast_step.sp, ff 3.6 V at -40 C and 125 C, every set (3.85 mA to 5.43 mA
   per Nx unit)
 - fast_step.sp, tt 3.6 V at -40 C with every set and at 125 C with the typ
   and high sets (3.54 mA to 4.50 mA)
+- fast_step.sp, ss 3.6 V at -40 C and 125 C, high set (3.74 mA and
+  3.80 mA)
 - fast_step.sp, tt 3.3 V 25 C, high set (3.56 mA)
 - stress_index.sp, ff 3.6 V at -40 C and 125 C, high set (3.78 mA and
   3.53 mA)
@@ -489,7 +588,7 @@ the same way, was not tried.
 Not covered
 -----------
 
-- The ss corner was not run.
+- ss was run at 3.6 V only, not at its own 3.0 V and 125 C.
 - The Metal3 rail feed is assumed at both slice ends. A feed at one end
   would add up to 2.3 ohm (typ) to the collector of the device farthest from
   it.
