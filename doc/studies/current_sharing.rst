@@ -585,6 +585,95 @@ leads, because the other three share the trunk and the risers, but it meets
 ICMAX. A layout change that gives XQ1 its own cut, or routes every emitter
 the same way, was not tried.
 
+The five-follower sizing
+------------------------
+
+The sizing study kept a stage with five followers, XQ1 to XQ5, on a
+17.58 um layout (``cells/fsinv_x4.spice`` after the merge of the sizing
+study). The same scripts were run on it: ``benches/studies/npn_wiring.py``
+on the layout that ``make`` builds from that netlist, and
+``benches/studies/current_sharing.py --jobs 5 --conditions ff:3.6:-40
+ff:3.6:125 tt:3.6:-40 tt:3.3:25``.
+
+.. list-table:: Lead resistance of each device, five followers (ohm)
+   :header-rows: 1
+
+   * - device
+     - emitter low / typ / high
+     - collector low / typ / high
+   * - XQ1
+     - 12.76 / 20.41 / 39.26
+     - 1.35 / 2.38 / 5.15
+   * - XQ2
+     - 10.87 / 17.94 / 36.22
+     - 1.67 / 2.76 / 5.60
+   * - XQ3
+     - 12.05 / 19.49 / 38.14
+     - 1.37 / 2.31 / 4.80
+   * - XQ4
+     - 11.17 / 18.35 / 36.73
+     - 1.62 / 2.70 / 5.52
+   * - XQ5
+     - 12.17 / 19.62 / 38.28
+     - 1.51 / 2.56 / 5.36
+
+Here no emitter reaches the Y pin without a cut, so the emitter leads lie
+within 2.5 ohm of each other at typ. Each lead also degenerates its device,
+so every device carries less than the shared figure without resistance.
+
+.. list-table:: Peak IC per Nx unit, five followers (mA, ICMAX 3.5)
+   :header-rows: 1
+
+   * - deck and condition
+     - no resistance
+     - typ, least to most
+     - low, most
+     - high, most
+   * - fast_step.sp, ff 3.6 V -40 C
+     - 3.287
+     - 2.338 (XQ1) to 2.818 (XQ2)
+     - 3.122 (XQ2)
+     - 2.163 (XQ2)
+   * - fast_step.sp, ff 3.6 V 125 C
+     - 3.023
+     - 2.215 (XQ1) to 2.616 (XQ2)
+     - 2.868 (XQ2)
+     - 2.055 (XQ2)
+   * - fast_step.sp, tt 3.6 V -40 C
+     - 3.014
+     - 2.118 (XQ1) to 2.485 (XQ2)
+     - 2.761 (XQ2)
+     - 1.906 (XQ2)
+   * - fast_step.sp, tt 3.3 V 25 C
+     - 2.504
+     - 1.678 (XQ1) to 1.948 (XQ2)
+     - 2.195 (XQ2)
+     - 1.478 (XQ2)
+   * - stress_index.sp, ff 3.6 V -40 C
+     - 2.766
+     - 2.001 (XQ1) to 2.417 (XQ2)
+     - 2.555 (XQ2)
+     - 2.125 (XQ2)
+   * - stress_index.sp, ff 3.6 V 125 C
+     - 2.959
+     - 1.915 (XQ1) to 2.263 (XQ2)
+     - 2.481 (XQ2)
+     - 1.882 (XQ2)
+   * - stress_index.sp, tt 3.6 V -40 C
+     - 2.341
+     - 1.759 (XQ1) to 2.071 (XQ2)
+     - 2.187 (XQ2)
+     - 1.844 (XQ2)
+   * - stress_index.sp, tt 3.3 V 25 C
+     - 1.772
+     - 1.375 (XQ1) to 1.600 (XQ2)
+     - 1.666 (XQ2)
+     - 1.435 (XQ2)
+
+No device passes ICMAX in any of the 24 runs with resistance. The largest is
+XQ2 at 3.12 mA per Nx unit (fast_step.sp, ff 3.6 V -40 C, low set), and the
+spread at typ is about 20 % (XQ2 over XQ1). ss was not run for this sizing.
+
 Not covered
 -----------
 

@@ -332,6 +332,71 @@ largest Liberty load, where fsinv_x4 is not characterised and its collector
 current was not checked. Inside the index the depth yardstick rises to 50 %
 more than four times sooner (0.070 ns against 0.313 ns at 1.008 pF, tt).
 
+The kept five-follower sizing
+----------------------------
+
+The tables above compare the yardsticks with the first sizing of fsinv_x4
+(four followers, 17.66 um). The sizing study kept a five-follower stage at
+17.58 um. Its own figures in the same deck (rise_energy.sp, 0.1 ns slew,
+pgate reference load, third period) are these, schematic with
+``benches/plain.py`` and extracted with ``nodal_slice.bench`` on the netlist
+that ``signoff extract`` writes from its layout:
+
+.. list-table:: rise_energy.sp, five followers against the yardsticks
+   :header-rows: 1
+
+   * - netlist
+     - corner
+     - to 50 % (ns)
+     - to 90 % (ns)
+     - energy per cycle (pJ)
+   * - fsinv_x4, five followers, schematic
+     - tt
+     - 0.201
+     - 0.630
+     - 10.01
+   * - fsinv_x4, five followers, extracted
+     - tt
+     - 0.214
+     - 0.644
+     - 10.49
+   * - cinv_yard_cap, schematic
+     - tt
+     - 0.236
+     - 0.441
+     - 5.95
+   * - cinv_yard_depth, schematic
+     - tt
+     - 0.056
+     - 0.085
+     - 10.30
+   * - fsinv_x4, five followers, schematic
+     - ss
+     - 0.286
+     - 0.921
+     - 8.14
+   * - fsinv_x4, five followers, extracted
+     - ss
+     - 0.307
+     - 0.954
+     - 8.60
+   * - cinv_yard_cap, schematic
+     - ss
+     - 0.338
+     - 0.647
+     - 4.70
+   * - cinv_yard_depth, schematic
+     - ss
+     - 0.071
+     - 0.113
+     - 7.60
+
+The kept sizing now rises to 50 % sooner than the inverter of the same input
+capacitance at the reference load (0.201 ns against 0.236 ns at tt,
+schematic), but it still takes 43 % longer to reach 90 % and draws 68 % more
+energy a cycle. Its pin A is 86.2 fF at tt in the Liberty, against 82.6 fF of
+cinv_yard_cap. The crossover loads were not run again for it.
+
 Runs that failed
 ----------------
 
