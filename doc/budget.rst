@@ -211,6 +211,11 @@ The unit tests, the router cases and their sign-off run are counted once.
    * - all of CI
      - 152
 
+``.ci/run`` of commit ed45247, with the five-follower fsinv_x4 of the sizing
+study, projected 130 min in the same way (arcs 53.4 min, characterisation
+25.5 min, bench runs 17.6 min, layout 10.1 min). The projection moves by tens
+of minutes from run to run, mostly in the arcs check.
+
 The plan does not fit. Before the cost study, characterisation and the bench
 runs alone projected to 269 min to 332 min on 2 cores. They now project to
 52 min, but the stages and checks that the study did not touch take about
