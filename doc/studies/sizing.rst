@@ -364,10 +364,10 @@ Sizings tried at the same depth
 The slice is 80 um wide whatever the devices, so a sizing may spend width as
 long as the placer still reaches the depth of the former layout, 17.66 um.
 This section looks for the sizing with the shortest rise to 90 % into the
-reference load that keeps every specification row that holds today, at no
-more depth. The three rows that fail today (stress_vce_unshunted,
-stress_vce_unshunted_3v6 and stress_vce_shunted_3v6) are reported but do not
-decide.
+reference load that keeps every specification row that held with four
+followers, at no more depth. The three rows that failed with four followers
+(stress_vce_unshunted, stress_vce_unshunted_3v6 and stress_vce_shunted_3v6)
+are reported but do not decide.
 
 The rise and the energy come from ``benches/studies/rise_energy.sp`` at tt:
 A toggles at 100 MHz with a 0.1 ns slew into the pgate reference load, the
@@ -443,8 +443,8 @@ former fsinv_x4 (commit 7f9201c) with the changes named. Every figure in the tab
 from the schematic with ``benches/plain.py``. The rise and the energy are from
 rise_energy.sp at tt. The collector current and the reverse VBE are the worst
 of the stress record over the conditions run. For most variants these are
-only the conditions where today's worst lies (stress_index.sp at ff, 3.6 V,
-125 C, and fast_step.sp at ff and ss, 3.6 V, -40 C). Today's fsinv_x4 and
+only the conditions where the four-follower stage's worst lies (stress_index.sp at ff, 3.6 V,
+125 C, and fast_step.sp at ff and ss, 3.6 V, -40 C). The four-follower fsinv_x4 and
 q5_a, q5_g, q5_h, q5_i and q5_h_mp1_26 ran at every condition of the index,
 and give their worst there. A blank cell was not run.
 
@@ -466,7 +466,7 @@ is that of the pick, built with its own wire_current run.
      - fast_step IC per Nx (mA)
      - fast_step reverse VBE (V)
      - depth (um)
-   * - fsinv_x4 (today)
+   * - fsinv_x4 (four followers)
      - 
      - 0.312
      - 0.873
@@ -916,7 +916,7 @@ ICMAX. MN5 at 3 um placed at 17.53 um but rises within 1 ps of q5_h.
    :header-rows: 1
 
    * - figure
-     - fsinv_x4 (today)
+     - fsinv_x4 (four followers)
      - q5_a
      - q5_g
      - q5_h
@@ -1002,7 +1002,7 @@ ICMAX. MN5 at 3 um placed at 17.53 um but rises within 1 ps of q5_h.
 
 Runs: swing.sp and monotonic.sp at tt, ss and ff; stress_index.sp and
 fast_step.sp at tt and ss and at 3.6 V, -40 C and 125 C, at tt, ss and ff.
-Every one of them holds every row that holds today. The worst collector
+Every one of them holds every row that held with four followers. The worst collector
 currents lie at ff, 3.6 V (125 C for stress_index.sp, -40 C for
 fast_step.sp), and the worst reverse VBE in fast_step.sp at 3.6 V, -40 C.
 
@@ -1017,12 +1017,12 @@ at 17.58 um. The placer put two of the clamps in the MOS band. The device
 table under First sizes above gives the former sizing, and the specification
 gives this one.
 
-.. list-table:: The pick after extraction against today's layout
+.. list-table:: The pick after extraction against the four-follower layout
    :header-rows: 1
 
    * - figure
      - limit
-     - today (17.66 um)
+     - four followers (17.66 um)
      - q5_h (17.58 um)
    * - rise to 50 %, rise_energy.sp at tt (ns)
      - 
@@ -1106,7 +1106,7 @@ gives this one.
      - 4.023
 
 Runs: the spec rows are from ``signoff run`` of ``signoff/nodal-slice.toml``
-(today's with ``--only spec`` on the layout of commit 7f9201c, the pick's in
+(the four-follower stage's with ``--only spec`` on the layout of commit 7f9201c, the pick's in
 the whole run after ``make characterise`` and ``make views``). The rise and
 energy rows are from ``nodal_slice.bench`` on each extraction.
 
