@@ -4,6 +4,7 @@ import argparse
 import datetime
 import sys
 import tomllib
+import traceback
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -212,6 +213,10 @@ def lay_out_safely(name, root, folder, out, info):
             supply.SupplyError, BuildError) as error:
         return None, f"{name}: {error}"
 
+    # Report a crash as the cell's failure with its traceback, so that its files go too
+    except Exception:
+        return None, f"{name}: crashed\n{traceback.format_exc()}"
+
 
 def settle(out, name, kinds, keep):
     """Move a cell's part files into place, or remove every file of the cell."""
@@ -332,7 +337,7 @@ def main(argv=None):
                 cell_delays = delays(name)
                 verilog.write(part(views(out, name)["verilog"]), name, table[name]["inputs"],
                               table[name]["outputs"], table[name]["function"], GENERATOR, cell_delays, note)
-            except liberty.LibertyError as exc:
+            except (liberty.LibertyError, verilog.VerilogError) as exc:
                 error = f"{name}: no Verilog model ({exc}); characterise, then run make views"
         if error is None:
             print(text, flush=True)

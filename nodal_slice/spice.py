@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nodal-slice.limits.toml"
@@ -78,11 +78,11 @@ LIBRARIES = {
 
 def libraries_for(text):
     """Kit libraries that the subcircuit calls of a netlist need; all of them for a model none defines."""
-    joined = re.sub(r"\n\s*\+", " ", text)
-    defined = {line.split()[1].lower() for line in joined.splitlines()
+    lines = [line for _, line in netlist.logical_lines(text)]
+    defined = {line.split()[1].lower() for line in lines
                if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
     wanted = set()
-    for line in joined.splitlines():
+    for line in lines:
         words = line.split()
         if not words or words[0][0].lower() != "x":
             continue

@@ -152,6 +152,25 @@ def test_two_builds_are_equal_byte_for_byte(two_builds):
     assert first == second
 
 
+def test_crash_of_one_cell_leaves_none_of_its_files(tmp_path, monkeypatch, capsys):
+    print("a cell whose synthesis crashes, with stale files of it in place")
+    folder, config = case_folder(tmp_path)
+    out = tmp_path / "build"
+    for path in build.views(out, "n_drain_rail").values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+
+    def crash(*arguments, **options):
+        raise ValueError("planted crash")
+    monkeypatch.setattr(build, "synthesise", crash)
+    assert build.main(["--root", str(ROOT), "--netlists", str(folder), "--config", str(config), "--out", str(out),
+                       "--layout-only"]) == 1
+    message = capsys.readouterr().err
+    assert "n_drain_rail: crashed" in message and "planted crash" in message
+    for path in build.views(out, "n_drain_rail").values():
+        assert not path.exists(), path
+
+
 # Views of listed cells only
 def test_views_install_copies_listed_cells_and_drops_others(tmp_path):
     root = tmp_path

@@ -34,3 +34,8 @@ def test_header_without_text_holds_every_library():
     assert len(lines) == len(spice.LIBRARIES)
     lines = [line for line in spice.header(corner, CELL).splitlines() if line.startswith(".lib")]
     assert len(lines) == 1 and lines[0].endswith("cornerMOShv.lib mos_tt")
+
+
+def test_end_of_line_comment_does_not_name_a_model():
+    text = CELL.replace("sg13_hv_nmos w=1u l=0.45u", "sg13_hv_nmos w=1u l=0.45u $ pull down")
+    assert spice.libraries_for(text) == ["cornerMOShv.lib"]

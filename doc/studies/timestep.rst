@@ -15,8 +15,8 @@ The changes
      - before
      - now
    * - MOS fingers in the extracted netlist
-     - one device each (54 in fsinv_x4)
-     - identical parallel fingers as one device with ``m`` (16 in fsinv_x4)
+     - one device each (54 in the four-follower fsinv_x4)
+     - identical parallel fingers as one device with ``m`` (16 in the four-follower fsinv_x4)
    * - transient step of the characteriser
      - at most 10 ps, trtol 7
      - at most 50 ps, trtol 1
@@ -59,7 +59,7 @@ uses the reduced netlist. The work is the characteriser's table point at the
 four corners of the index and at the Verilog entry (0.12 ns, 0.504 pF), the
 five benches of the sign-off, and the stress reference. The tables give the
 largest move of each figure from the fine run over all runs of that kind,
-from ``build/timestep/report.json`` of the run on this commit's tree.
+from ``build/timestep/report.json`` of the run on the tree of commit 5d8f3eb.
 
 .. list-table:: Liberty figures of the table points
    :header-rows: 1
