@@ -45,12 +45,8 @@ class Corner:
         return f"{self.name}_{self.vdd:g}V_{self.temp:g}C"
 
 
-# Stress corner outside the sign-off pair
-FAST = Corner("ff", "ff", "bcs", "bcs", "bcs", 3.6, -40.0)
-
-
 def corners(path=LIMITS):
-    """Sign-off corners of the locked limits file, and the fast stress corner."""
+    """Sign-off corners of the locked limits file."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"limits file missing: {path}")
@@ -61,7 +57,6 @@ def corners(path=LIMITS):
                  for entry in table["corner"]}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SpiceError(f"{path}: corners cannot be read ({error})") from error
-    found.setdefault(FAST.name, FAST)
     return found
 
 

@@ -579,7 +579,7 @@ def test_path_delays_at_the_reference_point(tmp_path):
 def test_library_file_names():
     print("naming the tt and a cold fast library")
     assert liberty.file_name(CORNER) == "nodal_slice_tt_3p3V_25C"
-    assert liberty.file_name(spice.FAST) == "nodal_slice_ff_3p6V_m40C"
+    assert liberty.file_name(spice.corners()["ff"]) == "nodal_slice_ff_3p6V_m40C"
 
 
 # One short ngspice run on the stand-in cell

@@ -238,7 +238,7 @@ def test_measure_without_a_file_fails(tmp_path):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_run_in_both_orders(order):
     print(f"two runs with unequal currents, in the order {order}")
-    corners = [CORNER, spice.FAST]
+    corners = [CORNER, spice.corners()["ff"]]
     runs = [inverter_run(corners[index], 0.02, 1.008) for index in order]
     figures = {"tt": {"port.Y": {"mean": 1e-4, "peak": 9e-3}}, "ff": {"port.Y": {"mean": 2e-4, "peak": 8e-3}}}
     results = {run: figures[run.corner.name] for run in runs}
@@ -290,7 +290,7 @@ def test_npn_leads_reuse_the_stress_sources():
 def test_deck_puts_a_source_on_every_port():
     print("composing the fsinv_x4 deck at 0.75 ns into 1.008 pF")
     cell, _, probed = probed_fsinv()
-    run = inverter_run(spice.FAST, 0.75, 1.008)
+    run = inverter_run(spice.corners()["ff"], 0.75, 1.008)
     text = wc.compose(run, cell, FSINV_INFO, probed)
     lines = text.splitlines()
     assert "vport_a a_drive a 0" in lines and "r_a a_source a_drive 1m" in lines
