@@ -14,6 +14,7 @@ import gdstk
 from . import footprint as fp
 from . import layers, netlist, place, route, rules, spice, supply, template, wire_current, wires
 from .characterise import liberty, tables
+from .primitives import taps
 from .primitives.base import add_rect
 from .views import lef, verilog
 
@@ -44,9 +45,11 @@ class Slice:
     depth: float
     baseline_depth: float
     template: object
+    tally: object = None
 
 
 def evaluate(rules_table, tmpl, cell, space, sizing):
+    """The routed depth of a placement, or None with the router's refusal on it."""
     def depth(placement):
         try:
             placement.routing = route.route(rules_table, tmpl, placement, cell.ports, space, sizing)
@@ -57,28 +60,67 @@ def evaluate(rules_table, tmpl, cell, space, sizing):
     return depth
 
 
-def synthesise(name, root, rules_table=None, tmpl=None, moves=MOVES, seed=SEED, cells=None):
-    """Place and route one cell, and its netlist-order baseline.
+def estimate(rules_table, tmpl, cell, space, sizing):
+    """The depth the router fixes before it fills a column, kept on the placement for the route."""
+    def depth(placement):
+        try:
+            placement.plan = route.prepare(rules_table, tmpl, placement, cell.ports, space, sizing)
+        except route.RouteError as error:
+            placement.failure = str(error)
+            return None
+        return placement.plan.depth
+    return depth
 
-    cells is the folder of the cell's netlist (default: the project's cells/);
-    the slice template always comes from the project's supply figures.
-    """
+
+@dataclass
+class Setup:
+    """What placing one cell needs: rules, template, netlist, spacing and wire sizing."""
+
+    rules: object
+    template: object
+    cell: object
+    space: object
+    sizing: object
+
+
+def set_up(name, root, cells, rules_table=None, tmpl=None):
+    """Read one cell and everything its placement needs."""
     rules_table = rules_table or rules.default()
     space = fp.space_function(rules_table)
     figures = supply.load(root / "cells" / "supply.toml")
     if tmpl is None:
         tmpl = template.build(rules_table, figures)
-    folder = Path(cells or root / "cells")
+    folder = Path(cells)
     cell = netlist.read(folder / f"{name}.spice", name)
     sizing = cell_sizing(cell, folder, root, figures, tmpl)
     place.check_devices(rules_table, tmpl, cell)
-    score = evaluate(rules_table, tmpl, cell, space, sizing)
-    best, depth = place.search(rules_table, space, tmpl, cell, score, moves, seed, sizing)
-    base = place.baseline(rules_table, space, tmpl, cell, best.fingers, sizing)
-    base_depth = score(base)
-    if base_depth is None:
-        raise place.PlaceError(f"{name}: the netlist-order baseline could not be routed ({base.failure})")
-    return Slice(name, cell, best, best.routing, tmpl.width, depth, base_depth, tmpl)
+    return Setup(rules_table, tmpl, cell, space, sizing)
+
+
+def baseline_depth(setup, fingers):
+    """Routed depth of the netlist-order baseline at these finger counts."""
+    base = place.baseline(setup.rules, setup.space, setup.template, setup.cell, fingers, setup.sizing)
+    depth = evaluate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)(base)
+    if depth is None:
+        raise place.PlaceError(f"{setup.cell.name}: the netlist-order baseline could not be routed ({base.failure})")
+    return depth
+
+
+def synthesise(name, root, cells, rules_table=None, tmpl=None, moves=MOVES, seed=SEED, progress=None):
+    """Place and route one cell, and its netlist-order baseline.
+
+    cells is the folder of the cell's netlist and currents file; the slice
+    template always comes from the project's supply figures under root.
+    progress is handed to the search.
+    """
+    setup = set_up(name, root, cells, rules_table, tmpl)
+    score = evaluate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)
+    bound = estimate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)
+    best, depth, tally = place.search(setup.rules, setup.space, setup.template, setup.cell, score, moves, seed,
+                                      setup.sizing, bound, progress)
+    base_depth = baseline_depth(setup, best.fingers)
+    return Slice(name, setup.cell, best, best.routing, setup.template.width, depth, base_depth, setup.template,
+                 tally)
 
 
 def cell_sizing(cell, folder, root, figures, tmpl):
@@ -103,6 +145,8 @@ def write_gds(result, path):
     cells = {}
     for instance in result.placement.instances():
         primitive = instance.primitive
+        if instance.kind in ("ptap", "ntap"):
+            taps.finish(primitive)
         if primitive.name not in cells:
             cells[primitive.name] = primitive.cell
         if instance.flip:
@@ -146,10 +190,13 @@ def pins_of(result, info):
 
 
 def report(result):
+    tally = result.tally
     ratio = result.depth / result.baseline_depth if result.baseline_depth else float("nan")
     lines = [
         f"cell {result.name}: {result.width:g} x {result.depth:g} um",
         f"  depth {result.depth:g} um, netlist-order baseline {result.baseline_depth:g} um ({100 * ratio:.1f} %)",
+        f"  search: {tally.moves} moves, {tally.routed} routed, {tally.route_failures} routing failures, "
+        f"{tally.refused} placements or estimates refused",
         f"  bands {len(result.placement.bands)}, fingers {result.placement.fingers}",
         f"  order {result.placement.order}",
     ]
@@ -193,7 +240,7 @@ def part(path):
 def lay_out(name, root, folder, out, info):
     """Synthesise one cell and write its GDS, LEF and report under their part names; returns the report."""
     print(f"building {name}", flush=True)
-    result = synthesise(name, root, cells=folder)
+    result = synthesise(name, root, folder)
     paths = views(out, name)
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)

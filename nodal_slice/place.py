@@ -20,6 +20,21 @@ TIE = {"N": ("ptap", "IOVSS"), "P": ("ntap", "IOVDD")}
 MERGED = {(a, b) for a in ("ThickGateOx", "NWell", "pSD") for b in ("ThickGateOx", "NWell", "pSD")}
 
 
+# Placed shapes kept on each primitive, and packed groups kept by a search, cleared when this many pile up
+KEPT = 2048
+KEPT_PACKINGS = 20000
+
+
+def kept(primitive, store_name, key, make):
+    """A value kept on a primitive by key, made on first use."""
+    store = primitive.__dict__.setdefault(store_name, {})
+    if key not in store:
+        if len(store) >= KEPT:
+            store.clear()
+        store[key] = make()
+    return store[key]
+
+
 @dataclass
 class Instance:
     name: str
@@ -43,18 +58,30 @@ class Instance:
         return rect.moved(self.x, self.y, self.grid)
 
     def terminal_rects(self, terminal):
-        return [self.place_rect(rect) for rect in self.primitive.terminals[terminal]]
+        return kept(self.primitive, "placed_terminals", (terminal, self.flip, self.x, self.y),
+                    lambda: [self.place_rect(rect) for rect in self.primitive.terminals[terminal]])
 
-    def boxes(self):
-        if not hasattr(self, "_boxes"):
-            boxes = fp.of_primitive(self.primitive)
+    def own_boxes(self):
+        """Footprint in the primitive's frame, mirrored where flipped, kept on the primitive."""
+        store = self.primitive.__dict__.setdefault("footprints", {})
+        if self.flip not in store:
+            # Read a tie strip's footprint from its rects, which is quicker than its drawn cell
+            drawn = self.primitive.params.get("rects")
+            boxes = fp.of_rects(drawn, self.kind) if drawn is not None else fp.of_primitive(self.primitive)
             if self.flip:
                 height = self.primitive.height
                 boxes = {name: fp.Box(box.x0, snap(height - box.y1, self.grid), box.x1,
                                       snap(height - box.y0, self.grid))
                          for name, box in boxes.items()}
-            self._boxes = boxes
-        return fp.shifted(self._boxes, self.x, self.y, self.grid)
+            store[self.flip] = boxes
+        return store[self.flip]
+
+    def boxes(self):
+        return kept(self.primitive, "placed_footprints", (self.flip, self.x, self.y),
+                    lambda: fp.shifted(self.own_boxes(), self.x, self.y, self.grid))
+
+    def copy(self):
+        return Instance(self.name, self.kind, self.primitive, dict(self.nets), self.x, self.y, self.flip)
 
     def rects(self, key):
         return [self.place_rect(rect) for rect in self.primitive.params.get(key, [])]
@@ -69,6 +96,8 @@ class Group:
     implants: list = field(default_factory=list)
     width: float = 0.0
     height: float = 0.0
+    footprint: dict = None
+    offset: tuple = (0.0, 0.0)
 
     def instances(self):
         return self.members + [self.tap]
@@ -78,6 +107,7 @@ class Group:
             instance.x = snap(instance.x + dx, self.grid)
             instance.y = snap(instance.y + dy, self.grid)
         self.implants = [rect.moved(dx, dy, self.grid) for rect in self.implants]
+        self.offset = (snap(self.offset[0] + dx, self.grid), snap(self.offset[1] + dy, self.grid))
 
     @property
     def x(self):
@@ -88,6 +118,12 @@ class Group:
         return min(box.y0 for box in self.boxes().values())
 
     def boxes(self):
+        # Shift the packed footprint
+        # Every edge and offset lies on the grid and snap rounds to the
+        # nearest grid point, so shifting the union equals the union of
+        # the shifted parts.
+        if self.footprint is not None:
+            return fp.shifted(self.footprint, self.offset[0], self.offset[1], self.grid)
         prints = [instance.boxes() for instance in self.instances()]
         for rect in self.implants:
             prints.append(fp.of_rects([rect], "pmos"))
@@ -114,8 +150,10 @@ class Placement:
     """Placed bands of one cell, with what the router made of them.
 
     The evaluator that search() is given sets routing where the router
-    succeeds and failure, the router's message, where it refuses. With
-    slots, an attribute that is not declared here cannot be set.
+    succeeds and failure, the router's message, where it refuses. The
+    estimate keeps its stacked bands and channels in plan, for the router
+    to go on from. With slots, an attribute that is not declared here
+    cannot be set.
     """
 
     cell: object
@@ -125,6 +163,7 @@ class Placement:
     order: list
     routing: object = None
     failure: str = ""
+    plan: object = None
 
     def instances(self):
         return [instance for band in self.bands for instance in band.instances()]
@@ -224,12 +263,14 @@ def check_npn(device, primitive, sizing):
 
 
 def member_boxes(rules, instance):
-    """A member's footprint with the implants its run will draw around it."""
-    boxes = instance.boxes()
-    if instance.kind in ("nmos", "pmos"):
-        implants = wells.group_layers(rules, instance.kind, instance.rects("activ"), instance.rects("gates"))
-        boxes = fp.merged(boxes, fp.of_rects(implants, instance.kind))
-    return boxes
+    """A member's footprint with the implants its run will draw around it, kept on the primitive by place."""
+    def make():
+        boxes = instance.boxes()
+        if instance.kind in ("nmos", "pmos"):
+            implants = wells.group_layers(rules, instance.kind, instance.rects("activ"), instance.rects("gates"))
+            boxes = fp.merged(boxes, fp.of_rects(implants, instance.kind))
+        return boxes
+    return kept(instance.primitive, "member_footprints", (instance.flip, instance.x, instance.y), make)
 
 
 def runs(members):
@@ -243,18 +284,89 @@ def runs(members):
     return found
 
 
+@dataclass(frozen=True)
+class Packing:
+    """A packed group in its own frame: where each member and the tie strip sit, and what it covers."""
+
+    positions: tuple
+    tap_primitive: object
+    tap_name: str
+    tap_position: tuple
+    implants: tuple
+    width: float
+    height: float
+    footprint: dict
+
+
 def pack_group(rules, space, family, members, cache):
-    """Place a group's members left to right above its tie strip, extent at the origin."""
-    # Members side by side
-    x = 0.0
-    for index, member in enumerate(members):
-        member.x, member.y = 0.0, 0.0
-        if index:
-            previous = members[index - 1]
+    """Place a group's members left to right above its tie strip, extent at the origin.
+
+    A packing depends only on the members' primitives and order, so each is
+    packed once and kept in the cache for every later placement.
+    """
+    key = ("group", family, tuple((member.name, id(member.primitive), member.flip) for member in members))
+    packings = cache.setdefault("packings", {})
+    if key not in packings:
+        if len(packings) >= KEPT_PACKINGS:
+            packings.clear()
+        group = pack_members(rules, space, family, members, cache)
+        packings[key] = Packing(tuple((member.x, member.y) for member in members),
+                             group.tap.primitive, group.tap.name,
+                             (group.tap.x, group.tap.y), tuple(group.implants), group.width, group.height,
+                             group.boxes())
+    return group_from(packings[key], rules.grid, family, members)
+
+
+def group_from(packing, grid, family, members):
+    """A group of these member instances at a kept packing."""
+    for member, (x, y) in zip(members, packing.positions):
+        member.x, member.y = x, y
+    kind, net = TIE[family]
+    tap = Instance(packing.tap_name, kind, packing.tap_primitive, {"T": net}, *packing.tap_position)
+    return Group(family, list(members), grid, tap, list(packing.implants), packing.width, packing.height,
+                 packing.footprint)
+
+
+def side_by_side(rules, space, family, members, cache):
+    """x of each member left to right from 0, each clear of the one before; kept by prefix."""
+    key = ("row", family, tuple((member.name, id(member.primitive), member.flip) for member in members))
+    rows = cache.setdefault("rows", {})
+    if key not in rows:
+        if len(rows) >= KEPT_PACKINGS:
+            rows.clear()
+        xs = list(side_by_side(rules, space, family, members[:-1], cache)) if len(members) > 1 else []
+        member = members[-1]
+        x = 0.0
+        if xs:
+            previous = members[-2]
+            previous.x, previous.y = xs[-1], 0.0
+            member.x, member.y = 0.0, 0.0
             skip = MERGED if previous.kind == member.kind and member.kind in ("nmos", "pmos") else set()
             shift = fp.clearance(member_boxes(rules, previous), member_boxes(rules, member), space, "x", skip)
             x = rules.snap_up(max(shift, previous.x + previous.primitive.width))
-        member.x = snap(x, rules.grid)
+        rows[key] = tuple(xs) + (snap(x, rules.grid),)
+    return rows[key]
+
+
+def strip_lift(rules, space, tap, member, skip):
+    """Least height of a member above its tie strip; it depends on the layers' heights alone."""
+    tap_boxes = tap.boxes()
+    profile = tuple(sorted((name, box.y0, box.y1) for name, box in tap_boxes.items()))
+
+    def make():
+        lift = fp.clearance(tap_boxes, member_boxes(rules, member), space, "y", skip)
+        straps = member.primitive.terminals.get("S", [])
+        if member.kind in ("nmos", "pmos") and any(rect.height > rules["M1.e_w"] + 1e-9 for rect in straps):
+            lift = max(lift, tap_boxes["Metal1"].y1 + rules["M1.e"] - member.boxes()["Metal1"].y0)
+        return lift
+    return kept(member.primitive, "lifts", (member.flip, member.y, profile, bool(skip)), make)
+
+
+def pack_members(rules, space, family, members, cache):
+    """Pack a group's members from scratch."""
+    # Members side by side
+    for member, x in zip(members, side_by_side(rules, space, family, members, cache)):
+        member.x, member.y = x, 0.0
     left = min(member.x for member in members)
     right = max(member.x + member.primitive.width for member in members)
     span = snap(right - left, rules.grid)
@@ -263,7 +375,8 @@ def pack_group(rules, space, family, members, cache):
     kind, net = TIE[family]
     key = (kind, span)
     if key not in cache:
-        cache[key] = taps.ptap(rules, span, implant=True) if kind == "ptap" else taps.ntap(rules, span)
+        cache[key] = (taps.ptap(rules, span, implant=True, draw=False) if kind == "ptap"
+                      else taps.ntap(rules, span, draw=False))
     tap = Instance(f"{kind}_{members[0].name}", kind, cache[key], {"T": net})
     tap.x, tap.y = left, 0.0
 
@@ -271,13 +384,9 @@ def pack_group(rules, space, family, members, cache):
     # A source strap wider than M1.e_w keeps M1.e from the strip's metal,
     # which runs beside it for the whole width of the device.
     lift = tap.primitive.height
-    tap_metal = tap.boxes()["Metal1"].y1
+    skip = MERGED if kind == "ntap" else set()
     for member in members:
-        skip = MERGED if kind == "ntap" else set()
-        lift = max(lift, fp.clearance(tap.boxes(), member_boxes(rules, member), space, "y", skip))
-        straps = member.primitive.terminals.get("S", [])
-        if member.kind in ("nmos", "pmos") and any(rect.height > rules["M1.e_w"] + 1e-9 for rect in straps):
-            lift = max(lift, tap_metal + rules["M1.e"] - member.boxes()["Metal1"].y0)
+        lift = max(lift, strip_lift(rules, space, tap, member, skip))
     lift = rules.snap_up(lift)
     for member in members:
         member.y = lift
@@ -366,7 +475,8 @@ def split_group(rules, space, template, cell, family, members, cache):
         if not chunk:
             raise PlaceError(f"{cell.name}: {member.name} alone does not fit the slice width "
                              f"({trial.width:.3f} um)")
-        groups.append(packed)
+        # Seat the chunk's members again, since the trial moved them
+        groups.append(pack_group(rules, space, family, chunk, cache))
         chunk = [member]
         packed = pack_group(rules, space, family, chunk, cache)
         if not fits(template, packed):
@@ -379,8 +489,12 @@ def split_group(rules, space, template, cell, family, members, cache):
 def sequence_for(rules, template, cell, mode, order, fingers, cache, sizing=None):
     """Groups of instances for one mode and order."""
     supplies = {rail.net for rail in template.rails}
-    instances = {device.name: make_instance(rules, device, fingers, cache, template.landing, supplies, sizing)
-                 for device in cell.devices}
+    instances = {}
+    for device in cell.devices:
+        key = ("instance", device.name, fingers.get(device.name), template.landing)
+        if key not in cache:
+            cache[key] = make_instance(rules, device, fingers, cache, template.landing, supplies, sizing)
+        instances[device.name] = cache[key].copy()
     if mode == "baseline":
         return [(FAMILY[instances[name].kind], [instances[name]]) for name in order]
     families = {"N": [], "P": []}
@@ -445,12 +559,29 @@ def initial_fingers(rules, cell, sizing=None, landing=None):
     return fingers
 
 
-def search(rules, space, template, cell, evaluate, moves, seed, sizing=None):
+@dataclass
+class Tally:
+    """What a search did: moves made, placements estimated and routed, and why any was refused."""
+
+    moves: int = 0
+    estimated: int = 0
+    routed: int = 0
+    route_failures: int = 0
+    refused: int = 0
+
+
+def search(rules, space, template, cell, evaluate, moves, seed, sizing=None, estimate=None, progress=None):
     """Improve finger counts and order by random moves, keeping any that does not deepen the slice.
 
     evaluate(placement) returns the depth and sets placement.routing, or
     returns None and sets placement.failure where the placement cannot be
-    routed. The search uses a fixed seed and a fixed count of moves.
+    routed. estimate(placement) returns a depth that never exceeds the one
+    evaluate would return, or None with placement.failure set; a move whose
+    estimate is deeper than the best routed depth cannot be kept, so it is
+    never routed. Without an estimate every move is routed. The search uses
+    a fixed seed and a fixed count of moves. progress(move, best, depth),
+    where given, is called after every move. Returns the best placement,
+    its depth and the tally.
     """
     generator = random.Random(seed)
     cache = {}
@@ -464,21 +595,36 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None):
     order.sort(key=lambda name: rank[next(d.kind for d in cell.devices if d.name == name)])
 
     failures = []
+    tally = Tally(moves=moves)
 
-    def attempt(fingers, order):
+    def attempt(fingers, order, bound):
         try:
             placement = place(rules, space, template, cell, "synthesised", order, fingers, cache, sizing)
         except PlaceError as error:
             failures.append(str(error))
+            tally.refused += 1
             return None, None
+
+        # Estimate first, and route only what could be kept
+        if estimate is not None:
+            tally.estimated += 1
+            low = estimate(placement)
+            if low is None:
+                failures.append(placement.failure)
+                tally.refused += 1
+                return None, None
+            if bound is not None and low > bound:
+                return None, None
+        tally.routed += 1
         depth = evaluate(placement)
         if depth is None:
             failures.append(placement.failure)
+            tally.route_failures += 1
             return None, None
         return depth, placement
 
-    best_depth, best = attempt(fingers, order)
-    for _ in range(moves):
+    best_depth, best = attempt(fingers, order, None)
+    for move in range(1, moves + 1):
         trial_fingers, trial_order = dict(fingers), list(order)
         if options and generator.random() < 0.5:
             name = generator.choice(sorted(options))
@@ -486,15 +632,15 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None):
         else:
             first, second = generator.sample(range(len(trial_order)), 2) if len(trial_order) > 1 else (0, 0)
             trial_order[first], trial_order[second] = trial_order[second], trial_order[first]
-        depth, placement = attempt(trial_fingers, trial_order)
-        if depth is None:
-            continue
-        if best_depth is None or depth <= best_depth:
+        depth, placement = attempt(trial_fingers, trial_order, best_depth)
+        if depth is not None and (best_depth is None or depth <= best_depth):
             best_depth, best, fingers, order = depth, placement, trial_fingers, trial_order
+        if progress is not None:
+            progress(move, best, best_depth)
     if best is None:
         reasons = "; ".join(sorted(set(failures))[:5])
         raise PlaceError(f"{cell.name}: no placement could be routed ({reasons})")
-    return best, best_depth
+    return best, best_depth, tally
 
 
 def baseline(rules, space, template, cell, fingers, sizing=None):

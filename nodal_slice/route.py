@@ -1,5 +1,6 @@
 # Two-layer channel router
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -111,19 +112,33 @@ class Geometry:
 
 
 class Columns:
-    """Metal2 use of each router column, as y intervals with their nets, and the cuts placed."""
+    """Metal2 use of each router column, as y intervals with their nets, and the cuts placed.
+
+    Columns lie left to right. Cuts are kept in square buckets as wide as
+    the largest reach of a spacing check, so that a new cut is compared only
+    with the cuts of its own and the eight neighbouring buckets.
+    """
 
     def __init__(self, xs, geometry):
+        if any(b <= a for a, b in zip(xs, xs[1:])):
+            raise RouteError("router columns are not in order from left to right")
         self.xs = xs
         self.geometry = geometry
         self.used = {index: [] for index in range(len(xs))}
         self.cuts = []
+        self.bucket = 2 * (max(geometry.cut_space.values()) + max(geometry.via, geometry.via2))
+        self.buckets = {}
+
+    def span(self, low, high):
+        """Indices of the columns whose x may lie from low to high, with a margin for rounding."""
+        return range(max(bisect.bisect_left(self.xs, low - 1e-6), 0), bisect.bisect_right(self.xs, high + 1e-6))
 
     def near(self, rect, space):
         """Columns whose branch would come within space of a Metal2 rect in x."""
         reach = self.geometry.branch_width / 2 + space
-        return [index for index, x in enumerate(self.xs)
-                if x + reach > rect.x0 + 1e-9 and x - reach < rect.x1 - 1e-9]
+        xs = self.xs
+        return [index for index in self.span(rect.x0 - reach, rect.x1 + reach)
+                if xs[index] + reach > rect.x0 + 1e-9 and xs[index] - reach < rect.x1 - 1e-9]
 
     def block(self, rect, net, wide=True):
         """Reserve every column whose branch would come too near a Metal2 shape."""
@@ -139,6 +154,16 @@ class Columns:
         space = self.geometry.m2_wide_space if wide else self.geometry.m2_space
         return all(self.free(index, rect.y0, rect.y1, net, space) for index in self.near(rect, space))
 
+    def keys(self, cut):
+        column, row = math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket)
+        return [(cut.layer, column + i, row + j) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+
+    def add_cuts(self, cuts):
+        for cut in cuts:
+            self.cuts.append(cut)
+            key = (cut.layer, math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket))
+            self.buckets.setdefault(key, []).append(cut)
+
     def cut_clear(self, cut):
         """True where a cut keeps the via spacing to every cut placed, of any net, or lands on one.
 
@@ -146,13 +171,14 @@ class Columns:
         its cuts come closer than V1.b in one column.
         """
         space = self.geometry.cut_space[cut.layer]
-        for other in self.cuts:
-            if other.layer != cut.layer or other == cut:
-                continue
-            dx = max(other.x0 - cut.x1, cut.x0 - other.x1, 0.0)
-            dy = max(other.y0 - cut.y1, cut.y0 - other.y1, 0.0)
-            if math.hypot(dx, dy) < space - 1e-9:
-                return False
+        for key in self.keys(cut):
+            for other in self.buckets.get(key, ()):
+                if other == cut:
+                    continue
+                dx = max(other.x0 - cut.x1, cut.x0 - other.x1, 0.0)
+                dy = max(other.y0 - cut.y1, cut.y0 - other.y1, 0.0)
+                if math.hypot(dx, dy) < space - 1e-9:
+                    return False
         return True
 
     def free(self, index, y0, y1, net, space=None):
@@ -165,7 +191,8 @@ class Columns:
         return True
 
     def within(self, low, high):
-        return [i for i, x in enumerate(self.xs) if low - 1e-9 <= x <= high + 1e-9]
+        xs = self.xs
+        return [i for i in self.span(low, high) if low - 1e-9 <= xs[i] <= high + 1e-9]
 
 
 def assign_tracks(trunks, spacing):
@@ -277,15 +304,25 @@ def make_trunks(net, entries, current):
     return trunks
 
 
-def route(rules, template, placement, ports, space, sizing):
-    """Stack the bands, route every net, and return the routing with the slice depth.
+@dataclass
+class Plan:
+    """A placement stacked into bands and channels, before any column is filled.
 
-    Each band has a channel above it. A signal net gets a trunk in every
-    channel its terminals reach, joined by risers. Supply terminals of the
-    lowest band join their rail directly; the others join a supply trunk
-    that rises to the rail. sizing gives the mean current of every terminal,
-    port and rail, from which each trunk's width and each connection's
-    count of parallel columns and cuts follow.
+    Its depth is the slice depth that route() returns, because nothing the
+    columns add may reach past the channels, the devices and the pins.
+    """
+
+    geometry: object
+    trunks: list
+    channels: list
+    depth: float
+
+
+def prepare(rules, template, placement, ports, space, sizing):
+    """Trunks, tracks and the stacked bands of a placement, with the slice depth they fix.
+
+    The bands move in place, so a placement is prepared once; route() reuses
+    the plan kept on it.
     """
     geometry = Geometry(rules, template)
     limits = sizing.limits
@@ -310,10 +347,7 @@ def route(rules, template, placement, ports, space, sizing):
             raise RouteError(f"net {net} has a terminal that faces the rails")
         external = sizing.port(net) if net in ports else 0.0
         trunks.extend(make_trunks(net, entries, (sum(current(e) for e in entries) + external) / 2))
-    def direct(entry):
-        return entry[3] < 0 or entry[3] == 0 and placement_band(placement, entry[0]) == 0
-
-    lifted = {net: [e for e in entries if not direct(e)] for net, entries in supply.items()}
+    lifted = {net: [e for e in entries if not direct(placement, e)] for net, entries in supply.items()}
     lifted = {net: entries for net, entries in lifted.items() if entries}
     for net in sorted(lifted):
         trunks.extend(make_trunks(net, lifted[net], sum(current(e) for e in lifted[net])))
@@ -328,6 +362,38 @@ def route(rules, template, placement, ports, space, sizing):
         for trunk in members:
             channel.widths[trunk.track] = max(channel.widths[trunk.track], trunk.width)
     stack(rules, template, placement, channels, geometry, space)
+    return Plan(geometry, trunks, channels, depth_for(rules, template, placement, [], channels, geometry))
+
+
+def direct(placement, entry):
+    """True where a supply terminal joins its rail straight down rather than by a trunk."""
+    return entry[3] < 0 or entry[3] == 0 and placement_band(placement, entry[0]) == 0
+
+
+def route(rules, template, placement, ports, space, sizing):
+    """Stack the bands, route every net, and return the routing with the slice depth.
+
+    Each band has a channel above it. A signal net gets a trunk in every
+    channel its terminals reach, joined by risers. Supply terminals of the
+    lowest band join their rail directly; the others join a supply trunk
+    that rises to the rail. sizing gives the mean current of every terminal,
+    port and rail, from which each trunk's width and each connection's
+    count of parallel columns and cuts follow. A plan kept on the placement
+    by an earlier estimate is used as it stands.
+    """
+    plan = placement.plan
+    if plan is None:
+        plan = placement.plan = prepare(rules, template, placement, ports, space, sizing)
+    geometry, trunks, channels, depth = plan.geometry, plan.trunks, plan.channels, plan.depth
+    limits = sizing.limits
+    supplies = {rail.net for rail in template.rails}
+    instances = {instance.name: instance for instance in placement.instances()}
+
+    def current(entry):
+        return sizing.terminal(instances[entry[0]], entry[1])
+
+    def direct_entry(entry):
+        return direct(placement, entry)
 
     # Absolute terminals and Metal2 already drawn by devices
     signal, supply = entries_by_channel(placement, supplies)
@@ -346,19 +412,18 @@ def route(rules, template, placement, ports, space, sizing):
         return limits.cuts("Via1", amount)
 
     # Every connection, most constrained first
-    depth = depth_for(rules, template, placement, [], channels, geometry)
     requests = []
     for net in sorted(supply):
         rail = template.rail(net)
         for entry in supply[net]:
             instance_name, terminal, rects, channel = entry
-            if direct(entry):
+            if direct_entry(entry):
                 stacks = max(via1_count(current(entry)), limits.cuts("Via2", current(entry)))
                 requests.append(supply_request(geometry, columns, net, rail, rects, f"{instance_name}.{terminal}",
                                                stacks))
     routed = dict(signal)
     for net, entries in supply.items():
-        kept = [e for e in entries if not direct(e)]
+        kept = [e for e in entries if not direct_entry(e)]
         if kept:
             routed[net] = kept
     for net in sorted(routed):
@@ -426,9 +491,10 @@ def placement_band(placement, name):
 class Request:
     """One connection to make: the columns it may use, each with its Metal2 and cuts.
 
-    Each option is (columns, wire, cuts); an option takes one column, or
-    several side by side under one wide wire. wanted options are taken where
-    free, and at least at_least of them, each in parallel with the others.
+    Each option is (columns, make), where make() draws its (wire, cuts) only
+    when the option's turn comes; an option takes one column, or several
+    side by side under one wide wire. wanted options are taken where free,
+    and at least at_least of them, each in parallel with the others.
     """
 
     net: str
@@ -441,11 +507,14 @@ class Request:
 
     def fill(self, columns, shapes):
         taken, wires = [], []
-        for indices, wire, cuts in self.options:
-            if any(index in taken for index in indices) or not columns.fits(wire, self.net, cuts):
+        for indices, make in self.options:
+            if any(index in taken for index in indices):
+                continue
+            wire, cuts = make()
+            if not columns.fits(wire, self.net, cuts):
                 continue
             columns.block(wire, self.net, wide=wire.width > columns.geometry.m2_wide + 1e-9)
-            columns.cuts.extend(cuts)
+            columns.add_cuts(cuts)
             shapes.append(Shape(self.net, wire))
             shapes.extend(Shape(self.net, cut) for cut in cuts)
             taken.extend(indices)
@@ -479,11 +548,14 @@ def supply_request(geometry, columns, net, rail, rects, label, stacks=1):
         middle = (low + high) / 2
         for index in sorted(columns.within(low, high), key=lambda i: (abs(columns.xs[i] - middle), i)):
             x = columns.xs[index]
-            if abs(rail_y - strap_y) < 1e-9:
-                wire = geometry.pad(x, strap_y)
-            else:
-                wire = geometry.branch(x, strap_y, rail_y)
-            options.append(((index,), wire, [geometry.cut("Via1", x, strap_y), geometry.cut("Via2", x, rail_y)]))
+
+            def make(x=x, strap_y=strap_y, rail_y=rail_y):
+                if abs(rail_y - strap_y) < 1e-9:
+                    wire = geometry.pad(x, strap_y)
+                else:
+                    wire = geometry.branch(x, strap_y, rail_y)
+                return wire, [geometry.cut("Via1", x, strap_y), geometry.cut("Via2", x, rail_y)]
+            options.append(((index,), make))
     return Request(net, label, options, wanted=len(options) or 1, at_least=stacks)
 
 
@@ -498,13 +570,16 @@ def branch_request(geometry, columns, trunk, rects, track_y, label, count=1):
             low, high = snap(rect.x0 + half, grid), snap(rect.x1 - half, grid)
             for index in columns.within(low, high):
                 x = columns.xs[index]
-                if track_y > rect.y1:
-                    wire = Rect("Metal2", snap(x - half, grid), rect.y0, snap(x + half, grid),
-                                snap(track_y + geometry.end, grid))
-                else:
-                    wire = Rect("Metal2", snap(x - half, grid), snap(track_y - geometry.end, grid),
-                                snap(x + half, grid), rect.y1)
-                options.append(((index,), wire, [geometry.cut("Via1", x, track_y)]))
+
+                def make(x=x, rect=rect):
+                    if track_y > rect.y1:
+                        wire = Rect("Metal2", snap(x - half, grid), rect.y0, snap(x + half, grid),
+                                    snap(track_y + geometry.end, grid))
+                    else:
+                        wire = Rect("Metal2", snap(x - half, grid), snap(track_y - geometry.end, grid),
+                                    snap(x + half, grid), rect.y1)
+                    return wire, [geometry.cut("Via1", x, track_y)]
+                options.append(((index,), make))
             continue
         span = geometry.landing_range(rect)
         if span is None:
@@ -512,8 +587,10 @@ def branch_request(geometry, columns, trunk, rects, track_y, label, count=1):
         low, high, y = span
         for index in columns.within(low, high):
             x = columns.xs[index]
-            wire = geometry.branch(x, y, track_y)
-            options.append(((index,), wire, [geometry.cut("Via1", x, y), geometry.cut("Via1", x, track_y)]))
+
+            def make(x=x, y=y):
+                return geometry.branch(x, y, track_y), [geometry.cut("Via1", x, y), geometry.cut("Via1", x, track_y)]
+            options.append(((index,), make))
     options.sort(key=lambda option: (abs(columns.xs[option[0][0]] - middle), option[0]))
     return Request(trunk.net, label, options, wanted=count, trunks=[trunk], at_least=count)
 
@@ -532,8 +609,10 @@ def rail_riser_request(geometry, columns, trunk, track_y, rail, count=1, rail_vi
     options = []
     for index in sorted(columns.within(trunk.x0, trunk.x1), key=lambda i: (abs(columns.xs[i] - middle), i)):
         x = columns.xs[index]
-        options.append(((index,), geometry.branch(x, rail_y, track_y),
-                        [geometry.cut("Via2", x, rail_y), geometry.cut("Via1", x, track_y)]))
+
+        def make(x=x):
+            return geometry.branch(x, rail_y, track_y), [geometry.cut("Via2", x, rail_y), geometry.cut("Via1", x, track_y)]
+        options.append(((index,), make))
     return Request(trunk.net, f"riser {trunk.net} to its rail", options,
                    wanted=max(SUPPLY_CONNECTIONS, count, rail_vias), trunks=[trunk], at_least=count)
 
@@ -547,8 +626,10 @@ def riser_request(geometry, columns, lower, upper, channels, count=1):
     for index in sorted(columns.within(max(lower.x0, upper.x0), min(lower.x1, upper.x1)),
                         key=lambda i: (abs(columns.xs[i] - middle), i)):
         x = columns.xs[index]
-        options.append(((index,), geometry.branch(x, low_y, high_y),
-                        [geometry.cut("Via1", x, low_y), geometry.cut("Via1", x, high_y)]))
+
+        def make(x=x):
+            return geometry.branch(x, low_y, high_y), [geometry.cut("Via1", x, low_y), geometry.cut("Via1", x, high_y)]
+        options.append(((index,), make))
     return Request(lower.net, f"riser {lower.net} {lower.channel}-{upper.channel}", options, wanted=count,
                    trunks=[lower, upper], at_least=count)
 
@@ -571,6 +652,7 @@ def pin_request(geometry, columns, trunk, track_y, depth, template, count=1):
         options.append((indices, wire, [geometry.cut("Via1", x, track_y) for x in xs]))
     middle = (trunk.x0 + trunk.x1) / 2
     options.sort(key=lambda option: (abs((option[1].x0 + option[1].x1) / 2 - middle), option[0]))
+    options = [(indices, lambda wire=wire, cuts=cuts: (wire, cuts)) for indices, wire, cuts in options]
     return Request(trunk.net, f"port {trunk.net}", options, trunks=[trunk], pin=True)
 
 

@@ -23,7 +23,7 @@ def setup():
 def two_band(setup, tmp_path_factory):
     table, tmpl = setup
     print("synthesising two_band")
-    return build.synthesise("two_band", ROOT, table, tmpl, moves=20, cells=CASES / "router")
+    return build.synthesise("two_band", ROOT, CASES / "router", table, tmpl, moves=20)
 
 
 # Devices the slice cannot hold

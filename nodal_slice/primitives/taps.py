@@ -36,7 +36,7 @@ def tie_strip(rules, kind, length):
     return activ, row.cuts, strap
 
 
-def tap(rules, kind, length, extra, suffix):
+def tap(rules, kind, length, extra, suffix, draw=True):
     activ, cuts, strap = tie_strip(rules, kind, length)
     rects = [activ] + cuts + [strap] + extra(activ)
 
@@ -47,7 +47,8 @@ def tap(rules, kind, length, extra, suffix):
 
     name = f"{kind}_l{f'{snap(length, rules.grid):g}'.replace('.', 'p')}{suffix}"
     cell = gdstk.Cell(name)
-    vias.draw(cell, rects, rules.grid)
+    if draw:
+        vias.draw(cell, rects, rules.grid)
     return Primitive(
         name=name,
         kind=kind,
@@ -56,11 +57,19 @@ def tap(rules, kind, length, extra, suffix):
         terminals={"T": [strap.moved(dx, dy, rules.grid)]},
         width=snap(max(r.x1 for r in rects), rules.grid),
         height=snap(max(r.y1 for r in rects), rules.grid),
-        params={"length": snap(length, rules.grid), "activ": [rects[0]]},
+        params={"length": snap(length, rules.grid), "activ": [rects[0]], "rects": rects, "drawn": draw},
     )
 
 
-def ptap(rules, length, implant=False):
+def finish(primitive):
+    """Draw a strip made with draw off into its cell, once."""
+    if not primitive.params["drawn"]:
+        vias.draw(primitive.cell, primitive.params["rects"], primitive.grid)
+        primitive.params["drawn"] = True
+    return primitive
+
+
+def ptap(rules, length, implant=False, draw=True):
     """P+ substrate tie strip, terminal T on Metal1.
 
     The pSD is drawn only with implant set; a ptap row along an NMOS group
@@ -69,12 +78,12 @@ def ptap(rules, length, implant=False):
     def extra(activ):
         return wells.group_layers(rules, "ptap", [activ], []) if implant else []
 
-    primitive = tap(rules, "ptap", length, extra, "_psd" if implant else "")
+    primitive = tap(rules, "ptap", length, extra, "_psd" if implant else "", draw)
     primitive.params["implant"] = implant
     return primitive
 
 
-def ntap(rules, length, well=False):
+def ntap(rules, length, well=False, draw=True):
     """N+ well tie strip, terminal T on Metal1.
 
     The NWell is drawn only with well set, for a tie used alone. It encloses
@@ -90,6 +99,6 @@ def ntap(rules, length, well=False):
         y0, y1 = wells.widen(rules, wells.floor_grid(rules, y0), wells.ceil_grid(rules, y1), rules["NW.a"])
         return [Rect("NWell", snap(x0, rules.grid), snap(y0, rules.grid), snap(x1, rules.grid), snap(y1, rules.grid))]
 
-    primitive = tap(rules, "ntap", length, extra, "_nwell" if well else "")
+    primitive = tap(rules, "ntap", length, extra, "_nwell" if well else "", draw)
     primitive.params["well"] = well
     return primitive
