@@ -237,6 +237,12 @@ def part(path):
     return path.with_name(path.name + PART)
 
 
+def write_layout(result, info, gds, lef_path):
+    """GDS and LEF of a laid-out cell."""
+    write_gds(result, gds)
+    lef.write(lef_path, gds, result.name, result.width, result.depth, pins_of(result, info), GENERATOR)
+
+
 def lay_out(name, root, folder, out, info):
     """Synthesise one cell and write its GDS, LEF and report under their part names; returns the report."""
     print(f"building {name}", flush=True)
@@ -244,9 +250,7 @@ def lay_out(name, root, folder, out, info):
     paths = views(out, name)
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
-    write_gds(result, part(paths["gds"]))
-    pins = pins_of(result, info)
-    lef.write(part(paths["lef"]), part(paths["gds"]), name, result.width, result.depth, pins, GENERATOR)
+    write_layout(result, info, part(paths["gds"]), part(paths["lef"]))
     text = report(result)
     part(paths["report"]).write_text(text + "\n")
     return text

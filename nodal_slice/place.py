@@ -559,6 +559,12 @@ def initial_fingers(rules, cell, sizing=None, landing=None):
     return fingers
 
 
+def check_estimate(estimated, routed, name):
+    """Refuse an estimate deeper than the routed depth, which would let the search drop a better move."""
+    if estimated > routed + 1e-9:
+        raise PlaceError(f"{name}: the estimate {estimated:g} um exceeds the routed depth {routed:g} um")
+
+
 @dataclass
 class Tally:
     """What a search did: moves made, placements estimated and routed, and why any was refused."""
@@ -621,6 +627,8 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None, est
             failures.append(placement.failure)
             tally.route_failures += 1
             return None, None
+        if estimate is not None:
+            check_estimate(low, depth, cell.name)
         return depth, placement
 
     best_depth, best = attempt(fingers, order, None)

@@ -445,13 +445,14 @@ def route(rules, template, placement, ports, space, sizing):
         if net in ports and net not in supplies:
             requests.append(pin_request(geometry, columns, own[-1], track_of(own[-1]), depth, template,
                                         via1_count(sizing.port(net))))
-    pins = {}
+    pins, pin_wires = {}, []
     for request in sorted(requests, key=lambda r: (len(r.options), r.label)):
         taken, wires = request.fill(columns, shapes)
         for trunk in request.trunks:
             trunk.columns.extend(taken)
         if request.pin:
             wire = wires[0]
+            pin_wires.append(wire)
             pins[request.net] = Rect("Metal2", wire.x0, snap(depth - template.pin_length, rules.grid), wire.x1, depth)
 
     # Enough Via2 on each rail for the slice's own current
@@ -477,6 +478,13 @@ def route(rules, template, placement, ports, space, sizing):
         half = snap(trunk.width / 2, rules.grid)
         bottom, top = snap(track_y - half, rules.grid), snap(track_y + half, rules.grid)
         shapes.append(Shape(trunk.net, Rect("Metal1", low, bottom, high, top)))
+
+    # Refuse a route that draws past the depth the plan fixed
+    # A pin's wire runs to the core-side edge by design, so only the others keep back.
+    ends = [shape for shape in shapes if not any(shape.rect == wire for wire in pin_wires)]
+    drawn = depth_for(rules, template, placement, ends, channels, geometry)
+    if drawn > depth + 1e-9:
+        raise RouteError(f"the routed shapes reach {drawn:g} um, past the planned depth {depth:g} um")
     return Routing(shapes, pins, trunks, channels, depth, rail_vias)
 
 
