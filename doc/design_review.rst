@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the review of the first plan (R1 to R11, m1 to m10) and every case of the second review of the plan (S1 to S5) to the test or run that covers it. Where the part is not built yet, the row names the pending row that stands for it in ``signoff/pending``. Figures name the run that made them. The schematic runs were made with ``benches/plain.py`` on ``cells/fsinv_x4.spice``, with no layout parasitics. They are described in the studies listed under each row.
+This table follows every finding of the review of the first plan (R1 to R11, m1 to m10), every case of the second review of the plan (S1 to S5), every finding of the review of the plan's changes at the first landing (C1 to C5) and finding D3 of the review of the plan's changes at the second review to the test or run that covers it. The C and D findings are in Design review of the first plan, in the sections "Review of the plan's changes at the first landing" and "Review of the plan's changes at the second review". D1, D2, D4 and D5 are fixed in the work items that build their parts. Those parts are not built yet, so the findings have no row here. Where the part is not built yet, the row names the pending row that stands for it in ``signoff/pending``. Figures name the run that made them. The schematic runs were made with ``benches/plain.py`` on ``cells/fsinv_x4.spice``, with no layout parasitics. They are described in the studies listed under each row.
 
 Serious findings
 ----------------
@@ -154,6 +154,66 @@ Second review of the plan
      - With a slow input, the feedback shunt could hold Y near mid-rail.
      - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.
      - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff rows ``crossings_rise_min``, ``crossings_rise_max``, ``crossings_fall_min`` and ``crossings_fall_max`` pass at tt, ss and ff after extraction (signoff run of ``signoff/nodal-slice.toml``).
+
+Changes at the first landing
+----------------------------
+
+These findings came after fsinv_x4 landed, when the plan added the clamp for a 0.1 ns supply step, stress runs over the Liberty index, the base current through a 0 V source and the strip between sg13g2_io fillers. The review does not grade them. Each is listed as serious here, because each would break or hide a limit of the specification or a sign-off check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - C1
+     - A 0.1 ns power-up at ff, 3.6 V and -40 C drove each npn13G2 past ICMAX, because MCXP lifted the base with IOVDD. A clamp across base and emitter cannot help, because it is off while X is above Y.
+     - serious
+     - The fast-step rows record the peak collector current per Nx unit beside reverse VBE at every stress condition. Less of the base capacitance sits on IOVDD than on IOVSS (MCXP 9 um against MCXN 21 um in the five-follower sizing), which limits the base edge in a power-up without tying X to a rail.
+     - The signoff rows ``fast_step_ic_nx`` and ``fast_step_ic_nx_3v6`` (fast_step.sp at tt and ss, and at 3.6 V at -40 C and 125 C on tt, ss and ff) pass after extraction. Their worst values are given under R3. ``tests/test_stress.py::test_collector_current_limit_per_nx_unit`` shows that the stress record flags a current just over 7 mA at Nx = 2 and passes one just under. The schematic runs that chose the split are in ``doc/studies/clamp.rst``.
+   * - C2
+     - The IOVSS rail starts 0.24 um from the pad-side edge, which is Mn.e against the c2p metal that reaches the pad's core-side edge. One grid step of template error would break the kit's DRC at every pad, and the pad-abutment test follows nets only. The pad cell cannot stand in a signed-off strip, because it carries its own metal1_pin_Offgrid markers.
+     - serious
+     - Fillers also stand against the pad-side edge of every slice in strip_all. A template test reads the c2p shapes from the kit's GDS and the rule from the rule table, with a case one grid step short that must fail.
+     - Not built yet. The strip's pad-side test does not exist, and ``plan:cell:strip_all`` stands for it. The template test with the c2p shapes does not exist either. ``tests/test_template.py::test_rails_are_spaced_as_wide_lines`` checks only that the IOVSS rail starts at least Mn.e from the pad-side edge, from the rule table alone.
+   * - C3
+     - The worst collector current, the fast-step current and the least base current are at mos_ff with hbt_bcs, which the tt and ss corners cannot select. A stage over ICMAX at ff could pass the row at tt.
+     - serious
+     - A corner ff (mos_ff, hbt_bcs, 3.6 V, -40 C) with its own Liberty, on which the stress rows run at 3.6 V at -40 C and 125 C. The corner is locked in the specification.
+     - The corner ff of the locked ``signoff/nodal-slice.limits.toml``, with ``lib/nodal_slice_ff_3p6V_m40C.lib`` as its Liberty in ``signoff/nodal-slice.toml``. The stress_index and fast_step rows at 3.6 V run at -40 C and 125 C on tt, ss and ff in the signoff run of ``signoff/nodal-slice.toml``, and their worst values are given under R2 and R3. ``tests/test_characterise.py::test_library_file_names`` names the ff Liberty from the corner of the limits file.
+   * - C4
+     - The base current could not be measured inside a signed-off bench as first planned. A 0 V source in the cell's netlist fails lvs as an ideal element, a deck cannot reach the cell's inner leads because ``signoff`` supplies the cell, and the followers share X.
+     - serious
+     - The stress benches run as ``command`` benches. ``nodal_slice.bench`` copies the netlist that ``signoff`` hands over and gives every npn13G2 its own collector, base and emitter node, each joined to its net through a 0 V source.
+     - ``stress_index`` and ``fast_step`` are ``command`` benches in ``signoff/nodal-slice.toml``. ``tests/test_stress.py::test_instrument_changes_only_the_npn_lines`` shows that the rewrite of fsinv_x4 changes no other line. ``tests/test_stress.py::test_instrumented_cell_behaves_as_the_original`` runs fsinv_x4 plain and rewritten at tt, and checks that Y stays within 1 mV and that the five base currents add up to the current of one 0 V source in the shared base lead within 2 %. ``tests/test_bench.py::test_signoff_run_prints_deck_and_stress_figures`` runs the bench as ``signoff`` would, and ``tests/test_bench.py::test_lead_off_its_net_fails_the_run`` fails a run whose probe lead is off its net.
+   * - C5
+     - Stress copies per condition rose from 2 to 6, and the fast-step row added runs for every cell, with a second whole sign-off run and strip_all on top. None of these additions had a budget.
+     - serious
+     - Each addition gets a row with its run count and measured cost in the run budget, and room is made without dropping a condition or index corner. Every copy of a condition runs in one deck (six in stress_index.sp, ten in fast_step.sp).
+     - ``doc/budget.rst`` gives stress_index and fast_step their runs and CPU time a run, and the cases signoff run its wall time (``.ci/run`` of commit 5d8f3eb). ``nodal_slice.budget`` projects both benches only for the cells with the npn13G2 stage (``tests/test_budget.py::test_projection_by_hand``). strip_all is not built yet and has no row. The budget of the plan as a whole is unmet (see R9), ``plan:study:budget``.
+
+Changes at the second review
+----------------------------
+
+This finding came after fsinv_x4 was characterised, when the plan made the placer judge moves by an estimate and route only the finalists. The review does not grade it. It is listed as minor here, because it sets how many moves a build can afford and breaks no limit of the specification or sign-off check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D3
+     - A cheap estimate does not make a cheap move. The estimate still needs the packed placement, whose cost grows with the square of a family's size, because ``split_group`` repacks a growing chunk for every member. A build of a few seconds would then afford few moves, and annealing on estimates would never route an uphill move.
+     - minor
+     - Each group's packing is cached, the estimate is taken from the router's own depth before it fills any column, the hill climb is kept, and the move count is set from the measured cost of a move.
+     - ``tests/test_search.py::test_estimate_never_exceeds_routed_depth`` holds the estimate against the routed depth, and ``tests/test_search.py::test_estimate_keeps_the_search`` compares the searches.
 
 Changes from the plan
 ---------------------
