@@ -96,10 +96,19 @@ def of_primitive(primitive):
 
 
 def of_rects(rects, kind):
-    boxes = {}
+    # Bound each layer first, then give the bound to its classes
+    bounds = {}
     for rect in rects:
-        for name in classes_of(kind, rect.layer):
-            add(boxes, name, Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        bound = bounds.get(rect.layer)
+        if bound is None:
+            bounds[rect.layer] = [rect.x0, rect.y0, rect.x1, rect.y1]
+        else:
+            bound[0], bound[1] = min(bound[0], rect.x0), min(bound[1], rect.y0)
+            bound[2], bound[3] = max(bound[2], rect.x1), max(bound[3], rect.y1)
+    boxes = {}
+    for layer, bound in bounds.items():
+        for name in classes_of(kind, layer):
+            add(boxes, name, Box(*bound))
     return boxes
 
 

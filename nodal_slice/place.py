@@ -602,6 +602,7 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None, est
 
     failures = []
     tally = Tally(moves=moves)
+    routed = {}
 
     def attempt(fingers, order, bound):
         try:
@@ -621,11 +622,19 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None, est
                 return None, None
             if bound is not None and low > bound:
                 return None, None
-        tally.routed += 1
-        depth = evaluate(placement)
+        # Route a placement once; the same order and fingers give the same layout
+        key = (tuple(order), tuple(sorted(fingers.items())))
+        if key in routed:
+            depth, failure = routed[key]
+        else:
+            tally.routed += 1
+            depth = evaluate(placement)
+            failure = placement.failure
+            routed[key] = (depth, failure)
+            if depth is None:
+                tally.route_failures += 1
         if depth is None:
-            failures.append(placement.failure)
-            tally.route_failures += 1
+            failures.append(failure)
             return None, None
         if estimate is not None:
             check_estimate(low, depth, cell.name)
@@ -648,6 +657,10 @@ def search(rules, space, template, cell, evaluate, moves, seed, sizing=None, est
     if best is None:
         reasons = "; ".join(sorted(set(failures))[:5])
         raise PlaceError(f"{cell.name}: no placement could be routed ({reasons})")
+
+    # Route the best again where it was kept on an earlier route of the same layout
+    if best.routing is None and evaluate(best) != best_depth:
+        raise PlaceError(f"{cell.name}: the best placement routed to another depth on a second route")
     return best, best_depth, tally
 
 

@@ -158,6 +158,14 @@ class Columns:
         column, row = math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket)
         return [(cut.layer, column + i, row + j) for i in (-1, 0, 1) for j in (-1, 0, 1)]
 
+    def neighbours(self, cut):
+        """Cuts of the cut's layer in its own and the eight buckets around it."""
+        column, row = math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket)
+        buckets, layer = self.buckets, cut.layer
+        for i in (-1, 0, 1):
+            for j in (-1, 0, 1):
+                yield from buckets.get((layer, column + i, row + j), ())
+
     def add_cuts(self, cuts):
         for cut in cuts:
             self.cuts.append(cut)
@@ -170,15 +178,12 @@ class Columns:
         Metal2 of one net may overlap, so the columns alone would let two of
         its cuts come closer than V1.b in one column.
         """
-        space = self.geometry.cut_space[cut.layer]
-        for key in self.keys(cut):
-            for other in self.buckets.get(key, ()):
-                if other == cut:
-                    continue
-                dx = max(other.x0 - cut.x1, cut.x0 - other.x1, 0.0)
-                dy = max(other.y0 - cut.y1, cut.y0 - other.y1, 0.0)
-                if math.hypot(dx, dy) < space - 1e-9:
-                    return False
+        space = self.geometry.cut_space[cut.layer] - 1e-9
+        for other in self.neighbours(cut):
+            dx = max(other.x0 - cut.x1, cut.x0 - other.x1, 0.0)
+            dy = max(other.y0 - cut.y1, cut.y0 - other.y1, 0.0)
+            if math.hypot(dx, dy) < space and other != cut:
+                return False
         return True
 
     def free(self, index, y0, y1, net, space=None):
@@ -481,7 +486,8 @@ def route(rules, template, placement, ports, space, sizing):
 
     # Refuse a route that draws past the depth the plan fixed
     # A pin's wire runs to the core-side edge by design, so only the others keep back.
-    ends = [shape for shape in shapes if not any(shape.rect == wire for wire in pin_wires)]
+    pin_ids = {id(wire) for wire in pin_wires}
+    ends = [shape for shape in shapes if id(shape.rect) not in pin_ids]
     drawn = depth_for(rules, template, placement, ends, channels, geometry)
     if drawn > depth + 1e-9:
         raise RouteError(f"the routed shapes reach {drawn:g} um, past the planned depth {depth:g} um")
@@ -650,17 +656,20 @@ def pin_request(geometry, columns, trunk, track_y, depth, template, count=1):
     half = snap(geometry.branch_width / 2, geometry.grid)
     span = columns.within(trunk.x0, trunk.x1)
     options = []
+    middle = (trunk.x0 + trunk.x1) / 2
     for start in range(len(span) - count + 1):
         indices = tuple(span[start:start + count])
         if indices[-1] - indices[0] != count - 1:
             continue
         xs = [columns.xs[index] for index in indices]
-        wire = Rect("Metal2", snap(xs[0] - half, geometry.grid), snap(track_y - geometry.end, geometry.grid),
-                    snap(xs[-1] + half, geometry.grid), depth)
-        options.append((indices, wire, [geometry.cut("Via1", x, track_y) for x in xs]))
-    middle = (trunk.x0 + trunk.x1) / 2
-    options.sort(key=lambda option: (abs((option[1].x0 + option[1].x1) / 2 - middle), option[0]))
-    options = [(indices, lambda wire=wire, cuts=cuts: (wire, cuts)) for indices, wire, cuts in options]
+        x0, x1 = snap(xs[0] - half, geometry.grid), snap(xs[-1] + half, geometry.grid)
+
+        def make(x0=x0, x1=x1, xs=xs):
+            wire = Rect("Metal2", x0, snap(track_y - geometry.end, geometry.grid), x1, depth)
+            return wire, [geometry.cut("Via1", x, track_y) for x in xs]
+        options.append(((abs((x0 + x1) / 2 - middle), indices), make))
+    options.sort(key=lambda option: option[0])
+    options = [(key[1], make) for key, make in options]
     return Request(trunk.net, f"port {trunk.net}", options, trunks=[trunk], pin=True)
 
 

@@ -33,20 +33,35 @@ def test_estimate_never_exceeds_routed_depth(name, folder):
     setup = build.set_up(name, ROOT, folder)
     estimate = build.estimate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)
     evaluate = build.evaluate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)
-    pairs = []
+    cache = {}
+    options = {device.name: place.carried_options(setup.rules, device, setup.sizing, setup.template.landing, cache)
+               for device in setup.cell.devices if device.kind != "npn"}
+    generator = random.Random(11)
+    pairs, tries = [], 0
+    order = [device.name for device in setup.cell.devices]
+    fingers = place.initial_fingers(setup.rules, setup.cell, setup.sizing, setup.template.landing)
 
-    # Route every placement after its estimate
-    def both(placement):
-        low = estimate(placement)
-        depth = evaluate(placement)
+    # Walk by single moves, each estimated on one copy and routed from scratch on another
+    while len(pairs) < PLACEMENTS and tries < 3 * PLACEMENTS:
+        tries += 1
+        trial_order, trial_fingers = list(order), dict(fingers)
+        if options and generator.random() < 0.5:
+            device = generator.choice(sorted(options))
+            trial_fingers[device] = generator.choice(options[device])
+        elif len(order) > 1:
+            first, second = generator.sample(range(len(order)), 2)
+            trial_order[first], trial_order[second] = trial_order[second], trial_order[first]
+        try:
+            copies = [place.place(setup.rules, setup.space, setup.template, setup.cell, "synthesised", trial_order,
+                                  trial_fingers, cache, setup.sizing) for _ in range(2)]
+        except place.PlaceError:
+            continue
+        low, depth = estimate(copies[0]), evaluate(copies[1])
         if low is not None and depth is not None:
             pairs.append((low, depth))
-        return depth
-
-    place.search(setup.rules, setup.space, setup.template, setup.cell, both, PLACEMENTS * 3 // 2, build.SEED,
-                 setup.sizing)
+            order, fingers = trial_order, trial_fingers
     worst = max(low - depth for low, depth in pairs)
-    print(f"{name}: {len(pairs)} routed placements, estimate minus routed depth at most {worst:g} um")
+    print(f"{name}: {len(pairs)} routed placements of {tries}, estimate minus routed depth at most {worst:g} um")
     assert len(pairs) >= PLACEMENTS
     assert all(low <= depth + 1e-9 for low, depth in pairs)
 
