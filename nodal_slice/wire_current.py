@@ -232,20 +232,50 @@ def check_ports(cell, info):
         raise CurrentError(f"{cell.name}: pins of cells.toml missing from the netlist: {absent}")
 
 
-def arcs(cell, info):
-    """Input toggles of a cell: each input with every side state that lets an output follow it."""
+def held(cell, info):
+    """Inputs held at one level in every run, {pin: level}: a latch's transparent state, else none.
+
+    A latch runs only while transparent, as its entry's transparent table
+    gives ({"G": true}), and its function is then each output while
+    transparent. A latch with no such table stops the command.
+    """
     kind = info.get("kind", "combinational")
-    if kind != "combinational":
+    if kind == "combinational":
+        return {}
+    if kind != "latch" or "transparent" not in info:
         raise CurrentError(f"{cell}: kind {kind!r} needs a clock and data sequence, "
-                           "which wire_current does not build yet")
+                           "which wire_current does not build yet"
+                           + ("; a latch may give its transparent levels, as transparent = { G = true }, "
+                              "to run only in that state" if kind == "latch" else ""))
+    levels = info["transparent"]
+    if not isinstance(levels, dict) or not levels:
+        raise CurrentError(f"{cell}: transparent must be a table of input levels, as {{ G = true }}")
+    for pin, level in levels.items():
+        if pin not in info["inputs"]:
+            raise CurrentError(f"{cell}: transparent names {pin}, which is not an input")
+        if not isinstance(level, bool):
+            raise CurrentError(f"{cell}: transparent level of {pin} is {level!r}, not true or false")
+    return dict(levels)
+
+
+def arcs(cell, info):
+    """Input toggles of a cell: each input with every side state that lets an output follow it.
+
+    An input whose sense differs between side states, such as a multiplexer's
+    select, toggles in each of them. The held inputs of a latch join every
+    side state at their transparent levels.
+    """
+    levels = held(cell, info)
+    free = {"inputs": [pin for pin in info["inputs"] if pin not in levels], "outputs": info["outputs"],
+            "function": info["function"]}
     try:
-        found = logic.arcs(info, cell)
+        found = logic.arcs(free, cell, binate=True)
     except logic.LogicError as error:
         raise CurrentError(f"{cell}: {error}; wire_current toggles one input at a time over the side states "
                            "that let an output follow it, and cannot serve this cell yet") from error
     if not found:
         raise CurrentError(f"{cell}: no input reaches an output")
-    return found
+    return [logic.Arc(arc.pin, arc.output, arc.sense, arc.side + tuple(levels.items())) for arc in found]
 
 
 def plan(cell, info, available):
@@ -610,8 +640,8 @@ def run_cell(name, info, pool, folder, out):
     return cell, runs, currents, len(settings)
 
 
-def header(cell, runs, arcs_count, references, start, folder="cells"):
-    """Comment lines naming what was run."""
+def header(cell, runs, arcs_count, references, start, folder="cells", levels=None):
+    """Comment lines naming what was run; levels are the inputs held in every run ({pin: level})."""
     supplies = ", ".join(f"{vdd:.1f}" for vdd in SUPPLIES[:-1]) + f" and {SUPPLIES[-1]:.1f}"
     temperatures = ", ".join(f"{temp:g}" for temp in TEMPERATURES[:-1]) + f" and {TEMPERATURES[-1]:g}"
     lines = [f"Terminal currents of {cell.name} from ngspice on the schematic netlist {folder}/{cell.name}.spice,",
@@ -631,6 +661,13 @@ def header(cell, runs, arcs_count, references, start, folder="cells"):
     if arcs_count > 1:
         lines.append("Each input toggles in its own runs, once for every state of the other inputs that lets "
                      "an output follow it.")
+    if levels:
+        pins = " and ".join(levels)
+        lines += [f"Every run holds {' and '.join(f'{pin} at {int(level)}' for pin, level in levels.items())}, "
+                  "where the latch is transparent. The currents cover",
+                  f"the data passing to the output in that state only: not the edges of {pins}, nor the latch "
+                  "holding,",
+                  "nor its capture; terminals that only those would drive show their leakage here."]
     return lines
 
 
@@ -667,7 +704,8 @@ def main(argv=None):
                 mean, peak = worst(currents, keys, with_arc=arcs_count > 1)
                 path = folder / f"{name}.currents.toml"
                 write(path, keys, mean, peak, len(runs),
-                      header(cell, runs, arcs_count, references, origin, arguments.netlists))
+                      header(cell, runs, arcs_count, references, origin, arguments.netlists,
+                             held(name, table[name])))
                 load(path, cell)
                 print(f"{name}: wrote {path}", flush=True)
                 total += len(runs) + references

@@ -314,6 +314,14 @@ def test_nand_arcs_hold_the_other_input_high():
         ("A", "negative_unate", (("B", True),)), ("B", "negative_unate", (("A", True),))]
 
 
+def test_binate_arcs_on_request_keep_each_side_sense():
+    print("arcs of Y = A ^ B for a caller that only toggles the pin")
+    found = logic.arcs({"inputs": ["A", "B"], "outputs": ["Y"], "function": {"Y": "A ^ B"}}, "xor", binate=True)
+    assert [(arc.pin, arc.sense, arc.side) for arc in found] == [
+        ("A", "positive_unate", (("B", False),)), ("A", "negative_unate", (("B", True),)),
+        ("B", "positive_unate", (("A", False),)), ("B", "negative_unate", (("A", True),))]
+
+
 def test_precedence_of_and_over_or():
     print("evaluating !A & B | C")
     tree = logic.parse("!A & B | C")

@@ -339,9 +339,46 @@ def test_nand_toggles_each_input_with_the_other_high():
     assert [(arc.pin, arc.side) for arc in found] == [("A", (("B", True),)), ("B", (("A", True),))]
 
 
+def test_mux_toggles_its_select_in_both_senses():
+    print("planning a 2-to-1 mux, whose select is not unate")
+    info = {"inputs": ["A0", "A1", "S"], "outputs": ["Y"], "function": {"Y": "(A0 & !S) | (A1 & S)"}}
+    found = wc.arcs("mux", info)
+    assert [(arc.pin, arc.sense, arc.side) for arc in found] == [
+        ("A0", "positive_unate", (("A1", False), ("S", False))),
+        ("A0", "positive_unate", (("A1", True), ("S", False))),
+        ("A1", "positive_unate", (("A0", False), ("S", True))),
+        ("A1", "positive_unate", (("A0", True), ("S", True))),
+        ("S", "positive_unate", (("A0", False), ("A1", True))),
+        ("S", "negative_unate", (("A0", True), ("A1", False)))]
+    assert len(wc.plan("mux", info, spice.corners())) == 6 * 108
+
+
+def test_latch_runs_only_while_transparent():
+    print("planning a latch held transparent")
+    info = {"inputs": ["D", "G"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
+            "transparent": {"G": True}}
+    found = wc.arcs("latch", info)
+    assert [(arc.pin, arc.side) for arc in found] == [("D", (("G", True),))]
+    assert wc.held("latch", info) == {"G": True}
+    run = wc.plan("latch", info, spice.corners())[0]
+    assert run.folder_name.startswith("D_Q_G1_")
+    deck = wc.compose(run, netlist.Cell("latch", ["D", "G", "Q", "IOVDD", "IOVSS"], []), info,
+                      wc.Probed("latch", "", []))
+    assert f"v_g g_source 0 dc {run.corner.vdd:g}" in deck
+    lines = wc.header(netlist.Cell("latch", [], []), [run], 1, 0, "abc1234", "tests/cases/router", {"G": True})
+    assert any("holds G at 1, where the latch is transparent" in line for line in lines)
+
+
 @pytest.mark.parametrize("info, message", [
-    ({"inputs": ["A0", "A1", "S"], "outputs": ["Y"], "function": {"Y": "(A0 & !S) | (A1 & S)"}}, "not unate"),
     ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch"}, "clock and data"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "flop",
+      "transparent": {"GATE": True}}, "clock and data"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
+      "transparent": {"EN": True}}, "not an input"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
+      "transparent": {"GATE": 1}}, "not true or false"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D & GATE"}, "kind": "latch",
+      "transparent": {"GATE": True}}, "not inputs"),
 ])
 def test_cells_without_a_plan_fail(info, message):
     print(f"planning a cell that needs side states not handled: {message}")

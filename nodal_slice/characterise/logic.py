@@ -120,8 +120,14 @@ def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((False, True), repeat=len(inputs))]
 
 
-def arcs(info, cell):
-    """Timing arcs of a combinational cell: pin, output, sense and each side state that passes the pin."""
+def arcs(info, cell, binate=False):
+    """Timing arcs of a combinational cell: pin, output, sense and each side state that passes the pin.
+
+    A pin whose sense differs between side states, such as the select of a
+    multiplexer, stops the characteriser. With binate set it gets one arc for
+    each side state with that state's own sense, for callers that only toggle
+    the pin (wire_current).
+    """
     if info.get("kind", "combinational") != "combinational":
         raise LogicError(f"{cell}: kind {info['kind']!r} is not characterised, only combinational cells are")
     inputs, outputs, functions = info["inputs"], info["outputs"], info["function"]
@@ -135,17 +141,16 @@ def arcs(info, cell):
             raise LogicError(f"{cell}: function of {output} names {sorted(unknown)}, which are not inputs")
         for pin in inputs:
             others = [name for name in inputs if name != pin]
-            senses = set()
-            sides = []
+            passed = []
             for side in vectors(others):
                 low = evaluate(tree, {**side, pin: False})
                 high = evaluate(tree, {**side, pin: True})
                 if low != high:
-                    senses.add("positive_unate" if high else "negative_unate")
-                    sides.append(tuple((name, side[name]) for name in others))
-            if len(senses) > 1:
+                    passed.append(("positive_unate" if high else "negative_unate",
+                                   tuple((name, side[name]) for name in others)))
+            if len({sense for sense, _ in passed}) > 1 and not binate:
                 raise LogicError(f"{cell}: {pin} to {output} is not unate, which the characteriser does not handle")
-            found += [Arc(pin, output, next(iter(senses)), side) for side in sides]
+            found += [Arc(pin, output, sense, side) for sense, side in passed]
     return found
 
 

@@ -39,3 +39,16 @@ function = { Y = "!A" }
 inputs = ["A"]
 outputs = ["Y"]
 function = { Y = "!A" }
+
+# Sequential: wire_current runs it only while transparent (G held high), where Q follows D
+[latch_core]
+inputs = ["D", "G"]
+outputs = ["Q"]
+kind = "latch"
+transparent = { G = true }
+function = { Q = "D" }
+
+[mux_core]
+inputs = ["A", "B", "S"]
+outputs = ["Y"]
+function = { Y = "(A & !S) | (B & S)" }
