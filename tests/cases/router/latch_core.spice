@@ -20,6 +20,6 @@ XMPB1 PB MB IOVDD IOVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XMPB2 M GI PB IOVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XMNB2 M GN NB IOVSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMNB1 NB MB IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMPO Q M IOVDD IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
-XMNO Q M IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMPO Q M IOVDD IOVDD sg13_hv_pmos w=6u l=0.45u ng=2 m=1
+XMNO Q M IOVSS IOVSS sg13_hv_nmos w=4u l=0.45u ng=2 m=1
 .ends latch_core

@@ -13,6 +13,6 @@ XMPA PM A IOVDD IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
 XMPAS PM SN IOVDD IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
 XMPB YN B PM IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
 XMPBS YN S PM IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
-XMPO Y YN IOVDD IOVDD sg13_hv_pmos w=4u l=0.45u ng=2 m=1
-XMNO Y YN IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMPO Y YN IOVDD IOVDD sg13_hv_pmos w=6u l=0.45u ng=2 m=1
+XMNO Y YN IOVSS IOVSS sg13_hv_nmos w=4u l=0.45u ng=2 m=1
 .ends mux_core
