@@ -1,14 +1,19 @@
 * cases_dc: static levels of the router's case cells
-* Every case cell is an inverter from A to Y. Each is placed twice, with A
-* at IOVSS and at IOVDD, so that a device that the router swapped or joined
-* wrongly shows as an output short of its rail. Figures in mV, the worst
-* over the cells: voh_short (VDD - VOH with A low) and vol (VOL with A high).
+* The inverter cases (A to Y) are placed twice, with A at IOVSS and at IOVDD.
+* mux_core is placed in each select state with the chosen input low and high
+* and the other input at the opposite level, so that a swapped input or select
+* shows too. latch_core is placed transparent (G at IOVDD) with D low and
+* high; its held state is not checked here, because an operating point of a
+* latch held opaque has two solutions and needs a transient to set it.
+* A device that the router swapped or joined wrongly shows as an output short
+* of its rail. Figures in mV, the worst over the cells: voh_short (VDD - VOH in
+* the states whose output is high) and vol (VOL in those whose output is low).
 
 * Supply
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 
-* Case cells, input low then high
+* Inverter cases, input low then high
 xnd0 0 ynd0 vdd 0 n_drain_rail
 xnd1 high ynd1 vdd 0 n_drain_rail
 xpd0 0 ypd0 vdd 0 p_drain_rail
@@ -26,12 +31,22 @@ xsb1 high ysb1 vdd 0 source_rail_band2
 xtb0 0 ytb0 vdd 0 two_band
 xtb1 high ytb1 vdd 0 two_band
 
+* mux_core (A B S Y): S low passes A, S high passes B
+xmx0 0 high 0 ymx0 vdd 0 mux_core
+xmx1 high 0 0 ymx1 vdd 0 mux_core
+xmx2 high 0 high ymx2 vdd 0 mux_core
+xmx3 0 high high ymx3 vdd 0 mux_core
+
+* latch_core (D G Q), transparent: Q = D
+xlc0 0 high ylc0 vdd 0 latch_core
+xlc1 high high ylc1 vdd 0 latch_core
+
 .control
 op
 
 * Worst shortfall of each level over the cells
-let highs = vector(8)
-let lows = vector(8)
+let highs = vector(11)
+let lows = vector(11)
 let highs[0] = v(vdd) - v(ynd0)
 let highs[1] = v(vdd) - v(ypd0)
 let highs[2] = v(vdd) - v(ysr0)
@@ -40,6 +55,9 @@ let highs[4] = v(vdd) - v(ynb0)
 let highs[5] = v(vdd) - v(ypb0)
 let highs[6] = v(vdd) - v(ysb0)
 let highs[7] = v(vdd) - v(ytb0)
+let highs[8] = v(vdd) - v(ymx1)
+let highs[9] = v(vdd) - v(ymx3)
+let highs[10] = v(vdd) - v(ylc1)
 let lows[0] = v(ynd1)
 let lows[1] = v(ypd1)
 let lows[2] = v(ysr1)
@@ -48,6 +66,9 @@ let lows[4] = v(ynb1)
 let lows[5] = v(ypb1)
 let lows[6] = v(ysb1)
 let lows[7] = v(ytb1)
+let lows[8] = v(ymx0)
+let lows[9] = v(ymx2)
+let lows[10] = v(ylc0)
 let voh_short = 1000 * vecmax(abs(highs))
 let vol = 1000 * vecmax(abs(lows))
 print voh_short vol

@@ -667,7 +667,8 @@ def header(cell, runs, arcs_count, references, start, folder="cells", levels=Non
                   "where the latch is transparent. The currents cover",
                   f"the data passing to the output in that state only: not the edges of {pins}, nor the latch "
                   "holding,",
-                  "nor its capture; terminals that only those would drive show their leakage here."]
+                  "nor its capture. Terminals that only those would switch carry here no more than leakage and",
+                  "the charge coupled to them from the data edges."]
     return lines
 
 

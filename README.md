@@ -114,7 +114,7 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 
 The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
 
-The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it. A sequential cell or an input that is not unate stops the command with an error, because no sequence for it is written yet.
+The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it; an input that is not unate, such as a mux select, toggles in each such state, whatever its sense there. A latch whose entry gives `kind = "latch"` and its transparent levels (`transparent = { G = true }`, with `function` the output while transparent) runs only in that state, with those inputs held: its currents cover the data passing through, not the enable's edges, the hold or the capture, and its currents file says so. Any other sequential cell stops the command with an error, because no sequence for it is written yet.
 
     build/venv/bin/python -m nodal_slice.wire_current --jobs 3
 
@@ -155,7 +155,7 @@ Half the sum bounds the current in any wire of a net: whatever splits the net's 
 
 ## Router cases
 
-`tests/cases/router/` holds small inverters that test the router where the library's cells do not reach: a MOS with its drain on a rail and a signal on its source, in the first band and in the bands above it, both kinds with their sources on the rails, a pmos beside the ntap strip, and the npn13G2 row of `two_band`. Each has its netlist, its entry in `cells.toml` and its generated currents file. `make check` builds them into `build/cases/` (GDS and LEF only) and runs `signoff run signoff/cases.toml` after the library's own run. That configuration signs them off as drawn blocks: DRC, LVS, extraction, LEF, and their static output levels after extraction at tt, ss and ff (`benches/cases_dc.sp`).
+`tests/cases/router/` holds small cells that test the router where the library's cells do not reach: inverters with a MOS with its drain on a rail and a signal on its source, in the first band and in the bands above it, both kinds with their sources on the rails, a pmos beside the ntap strip, and the npn13G2 row of `two_band`; `latch_core`, an 18-device hv latch core (clocked inverters, a transmission gate, a feedback loop and local clock inverters, transparent while G is high), and `mux_core`, a 12-device hv 2-to-1 mux core (a select inverter, an AOI22 of series stacks and an output inverter), for nets with many terminals and series stacks with inner nets. Each has its netlist, its entry in `cells.toml` and its generated currents file; those of `latch_core` cover only its transparent state. `make check` builds them into `build/cases/` (GDS and LEF only) and runs `signoff run signoff/cases.toml` after the library's own run. That configuration signs them off as drawn blocks: DRC, LVS, extraction, LEF, and their static output levels after extraction at tt, ss and ff (`benches/cases_dc.sp`: each inverter with A low and high, the mux in each select state with the chosen input low and high, the latch core transparent with D low and high).
 
     make cases
     signoff run signoff/cases.toml
