@@ -131,7 +131,7 @@ The runs integrate with Gear's method at steps of at most 1.9 ps and solve with 
 
 The unit tests run that corner once. The mean current of Y is 0.7423 mA with the clamps (0.7422 mA before them), 2.3 % above 2 C VDD f (0.7258 mA), because Y overshoots both rails a little, and within 0.03 % of the load capacitance times the distance that Y travels in the period times the rate.
 
-The run of fsinv_x4 at commit 6f1e53b (`--jobs 4`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 1186 s of ngspice CPU time (883 s in a run at commit 7e613d6 with fewer other jobs). In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA. The router cases, which hold no npn13G2, run with no stress record; the run of four of them at commit a070f8d (the three band cases and two_band, 459 runs) took 1883 s of ngspice CPU time, and each case file names the commit it ran on.
+The run of fsinv_x4 at commit 6f1e53b (`--jobs 4`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 1186 s of ngspice CPU time (883 s in a run at commit 7e613d6 with fewer other jobs). In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA. The router cases, which hold no npn13G2, run with no stress record; the run of four of them at commit a070f8d (the three band cases and two_band, 459 runs) took 1883 s of ngspice CPU time, and the run of `latch_core` and `mux_core` at commit 54a1071 (`--jobs 3`, 108 and 648 runs) took 2755 s (`latch_core` ran again at commit dd93a9e for the wording of its header, 108 runs in 519 s, with the same figures); each case file names the commit it ran on.
 
 ## Wire sizing
 
