@@ -46,8 +46,8 @@ library (nodal_slice_ff_3p6V_m40C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1406.4;
-    cell_leakage_power : 71.7187;
+    area : 1383.6;
+    cell_leakage_power : 71.6883;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ff_3p6V_m40C) {
     }
     leakage_power () {
       when : "!A";
-      value : 2.36771;
+      value : 2.32294;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 141.07;
+      value : 141.054;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0902961;
-      rise_capacitance : 0.0902121;
-      fall_capacitance : 0.0903801;
+      capacitance : 0.0924079;
+      rise_capacitance : 0.0924103;
+      fall_capacitance : 0.0924055;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.136632, 0.137016, 0.137267, 0.13696, 0.13778", \
-            "0.143896, 0.144361, 0.144484, 0.144351, 0.145349", \
-            "0.160876, 0.160996, 0.162093, 0.162133, 0.162933", \
-            "0.204489, 0.20513, 0.206372, 0.207596, 0.208477", \
-            "0.281923, 0.282491, 0.284109, 0.286786, 0.288022" \
+            "0.139662, 0.139915, 0.140285, 0.13963, 0.141279", \
+            "0.14751, 0.14714, 0.14743, 0.14755, 0.148357", \
+            "0.16436, 0.164407, 0.165008, 0.165189, 0.165401", \
+            "0.207557, 0.207851, 0.209466, 0.210717, 0.211333", \
+            "0.286751, 0.287346, 0.289354, 0.291916, 0.293057" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.220731, 0.231341, 0.272902, 0.419767, 0.619854", \
-            "0.223503, 0.231525, 0.272304, 0.420717, 0.620301", \
-            "0.223955, 0.232399, 0.272991, 0.420813, 0.620353", \
-            "0.233172, 0.243937, 0.284845, 0.432103, 0.633071", \
-            "0.286465, 0.299248, 0.343353, 0.501143, 0.71546" \
+            "0.236668, 0.247014, 0.286453, 0.430915, 0.625326", \
+            "0.241289, 0.247466, 0.286327, 0.42988, 0.625349", \
+            "0.242164, 0.248393, 0.286123, 0.429857, 0.624906", \
+            "0.248068, 0.258454, 0.296997, 0.441691, 0.636833", \
+            "0.299375, 0.311405, 0.353588, 0.506721, 0.713828" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.0918641, 0.0955964, 0.113604, 0.217097, 0.350818", \
-            "0.094441, 0.0984411, 0.117245, 0.220801, 0.354369", \
-            "0.101158, 0.105895, 0.127319, 0.230416, 0.363916", \
-            "0.117669, 0.125652, 0.157429, 0.259571, 0.391179", \
-            "0.140127, 0.153235, 0.197164, 0.327858, 0.469438" \
+            "0.0926513, 0.0963802, 0.114777, 0.219042, 0.354034", \
+            "0.0952615, 0.0993058, 0.118399, 0.222795, 0.357718", \
+            "0.10206, 0.106782, 0.128719, 0.232473, 0.367209", \
+            "0.120748, 0.128456, 0.159152, 0.261995, 0.394723", \
+            "0.144775, 0.155394, 0.199321, 0.331144, 0.47338" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.264497, 0.265837, 0.286573, 0.432226, 0.664538", \
-            "0.262699, 0.266732, 0.284819, 0.431077, 0.664363", \
-            "0.273896, 0.275017, 0.292807, 0.430997, 0.663549", \
-            "0.325889, 0.325379, 0.335515, 0.461114, 0.677086", \
-            "0.515273, 0.512885, 0.51149, 0.591196, 0.780972" \
+            "0.26532, 0.26858, 0.29007, 0.438381, 0.67418", \
+            "0.263998, 0.267928, 0.287499, 0.43775, 0.673874", \
+            "0.27412, 0.277732, 0.296265, 0.438296, 0.673181", \
+            "0.327651, 0.326563, 0.342955, 0.46756, 0.686148", \
+            "0.516811, 0.514402, 0.512367, 0.598081, 0.78936" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.43529, 4.44503, 4.46994, 4.49856, 4.50968", \
-            "4.39759, 4.40639, 4.4318, 4.47382, 4.49394", \
-            "4.4055, 4.40676, 4.41392, 4.44635, 4.47067", \
-            "4.56579, 4.55687, 4.53346, 4.49898, 4.49401", \
-            "5.22355, 5.20982, 5.16093, 5.03161, 4.9364" \
+            "4.6094, 4.61962, 4.64237, 4.66779, 4.67762", \
+            "4.57193, 4.58098, 4.60602, 4.6457, 4.66314", \
+            "4.57782, 4.57957, 4.58702, 4.61819, 4.64165", \
+            "4.73048, 4.7214, 4.69834, 4.66531, 4.65959", \
+            "5.36343, 5.34843, 5.29785, 5.16756, 5.07132" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.34861, 3.13761, 2.48569, 1.71005, 1.7283", \
-            "3.30624, 3.10901, 2.46282, 1.69507, 1.71285", \
-            "3.22989, 3.043, 2.44276, 1.68614, 1.70321", \
-            "3.32816, 3.12664, 2.51702, 1.7724, 1.75474", \
-            "4.66989, 4.4332, 3.65241, 2.29544, 2.14861" \
+            "3.32024, 3.11664, 2.4731, 1.73049, 1.74611", \
+            "3.28159, 3.08013, 2.45292, 1.71478, 1.7286", \
+            "3.2012, 3.0176, 2.42641, 1.7063, 1.71692", \
+            "3.30163, 3.10859, 2.50942, 1.78692, 1.76664", \
+            "4.59115, 4.36498, 3.59165, 2.30049, 2.15225" \
           );
         }
       }

@@ -46,8 +46,8 @@ library (nodal_slice_ss_3p0V_125C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1406.4;
-    cell_leakage_power : 3873.79;
+    area : 1383.6;
+    cell_leakage_power : 3865.98;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_ss_3p0V_125C) {
     }
     leakage_power () {
       when : "!A";
-      value : 3407.31;
+      value : 3417.84;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 4340.26;
+      value : 4314.12;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0828172;
-      rise_capacitance : 0.0828035;
-      fall_capacitance : 0.0828308;
+      capacitance : 0.0849245;
+      rise_capacitance : 0.0849021;
+      fall_capacitance : 0.0849469;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.279238, 0.280773, 0.284063, 0.287963, 0.291202", \
-            "0.287413, 0.288219, 0.291986, 0.295499, 0.298136", \
-            "0.305426, 0.306603, 0.309577, 0.311581, 0.314815", \
-            "0.348561, 0.35041, 0.354062, 0.356902, 0.360156", \
-            "0.453744, 0.456055, 0.4608, 0.465851, 0.467885" \
+            "0.28443, 0.285379, 0.289347, 0.293496, 0.296984", \
+            "0.291731, 0.293845, 0.295861, 0.300817, 0.302637", \
+            "0.309985, 0.311725, 0.314589, 0.316977, 0.320659", \
+            "0.352314, 0.355041, 0.358636, 0.361984, 0.365261", \
+            "0.459061, 0.461337, 0.466052, 0.47166, 0.473747" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.489282, 0.513781, 0.601871, 0.932385, 1.38544", \
-            "0.491884, 0.513555, 0.602241, 0.932406, 1.38546", \
-            "0.501722, 0.518097, 0.60242, 0.932391, 1.38554", \
-            "0.510096, 0.521825, 0.602507, 0.932705, 1.38601", \
-            "0.547392, 0.562491, 0.645798, 0.973873, 1.42838" \
+            "0.520395, 0.543703, 0.630496, 0.950951, 1.39307", \
+            "0.52771, 0.544493, 0.630534, 0.951019, 1.39273", \
+            "0.536157, 0.548872, 0.630904, 0.950568, 1.39322", \
+            "0.54687, 0.554838, 0.6306, 0.951341, 1.39366", \
+            "0.58229, 0.594264, 0.671973, 0.990118, 1.43313" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.195833, 0.201389, 0.223631, 0.372524, 0.611717", \
-            "0.2, 0.205988, 0.228718, 0.378502, 0.617729", \
-            "0.208675, 0.215307, 0.240408, 0.392817, 0.63202", \
-            "0.22961, 0.238384, 0.269828, 0.431922, 0.670701", \
-            "0.283181, 0.298561, 0.354896, 0.538086, 0.773205" \
+            "0.197987, 0.204189, 0.227135, 0.381813, 0.626812", \
+            "0.202749, 0.208501, 0.232222, 0.387914, 0.632826", \
+            "0.211416, 0.218526, 0.243821, 0.402316, 0.647234", \
+            "0.232819, 0.241585, 0.273793, 0.441399, 0.685769", \
+            "0.287047, 0.30291, 0.361161, 0.547412, 0.78804" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.622925, 0.628596, 0.65823, 0.84186, 1.25414", \
-            "0.620564, 0.626004, 0.656253, 0.840883, 1.25346", \
-            "0.619451, 0.624656, 0.651009, 0.83868, 1.25291", \
-            "0.63651, 0.643863, 0.668128, 0.842563, 1.25031", \
-            "0.749407, 0.748948, 0.763262, 0.916286, 1.29486" \
+            "0.626966, 0.633318, 0.665311, 0.860287, 1.28851", \
+            "0.623695, 0.629979, 0.661356, 0.85955, 1.28793", \
+            "0.622613, 0.628912, 0.659013, 0.857849, 1.2869", \
+            "0.642421, 0.649196, 0.676424, 0.860856, 1.28504", \
+            "0.752989, 0.752013, 0.769411, 0.933952, 1.32735" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "2.86859, 2.87232, 2.88077, 2.88757, 2.89125", \
-            "2.84921, 2.85504, 2.86712, 2.88133, 2.88676", \
-            "2.82732, 2.83245, 2.84745, 2.8698, 2.87959", \
-            "2.82436, 2.82587, 2.83261, 2.85216, 2.86578", \
-            "2.90188, 2.89632, 2.88392, 2.87008, 2.87005" \
+            "2.98982, 2.9938, 3.00189, 3.00768, 3.00967", \
+            "2.97118, 2.97744, 2.98839, 3.0017, 3.00631", \
+            "2.95035, 2.95531, 2.96976, 2.99088, 2.99977", \
+            "2.94641, 2.94753, 2.95416, 2.97315, 2.98566", \
+            "3.01976, 3.01356, 3.00164, 2.98811, 2.98784" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.4102, 3.25862, 2.73686, 1.45783, 1.20036", \
-            "3.38462, 3.23703, 2.72149, 1.44795, 1.19206", \
-            "3.31936, 3.17954, 2.68574, 1.43482, 1.18143", \
-            "3.13573, 3.01844, 2.58975, 1.41982, 1.17288", \
-            "3.0177, 2.89344, 2.467, 1.42477, 1.19999" \
+            "3.32573, 3.17338, 2.65885, 1.43099, 1.21479", \
+            "3.29926, 3.15238, 2.64542, 1.42183, 1.20656", \
+            "3.23841, 3.09908, 2.61055, 1.40996, 1.19708", \
+            "3.06628, 2.9453, 2.52161, 1.39632, 1.18764", \
+            "2.94854, 2.8255, 2.40598, 1.40569, 1.21365" \
           );
         }
       }

@@ -46,8 +46,8 @@ library (nodal_slice_tt_3p3V_25C) {
     index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
   }
   cell (fsinv_x4) {
-    area : 1406.4;
-    cell_leakage_power : 11.458;
+    area : 1383.6;
+    cell_leakage_power : 11.3246;
     pg_pin (IOVDD) {
       voltage_name : IOVDD;
       pg_type : primary_power;
@@ -58,21 +58,21 @@ library (nodal_slice_tt_3p3V_25C) {
     }
     leakage_power () {
       when : "!A";
-      value : 4.56208;
+      value : 4.40674;
       related_pg_pin : IOVDD;
     }
     leakage_power () {
       when : "A";
-      value : 18.3538;
+      value : 18.2425;
       related_pg_pin : IOVDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0862069;
-      rise_capacitance : 0.0861436;
-      fall_capacitance : 0.0862703;
+      capacitance : 0.0884004;
+      rise_capacitance : 0.0883744;
+      fall_capacitance : 0.0884263;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -89,44 +89,44 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.191217, 0.191737, 0.193033, 0.19409, 0.19619", \
-            "0.1996, 0.199575, 0.200234, 0.201243, 0.202828", \
-            "0.216296, 0.216899, 0.217885, 0.21892, 0.220292", \
-            "0.26007, 0.261209, 0.263004, 0.265038, 0.266221", \
-            "0.356045, 0.357129, 0.360093, 0.364189, 0.365989" \
+            "0.195624, 0.195874, 0.196571, 0.197839, 0.199734", \
+            "0.20328, 0.203561, 0.204863, 0.206011, 0.207921", \
+            "0.220546, 0.221908, 0.22294, 0.223674, 0.224917", \
+            "0.26438, 0.265853, 0.267299, 0.268853, 0.270219", \
+            "0.361153, 0.362348, 0.365563, 0.369992, 0.371478" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.317028, 0.332764, 0.391163, 0.609566, 0.905178", \
-            "0.320161, 0.333003, 0.392118, 0.609178, 0.905182", \
-            "0.327402, 0.334153, 0.392704, 0.609609, 0.904549", \
-            "0.332415, 0.340724, 0.397053, 0.614317, 0.909718", \
-            "0.374472, 0.389663, 0.451059, 0.674532, 0.979844" \
+            "0.338331, 0.353404, 0.411415, 0.622718, 0.910954", \
+            "0.34488, 0.354418, 0.411617, 0.622379, 0.910599", \
+            "0.352566, 0.358539, 0.411558, 0.62239, 0.911114", \
+            "0.357805, 0.36556, 0.415836, 0.626621, 0.915728", \
+            "0.394446, 0.410002, 0.467698, 0.685102, 0.981715" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.122955, 0.127141, 0.145246, 0.268068, 0.438131", \
-            "0.126178, 0.130797, 0.14944, 0.273037, 0.442987", \
-            "0.133456, 0.1388, 0.159848, 0.284935, 0.45476", \
-            "0.153824, 0.161254, 0.191972, 0.318629, 0.487422", \
-            "0.188067, 0.202807, 0.254518, 0.408796, 0.576731" \
+            "0.124531, 0.128602, 0.147241, 0.273107, 0.446124", \
+            "0.12769, 0.132252, 0.151861, 0.278072, 0.451028", \
+            "0.135189, 0.140527, 0.162124, 0.290126, 0.462872", \
+            "0.1554, 0.162944, 0.194562, 0.324042, 0.495668", \
+            "0.194456, 0.208952, 0.259881, 0.414887, 0.585025" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.371796, 0.374506, 0.397208, 0.558228, 0.860099", \
-            "0.368577, 0.374191, 0.397781, 0.55713, 0.859739", \
-            "0.37354, 0.377022, 0.398757, 0.555456, 0.859042", \
-            "0.411935, 0.413423, 0.4313, 0.573507, 0.86333", \
-            "0.571521, 0.570904, 0.572657, 0.681531, 0.94135" \
+            "0.376124, 0.380214, 0.402183, 0.57047, 0.879369", \
+            "0.371123, 0.377125, 0.403787, 0.570378, 0.879141", \
+            "0.376954, 0.38094, 0.404361, 0.56866, 0.878329", \
+            "0.411625, 0.414499, 0.433101, 0.586032, 0.882075", \
+            "0.573883, 0.572411, 0.575241, 0.692644, 0.958715" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.58239, 3.58969, 3.60473, 3.61971, 3.62568", \
-            "3.55227, 3.5606, 3.57988, 3.6077, 3.61854", \
-            "3.53259, 3.53728, 3.55332, 3.58535, 3.60369", \
-            "3.57486, 3.57298, 3.5675, 3.57372, 3.58843", \
-            "3.82047, 3.81036, 3.77975, 3.71738, 3.68489" \
+            "3.72941, 3.73591, 3.75046, 3.76447, 3.7692", \
+            "3.70039, 3.70764, 3.72738, 3.7516, 3.76226", \
+            "3.68, 3.6843, 3.69977, 3.73091, 3.7475", \
+            "3.71788, 3.71554, 3.7119, 3.71852, 3.73217", \
+            "3.95397, 3.94354, 3.91219, 3.85025, 3.81843" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.3025, 3.11861, 2.52456, 1.44412, 1.43618", \
-            "3.26468, 3.09119, 2.50603, 1.43316, 1.42591", \
-            "3.16928, 3.01215, 2.46257, 1.4215, 1.41167", \
-            "3.02878, 2.87942, 2.3844, 1.43211, 1.41577", \
-            "3.50376, 3.32867, 2.73336, 1.60831, 1.54269" \
+            "3.24755, 3.06611, 2.47703, 1.46058, 1.45153", \
+            "3.20729, 3.03425, 2.45713, 1.45021, 1.44122", \
+            "3.11824, 2.95999, 2.41814, 1.43734, 1.42889", \
+            "2.97684, 2.82984, 2.33878, 1.44897, 1.43123", \
+            "3.43317, 3.25923, 2.67233, 1.61886, 1.55378" \
           );
         }
       }

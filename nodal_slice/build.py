@@ -22,7 +22,7 @@ GENERATOR = "nodal_slice.build"
 
 # Placer search
 SEED = 1
-MOVES = 200
+MOVES = 1000
 
 # GDS timestamp, fixed so that two builds of the same sources are equal byte for byte
 GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)

@@ -49,6 +49,18 @@ class Routing:
     rail_vias: dict = field(default_factory=dict)
 
 
+# Shapes a router geometry keeps for later routes, cleared when this many pile up
+KEPT_SHAPES = 200000
+
+
+def geometry_for(rules, template):
+    """The router geometry of a rule table and template, made once and kept on the template."""
+    store = template.__dict__.setdefault("geometries", {})
+    if id(rules) not in store:
+        store[id(rules)] = (rules, Geometry(rules, template))
+    return store[id(rules)][1]
+
+
 class Geometry:
     """Via and wire sizes of the router, all from the rule table."""
 
@@ -74,8 +86,21 @@ class Geometry:
         self.m1_area = rules["M1.d"]
         self.end = snap(self.half + self.m2_end, self.grid)
         self.cut_space = {"Via1": rules["V1.b"], "Via2": rules["Vn.b"]}
+        self.drawn = {}
+
+    def kept(self, key, make):
+        """A shape drawn once for every route of the search, cleared when many pile up."""
+        shape = self.drawn.get(key)
+        if shape is None:
+            if len(self.drawn) >= KEPT_SHAPES:
+                self.drawn.clear()
+            shape = self.drawn[key] = make()
+        return shape
 
     def cut(self, layer, x, y):
+        return self.kept((layer, x, y), lambda: self.draw_cut(layer, x, y))
+
+    def draw_cut(self, layer, x, y):
         size = self.via if layer == "Via1" else self.via2
         half = size / 2
         grid = self.grid
@@ -92,6 +117,9 @@ class Geometry:
         return low, high, snap((rect.y0 + rect.y1) / 2, self.grid)
 
     def pad(self, x, y):
+        return self.kept(("pad", x, y), lambda: self.draw_pad(x, y))
+
+    def draw_pad(self, x, y):
         """Metal2 of a stacked Via1 and Via2, laid along x to leave the column above free."""
         length = self.rules.snap_up(max(self.m2_area / self.branch_width, self.via + 2 * self.m2_end))
         grid = self.grid
@@ -101,6 +129,9 @@ class Geometry:
                     snap(y + half, grid))
 
     def branch(self, x, y0, y1):
+        return self.kept(("branch", x, y0, y1), lambda: self.draw_branch(x, y0, y1))
+
+    def draw_branch(self, x, y0, y1):
         """Metal2 from one via centre to another, with its endcaps and least area."""
         low, high = min(y0, y1), max(y0, y1)
         bottom, top = snap(low - self.end, self.grid), snap(high + self.end, self.grid)
@@ -114,9 +145,10 @@ class Geometry:
 class Columns:
     """Metal2 use of each router column, as y intervals with their nets, and the cuts placed.
 
-    Columns lie left to right. Cuts are kept in square buckets as wide as
-    the largest reach of a spacing check, so that a new cut is compared only
-    with the cuts of its own and the eight neighbouring buckets.
+    Columns lie left to right. Cuts are kept in square buckets as wide as a
+    cut and its spacing, the farthest one cut's corner may lie from another
+    it must keep clear of, so that a new cut is compared only with the cuts
+    of its own and the eight neighbouring buckets.
     """
 
     def __init__(self, xs, geometry):
@@ -126,7 +158,7 @@ class Columns:
         self.geometry = geometry
         self.used = {index: [] for index in range(len(xs))}
         self.cuts = []
-        self.bucket = 2 * (max(geometry.cut_space.values()) + max(geometry.via, geometry.via2))
+        self.bucket = max(geometry.cut_space.values()) + max(geometry.via, geometry.via2)
         self.buckets = {}
 
     def span(self, low, high):
@@ -158,19 +190,12 @@ class Columns:
         column, row = math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket)
         return [(cut.layer, column + i, row + j) for i in (-1, 0, 1) for j in (-1, 0, 1)]
 
-    def neighbours(self, cut):
-        """Cuts of the cut's layer in its own and the eight buckets around it."""
-        column, row = math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket)
-        buckets, layer = self.buckets, cut.layer
-        for i in (-1, 0, 1):
-            for j in (-1, 0, 1):
-                yield from buckets.get((layer, column + i, row + j), ())
 
     def add_cuts(self, cuts):
         for cut in cuts:
             self.cuts.append(cut)
             key = (cut.layer, math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket))
-            self.buckets.setdefault(key, []).append(cut)
+            self.buckets.setdefault(key, []).append((cut.x0, cut.y0, cut.x1, cut.y1))
 
     def cut_clear(self, cut):
         """True where a cut keeps the via spacing to every cut placed, of any net, or lands on one.
@@ -179,11 +204,16 @@ class Columns:
         its cuts come closer than V1.b in one column.
         """
         space = self.geometry.cut_space[cut.layer] - 1e-9
-        for other in self.neighbours(cut):
-            dx = max(other.x0 - cut.x1, cut.x0 - other.x1, 0.0)
-            dy = max(other.y0 - cut.y1, cut.y0 - other.y1, 0.0)
-            if math.hypot(dx, dy) < space and other != cut:
-                return False
+        x0, y0, x1, y1, layer = cut.x0, cut.y0, cut.x1, cut.y1, cut.layer
+        column, row = math.floor(x0 / self.bucket), math.floor(y0 / self.bucket)
+        buckets = self.buckets
+        for i in (column - 1, column, column + 1):
+            for j in (row - 1, row, row + 1):
+                for ox0, oy0, ox1, oy1 in buckets.get((layer, i, j), ()):
+                    dx = max(ox0 - x1, x0 - ox1, 0.0)
+                    dy = max(oy0 - y1, y0 - oy1, 0.0)
+                    if math.hypot(dx, dy) < space and (ox0, oy0, ox1, oy1) != (x0, y0, x1, y1):
+                        return False
         return True
 
     def free(self, index, y0, y1, net, space=None):
@@ -329,7 +359,7 @@ def prepare(rules, template, placement, ports, space, sizing):
     The bands move in place, so a placement is prepared once; route() reuses
     the plan kept on it.
     """
-    geometry = Geometry(rules, template)
+    geometry = geometry_for(rules, template)
     limits = sizing.limits
     supplies = {rail.net for rail in template.rails}
     signal, _ = terminals_of(placement, supplies)

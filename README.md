@@ -37,6 +37,20 @@ Write the netlist as the kit writes its own: `sg13_hv_nmos` and `sg13_hv_pmos` w
 
 Before it writes anything, the build checks that every netlist in `cells/` has an entry and the reverse, that each entry's pins are exactly its subcircuit's ports other than the rails, that every cell has the ports IOVDD and IOVSS, and that the cells of `signoff/nodal-slice.toml` (or the file given with `--config`) are those of `cells.toml`. It stops on the first disagreement and names the file, the cell and the port. Each cell's GDS, LEF, Verilog and report are written under a `.part` name and moved into place only when all of them are written, so a cell that fails leaves none of its files in `build/`. The GDS carries a fixed timestamp, so two builds of the same sources are equal byte for byte.
 
+## Placement
+
+The placer groups the devices into an NMOS and npn13G2 family and a PMOS family, packs each family left to right above its tie strip, and breaks a family into groups wherever the next device would cross the slice's side keep-backs. It then improves the finger counts and the order by a hill climb: each move changes one device's finger count or swaps two devices, and a move is kept when the slice gets no deeper. The seed (1) and the count of moves (`MOVES` in `nodal_slice/build.py`) are fixed, so two builds of the same sources give the same slice.
+
+A move is judged first by an estimate, the depth that the router fixes once it has stacked the bands and their channels and before it fills any column. The router never draws past that depth, so a move whose estimate is deeper than the best slice so far cannot be kept and is never routed. Only the others are routed in full, and the router runs once for each order and set of finger counts. Packed groups are kept for the whole search, so a move repacks only the groups it changed. Each report in `build/reports/CELL.place.txt` gives the count of moves, of routed candidates and of routing failures, and the depth against the netlist-order baseline.
+
+To time the layout of every cell and router case on one core, with the cost of one move:
+
+    build/venv/bin/python -m nodal_slice.layout_speed
+
+To see the depth that a longer search buys, run the search study (`doc/studies/search.rst`):
+
+    build/venv/bin/python -m nodal_slice.search_study --jobs 4
+
 ## Characterisation
 
 The characteriser writes the Liberty of every cell at the three sign-off corners, from ngspice runs on `build/extracted/CELL.spice`. That is the netlist that `signoff extract` writes and that `signoff` simulates again in its arcs check. `make check` runs it after the extraction. To run it alone, build and extract first:
