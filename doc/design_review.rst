@@ -29,7 +29,7 @@ Serious findings
      - Collector current two to four times ICMAX, and not recorded.
      - serious
      - k = 5 npn13G2 at Nx = 2 (4 in the first sizing), with MP1 and a base capacitance sized so that each device stays under 7 mA into the largest Liberty load.
-     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout). In a 0.1 ns supply step the rows ``fast_step_ic_nx`` and ``fast_step_ic_nx_3v6`` pass with 3.13 mA per Nx unit at worst (fast_step.sp, ff 3.6 V -40 C). With the five-follower sizing of the sizing study the rows pass with 2.96 mA (stress_index.sp, ff 3.6 V 125 C) and 3.29 mA (fast_step.sp, ff 3.6 V -40 C) per Nx unit at worst, signoff run on the 17.58 um layout.
+     - Peak IC per device is 5.08 mA at worst against 7 mA (stress.sp, ff 3.6 V 125 C, smallest and largest slew); it passes the 6 mA model-validity flag too. After extraction the signoff rows ``stress_ic_nx`` and ``stress_ic_nx_3v6`` pass at tt, ss and ff with 2.33 mA per Nx unit at worst (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout). In a 0.1 ns supply step the rows ``fast_step_ic_nx`` and ``fast_step_ic_nx_3v6`` pass with 3.13 mA per Nx unit at worst (fast_step.sp, ff 3.6 V -40 C). With the five-follower sizing of the sizing study the rows pass with 2.90 mA (stress_index.sp, ff 3.6 V 125 C) and 3.27 mA (fast_step.sp, ff 3.6 V -40 C) per Nx unit at worst on the 17.295 um layout (signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c).
    * - R4
      - Shunted judged by gate overdrive alone passes crowbar states.
      - serious
@@ -54,7 +54,7 @@ Serious findings
      - The shunt-tied-to-VSS fault would not be caught by the 50 % rise delay.
      - serious
      - MPS is sized for the full-swing tail, and the fault targets the rise-to-90 % row.
-     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.865 ns to 0.979 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns). The five-follower sizing rises in 0.624 ns at tt, and the guard was set again to 0.65 ns: the fault gives 0.717 ns and is caught (signoff faults check on the 17.58 um layout).
+     - On the schematic, tying the shunt gate to IOVSS moves the rise to 90 % at the reference load by only 12 % (0.834 ns to 0.937 ns at tt, rise90.sp). After extraction it moves it from 0.865 ns to 0.979 ns at tt, past the 0.87 ns limit, so the planted fault ``shunt_vss`` is caught by the row ``t_rise90_tt`` (signoff run of ``signoff/nodal-slice.toml`` on the 17.66 um layout; on the 14.94 um layout it was 0.825 ns to 0.938 ns against 0.91 ns). The five-follower sizing rose in 0.624 ns at tt on the 17.58 um layout, and the guard was set again to 0.65 ns. On the 17.295 um layout it rises in 0.639 ns, and the fault gives 0.723 ns and is caught by ``t_rise90_tt`` (faults check of the signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c).
    * - R9
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
@@ -64,7 +64,7 @@ Serious findings
      - The full-swing tail and minimum supply had no time budget.
      - serious
      - The specification states the maximum toggle rate. MP1 and MPS are sized so that the tail fits the half period at ss.
-     - Swing at ss with the largest load is 19.2 mV for VDD - VOH and 0.005 mV for VOL against 33 mV, with the largest slew (swing.sp, ss). A hand calculation of MP1 (471 ohm) and MPS (269 ohm) puts the tail from 0.7 V to 33 mV at 2.28 ns of the 5 ns half period (studies/ron.sp). After extraction the signoff rows ``voh_short`` and ``vol_short`` pass with 17.6 mV and 0.015 mV at ss (swing.sp, signoff run of ``signoff/nodal-slice.toml``). The minimum-supply row stands as ``plan:study:minsupply``.
+     - Swing at ss with the largest load is 19.2 mV for VDD - VOH and 0.005 mV for VOL against 33 mV, with the largest slew (swing.sp, ss). A hand calculation of MP1 (471 ohm) and MPS (269 ohm) puts the tail from 0.7 V to 33 mV at 2.28 ns of the 5 ns half period (studies/ron.sp). After extraction the signoff rows ``voh_short`` and ``vol_short`` pass with 10.01 mV and 0.087 mV at ss on the 17.295 um layout (swing.sp, signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c). The minimum-supply row stands as ``plan:study:minsupply``.
    * - R11
      - The area target could be met or missed by bookkeeping.
      - serious
@@ -97,7 +97,7 @@ Minor findings
    * - m4
      - The 10 to 90 % rise is set by the MPS tail, so slew tables bend sharply.
      - Table points at the bend, and the datasheet says where the tail starts.
-     - The tables of the extracted fsinv_x4 show no sharp bend at their points, so no points were added. Its rise slew grows smoothly with load, from 0.466 ns to 1.08 ns at tt and from 0.717 ns to 1.63 ns at ss (rise_transition of the committed Liberty), and signoff's arcs check reports no bend item. The datasheet stands as ``plan:view:datasheet``.
+     - The tables of the extracted fsinv_x4 show no sharp bend at their points, so no points were added. Its rise slew grows smoothly with load, from 0.338 ns to 0.982 ns at tt and from 0.520 ns to 1.43 ns at ss (rise_transition of the Liberty that ``make characterise`` wrote on commit 47c2021 from the 17.295 um layout), and the arcs check of the signoff run on commit da2d99c reports no bend item. The datasheet stands as ``plan:view:datasheet``.
    * - m5
      - A ring started by a supply ramp held three wavefronts.
      - The bench starts one wavefront and counts it.
@@ -105,7 +105,7 @@ Minor findings
    * - m6
      - Output undershoot lifted VCE above VDD.
      - VCE comes from simulation.
-     - The stress record reads VCE from the waveform of every run (``nodal_slice/stress.py``). After extraction the undershoot of Y that a 0.02 ns input causes into 10 fF lifts VCE to 4.04 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ss 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml``).
+     - The stress record reads VCE from the waveform of every run (``nodal_slice/stress.py``). After extraction the undershoot of Y that a 0.02 ns input causes into 10 fF lifts VCE to 4.01 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c, 17.295 um layout).
    * - m7
      - npnG2.d, npnG2.d1 and npnG2.e are only in the deck text.
      - The rule table reads the deck text too, and a missing rule stops the build.

@@ -234,10 +234,10 @@ Limits and figures
 
 The limits come from the SG13G2 Process Specification (Bipolar Parameters,
 npn13g2) and from the architecture. The first table gives the sign-off rows of
-the cell as it is, after extraction, from the signoff run of
-``signoff/nodal-slice.toml`` on the 17.58 um layout of the five-follower
-sizing (the tree of its merge). Each value is the worst over the conditions
-of its row.
+the cell as it is, after extraction, on the 17.295 um layout of the
+five-follower sizing that the placer reaches with 1,000 moves. The values come
+from the signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c. Each
+value is the worst over the conditions of its row.
 
 .. list-table::
    :header-rows: 1
@@ -248,11 +248,11 @@ of its row.
      - at
    * - voh_short, vol_short
      - 33 mV
-     - 9.60 mV, 0.033 mV
+     - 10.01 mV, 0.087 mV
      - ss
    * - t_rise90_tt, t_rise90_ss
      - 0.65 ns, 0.98 ns
-     - 0.624 ns, 0.935 ns
+     - 0.639 ns, 0.955 ns
      - tt, ss
    * - crossings of 50 % per edge
      - exactly 1
@@ -260,32 +260,68 @@ of its row.
      - tt, ss, ff
    * - stress_vce_shunted
      - 3.8 V
-     - 3.64 V
+     - 3.63 V
      - tt
    * - stress_vbe_reverse, stress_vbe_reverse_3v6
      - 1.0 V
-     - 0.056 V, 0.063 V
+     - 0.058 V, 0.065 V
      - ss; ff 3.6 V 125 C
    * - stress_ic_nx, stress_ic_nx_3v6
      - 3.5 mA
-     - 1.77 mA, 2.96 mA
+     - 1.75 mA, 2.90 mA
      - tt; ff 3.6 V 125 C
    * - fast_step_vbe_reverse, fast_step_vbe_reverse_3v6
      - 1.0 V
-     - 0.845 V, 0.897 V
+     - 0.844 V, 0.896 V
      - tt; ss 3.6 V -40 C
    * - fast_step_ic_nx, fast_step_ic_nx_3v6
      - 3.5 mA
-     - 2.50 mA, 3.29 mA
+     - 2.46 mA, 3.27 mA
      - tt; ff 3.6 V -40 C
    * - stress_vce_unshunted, stress_vce_unshunted_3v6 (unmet)
      - 1.4 V
-     - 3.68 V, 4.05 V
+     - 3.67 V, 4.04 V
      - tt; ff 3.6 V 125 C
    * - stress_vce_shunted_3v6 (unmet)
      - 3.8 V
-     - 4.02 V
+     - 4.01 V
      - ff 3.6 V 125 C
+
+The stretch rows of the same run carry no limit and are reported as measured.
+Each range is taken over the conditions of its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - range
+     - conditions
+   * - stress_t_over_bvceo
+     - longest time one npn13G2 spends above BVCEO while unshunted, over both
+       periods of the run
+     - 1.28 ns (tt) to 1.87 ns (ss)
+     - tt, ss
+   * - stress_t_over_bvceo_3v6
+     - the same
+     - 1.04 ns to 1.86 ns
+     - 3.6 V, -40 C and 125 C, tt, ss and ff
+   * - stress_ib_at_peak
+     - base current at the peak unshunted VCE, positive into the base
+     - 0.071 mA (ss) to 0.116 mA (tt)
+     - tt, ss
+   * - stress_ib_at_peak_3v6
+     - the same
+     - 0.108 mA to 0.166 mA
+     - 3.6 V, -40 C and 125 C, tt, ss and ff
+   * - stress_ib_least
+     - least base current in any flagged window
+     - -0.103 mA (tt) to -0.074 mA (ss)
+     - tt, ss
+   * - stress_ib_least_3v6
+     - the same
+     - -0.580 mA to -0.118 mA
+     - 3.6 V, -40 C and 125 C, tt, ss and ff
 
 The table below gives the figures of the first sizing, with four followers,
 from schematic runs unless it says otherwise.
@@ -352,11 +388,13 @@ from schematic runs unless it says otherwise.
 
 The rise-to-90 % limits guard the rise against regression. With four
 followers they were 0.87 ns and 1.32 ns over 0.865 ns and 1.299 ns after
-extraction (17.66 um layout). The five-follower sizing rises in 0.624 ns at
-tt and 0.935 ns at ss, so the guards were set again with the same share of
-headroom, 0.65 ns and 0.98 ns. They are not derived from the timing of the
-pad. A shunt gate tied to IOVSS must fail them: it gives 0.717 ns at tt
-(signoff faults check on the tree of the merge).
+extraction (17.66 um layout). The five-follower sizing rose in 0.624 ns at
+tt and 0.935 ns at ss on the 17.58 um layout, so the guards were set again
+with the same share of headroom, 0.65 ns and 0.98 ns. On the 17.295 um layout
+it rises in 0.639 ns and 0.955 ns, closer to the guards than when they were
+set. They are not derived from the timing of the pad. A shunt gate tied to
+IOVSS must fail them, and on the 17.295 um layout it gives 0.723 ns at tt
+(faults check of the signoff run on commit da2d99c).
 
 After extraction
 ~~~~~~~~~~~~~~~~
@@ -398,7 +436,9 @@ Timing at the reference load
 These figures are the Liberty's entries at 0.504 pF, a capacitor in place of
 the pgate net, at three input slews. The source is
 ``lib/nodal_slice_tt_3p3V_25C.lib`` and ``lib/nodal_slice_ss_3p0V_125C.lib``,
-which ``nodal_slice.characterise`` writes from the extracted netlist. Delays
+which ``nodal_slice.characterise`` writes from the extracted netlist. These
+were written by ``make characterise`` and copied by ``make views`` on commit
+47c2021, from the 17.295 um layout. Delays
 run from A at 50 % to Y at 50 %, and slews are the 10 % to 90 % times of Y.
 The Verilog model carries the tt delays at 0.12 ns.
 
@@ -413,47 +453,47 @@ The Verilog model carries the tt delays at 0.12 ns.
      - fall slew
    * - tt
      - 0.02 ns
-     - 194.1 ps
-     - 268.1 ps
-     - 609.6 ps
-     - 558.2 ps
+     - 197.8 ps
+     - 273.1 ps
+     - 622.7 ps
+     - 570.5 ps
    * - tt
      - 0.12 ns
-     - 218.9 ps
-     - 284.9 ps
-     - 609.6 ps
-     - 555.5 ps
+     - 223.7 ps
+     - 290.1 ps
+     - 622.4 ps
+     - 568.7 ps
    * - tt
      - 0.75 ns
-     - 364.2 ps
-     - 408.8 ps
-     - 674.5 ps
-     - 681.5 ps
+     - 370.0 ps
+     - 414.9 ps
+     - 685.1 ps
+     - 692.6 ps
    * - ss
      - 0.02 ns
-     - 288.0 ps
-     - 372.5 ps
-     - 932.4 ps
-     - 841.9 ps
+     - 293.5 ps
+     - 381.8 ps
+     - 951.0 ps
+     - 860.3 ps
    * - ss
      - 0.12 ns
-     - 311.6 ps
-     - 392.8 ps
-     - 932.4 ps
-     - 838.7 ps
+     - 317.0 ps
+     - 402.3 ps
+     - 950.6 ps
+     - 857.8 ps
    * - ss
      - 0.75 ns
-     - 465.9 ps
-     - 538.1 ps
-     - 973.9 ps
-     - 916.3 ps
+     - 471.7 ps
+     - 547.4 ps
+     - 990.1 ps
+     - 934.0 ps
 
-The capacitance of pin A is 86.2 fF at tt and 82.8 fF at ss, from the same
-libraries, on the 17.58 um layout of the five-follower sizing. With four
-followers it was 91.0 fF and 87.6 fF (17.66 um layout), and the rise delay at
-0.12 ns was 337.5 ps at tt against 218.9 ps now, while the fall delay, with
-MN2 at 10 um in place of 12 um, was 258.2 ps against 284.9 ps now. The
-libraries are written with the settings of the simulation cost study.
+The capacitance of pin A is 88.4 fF at tt and 84.9 fF at ss, from the same
+libraries. With four followers it was 91.0 fF and 87.6 fF (17.66 um layout),
+and the rise delay at 0.12 ns was 337.5 ps at tt against 223.7 ps now, while
+the fall delay, with MN2 at 10 um in place of 12 um, was 258.2 ps against
+290.1 ps now. The libraries are written with the settings of the simulation
+cost study.
 
 Known misses
 ~~~~~~~~~~~~
@@ -470,9 +510,11 @@ Known misses
   0.67 ns). This is the breakdown hazard of the architecture, which no sizing
   removes. Every flagged edge is listed in the unshunted rise study, from
   stress_index.sp after extraction (signoff run at tt, ss and 3.6 V, and
-  ``nodal_slice.bench`` at ff). The five-follower sizing gives 3.68 V at tt,
-  3.38 V at ss and 3.95 V to 4.05 V at 3.6 V (signoff run on the 17.58 um
-  layout).
+  ``nodal_slice.bench`` at ff). The five-follower sizing gives 3.67 V at tt,
+  3.37 V at ss and 3.95 V to 4.04 V at 3.6 V on the 17.295 um layout (signoff
+  run of ``signoff/nodal-slice.toml`` on commit da2d99c). The stretch rows of
+  that run, under Limits and figures, give the time above BVCEO and the base
+  current.
 - At 3.6 V, a 0.02 ns falling input pulls Y as far as 0.54 V below IOVSS through
   the gate-drain capacitance of MN2 and MN1 when the load is small (10 fF).
   VCE then reaches 3.95 V to 4.04 V while the base is still shunted, against
@@ -485,17 +527,22 @@ Known misses
   (``make check`` on the tree of that study). The 3.67 V of stress.sp in the
   table above was taken with the largest load only. At the corners' own
   supplies the shunted peak is 3.70 V at tt, 3.40 V at ss and 3.97 V at ff,
-  whose own supply is 3.6 V. The five-follower sizing gives 3.92 V to 4.02 V
-  at 3.6 V, and 3.64 V at tt and 3.33 V at ss (signoff run on the 17.58 um
-  layout).
+  whose own supply is 3.6 V. The five-follower sizing gives 3.92 V to 4.01 V
+  at 3.6 V, and 3.63 V at tt and 3.33 V at ss, on the 17.295 um layout
+  (signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c).
 - Without the clamps, a 0.1 ns supply collapse with Y low into a grounded
   1.008 pF gave up to 1.86 V of reverse VBE, and a 0.1 ns power-up up to
   7.65 mA per device (clamp.sp with tedge = 0.1 ns, schematic). With them,
-  the fast_step rows hold after extraction at every stress condition:
-  reverse VBE 0.83 V to 0.96 V (worst ss 3.6 V -40 C) and 1.80 mA to
-  3.13 mA per Nx unit (worst ff 3.6 V -40 C), signoff run of
-  ``signoff/nodal-slice.toml`` (0.83 V to 0.96 V and 1.79 mA to 3.11 mA with
-  the settings of the simulation cost study). The clamps conduct outside the VBE and VCE
-  range that the npn13G2 model card states.
+  the fast_step rows hold after extraction at every stress condition. On the
+  17.66 um layout reverse VBE was 0.83 V to 0.96 V (worst ss 3.6 V -40 C) and
+  the collector current 1.80 mA to 3.13 mA per Nx unit (worst ff 3.6 V
+  -40 C), signoff run of ``signoff/nodal-slice.toml`` (0.83 V to 0.96 V and
+  1.79 mA to 3.11 mA with the settings of the simulation cost study). On the
+  17.295 um layout they are 0.79 V to 0.90 V (worst ss 3.6 V -40 C) and
+  1.71 mA to 3.27 mA (worst ff 3.6 V -40 C), signoff run on commit da2d99c.
+  For that run the bench feeds the supply of each copy through 0.1 Ohm, not
+  1 mOhm, and solves with ngspice's Sparse solver, because with 1 mOhm feeds
+  the 17.295 um layout stopped every run. The clamps conduct outside the VBE
+  and VCE range that the npn13G2 model card states.
 - Input slews above about 1.3 ns, outside the index, miss the swing margin at
   ss (39.7 mV at 1.5 ns, swing.sp, ss).
