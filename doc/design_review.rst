@@ -69,7 +69,7 @@ Serious findings
      - The area target could be met or missed by bookkeeping.
      - serious
      - The baseline is the synthesised cell's own devices and finger counts in netlist order, each its own group, through the same packer and router.
-     - ``nodal_slice.build`` prints both depths: fsinv_x4 is 14.94 um deep against a baseline of 18.825 um (79.4 %). ``plan:study:area`` stands until four central cells exist.
+     - ``nodal_slice.build`` prints both depths: fsinv_x4 was 14.94 um deep against a baseline of 18.825 um (79.4 %) in the first sizing, and is 17.295 um against 27.39 um (63.1 %) with the 1,000-move placer (``make`` on commit 47c2021). The router cases latch_core and mux_core, written after the kit's own latch and mux cores, reach 75.1 % and 65.8 % (``make cases`` on the same tree). ``plan:study:area`` stands until four central cells exist.
 
 Minor findings
 --------------
@@ -229,7 +229,7 @@ Two changes to the fsinv_x4 stage came out of the sizing study (``doc/studies/si
      - covered by
    * - A gate capacitance on the base X, split between MCXN (to IOVSS) and MCXP (to IOVDD)
      - With the plan's devices alone, a MP1 weak enough to keep each npn13G2 under 7 mA leaves the output 969 mV short at ss, and a MP1 strong enough for the tail drives 21 mA per device. Tying the whole capacitance to one rail gave 1.02 V to 1.08 V of reverse VBE in a 0.5 ns supply step.
-     - stress.sp, swing.sp and clamp.sp at every condition of the specification. The split is now 28 um to IOVSS and 12 um to IOVDD, so that a 0.1 ns power-up stays under ICMAX; the fast_step rows hold it after extraction.
+     - stress.sp, swing.sp and clamp.sp at every condition of the specification. The split is now 21 um to IOVSS and 9 um to IOVDD (MCXN and MCXP of the five-follower sizing), so that a 0.1 ns power-up stays under ICMAX; the fast_step rows hold it after extraction.
    * - The clamp diode is four npn13G2 base-collector junctions, not a CMOS diode
      - A diode-connected hv nmos must pass its threshold, raised by body effect, and carry milliamperes with little overdrive: 128 um held reverse VBE only with the rise to 90 % past its guard (clamp study).
      - clamp.sp in the clamp study, and the fast_step rows of ``signoff/nodal-slice.toml``. The clamps run outside the model card's stated VBE and VCE range while they conduct.

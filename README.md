@@ -99,7 +99,7 @@ The run below (`make characterise`, `--jobs` of 8, on the 17.66 um layout of com
 
 ## Running a bench
 
-`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. It solves with KLU and trtol 1, and each deck limits its step to 50 ps. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
+`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. It solves with KLU and trtol 1, and each deck limits its step to 50 ps. A deck may name another solver after the runner's options: `benches/fast_step.sp` solves with Sparse, because KLU stopped its runs on the 17.295 um layout. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
 
     signoff extract signoff/nodal-slice.toml
     build/venv/bin/python -m nodal_slice.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
