@@ -69,7 +69,7 @@ Serious findings
      - The area target could be met or missed by bookkeeping.
      - serious
      - The baseline is the synthesised cell's own devices and finger counts in netlist order, each its own group, through the same packer and router.
-     - ``nodal_slice.build`` prints both depths: fsinv_x4 was 14.94 um deep against a baseline of 18.825 um (79.4 %) in the first sizing, and is 17.295 um against 27.39 um (63.1 %) with the 1,000-move placer (``make`` on commit 47c2021). The router cases latch_core and mux_core, written after the kit's own latch and mux cores, reach 75.1 % and 65.8 % (``make cases`` on the same tree). ``plan:study:area`` stands until four central cells exist.
+     - ``nodal_slice.build`` prints both depths: fsinv_x4 was 14.94 um deep against a baseline of 18.825 um (79.4 %) in the first sizing, and is 17.295 um against 27.39 um (63.1 %) with the 1,000-move placer (``make`` on commit 47c2021). The router cases latch_core and mux_core, an 18-device latch core and a 12-device mux core written by the project, reach 75.1 % and 65.8 % (``make cases`` on the same tree). ``plan:study:area`` stands until four central cells exist.
 
 Minor findings
 --------------
