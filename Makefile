@@ -14,7 +14,7 @@ timed = start=$$(date +%s); $(2); status=$$?; took=$$(( $$(date +%s) - start ));
 .PHONY: all cases views check test extract characterise signoff budget clean
 
 all: $(VENV)/ready
-	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
+	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build --jobs $$(nproc) && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
 
 # Python environment with the project installed
 $(VENV)/ready: pyproject.toml

@@ -213,7 +213,7 @@ This finding came after fsinv_x4 was characterised, when the plan made the place
      - A cheap estimate does not make a cheap move. The estimate still needs the packed placement, whose cost grows with the square of a family's size, because ``split_group`` repacks a growing chunk for every member. A build of a few seconds would then afford few moves, and annealing on estimates would never route an uphill move.
      - minor
      - Each group's packing is cached, the estimate is taken from the router's own depth before it fills any column, the hill climb is kept, and the move count is set from the measured cost of a move.
-     - ``tests/test_search.py::test_estimate_never_exceeds_routed_depth`` holds the estimate against the routed depth, and ``tests/test_search.py::test_estimate_keeps_the_search`` compares the searches.
+     - ``tests/test_search.py::test_estimate_never_exceeds_routed_depth`` estimates and routes 200 placements of fsinv_x4 and of every router case, each routed from scratch on a second copy, and finds no estimate above its routed depth. ``tests/test_search.py::test_estimate_keeps_the_search`` runs fsinv_x4 and two_band at 200 moves with and without the estimate and finds the same placements in the same order and the same result. A move of fsinv_x4 takes 7.3 ms and its build 12.1 s at 1,000 moves on one core (``nodal_slice.layout_speed`` on commit 4a39a6b, placer search study). The build misses its 10 s target, ``plan:figure:layout_time``.
 
 Changes from the plan
 ---------------------

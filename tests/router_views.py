@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DIGESTS = ROOT / "tests" / "cases" / "router_views" / "digests.toml"
 CELL = "fsinv_x4"
 
+# Moves of the search that picks the placement
+MOVES = 200
+
 
 def router_at(commit):
     """The router module of an earlier commit, loaded beside the current package."""
@@ -46,11 +49,16 @@ def digests(router, fingers, order, folder):
     return {kind: hashlib.sha256(path.read_bytes()).hexdigest() for kind, path in paths.items()}
 
 
+def liberty_digest():
+    """SHA-256 of the committed tt Liberty, from which the Verilog takes its delays."""
+    return hashlib.sha256((ROOT / "lib" / "nodal_slice_tt_3p3V_25C.lib").read_bytes()).hexdigest()
+
+
 def main(argv):
     commit = argv[0]
     setup = build.set_up(CELL, ROOT, ROOT / "cells")
     score = build.evaluate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)
-    best, _, _ = place.search(setup.rules, setup.space, setup.template, setup.cell, score, build.MOVES, build.SEED,
+    best, _, _ = place.search(setup.rules, setup.space, setup.template, setup.cell, score, MOVES, build.SEED,
                               setup.sizing)
     with tempfile.TemporaryDirectory() as folder:
         found = digests(router_at(commit), best.fingers, best.order, Path(folder))
@@ -60,6 +68,7 @@ def main(argv):
              f"order = {best.order!r}".replace("'", '"'),
              "[fingers]"]
     lines += [f'{name} = {count}' for name, count in sorted(best.fingers.items())]
+    lines.insert(3, f'liberty = "{liberty_digest()}"')
     lines += ["[sha256]"] + [f'{kind} = "{value}"' for kind, value in sorted(found.items())]
     DIGESTS.write_text("\n".join(lines) + "\n")
     print(f"wrote {DIGESTS}")

@@ -104,7 +104,7 @@ def test_estimate_keeps_the_search(name, folder, monkeypatch):
 
         monkeypatch.setattr(place, "place", logged)
         best, depth, tally = place.search(setup.rules, setup.space, setup.template, setup.cell, evaluate,
-                                          build.MOVES, build.SEED, setup.sizing, bound)
+                                          PLACEMENTS, build.SEED, setup.sizing, bound)
         monkeypatch.setattr(place, "place", placed)
         runs[label] = (tried, best.order, best.fingers, depth, tally)
         print(f"{name} {label}: depth {depth:g} um, {tally.routed} routed of {len(tried)} placements")
@@ -144,6 +144,11 @@ def test_split_groups_hold_their_own_packing():
 # Router views against the router of an earlier commit
 def test_router_index_keeps_the_views(tmp_path):
     recorded = tomllib.loads(router_views.DIGESTS.read_text())
+
+    # The Verilog takes its delays from the committed Liberty, so a new Liberty needs new digests
+    assert recorded["liberty"] == router_views.liberty_digest(), (
+        f"the tt Liberty changed since the digests were written: run python tests/router_views.py "
+        f"{recorded['commit']}")
     found = router_views.digests(route, dict(recorded["fingers"]), list(recorded["order"]), tmp_path)
     print(f"views of {router_views.CELL} against the router of commit {recorded['commit']}: {found}")
     assert found == recorded["sha256"]

@@ -155,7 +155,7 @@ def test_cuts_of_one_net_keep_the_via_space(setup):
     table, tmpl = setup
     geometry = route.Geometry(table, tmpl)
     columns = route.Columns([1.0], geometry)
-    columns.cuts.append(geometry.cut("Via1", 1.0, 3.0))
+    columns.add_cuts([geometry.cut("Via1", 1.0, 3.0)])
     pitch = table["V1.a"] + table["V1.b"]
     assert columns.cut_clear(geometry.cut("Via1", 1.0, 3.0 + pitch))
     assert not columns.cut_clear(geometry.cut("Via1", 1.0, 3.0 + pitch - 0.005))
@@ -168,7 +168,7 @@ def test_request_short_of_its_columns_fails(setup):
     table, tmpl = setup
     geometry = route.Geometry(table, tmpl)
     columns = route.Columns([1.0, 1.41], geometry)
-    options = [((0,), geometry.branch(1.0, 0.0, 2.0), []), ((1,), geometry.branch(1.41, 0.0, 2.0), [])]
+    options = [((0,), lambda: (geometry.branch(1.0, 0.0, 2.0), [])), ((1,), lambda: (geometry.branch(1.41, 0.0, 2.0), []))]
     taken, _ = route.Request("n", "two", list(options), wanted=2, at_least=2).fill(columns, [])
     assert taken == [0, 1]
     columns = route.Columns([1.0, 1.41], geometry)
