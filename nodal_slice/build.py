@@ -48,28 +48,26 @@ class Slice:
     tally: object = None
 
 
-def evaluate(rules_table, tmpl, cell, space, sizing):
-    """The routed depth of a placement, or None with the router's refusal on it."""
+def judged(step, slot, rules_table, tmpl, cell, space, sizing):
+    """A judge of placements: the depth that step gives, kept in slot, or None with the router's refusal."""
     def depth(placement):
         try:
-            placement.routing = route.route(rules_table, tmpl, placement, cell.ports, space, sizing)
+            setattr(placement, slot, step(rules_table, tmpl, placement, cell.ports, space, sizing))
         except route.RouteError as error:
             placement.failure = str(error)
             return None
-        return placement.routing.depth
+        return getattr(placement, slot).depth
     return depth
+
+
+def evaluate(rules_table, tmpl, cell, space, sizing):
+    """The routed depth of a placement."""
+    return judged(route.route, "routing", rules_table, tmpl, cell, space, sizing)
 
 
 def estimate(rules_table, tmpl, cell, space, sizing):
     """The depth the router fixes before it fills a column, kept on the placement for the route."""
-    def depth(placement):
-        try:
-            placement.plan = route.prepare(rules_table, tmpl, placement, cell.ports, space, sizing)
-        except route.RouteError as error:
-            placement.failure = str(error)
-            return None
-        return placement.plan.depth
-    return depth
+    return judged(route.prepare, "plan", rules_table, tmpl, cell, space, sizing)
 
 
 @dataclass
