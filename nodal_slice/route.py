@@ -146,9 +146,9 @@ class Columns:
     """Metal2 use of each router column, as y intervals with their nets, and the cuts placed.
 
     Columns lie left to right. Cuts are kept in square buckets as wide as a
-    cut and its spacing, the farthest one cut's corner may lie from another
-    it must keep clear of, so that a new cut is compared only with the cuts
-    of its own and the eight neighbouring buckets.
+    cut and its spacing. Two cuts that break the spacing have their lower
+    left corners closer than that, so a new cut is compared only with the
+    cuts of its own and the eight neighbouring buckets.
     """
 
     def __init__(self, xs, geometry):
@@ -189,7 +189,6 @@ class Columns:
     def keys(self, cut):
         column, row = math.floor(cut.x0 / self.bucket), math.floor(cut.y0 / self.bucket)
         return [(cut.layer, column + i, row + j) for i in (-1, 0, 1) for j in (-1, 0, 1)]
-
 
     def add_cuts(self, cuts):
         for cut in cuts:
@@ -427,9 +426,6 @@ def route(rules, template, placement, ports, space, sizing):
     def current(entry):
         return sizing.terminal(instances[entry[0]], entry[1])
 
-    def direct_entry(entry):
-        return direct(placement, entry)
-
     # Absolute terminals and Metal2 already drawn by devices
     signal, supply = entries_by_channel(placement, supplies)
     columns = Columns(template.columns(), geometry)
@@ -452,13 +448,13 @@ def route(rules, template, placement, ports, space, sizing):
         rail = template.rail(net)
         for entry in supply[net]:
             instance_name, terminal, rects, channel = entry
-            if direct_entry(entry):
+            if direct(placement, entry):
                 stacks = max(via1_count(current(entry)), limits.cuts("Via2", current(entry)))
                 requests.append(supply_request(geometry, columns, net, rail, rects, f"{instance_name}.{terminal}",
                                                stacks))
     routed = dict(signal)
     for net, entries in supply.items():
-        kept = [e for e in entries if not direct_entry(e)]
+        kept = [e for e in entries if not direct(placement, e)]
         if kept:
             routed[net] = kept
     for net in sorted(routed):
