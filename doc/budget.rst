@@ -225,13 +225,48 @@ not the project's to change. On 8 cores the same projection gives 102 min
 simulations in parallel. The projection stays unmet in ``signoff/pending``
 (``plan:study:budget``).
 
+Layout and faults with the 1,000-move placer
+--------------------------------------------
+
+The placer of the search study (``doc/studies/search.rst``) estimates each
+move and routes only the moves it could keep, and ``make`` lays out one cell
+a core. ``.ci/run`` on a clean clone of commit 4f4f08d, held to 2 cores with
+``taskset`` and an empty HOME, gave the figures below. This machine is faster
+than the one of the tables above: the characterisation of commit 52ce9ae
+takes 0.20 s of CPU a run here (``--corners tt --jobs 1``) against the
+0.78 s above. The earlier figures on this machine come from commit 52ce9ae.
+
+.. list-table:: Layout and faults, 2 cores
+   :header-rows: 1
+
+   * - stage or check
+     - commit 52ce9ae (200 moves)
+     - commit 4f4f08d (1,000 moves)
+   * - layout of fsinv_x4, one core
+     - 44.0 s CPU
+     - 12.1 s CPU (13 s wall for the stage)
+   * - case layouts
+     - eight cases, 139 s CPU in all, each on one core
+     - ten cases, 27 s wall
+   * - signoff check faults (five)
+     - 194 s, with rule_edit stopped at its first check (``--only faults``, cores 2 and 3)
+     - 65 s
+
+The same run projected the plan at 39 min on 2 cores (arcs 15.1 min,
+characterisation 8.4 min, bench runs 5.7 min, logic 2.1 min, drc 2.0 min,
+layout 1.4 min, unit tests 1.4 min, faults 1.3 min). Most of the fall from
+152 min is the faster machine, because the arcs check, the characterisation
+and the benches were not changed by the placer. The layout of the thirteen
+cells now projects to 1.4 min against the 2 minutes of the architecture.
+``plan:study:budget`` stays open until a run on a machine of the earlier
+speed projects the plan under 60 min.
+
 Ways to make room that were not tried:
 
 - a stop time that follows the load, since the 8 ns window that each edge
   gets is set by the tail at 1.008 pF and ss, while 10 fF at tt settles
   within 1 mV in 1.6 ns,
 - one ngspice process for the five loads of a slew, which would share the
-  model parsing (about 0.3 s a run),
-- a faster placement search, since the layout of one cell takes 90 s.
+  model parsing (about 0.3 s a run).
 
 No condition or index corner is to be dropped to make room.
