@@ -9,32 +9,48 @@ from pathlib import Path
 from . import build, place
 
 # Cells of the library and the router cases
-SETS = (("cells", "cells"), ("case", "tests/cases/router"))
+SETS = (("cell", "cells"), ("case", "tests/cases/router"))
+
+
+def cells_and_cases(root, names=()):
+    """(kind, name, folder) of every cell and router case, or of those named."""
+    found = []
+    for kind, folder in SETS:
+        for name in tomllib.loads((root / folder / "cells.toml").read_text()):
+            if not names or name in names:
+                found.append((kind, name, root / folder))
+    return found
 
 
 def timed_search(name, root, folder, moves):
-    """Synthesise one cell; CPU seconds in all, in the search, and in its full routes."""
-    spent = {"route": 0.0, "search": 0.0}
+    """Synthesise one cell; CPU seconds in all, in the search, in the search's full routes, and their count."""
+    spent = {"route": 0.0, "search": 0.0, "routes": 0, "searching": False}
     evaluate = build.evaluate
 
+    # Time only the routes made inside the search, not the baseline's
     def timing_evaluate(*arguments):
         inner = evaluate(*arguments)
 
         def depth(placement):
+            if not spent["searching"]:
+                return inner(placement)
             start = time.process_time()
             try:
                 return inner(placement)
             finally:
                 spent["route"] += time.process_time() - start
+                spent["routes"] += 1
         return depth
 
     search = place.search
 
     def timing_search(*arguments):
         start = time.process_time()
+        spent["searching"] = True
         try:
             return search(*arguments)
         finally:
+            spent["searching"] = False
             spent["search"] = time.process_time() - start
 
     build.evaluate, place.search = timing_evaluate, timing_search
@@ -44,7 +60,7 @@ def timed_search(name, root, folder, moves):
         total = time.process_time() - start
     finally:
         build.evaluate, place.search = evaluate, search
-    return result, total, spent["search"], spent["route"]
+    return result, total, spent["search"], spent["route"], spent["routes"]
 
 
 def main(argv=None):
@@ -56,11 +72,7 @@ def main(argv=None):
     root = Path(arguments.root)
 
     # Cells and cases in their folders
-    jobs = []
-    for kind, folder in SETS:
-        for name in tomllib.loads((root / folder / "cells.toml").read_text()):
-            if not arguments.names or name in arguments.names:
-                jobs.append((kind, name, root / folder))
+    jobs = cells_and_cases(root, arguments.names)
     if not jobs:
         print("layout_speed: no such cell or case", file=sys.stderr)
         return 1
@@ -70,15 +82,14 @@ def main(argv=None):
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for kind, name, folder in jobs:
         try:
-            result, total, searching, routing = timed_search(name, root, folder, arguments.moves)
+            result, total, searching, routing, routes = timed_search(name, root, folder, arguments.moves)
         except (place.PlaceError, build.BuildError) as error:
             print(f"| {kind} | {name} | failed: {error} |||||||||", flush=True)
             continue
         tally = result.tally
-        routes = tally.routed + 1
         move = (searching - routing) / (tally.moves + 1)
         print(f"| {kind} | {name} | {total:.1f} | {tally.moves} | {tally.routed} | {tally.route_failures} | "
-              f"{1e3 * routing / routes:.1f} | {1e3 * move:.1f} | {result.depth:g} | {result.baseline_depth:g} | "
+              f"{1e3 * routing / max(routes, 1):.1f} | {1e3 * move:.1f} | {result.depth:g} | {result.baseline_depth:g} | "
               f"{100 * result.depth / result.baseline_depth:.1f} % |", flush=True)
     return 0
 

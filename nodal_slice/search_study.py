@@ -3,17 +3,13 @@
 import argparse
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import build, place
+from . import build, layout_speed, place
 
 # Move counts of the curve
 COUNTS = (200, 1000, 5000, 20000)
-
-# Cells of the library and the router cases
-SETS = (("cell", "cells"), ("case", "tests/cases/router"))
 
 
 def curve(name, root, folder, counts):
@@ -71,11 +67,7 @@ def main(argv=None):
     root = Path(arguments.root)
 
     # Cells and cases in their folders
-    jobs = []
-    for kind, folder in SETS:
-        for name in tomllib.loads((root / folder / "cells.toml").read_text()):
-            if not arguments.names or name in arguments.names:
-                jobs.append((kind, name, root, root / folder))
+    jobs = [(kind, name, root, folder) for kind, name, folder in layout_speed.cells_and_cases(root, arguments.names)]
     if not jobs:
         print("search_study: no such cell or case", file=sys.stderr)
         return 1
