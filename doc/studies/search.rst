@@ -10,7 +10,9 @@ How a move is judged
 --------------------
 
 A move changes one device's finger count or swaps two devices, and it is kept
-when the slice gets no deeper. Each move goes through three steps.
+when the slice gets no deeper. Each move goes through three steps. The costs
+are those of the layout time run below (``nodal_slice.layout_speed`` on
+commit 4a39a6b, one core).
 
 .. list-table::
    :header-rows: 1
