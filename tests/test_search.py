@@ -8,8 +8,7 @@ from pathlib import Path
 import pytest
 
 import router_views
-from nodal_slice import build, place, route
-from nodal_slice.primitives.base import Rect
+from nodal_slice import build, layout_speed, place, route
 
 ROOT = Path(__file__).parent.parent
 ROUTER_CASES = ROOT / "tests" / "cases" / "router"
@@ -20,11 +19,7 @@ PLACEMENTS = 200
 
 def every_cell():
     """fsinv_x4, every router case and the cores, with their folders."""
-    found = []
-    for folder in (ROOT / "cells", ROUTER_CASES):
-        for name in tomllib.loads((folder / "cells.toml").read_text()):
-            found.append(pytest.param(name, folder, id=name))
-    return found
+    return [pytest.param(name, folder, id=name) for _, name, folder in layout_speed.cells_and_cases(ROOT)]
 
 
 # Estimate against the routed depth
