@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from nodal_slice import kit, spice, stress
+from nodal_slice import kit
+from nodal_slice.simulate import spice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -3,7 +3,7 @@
 * input slew (0.02 ns and 0.75 ns 10-90 %) and load (10 fF, the pgate
 * reference load and 1.008 pF). A toggles at the maximum toggle rate
 * (100 MHz) for two periods, so every copy makes two rising and two falling
-* edges. The figures are those of the stress record that nodal_slice.bench
+* edges. The figures are those of the stress record that nodal_slice.simulate.bench
 * writes for every npn13G2 of every copy. The deck itself prints only the
 * supply at the cell (V).
 

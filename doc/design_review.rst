@@ -24,7 +24,7 @@ Serious findings
      - The base is driven, not shunted, while VCE is near the supply at the start of every rising edge, past BVCEO (1.4 V).
      - serious, unmet
      - None is possible by sizing. The limit stays binding and every flagged edge is listed as unmet with its peak VCE, collector current and duration.
-     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.bench`` at ff). The signoff run of ``signoff/nodal-slice.toml`` now holds ff as a corner: on the 17.66 um layout with the clamps the peak unshunted VCE is 3.46 V (ss) to 4.14 V (ff, 3.6 V, 125 C), and the least base current -0.61 mA (ff, 3.6 V, 125 C). The rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending`` with their values.
+     - Unmet. After extraction every rising edge of every index copy is flagged at tt, ss, ff and 3.6 V (-40 C and 125 C): peak unshunted VCE 3.46 V to 4.14 V, 0.25 ns to 0.49 ns an edge, up to 4.69 mA in the window, base current down to -0.61 mA. Falling edges of three to six of the six copies are flagged too (up to 3.36 V and 0.85 mA). Each flagged edge is listed in the unshunted rise study (stress_index.sp, signoff run at tt, ss and 3.6 V, ``nodal_slice.simulate.bench`` at ff). The signoff run of ``signoff/nodal-slice.toml`` now holds ff as a corner: on the 17.66 um layout with the clamps the peak unshunted VCE is 3.46 V (ss) to 4.14 V (ff, 3.6 V, 125 C), and the least base current -0.61 mA (ff, 3.6 V, 125 C). The rows ``stress_vce_unshunted`` and ``stress_vce_unshunted_3v6`` fail and stand in ``signoff/pending`` with their values.
    * - R3
      - Collector current two to four times ICMAX, and not recorded.
      - serious
@@ -105,7 +105,7 @@ Minor findings
    * - m6
      - Output undershoot lifted VCE above VDD.
      - VCE comes from simulation.
-     - The stress record reads VCE from the waveform of every run (``nodal_slice/stress.py``). After extraction the undershoot of Y that a 0.02 ns input causes into 10 fF lifts VCE to 4.01 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c, 17.295 um layout).
+     - The stress record reads VCE from the waveform of every run (``nodal_slice/simulate/stress.py``). After extraction the undershoot of Y that a 0.02 ns input causes into 10 fF lifts VCE to 4.01 V while the base is shunted, past BVCBO 3.8 V, so the signoff row ``stress_vce_shunted_3v6`` fails and stands in ``signoff/pending`` (stress_index.sp, ff 3.6 V 125 C, signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c, 17.295 um layout).
    * - m7
      - npnG2.d, npnG2.d1 and npnG2.e are only in the deck text.
      - The rule table reads the deck text too, and a missing rule stops the build.
@@ -187,7 +187,7 @@ These findings came after fsinv_x4 landed, when the plan added the clamp for a 0
    * - C4
      - The base current could not be measured inside a signed-off bench as first planned. A 0 V source in the cell's netlist fails lvs as an ideal element, a deck cannot reach the cell's inner leads because ``signoff`` supplies the cell, and the followers share X.
      - serious
-     - The stress benches run as ``command`` benches. ``nodal_slice.bench`` copies the netlist that ``signoff`` hands over and gives every npn13G2 its own collector, base and emitter node, each joined to its net through a 0 V source.
+     - The stress benches run as ``command`` benches. ``nodal_slice.simulate.bench`` copies the netlist that ``signoff`` hands over and gives every npn13G2 its own collector, base and emitter node, each joined to its net through a 0 V source.
      - ``stress_index`` and ``fast_step`` are ``command`` benches in ``signoff/nodal-slice.toml``. ``tests/test_stress.py::test_instrument_changes_only_the_npn_lines`` shows that the rewrite of fsinv_x4 changes no other line. ``tests/test_stress.py::test_instrumented_cell_behaves_as_the_original`` runs fsinv_x4 plain and rewritten at tt, and checks that Y stays within 1 mV and that the five base currents add up to the current of one 0 V source in the shared base lead within 2 %. ``tests/test_bench.py::test_signoff_run_prints_deck_and_stress_figures`` runs the bench as ``signoff`` would, and ``tests/test_bench.py::test_lead_off_its_net_fails_the_run`` fails a run whose probe lead is off its net.
    * - C5
      - Stress copies per condition rose from 2 to 6, and the fast-step row added runs for every cell, with a second whole sign-off run and strip_all on top. None of these additions had a budget.

@@ -510,7 +510,7 @@ Known misses
   0.67 ns). This is the breakdown hazard of the architecture, which no sizing
   removes. Every flagged edge is listed in the unshunted rise study, from
   stress_index.sp after extraction (signoff run at tt, ss and 3.6 V, and
-  ``nodal_slice.bench`` at ff). The five-follower sizing gives 3.67 V at tt,
+  ``nodal_slice.simulate.bench`` at ff). The five-follower sizing gives 3.67 V at tt,
   3.37 V at ss and 3.95 V to 4.04 V at 3.6 V on the 17.295 um layout (signoff
   run of ``signoff/nodal-slice.toml`` on commit da2d99c). The stretch rows of
   that run, under Limits and figures, give the time above BVCEO and the base

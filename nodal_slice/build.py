@@ -12,11 +12,10 @@ from pathlib import Path
 import gdstk
 
 from . import footprint as fp
-from . import layers, netlist, place, route, rules, spice, supply, template, wire_current, wires
-from .characterise import liberty, tables
+from . import corners, currents, layers, netlist, place, route, rules, supply, tables, template, wires
 from .primitives import taps
 from .primitives.base import add_rect
-from .views import lef, verilog
+from .views import lef, liberty_read, verilog
 
 GENERATOR = "nodal_slice.build"
 
@@ -124,7 +123,7 @@ def synthesise(name, root, cells, rules_table=None, tmpl=None, moves=MOVES, seed
 def cell_sizing(cell, folder, root, figures, tmpl):
     """The cell's wire sizing from its generated current figures and the kit's current limits."""
     limits = wires.load_limits(root / "cells" / "supply.toml")
-    mean, peak = wire_current.load(folder / f"{cell.name}.currents.toml", cell)
+    mean, peak = currents.load(folder / f"{cell.name}.currents.toml", cell)
     return wires.sizing_for(cell, limits, mean, peak, figures, {rail.net for rail in tmpl.rails})
 
 
@@ -214,14 +213,14 @@ def report(result):
 
 def path_delays(root):
     """Path delays of every cell from the committed tt Liberty, and the note that says where they come from."""
-    corner = spice.corners()["tt"]
-    path = root / "lib" / f"{liberty.file_name(corner)}.lib"
-    library = liberty.read(path)
+    corner = corners.corners()["tt"]
+    path = root / "lib" / f"{corners.library_name(corner)}.lib"
+    library = liberty_read.read(path)
     note = (f"cell_rise and cell_fall of {path.name} at {tables.REFERENCE_LOAD:g} pF "
             f"and {tables.REFERENCE_SLEW:g} ns input slew")
 
     def delays(name):
-        return liberty.path_delays(library, name, tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
+        return liberty_read.path_delays(library, name, tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
     return delays, note
 
 
@@ -258,7 +257,7 @@ def lay_out_safely(name, root, folder, out, info):
     """The report of one cell, or the error that stopped it."""
     try:
         return lay_out(name, root, folder, out, info), None
-    except (netlist.NetlistError, place.PlaceError, route.RouteError, wires.WireError, wire_current.CurrentError,
+    except (netlist.NetlistError, place.PlaceError, route.RouteError, wires.WireError, currents.CurrentError,
             supply.SupplyError, BuildError) as error:
         return None, f"{name}: {error}"
 
@@ -364,7 +363,7 @@ def main(argv=None):
     if not arguments.layout_only:
         try:
             delays, note = path_delays(root)
-        except (liberty.LibertyError, spice.SpiceError) as error:
+        except (liberty_read.LibertyError, corners.CornerError) as error:
             print(f"build: {error}. The Verilog models take their specify delays from the committed tt Liberty: "
                   "characterise, then run make views.", file=sys.stderr)
             return 1
@@ -386,7 +385,7 @@ def main(argv=None):
                 cell_delays = delays(name)
                 verilog.write(part(views(out, name)["verilog"]), name, table[name]["inputs"],
                               table[name]["outputs"], table[name]["function"], GENERATOR, cell_delays, note)
-            except (liberty.LibertyError, verilog.VerilogError) as exc:
+            except (liberty_read.LibertyError, verilog.VerilogError) as exc:
                 error = f"{name}: no Verilog model ({exc}); characterise, then run make views"
         if error is None:
             print(text, flush=True)

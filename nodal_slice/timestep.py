@@ -9,8 +9,9 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import bench, reduce, spice, stress
-from .characterise import deck, logic, tables
+from . import reduce, tables
+from .characterise import deck, logic
+from .simulate import bench, spice, stress
 from .characterise import run as characterise_run
 
 ROOT = spice.ROOT
@@ -182,7 +183,7 @@ def main(argv=None):
         for label in ("before", "after"):
             changes = {group: deviation(results[(group, "fine")], results[(group, label)]) for group in groups}
             report[label] = {name: list(entry) for name, entry in worst(changes).items()}
-    except (StudyError, bench.BenchError, characterise_run.CharacteriseError, spice.SpiceError,
+    except (StudyError, bench.BenchError, characterise_run.CharacteriseError, spice.SpiceError, spice.CornerError,
             stress.StressError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

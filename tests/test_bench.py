@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nodal_slice import bench, spice, stress
+from nodal_slice.simulate import bench, spice, stress
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "benches"

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nodal_slice import spice, stress
-from nodal_slice.characterise import deck, liberty, logic, measure, run, tables
+from nodal_slice import corners, tables
+from nodal_slice.characterise import deck, liberty, logic, measure, run
+from nodal_slice.simulate import spice, stress
+from nodal_slice.views import liberty_read
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "characterise"
@@ -512,7 +514,7 @@ def sample_library():
 def test_liberty_reads_back(tmp_path):
     print("writing and reading a one-cell library")
     path = liberty.write(tmp_path / "x.lib", sample_library())
-    group = liberty.parse(path.read_text())
+    group = liberty_read.parse(path.read_text())
     assert group.args == ["nodal_slice_tt_3p3V_25C"]
     assert group.attributes["slew_lower_threshold_pct_rise"] == "10"
     assert group.attributes["slew_derate_from_library"] == "1"
@@ -524,10 +526,10 @@ def test_liberty_reads_back(tmp_path):
     assert cell.find("pin", "Y").attributes["max_capacitance"] == "1.008"
     timing = cell.find("pin", "Y").find("timing")[0]
     for number, name in enumerate(liberty.TIMING_TABLES):
-        table = liberty.read_table(timing.find(name)[0])
+        table = liberty_read.read_table(timing.find(name)[0])
         assert table == pytest.approx(full_table(number), rel=1e-6)
     power = cell.find("pin", "Y").find("internal_power")[0]
-    assert liberty.read_table(power.find("fall_power")[0]) == pytest.approx(full_table(5), rel=1e-6)
+    assert liberty_read.read_table(power.find("fall_power")[0]) == pytest.approx(full_table(5), rel=1e-6)
     states = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
     assert states == {"!A": 5.45, "A": 18.3}
 
@@ -561,33 +563,33 @@ def test_liberty_without_a_table_fails(tmp_path):
                                   "library (x) {\n  values (\"1, 2\", \"3\");\n  index_1 \n}\n"])
 def test_garbled_liberty_fails(text):
     print(f"reading {text!r}")
-    with pytest.raises(liberty.LibertyError):
-        liberty.parse(text)
+    with pytest.raises(liberty_read.LibertyError):
+        liberty_read.parse(text)
 
 
 def test_table_that_does_not_fill_its_index_fails():
     print("reading a table with a short row")
-    group = liberty.parse('library (x) {\n  t (y) {\n    index_1 ("1, 2");\n    index_2 ("1, 2");\n'
+    group = liberty_read.parse('library (x) {\n  t (y) {\n    index_1 ("1, 2");\n    index_2 ("1, 2");\n'
                           '    values ("1, 2", "3");\n  }\n}\n').groups[0]
-    with pytest.raises(liberty.LibertyError, match="fill"):
-        liberty.read_table(group)
+    with pytest.raises(liberty_read.LibertyError, match="fill"):
+        liberty_read.read_table(group)
 
 
 def test_path_delays_at_the_reference_point(tmp_path):
     print("looking up the reference entry")
-    group = liberty.parse(liberty.text(sample_library()))
-    found = liberty.path_delays(group, "inv", tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
+    group = liberty_read.parse(liberty.text(sample_library()))
+    found = liberty_read.path_delays(group, "inv", tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
     assert found == [("A", "Y", pytest.approx(0.12 + 5.04), pytest.approx(2 + 0.12 + 5.04))]
-    with pytest.raises(liberty.LibertyError, match="no entry"):
-        liberty.path_delays(group, "inv", 0.13, tables.REFERENCE_LOAD)
-    with pytest.raises(liberty.LibertyError, match="no cell"):
-        liberty.path_delays(group, "nand", tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
+    with pytest.raises(liberty_read.LibertyError, match="no entry"):
+        liberty_read.path_delays(group, "inv", 0.13, tables.REFERENCE_LOAD)
+    with pytest.raises(liberty_read.LibertyError, match="no cell"):
+        liberty_read.path_delays(group, "nand", tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
 
 
 def test_library_file_names():
     print("naming the tt and a cold fast library")
     assert liberty.file_name(CORNER) == "nodal_slice_tt_3p3V_25C"
-    assert liberty.file_name(spice.corners()["ff"]) == "nodal_slice_ff_3p6V_m40C"
+    assert liberty.file_name(corners.corners()["ff"]) == "nodal_slice_ff_3p6V_m40C"
 
 
 # One short ngspice run on the stand-in cell

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nodal_slice import reduce, spice
+from nodal_slice import reduce
+from nodal_slice.simulate import spice
 from nodal_slice.netlist import NetlistError
 
 CASE = Path(__file__).parent / "cases" / "reduce" / "fingers.spice"

@@ -1,6 +1,6 @@
 # Kit libraries of a deck header
 
-from nodal_slice import spice
+from nodal_slice.simulate import spice
 
 CELL = """.subckt inv A Y VDD VSS
 X0 Y A VDD VDD sg13_hv_pmos w=1u l=0.45u

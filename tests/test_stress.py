@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nodal_slice import kit, spice, stress
+from nodal_slice import kit
+from nodal_slice.simulate import spice, stress
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "stress"

@@ -7,8 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nodal_slice import build, rules, spice, supply, template
-from nodal_slice.characterise import liberty, tables
+from nodal_slice import build, corners, rules, supply, tables, template
+from nodal_slice.views import liberty_read
 from nodal_slice.views import verilog
 
 ROOT = Path(__file__).parent.parent
@@ -65,7 +65,7 @@ SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d.e+]+), ([-\d.e+]+)\);", 
 
 
 def committed_liberty():
-    return liberty.read(ROOT / "lib" / f"{liberty.file_name(spice.corners()['tt'])}.lib")
+    return liberty_read.read(ROOT / "lib" / f"{corners.library_name(corners.corners()['tt'])}.lib")
 
 
 def test_verilog_writes_a_specify_block(tmp_path):
@@ -103,7 +103,7 @@ def test_committed_specify_delays_are_the_reference_entries(cell):
     text = (ROOT / "verilog" / f"{cell}.v").read_text()
     found = SPECIFY.findall(text)
     print(f"{cell}: specify {found}")
-    expected = liberty.path_delays(library, cell, tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
+    expected = liberty_read.path_delays(library, cell, tables.REFERENCE_SLEW, tables.REFERENCE_LOAD)
     assert [(pin, output, float(rise), float(fall)) for pin, output, rise, fall in found] == expected
     assert f"at {tables.REFERENCE_LOAD:g} pF and {tables.REFERENCE_SLEW:g} ns input slew" in text
 
@@ -113,14 +113,14 @@ def test_committed_specify_delays_are_the_reference_entries(cell):
             for (related, output, rise, fall) in expected:
                 if related == timing.attributes["related_pin"] and output == pin.args[0]:
                     for name, value in (("cell_rise", rise), ("cell_fall", fall)):
-                        values = liberty.read_table(timing.find(name)[0]).values()
+                        values = liberty_read.read_table(timing.find(name)[0]).values()
                         assert min(values) <= value <= max(values)
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
 def test_committed_liberty_limits_are_the_index_ends(path):
     print(f"{path.name}: max_transition, max_capacitance and table index")
-    library = liberty.read(path)
+    library = liberty_read.read(path)
     assert path.stem == library.args[0]
     for cell in library.find("cell"):
         for pin in cell.find("pin"):
@@ -129,6 +129,6 @@ def test_committed_liberty_limits_are_the_index_ends(path):
             else:
                 assert float(pin.attributes["max_capacitance"]) == max(tables.LOADS)
                 for timing in pin.find("timing"):
-                    table = liberty.read_table(timing.find("cell_rise")[0])
+                    table = liberty_read.read_table(timing.find("cell_rise")[0])
                     assert sorted({slew for slew, _ in table}) == list(tables.SLEWS)
                     assert sorted({load for _, load in table}) == list(tables.LOADS)

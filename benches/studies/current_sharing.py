@@ -23,9 +23,9 @@ CONDITIONS = (("ff", 3.6, -40), ("ff", 3.6, 125), ("tt", 3.3, 25))
 
 
 def run(deck, lead, corner, vdd, temp):
-    """One bench run through nodal_slice.bench; returns its run folder."""
+    """One bench run through nodal_slice.simulate.bench; returns its run folder."""
     folder = ROOT / "build" / "yard" / "share" / f"{deck}_{lead}_{corner}_{vdd:g}V_{temp:g}C"
-    command = [str(PYTHON), "-m", "nodal_slice.bench", f"benches/{deck}.sp", "--corner", corner,
+    command = [str(PYTHON), "-m", "nodal_slice.simulate.bench", f"benches/{deck}.sp", "--corner", corner,
                "--vdd", f"{vdd:g}", "--temp", f"{temp:g}", "--netlist", NETLISTS[lead], "--folder", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "bench.log").write_text(done.stdout + done.stderr)

@@ -74,7 +74,7 @@ def main():
     shutil.copyfile(ROOT / "cells" / "cells.toml", ROOT / folder / "cells.toml")
 
     # Generate the terminal currents
-    currents = run([PYTHON, "-m", "nodal_slice.wire_current", "fsinv_x4", "--jobs", str(arguments.jobs),
+    currents = run([PYTHON, "-m", "nodal_slice.simulate.wire_current", "fsinv_x4", "--jobs", str(arguments.jobs),
                     "--netlists", str(folder), "--out", str(out)])
     print(currents.strip().splitlines()[-1], flush=True)
 

@@ -160,7 +160,7 @@ Runs
 ----
 
 ``benches/studies/current_sharing.py`` runs ``benches/fast_step.sp`` and
-``benches/stress_index.sp`` through ``nodal_slice.bench`` on the extracted
+``benches/stress_index.sp`` through ``nodal_slice.simulate.bench`` on the extracted
 netlist (no lead resistance) and on each of the three copies, at ff 3.6 V
 -40 C, ff 3.6 V 125 C and tt 3.3 V 25 C, two runs at a time. The low set
 was added in a second call with ``--leads low``, tt at 3.6 V, -40 C and
@@ -187,7 +187,7 @@ copy with the 0.02 ns slew into 1.008 pF (xfast_large). Without lead
 resistance the four devices carry the same current, so that column holds one
 figure.
 
-.. list-table:: Peak IC per Nx unit (mA), fast_step.sp, extracted, nodal_slice.bench
+.. list-table:: Peak IC per Nx unit (mA), fast_step.sp, extracted, nodal_slice.simulate.bench
    :header-rows: 1
 
    * - condition
@@ -365,7 +365,7 @@ figure.
      - 1.250
      - 1.332
 
-.. list-table:: Peak IC per Nx unit (mA), stress_index.sp, extracted, nodal_slice.bench
+.. list-table:: Peak IC per Nx unit (mA), stress_index.sp, extracted, nodal_slice.simulate.bench
    :header-rows: 1
 
    * - condition
@@ -579,7 +579,7 @@ One trial shows how far a balanced path goes. A copy of the typ netlist with
 with the resistor from there to e_xq1), so that its lead is 15.6 ohm as
 XQ2's, gives 3.21 mA per Nx unit on XQ1 and 2.32 mA to 2.64 mA on the others
 at ff 3.6 V -40 C, and 3.09 mA and 2.29 mA to 2.58 mA at ff 3.6 V 125 C
-(fast_step.sp, nodal_slice.bench, run folders
+(fast_step.sp, nodal_slice.simulate.bench, run folders
 ``build/yard/share/fast_step_typbal_ff_3.6V_-40C`` and ``_125C``). XQ1 still
 leads, because the other three share the trunk and the risers, but it meets
 ICMAX. A layout change that gives XQ1 its own cut, or routes every emitter

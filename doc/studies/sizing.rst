@@ -392,7 +392,7 @@ C VDD^2 is 5.49 pJ (504 fF at 3.3 V).
      - 0.333
      - 0.885
      - 11.78
-     - ``nodal_slice.bench``, commit 7f9201c
+     - ``nodal_slice.simulate.bench``, commit 7f9201c
 
 How the edge is made
 ~~~~~~~~~~~~~~~~~~~~
@@ -1108,7 +1108,7 @@ gives this one.
 Runs: the spec rows are from ``signoff run`` of ``signoff/nodal-slice.toml``
 (the four-follower stage's with ``--only spec`` on the layout of commit 7f9201c, the pick's in
 the whole run after ``make characterise`` and ``make views``). The rise and
-energy rows are from ``nodal_slice.bench`` on each extraction.
+energy rows are from ``nodal_slice.simulate.bench`` on each extraction.
 
 Every row that held still holds. The pick rises to 90 % 27 % sooner and draws
 11 % less energy per cycle. What it draws above the load's own 5.49 pJ falls

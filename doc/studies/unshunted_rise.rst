@@ -9,7 +9,7 @@ stays binding, and every flagged edge is listed here as unmet.
 Definition
 ----------
 
-The stress record (``nodal_slice/stress.py``) judges each npn13G2 at every
+The stress record (``nodal_slice/simulate/stress.py``) judges each npn13G2 at every
 time point of a run. A base counts as shunted only while VBE is below the
 turn-on voltage V_on of that corner (the VBE at which IC is 1 uA per Nx unit
 at VCE = 1 V) and a chain of channels with at least 0.3 V of gate overdrive
@@ -43,7 +43,7 @@ and 0.75 ns (``xslow_*``) into 10 fF (``*_small``), the pgate reference load
 (``*_ref``) and 1.008 pF (``*_large``), each toggling for two periods at
 100 MHz. The tt, ss and 3.6 V runs are those of ``signoff run`` on commit
 53d85fc (the stress_index bench). The ff runs (mos_ff, hbt_bcs, 3.6 V) were
-made with ``build/venv/bin/python -m nodal_slice.bench benches/stress_index.sp
+made with ``build/venv/bin/python -m nodal_slice.simulate.bench benches/stress_index.sp
 --corner ff --vdd 3.6 --temp -40`` (and ``--temp 125``) on the same netlist,
 because the ff corner is not yet a sign-off corner. The tables were written
 from these runs' stress records by ``nodal_slice.stress_report``.

@@ -40,7 +40,7 @@ budget of ``cells/supply.toml`` (the supply rails study).
 Currents of fsinv_x4
 --------------------
 
-``python -m nodal_slice.wire_current fsinv_x4 --jobs 4`` at commit 6f1e53b ran
+``python -m nodal_slice.simulate.wire_current fsinv_x4 --jobs 4`` at commit 6f1e53b ran
 the schematic netlist 108 times (tt, ss and ff at 3.0, 3.3 and 3.6 V and -40,
 25 and 125 C, 10 fF and 1.008 pF, 0.02 and 0.75 ns) with 27 stress reference
 runs, in 1186 s of ngspice CPU time. The figures are in
@@ -194,7 +194,7 @@ After the clamps
 ----------------
 
 The clamp study then added four npn13G2 base-collector clamps and moved base
-capacitance from MCXP to MCXN. ``python -m nodal_slice.wire_current
+capacitance from MCXP to MCXN. ``python -m nodal_slice.simulate.wire_current
 fsinv_x4 --jobs 7`` at commit e12162e ran the same 108 runs again (1336 s of
 ngspice CPU time). In these toggling runs the clamps carry 1.4 uA mean and 0.13 mA peak on their
 collectors; port.Y is 0.7430 mA, IOVDD 0.5841 mA mean and 22.88 mA peak, and

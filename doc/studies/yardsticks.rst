@@ -74,7 +74,7 @@ Depth
 The depth of a yardstick comes from the project's own flow, run on a folder
 that holds the netlist as ``fsinv_x4.spice`` and a copy of
 ``cells/cells.toml``. ``benches/studies/yard_depth.py`` writes that folder
-under ``build/yard/depth/``, runs ``nodal_slice.wire_current`` on it (108
+under ``build/yard/depth/``, runs ``nodal_slice.simulate.wire_current`` on it (108
 schematic runs with 27 stress reference runs, two at a time) and then
 ``nodal_slice.build --layout-only`` (seed 1, 200 moves), and reads the depth
 from the build's report. The GDS and currents of these builds stay in
@@ -339,7 +339,7 @@ The tables above compare the yardsticks with the first sizing of fsinv_x4
 (four followers, 17.66 um). The sizing study kept a five-follower stage at
 17.58 um. Its own figures in the same deck (rise_energy.sp, 0.1 ns slew,
 pgate reference load, third period) are these, schematic with
-``benches/plain.py`` and extracted with ``nodal_slice.bench`` on the netlist
+``benches/plain.py`` and extracted with ``nodal_slice.simulate.bench`` on the netlist
 that ``signoff extract`` writes from its layout:
 
 .. list-table:: rise_energy.sp, five followers against the yardsticks

@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass
 
-from .. import spice
-from . import logic, tables
+from .. import tables
+from ..simulate import spice
+from . import logic
 
 # Transient timing (ns)
 # Each edge gets 8 ns, so that the tail through MPS into 1.008 pF at ss is

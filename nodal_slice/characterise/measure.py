@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .. import spice
+from ..simulate import spice
 
 
 class MeasureError(RuntimeError):

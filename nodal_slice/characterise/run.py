@@ -11,9 +11,10 @@ import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from .. import reduce, spice, stress
+from .. import reduce, tables
 from ..netlist import NetlistError
-from . import deck, liberty, logic, measure, tables
+from ..simulate import spice, stress
+from . import deck, liberty, logic, measure
 
 SIGNOFF_CORNERS = ("tt", "ss", "ff")
 
@@ -285,7 +286,7 @@ def main(argv=None):
             total_runs += runs
             total_cpu += cpu
     except (CharacteriseError, deck.DeckError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
-            spice.SpiceError, stress.StressError) as error:
+            spice.SpiceError, spice.CornerError, stress.StressError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterisation: {total_runs} ngspice runs, {total_cpu:.1f} s CPU")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .netlist import NetlistError, logical_lines, split_params, value
+from ..netlist import NetlistError, logical_lines, split_params, value
 
 # SG13G2 Process Specification, Bipolar Parameters, npn13g2
 BVCEO = 1.4
@@ -164,7 +164,7 @@ def instrument(text, cell):
     """The netlist with private collector, base and emitter nodes on every npn13G2 of one cell."""
     lines, start, end = cell_lines(text, cell)
     ports, _ = split_params(lines[start][1].split()[2:], "subckt")
-    body = [f"* {cell}: stress probes added by nodal_slice.stress",
+    body = [f"* {cell}: stress probes added by nodal_slice.simulate.stress",
             " ".join(lines[start][1].split()[:2] + ports)]
     npns, mos = [], []
     for number, line in lines[start + 1:end]:

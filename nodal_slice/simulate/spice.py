@@ -3,16 +3,12 @@
 import os
 import re
 import subprocess
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "nodal-slice.limits.toml"
+from .. import kit, netlist
+from ..corners import ROOT, Corner, CornerError, corners  # noqa: F401
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 TROUBLE = re.compile(r"(failed|error|no such vector|aborted|timestep too small)", re.IGNORECASE)
@@ -23,41 +19,6 @@ RECOVERED = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$", 
 
 class SpiceError(RuntimeError):
     """A run could not be set up, or it did not give clean figures."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    hbt: str
-    res: str
-    cap: str
-    vdd: float
-    temp: float
-
-    def at(self, vdd=None, temp=None):
-        """The same models at another supply or temperature."""
-        return Corner(self.name, self.process, self.hbt, self.res, self.cap,
-                      self.vdd if vdd is None else vdd, self.temp if temp is None else temp)
-
-    @property
-    def tag(self):
-        return f"{self.name}_{self.vdd:g}V_{self.temp:g}C"
-
-
-def corners(path=LIMITS):
-    """Sign-off corners of the locked limits file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"limits file missing: {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-        found = {entry["name"]: Corner(entry["name"], entry["process"], entry["hbt"], entry["res"],
-                                       entry["cap"], float(entry["vdd"]), float(entry["temp"]))
-                 for entry in table["corner"]}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SpiceError(f"{path}: corners cannot be read ({error})") from error
-    return found
 
 
 # Kit corner libraries and the device models each defines

@@ -8,8 +8,9 @@ import resource
 import sys
 from pathlib import Path
 
-from . import kit, reduce, spice, stress
-from .netlist import NetlistError
+from .. import kit, reduce
+from ..netlist import NetlistError
+from . import spice, stress
 
 CELL = "fsinv_x4"
 ROOT = spice.ROOT
@@ -204,7 +205,7 @@ def main(argv=None):
         else:
             setting = own_setting(args, Path(args.deck))
         found = run(args.deck, *setting)
-    except (BenchError, spice.SpiceError, stress.StressError, kit.KitError, OSError) as error:
+    except (BenchError, spice.SpiceError, spice.CornerError, stress.StressError, kit.KitError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
 

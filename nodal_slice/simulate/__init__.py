@@ -1,0 +1,1 @@
+# ngspice deck builder and runners

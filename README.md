@@ -28,7 +28,7 @@ A cell touches these files:
 |---|---|
 | `cells/CELL.spice` | the netlist, one `.subckt CELL` whose ports are the cell's pins and the rails IOVDD and IOVSS |
 | `cells/cells.toml` | an entry `[CELL]` with `inputs`, `outputs` and `function`, which name exactly the ports other than the rails |
-| `cells/CELL.currents.toml` | the terminal currents that size the wires, written by `python -m nodal_slice.wire_current CELL` |
+| `cells/CELL.currents.toml` | the terminal currents that size the wires, written by `python -m nodal_slice.simulate.wire_current CELL` |
 | `signoff/nodal-slice.toml` | the cell in `[library] cells`, and its benches and spec rows |
 | `lef/CELL.lef`, `verilog/CELL.v`, `lib/*.lib` | the committed views, written by `make views` after characterisation |
 | `signoff/pending` | a row for each figure the cell does not meet yet |
@@ -99,16 +99,16 @@ The run below (`make characterise`, `--jobs` of 8, on the 17.66 um layout of com
 
 ## Running a bench
 
-`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. It solves with KLU and trtol 1, and each deck limits its step to 50 ps. A deck may name another solver after the runner's options: `benches/fast_step.sp` solves with Sparse, because KLU stopped its runs on the 17.295 um layout. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
+`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.simulate.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. It solves with KLU and trtol 1, and each deck limits its step to 50 ps. A deck may name another solver after the runner's options: `benches/fast_step.sp` solves with Sparse, because KLU stopped its runs on the 17.295 um layout. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
 
     signoff extract signoff/nodal-slice.toml
-    build/venv/bin/python -m nodal_slice.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
+    build/venv/bin/python -m nodal_slice.simulate.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
 
 The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`.
 
 ## Stress record
 
-Every ngspice run of the project writes a stress record for each npn13G2 of the cell: the characteriser's runs, the benches that `signoff` runs through `nodal_slice.bench`, and the studies run with `benches/plain.py` (on a cell that holds an npn13G2). `nodal_slice.stress` gives each npn13G2 its own collector, base and emitter node behind a 0 V source, so that its collector and base currents are measured at the device, and fails a run in which a lead node strays more than 1 mV from its net.
+Every ngspice run of the project writes a stress record for each npn13G2 of the cell: the characteriser's runs, the benches that `signoff` runs through `nodal_slice.simulate.bench`, and the studies run with `benches/plain.py` (on a cell that holds an npn13G2). `nodal_slice.simulate.stress` gives each npn13G2 its own collector, base and emitter node behind a 0 V source, so that its collector and base currents are measured at the device, and fails a run in which a lead node strays more than 1 mV from its net.
 
 A base counts as shunted only while VBE is below the turn-on voltage of that corner (IC = 1 uA per Nx unit at VCE = 1 V) and a chain of channels with at least 0.3 V of gate overdrive joins base and emitter, directly or through other nets and the rails. A small reference run at the same corner, supply and temperature finds the turn-on voltage and the MOS thresholds against body bias.
 
@@ -126,11 +126,11 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 
 ## Wire currents
 
-The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
+The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.simulate.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
 
 The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it; an input that is not unate, such as a mux select, toggles in each such state, whatever its sense there. A latch whose entry gives `kind = "latch"` and its transparent levels (`transparent = { G = true }`, with `function` the output while transparent) runs only in that state, with those inputs held: its currents cover the data passing through, not the enable's edges, the hold or the capture, and its currents file says so. Any other sequential cell stops the command with an error, because no sequence for it is written yet.
 
-    build/venv/bin/python -m nodal_slice.wire_current --jobs 3
+    build/venv/bin/python -m nodal_slice.simulate.wire_current --jobs 3
 
 Cell names limit the run to those cells, `--netlists tests/cases/router` runs the router cases instead of `cells/`, and `--jobs` sets how many ngspice runs go at once (default 3, one thread each). The command prints each run as it ends, then the run count and the ngspice CPU time.
 
@@ -139,7 +139,7 @@ Cell names limit the run to those cells, `--netlists tests/cases/router` runs th
 | mean | charge through the terminal in the measured period, both directions counted, divided by the period |
 | peak | largest absolute current in the measured period |
 
-`cells/CELL.currents.toml` holds the worst mean and peak of every terminal over the runs, in mA to four significant figures, under `[mean_ma]` and `[peak_ma]`, and the run that gave each under `[mean_from]` and `[peak_from]`. A terminal is named by device and pin (`XMN2.D`, `XQ1.S`) and a port as `port.Y`. A rail (`port.IOVDD`, `port.IOVSS`) carries the sum of its device terminals' currents, sample by sample, with each lead counted into its device. `nodal_slice.wire_current.load(path, cell)` reads the file back and fails on a missing file or table, a terminal of the netlist without an entry, an entry for no terminal, and a value that is not a current. The run folders, with deck, log, `currents.json` and stress record, are kept under `build/wire_current/CELL/`, and the waveforms are deleted once measured.
+`cells/CELL.currents.toml` holds the worst mean and peak of every terminal over the runs, in mA to four significant figures, under `[mean_ma]` and `[peak_ma]`, and the run that gave each under `[mean_from]` and `[peak_from]`. A terminal is named by device and pin (`XMN2.D`, `XQ1.S`) and a port as `port.Y`. A rail (`port.IOVDD`, `port.IOVSS`) carries the sum of its device terminals' currents, sample by sample, with each lead counted into its device. `nodal_slice.simulate.wire_current.load(path, cell)` reads the file back and fails on a missing file or table, a terminal of the netlist without an entry, an entry for no terminal, and a value that is not a current. The run folders, with deck, log, `currents.json` and stress record, are kept under `build/wire_current/CELL/`, and the waveforms are deleted once measured.
 
 The runs integrate with Gear's method at steps of at most 1.9 ps and solve with ngspice's own sparse solver. The trapezoidal rule rang from step to step in capacitive branch currents, which the mean counts as charge, and KLU lost the operating point at ss, 3.0 V, 125 C. With a 2 ps limit, some runs stopped with "timestep too small" at the third input edge. In a trial at ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF (not kept as a script), a 1 ps limit moved no mean by more than 0.6 % and no peak above 10 uA by more than 3 %.
 
@@ -201,7 +201,7 @@ It runs the characteriser's index corners, the five benches and the stress refer
 | path | holds |
 |---|---|
 | `nodal_slice/` | rule table, template, netlist reader, primitives, placer, router, view writers and characteriser |
-| `cells/` | the hand-written netlist of each cell, `cells.toml` (functions and directions), `supply.toml` (rail sizing figures) and `CELL.currents.toml` (terminal currents, written by `nodal_slice.wire_current`) |
+| `cells/` | the hand-written netlist of each cell, `cells.toml` (functions and directions), `supply.toml` (rail sizing figures) and `CELL.currents.toml` (terminal currents, written by `nodal_slice.simulate.wire_current`) |
 | `benches/` | SPICE benches and load fixtures |
 | `lef/`, `verilog/` | committed views, written by `nodal_slice.build` |
 | `lib/` | committed Liberty, written by `nodal_slice.characterise` |
