@@ -17,7 +17,6 @@
 * NaN operating point at ss. At 0.1 Ohm both solvers agree within 0.3 mV on
 * the peak reverse VBE (tt, ss and ff 3.6 V 125 C), and Sparse takes 5 s to
 * KLU's 40 s to 120 s. The feed drops 1 mV at 10 mA.
-.option sparse
 
 * Collapse, A low and A high, both loads
 vc1 u1 0 pwl(0 {vdd} 2n {vdd} {2n+tedge} 0)

@@ -7,16 +7,11 @@ import sys
 from pathlib import Path
 
 from nodal_slice import kit
+from nodal_slice.simulate import deck as builder
 from nodal_slice.simulate import spice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# Corners with their MOS, HBT and diode libraries, supply and temperature
-CORNERS = {
-    "tt": ("mos_tt", "hbt_typ", "dio_tt", 3.3, 25.0),
-    "ss": ("mos_ss", "hbt_wcs", "dio_ss", 3.0, 125.0),
-    "ff": ("mos_ff", "hbt_bcs", "dio_ff", 3.6, -40.0),
-}
+CORNERS = ("tt", "ss", "ff")
 
 
 class BenchError(RuntimeError):
@@ -37,28 +32,20 @@ def override(deck_text, settings):
 
 
 def compose(deck_text, corner, vdd=None, temp=None, cell=None, fixtures=()):
-    """Deck text with the models, supply, temperature and netlists after the title line."""
-    if corner not in CORNERS:
+    """The study deck through the deck builder, with the kit libraries that its circuit and netlists call."""
+    known = spice.corners()
+    if corner not in known or corner not in CORNERS:
         raise BenchError(f"unknown corner: {corner}")
-    lines = deck_text.splitlines()
-    if not lines or not lines[0].strip():
-        raise BenchError("deck has no title line")
-    mos, hbt, dio, corner_vdd, corner_temp = CORNERS[corner]
-    vdd = corner_vdd if vdd is None else vdd
-    temp = corner_temp if temp is None else temp
-    header = [
-        f".lib cornerMOShv.lib {mos}",
-        f".lib cornerHBT.lib {hbt}",
-        f".lib cornerDIO.lib {dio}",
-        f".temp {temp:g}",
-        f".param vdd={vdd:g}",
-    ]
-    for path in ([cell] if cell else []) + list(fixtures):
-        path = Path(path)
+    paths = [Path(path) for path in ([cell] if cell else []) + list(fixtures)]
+    for path in paths:
         if not path.is_file():
             raise BenchError(f"netlist missing: {path}")
-        header.append(f".include {path.resolve()}")
-    return "\n".join([lines[0]] + header + lines[1:]) + "\n"
+    text = "\n".join([deck_text] + [path.read_text() for path in paths])
+    try:
+        return builder.from_text(deck_text, known[corner].at(vdd, temp), "study",
+                                 includes=[path.resolve() for path in paths], netlist_text=text)
+    except builder.DeckError as error:
+        raise BenchError(str(error)) from error
 
 
 def figures(log):
@@ -110,28 +97,22 @@ def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=Non
     deck_text = override(bench.read_text(), settings)
 
     # Add the stress probes
-    # With a 0 V source in every npn13G2 lead, Sparse 1.3 can miss the
-    # operating point, so such runs solve with KLU.
     probed = stress_cell(cell, deck_text)
     if probed:
         inst, where = probed
         included = folder / f"{cell.stem}.stress.spice"
         included.write_text(inst.text)
-        text = compose(deck_text, corner, vdd, temp, included, fixtures)
-        text = text.replace("\n.control\n", "\n.option klu\n.control\n", 1)
-        try:
-            text = spice.insert_control(text, stress.control(inst, where))
-        except spice.SpiceError as error:
-            raise BenchError(f"stress probes: {error}") from error
+        built = compose(deck_text, corner, vdd, temp, included, fixtures)
+        built.control += stress.control(inst, where).splitlines()
     else:
         print(f"the deck instantiates no cell of {cell.name} that holds an npn13G2: this run has no stress record",
               flush=True)
-        text = compose(deck_text, corner, vdd, temp, cell, fixtures)
+        built = compose(deck_text, corner, vdd, temp, cell, fixtures)
 
     # Run ngspice on one thread
     print(f"running {bench.stem} at {corner} in {folder}", flush=True)
     try:
-        found = figures(spice.run(text, folder))
+        found = figures(built.run(folder))
     except spice.SpiceError as error:
         raise BenchError(str(error)) from error
     if not probed:
@@ -153,7 +134,7 @@ def run(bench, corner, vdd=None, temp=None, cell=None, fixtures=None, folder=Non
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a bench with plain ngspice on the schematic netlist.")
     parser.add_argument("bench")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--cell")

@@ -18,7 +18,7 @@ DECK = """* title line of the deck
 vdd vdd 0 {vdd}
 xdut a y vdd 0 fsinv_x4
 .control
-tran 1p 1n
+tran 1p 1n 0 50p
 print t_rise50
 .endc
 .end
@@ -65,48 +65,58 @@ def steady_rows(deck_text, offset=None):
 
 
 # Compose the deck
+CORNER = spice.Corner("tt", "tt", "typ", "typ", "typ", 3.3, 25.0)
+
+
+def compose(text=DECK, name="swing"):
+    inst = stress.instrument(STAND_IN.read_text(), "fsinv_x4")
+    return bench.compose(text, CORNER, Path("/kit/header.spice"), [Path("/kit/io.spi")], inst, name)
+
+
 def test_title_line_then_includes_then_body():
-    print("composing a deck with a header and two fixtures")
-    text = bench.compose(DECK, ["/kit/header.spice", "/kit/io.spi"], CONTROL).splitlines()
-    assert text[0] == "* title line of the deck"
-    assert text[1] == ".include /kit/header.spice"
-    assert text[2] == ".include /kit/io.spi"
-    assert text[3] == ".option klu"
-    assert text[4] == ".option trtol=1"
-    assert text[5] == "vdd vdd 0 {vdd}"
+    print("composing a deck with a header and a fixture")
+    text = compose()[0].text().splitlines()
+    assert text[:6] == ["* title line of the deck", ".include /kit/header.spice", ".option klu", ".option trtol=1",
+                        ".include /kit/io.spi", ""]
+    assert text[6] == "vdd vdd 0 {vdd}"
 
 
 def test_stress_lines_go_after_the_tran_and_before_endc():
     print("composing the .control block")
-    text = bench.compose(DECK, [], CONTROL).splitlines()
+    built, where = compose()
+    text = built.text().splitlines()
     endc = text.index(".endc")
-    assert text[endc - 2:endc] == CONTROL
-    assert text.index("tran 1p 1n") < endc - 2
-    assert text[-1] == ".end"
+    assert text[endc - 1].startswith("wrdata stress.data v(xdut.stress_c1)")
+    assert text.index("tran 1p 1n 0 50p") < endc - 1
+    assert text[-1] == ".end" and list(where) == ["xdut"]
 
 
-def test_deck_without_endc_fails():
-    print("composing a deck with no .endc")
-    with pytest.raises(bench.BenchError, match="endc"):
-        bench.compose(DECK.replace(".endc\n", ""), [], CONTROL)
+def test_fast_step_solves_with_sparse():
+    print("composing fast_step")
+    text = compose(name="fast_step")[0].text()
+    assert ".option sparse" in text and ".option klu" not in text
 
 
-def test_deck_with_two_control_blocks_fails():
-    print("composing a deck with two .control blocks")
-    with pytest.raises(bench.BenchError):
-        bench.compose(DECK + ".control\nprint x\n.endc\n", [], CONTROL)
+@pytest.mark.parametrize("text, message", [
+    (DECK.replace(".endc\n", ""), "endc"),
+    (DECK + ".control\nprint x\n.endc\n", "control"),
+    (DECK.replace("tran 1p 1n 0 50p\n", ""), "tran"),
+    ("\n" + DECK, "title"),
+    (DECK.replace("tran 1p 1n 0 50p", "tran 1p 1n 0 60p"), "60p"),
+    (DECK.replace("vdd vdd 0 {vdd}", ".option klu"), "builder writes"),
+])
+def test_garbled_decks_fail(text, message):
+    print(f"composing a garbled deck ({message})")
+    with pytest.raises(bench.BenchError, match=message):
+        compose(text)[0].text()
 
 
-def test_deck_without_tran_fails():
-    print("composing a deck whose .control block runs no tran")
-    with pytest.raises(bench.BenchError, match="tran"):
-        bench.compose(DECK.replace("tran 1p 1n\n", ""), [], CONTROL)
-
-
-def test_deck_without_title_fails():
-    print("composing a deck that starts with an empty line")
-    with pytest.raises(bench.BenchError, match="title"):
-        bench.compose("\n" + DECK, [], CONTROL)
+def test_cell_is_the_one_subcircuit_the_deck_calls():
+    print("finding the cell of a deck")
+    netlist = STAND_IN.read_text()
+    assert bench.cell_of(DECK, netlist) == "fsinv_x4"
+    with pytest.raises(bench.BenchError, match="0 subcircuits"):
+        bench.cell_of(DECK.replace("fsinv_x4", "other"), netlist)
 
 
 # Read the deck's figures
@@ -214,7 +224,7 @@ def test_deck_without_the_cell_fails(monkeypatch, tmp_path, capsys):
     signoff_env(monkeypatch, tmp_path, STAND_IN)
     fake_simulator(monkeypatch, "t_rise50 = 0.25\n", steady_rows)
     assert bench.main([str(deck)]) == 1
-    assert "no instance of fsinv_x4" in capsys.readouterr().err
+    assert "instantiates 0 subcircuits" in capsys.readouterr().err
 
 
 def test_garbled_stress_data_fails(monkeypatch, tmp_path, capsys):

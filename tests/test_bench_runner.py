@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import plain  # noqa: E402
 
-DECK = "* title line\nv1 a 0 1\n.end\n"
+DECK = "* title line\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
 
 
 # Parse figures
@@ -58,16 +58,17 @@ def test_header_follows_the_title_line(tmp_path):
     print("composing a deck at ss")
     cell = tmp_path / "cell.spice"
     cell.write_text("* cell\n")
-    text = plain.compose(DECK, "ss", cell=cell).splitlines()
+    cell.write_text("* cell\n.subckt c a\nxq a a a a npn13G2 Nx=1\n.ends\n")
+    text = plain.compose(DECK, "ss", cell=cell).text().splitlines()
     assert text[0] == "* title line"
-    assert text[1:6] == [".lib cornerMOShv.lib mos_ss", ".lib cornerHBT.lib hbt_wcs",
-                         ".lib cornerDIO.lib dio_ss", ".temp 125", ".param vdd=3"]
+    assert text[1].endswith("cornerHBT.lib hbt_wcs")
+    assert text[2:6] == [".option seed=1", ".temp 125", ".param vdd=3", ".option klu"]
     assert text[6] == f".include {cell.resolve()}"
 
 
 def test_supply_and_temperature_override():
     print("composing a deck at 3.6 V and -40 C")
-    text = plain.compose(DECK, "tt", vdd=3.6, temp=-40)
+    text = plain.compose(DECK, "tt", vdd=3.6, temp=-40).text()
     assert ".param vdd=3.6" in text and ".temp -40" in text
 
 

@@ -238,15 +238,18 @@ FALL = {"delay": 0.25e-9, "ramp": 0.5e-9, "energy": 0.7e-12}
 PIN = 80e-15
 
 
-def synthetic_run(folder, slew, load):
-    """Waveforms of a run with known delays, slews, energies and pin charge."""
-    time = np.arange(0, deck.STOP * 1e3 + 1) * 1e-12
-    first, second = deck.START * 1e-9, (deck.START + deck.WINDOW) * 1e-9
+def synthetic_run(folder, slew, load, settle_error=0.0):
+    """Waveforms of a run with known delays, slews, energies and pin charge; returns its figures."""
+    point = inverter_point(slew, load)
+    time = np.arange(0, deck.stop(load) * 1e3 + 1) * 1e-12
+    (_, second), _ = deck.windows(load)
+    first = deck.START * 1e-9
     length = tables.ramp_time(slew) * 1e-9
     source = ramp(time, first, length, VDD, 0) + ramp(time, second, length, 0, VDD)
     cross1, cross2 = first + length / 2, second + length / 2
     target = (ramp(time, cross1 + RISE["delay"] - RISE["ramp"] / 2, RISE["ramp"], 0, VDD)
               - ramp(time, cross2 + FALL["delay"] - FALL["ramp"] / 2, FALL["ramp"], 0, VDD))
+    target = target + settle_error
     static = np.interp(time, [0, cross1 - 1e-12, cross1 + 1e-12, cross2 - 1e-12, cross2 + 1e-12, time[-1]],
                        [STATIC[1], STATIC[1], STATIC[0], STATIC[0], STATIC[1], STATIC[1]]) / VDD
     charge_rise = (RISE["energy"] + load * 1e-12 * VDD ** 2) / VDD
@@ -255,10 +258,10 @@ def synthetic_run(folder, slew, load):
     into_pin = (pulse(time, first + 10e-12, 0.5e-9, -PIN * VDD / 0.5e-9)
                 + pulse(time, second + 10e-12, 0.5e-9, PIN * VDD / 0.5e-9))
     folder.mkdir(parents=True, exist_ok=True)
-    write_waveforms(folder / deck.WAVEFORMS, {"time": time, "v(a)": source, "v(y)": target,
-                                              "isupply": supply, "iin": into_pin})
-    return (f"static_s0 = {STATIC[0]:e}\nstatic_s1 = {STATIC[1]:e}\n"
-            f"leakage_s0 = {STATIC[0] / 2:e}\nleakage_s1 = {STATIC[1] / 2:e}\npoints = {len(time)}\n")
+    write_waveforms(folder / point.waveforms, {"time": time, "v(a)": source, "v(y)": target,
+                                               "isupply": supply, "iin": into_pin})
+    return {"static_s0": STATIC[0], "static_s1": STATIC[1], "leakage_s0": STATIC[0] / 2,
+            "leakage_s1": STATIC[1] / 2, "points_0": len(time)}
 
 
 def inverter_point(slew=0.12, load=0.504):
@@ -267,8 +270,8 @@ def inverter_point(slew=0.12, load=0.504):
 
 def test_measure_point_on_synthetic_waveforms(tmp_path):
     print("measuring a synthetic run at 0.12 ns and 0.504 pF")
-    log = synthetic_run(tmp_path, 0.12, 0.504)
-    found = run.measure_point(CORNER, inverter_point(), INVERTER, tmp_path, log)
+    printed = synthetic_run(tmp_path, 0.12, 0.504)
+    found = run.measure_point(CORNER, inverter_point(), 0, INVERTER, tmp_path, printed)
     print(json.dumps(found, indent=1, default=str))
     assert found["delay"]["rise"] == pytest.approx(0.3, abs=1e-6)
     assert found["delay"]["fall"] == pytest.approx(0.25, abs=1e-6)
@@ -281,26 +284,45 @@ def test_measure_point_on_synthetic_waveforms(tmp_path):
     assert found["leakage"] == {0: pytest.approx(25e6), 1: pytest.approx(50e6)}
 
 
-def test_measure_point_with_a_failed_measure_fails(tmp_path):
-    print("measuring a run whose log holds a failed measure")
-    synthetic_run(tmp_path, 0.12, 0.504)
-    with pytest.raises(spice.SpiceError, match="failed"):
-        run.measure_point(CORNER, inverter_point(), INVERTER, tmp_path, (CASES / "failed_measure.log").read_text())
-
-
 def test_measure_point_without_a_point_count_fails(tmp_path):
     print("measuring a run whose log lacks the time point count")
-    log = synthetic_run(tmp_path, 0.12, 0.504).replace("points", "pointz")
+    printed = synthetic_run(tmp_path, 0.12, 0.504)
+    del printed["points_0"]
     with pytest.raises(measure.MeasureError, match="point count"):
-        run.measure_point(CORNER, inverter_point(), INVERTER, tmp_path, log)
+        run.measure_point(CORNER, inverter_point(), 0, INVERTER, tmp_path, printed)
 
 
 def test_measure_point_without_waveforms_fails(tmp_path):
     print("measuring a run without its waveforms")
-    log = synthetic_run(tmp_path, 0.12, 0.504)
-    (tmp_path / deck.WAVEFORMS).unlink()
+    printed = synthetic_run(tmp_path, 0.12, 0.504)
+    (tmp_path / inverter_point().waveforms).unlink()
     with pytest.raises(measure.MeasureError, match="missing"):
-        run.measure_point(CORNER, inverter_point(), INVERTER, tmp_path, log)
+        run.measure_point(CORNER, inverter_point(), 0, INVERTER, tmp_path, printed)
+
+
+def test_a_failed_measure_in_the_log_fails():
+    print("reading a batch log that holds a failed measure")
+    with pytest.raises(spice.SpiceError, match="failed"):
+        spice.figures((CASES / "failed_measure.log").read_text())
+
+
+@pytest.mark.parametrize("error, settled", [(0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
+def test_output_must_settle_within_its_window(tmp_path, error, settled):
+    print(f"an output {error * 1e3:+.2f} mV off its rail at the end of each window")
+    printed = synthetic_run(tmp_path, 0.12, 0.504, settle_error=error)
+    if settled:
+        found = run.measure_point(CORNER, inverter_point(), 0, INVERTER, tmp_path, printed)
+        assert found["settled_mv"]["rise"] == pytest.approx(abs(error) * 1e3, rel=1e-3)
+    else:
+        with pytest.raises(measure.MeasureError, match="too short"):
+            run.measure_point(CORNER, inverter_point(), 0, INVERTER, tmp_path, printed)
+
+
+def test_windows_grow_with_the_load():
+    print("windows of the smallest and the largest load")
+    small, large = deck.window(min(tables.LOADS)), deck.window(max(tables.LOADS))
+    assert small == pytest.approx(3.545) and large == pytest.approx(8.036)
+    assert deck.windows(0.504)[1][1] == pytest.approx(deck.stop(0.504) * 1e-9)
 
 
 # Functions and arcs
@@ -352,43 +374,38 @@ def test_when_strings():
 
 
 # Compose decks
+PORTS = ["A", "Y", "IOVDD", "IOVSS"]
+
+
 def test_deck_ramps_and_loads():
-    print("composing the deck of one table point")
-    text = deck.compose(CORNER, inverter_point(0.12, 0.504), ["A", "Y", "IOVDD", "IOVSS"], INVERTER)
-    assert text.startswith("* inv: A to Y at 0.12 ns and 0.504 pF")
-    assert "pwl(0 3.3 0.2n 3.3 0.35n 0 8.2n 0 8.35n 3.3)" in text
+    print("composing the deck of one slew and every load")
+    batch = deck.Batch("inv", logic.arcs(INVERTER, "inv")[0], 0.12, tuple(tables.LOADS))
+    text = deck.compose(CORNER, batch, PORTS, INVERTER)[0].text()
+    print(text)
+    assert text.startswith("* inv: A to Y at 0.12 ns, 5 loads")
+    assert "pwl(0 3.3 0.2n 3.3 0.35n 0 3.745n 0 3.895n 3.3)" in text
+    assert "alter @v_a[pwl] = [ 0 3.3 2e-10 3.3 3.5e-10 0 8.236e-09 0 8.386e-09 3.3 ]" in text
     assert "xdut a y vdd 0 inv" in text
-    assert "c_y y 0 0.504p" in text
+    assert "c_y y 0 0.01p" in text and "alter c_y = 1.008e-12" in text
     assert "print leakage_s1" in text and "option gmin=1e-12" in text
     assert text.index("alter rsupply = 1m") < text.index("tran ")
-
-
-def test_deck_without_states_has_no_operating_points():
-    print("composing a deck that reuses the static power")
-    text = deck.compose(CORNER, inverter_point(), ["A", "Y", "IOVDD", "IOVSS"], INVERTER, states=False)
-    assert "op\n" not in text and "leakage_s" not in text
+    assert text.count("tran 1p") == 5 and "tran 1p 16.272n 0 50p" in text
+    assert ".option klu" in text and ".option trtol=1" in text
 
 
 def test_deck_holds_the_side_input():
     print("composing a nand deck with B held high")
-    point = deck.Point("nand", logic.arcs(NAND, "nand")[0], 0.02, 0.01)
-    text = deck.compose(CORNER, point, ["A", "B", "Y", "IOVDD", "IOVSS"], NAND)
+    batch = deck.Batch("nand", logic.arcs(NAND, "nand")[0], 0.02, (0.01,))
+    text = deck.compose(CORNER, batch, ["A", "B", "Y", "IOVDD", "IOVSS"], NAND)[0].text()
     assert "v_b b_source 0 dc 3.3" in text
     assert text.rindex("alter v_b dc = 3.3") > text.rindex("op\n")
 
 
 def test_deck_with_an_unknown_port_fails():
     print("composing a deck for a cell with a port VPB")
+    batch = deck.Batch("inv", logic.arcs(INVERTER, "inv")[0], 0.12, (0.504,))
     with pytest.raises(deck.DeckError, match="VPB"):
-        deck.compose(CORNER, inverter_point(), ["A", "Y", "IOVDD", "IOVSS", "VPB"], INVERTER)
-
-
-def test_control_lines_go_before_endc():
-    print("inserting stress lines")
-    text = deck.insert_control("* t\n.control\ntran 1p 1n\n.endc\n.end\n", "wrdata stress.data v(a)\n")
-    assert text.endswith("tran 1p 1n\nwrdata stress.data v(a)\n.endc\n.end\n")
-    with pytest.raises(deck.DeckError):
-        deck.insert_control("* t\n.end\n", "wrdata x v(a)\n")
+        deck.compose(CORNER, batch, PORTS + ["VPB"], INVERTER)
 
 
 def test_ramp_time_of_the_index():
@@ -593,25 +610,35 @@ def test_library_file_names():
 
 
 # One short ngspice run on the stand-in cell
-def test_one_table_point_of_the_stand_in(tmp_path, monkeypatch):
-    print("running the stand-in inverter at 0.05 ns and 0.037 pF")
+def test_one_batch_of_the_stand_in(tmp_path, monkeypatch):
+    print("running the stand-in inverter at 0.05 ns into 0.01 and 0.037 pF")
     text = (CASES / "standin.spice").read_text()
     inst = stress.instrument(text, "standin")
-    point = deck.Point("standin", logic.arcs(INVERTER, "standin")[0], 0.05, 0.037)
+    batch = deck.Batch("standin", logic.arcs(INVERTER, "standin")[0], 0.05, (0.01, 0.037))
 
-    # Add ngspice's own measure of the rise delay to the same run
-    meas = ("meas tran tin when v(a)=1.65 fall=1\nmeas tran tout when v(y)=1.65 rise=1\n"
-            "let rise_delay = 1e9 * (tout - tin)\nprint rise_delay\n")
+    # Add ngspice's own measure of the rise delay after the second load's run
+    meas = ["meas tran tin when v(a)=1.65 fall=1", "meas tran tout when v(y)=1.65 rise=1",
+            "let rise_delay = 1e9 * (tout - tin)", "print rise_delay"]
     compose = deck.compose
-    monkeypatch.setattr(deck, "compose", lambda *args, **keys: deck.insert_control(compose(*args, **keys), meas))
 
-    found = run.run_point(CORNER, point, INVERTER, spice.subckt_ports(text, "standin"), inst, REFERENCE, tmp_path)
-    print(json.dumps(found, indent=1, default=str))
-    assert 0 < found["delay"]["rise"] < 1 and 0 < found["delay"]["fall"] < 1
-    assert 0 < found["transition"]["rise"] < 2 and 0 < found["transition"]["fall"] < 2
-    assert found["capacitance"]["rise"] == pytest.approx(found["capacitance"]["fall"], rel=0.01)
-    assert set(found["leakage"]) == {0, 1}
-    assert (tmp_path / "stress.json").is_file()
-    assert not (tmp_path / deck.WAVEFORMS).exists() and not (tmp_path / "stress.data").exists()
+    def with_measure(*args, **keys):
+        built, where = compose(*args, **keys)
+        built.control[-1:-1] = meas
+        return built, where
+    monkeypatch.setattr(deck, "compose", with_measure)
+
+    class Done:
+        def result(self):
+            return REFERENCE
+    found = run.run_batch(CORNER, batch, INVERTER, spice.subckt_ports(text, "standin"), text, inst, Done(), tmp_path)
+    print(json.dumps({point.tag: value for point, value in found.items()}, indent=1, default=str))
+    second = found[batch.points[1]]
+    assert 0 < second["delay"]["rise"] < 1 and 0 < second["delay"]["fall"] < 1
+    assert 0 < second["transition"]["rise"] < 2 and 0 < second["transition"]["fall"] < 2
+    assert second["capacitance"]["rise"] == pytest.approx(second["capacitance"]["fall"], rel=0.01)
+    assert set(second["leakage"]) == {0, 1}
+    assert found[batch.points[0]]["delay"]["rise"] < second["delay"]["rise"]
+    assert (tmp_path / f"{batch.points[1].tag}.stress.json").is_file()
+    assert not list(tmp_path.glob("*.data"))
     log = (tmp_path / "run.log").read_text()
-    assert spice.figures(log)["rise_delay"] == pytest.approx(found["delay"]["rise"], abs=1e-4)
+    assert spice.figures(log)["rise_delay"] == pytest.approx(second["delay"]["rise"], abs=1e-4)

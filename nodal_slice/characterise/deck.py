@@ -3,21 +3,21 @@
 from dataclasses import dataclass
 
 from .. import tables
-from ..simulate import spice
+from ..simulate import deck as builder
+from ..simulate import stress
 from . import logic
 
 # Transient timing (ns)
-# Each edge gets 8 ns, so that the tail through MPS into 1.008 pF at ss is
-# within 1 mV of the rail before the next edge starts.
+# Each edge gets a window that grows with the load, and the output must have
+# settled within 1 mV of its rail over the window's last 0.5 ns. At ss the
+# slowest edge of fsinv_x4 (the rise through MPS into 1.008 pF at 0.75 ns
+# slew) settles 6.9 ns after its input ramp starts, against a window of
+# 8.0 ns; at 0.01 pF it settles after 2.9 ns, against 3.5 ns.
 START = 0.2
-WINDOW = 8.0
-STOP = START + 2 * WINDOW
-# Limit the step to 50 ps, with trtol 1 in place of ngspice's 7
-# Fast edges then take short steps and quiet stretches long ones. The
-# time-step study (python -m nodal_slice.timestep) gives each figure's move
-# from a 2 ps run.
-MAX_STEP = "50p"
-TRTOL = 1
+WINDOW_BASE = 3.5
+WINDOW_PER_PF = 4.5
+SETTLE_BAND = 1e-3
+SETTLE_SPAN = 0.5
 
 # Operating points for leakage: ngspice's own gmin, then nearly none
 DEFAULT_GMIN = "1e-12"
@@ -25,7 +25,6 @@ LEAKAGE_GMIN = "1e-15"
 
 # Supply ports and their nodes
 SUPPLIES = {"IOVDD": "vdd", "IOVSS": "0"}
-WAVEFORMS = "waveforms.data"
 NETLIST = "cell.spice"
 
 
@@ -45,6 +44,41 @@ class Point:
         side = f"_{self.arc.side_text()}" if self.arc.side else ""
         return f"{self.cell}/{self.arc.pin}_{self.arc.output}{side}/slew{self.slew:g}_load{self.load:g}"
 
+    @property
+    def tag(self):
+        return f"slew{self.slew:g}_load{self.load:g}"
+
+    @property
+    def waveforms(self):
+        return f"{self.tag}.data"
+
+    @property
+    def stress_waveforms(self):
+        return f"{self.tag}.stress.data"
+
+
+@dataclass(frozen=True)
+class Batch:
+    """Table points of one arc and slew, run one after another in one ngspice process."""
+    cell: str
+    arc: logic.Arc
+    slew: float
+    loads: tuple
+
+    @property
+    def points(self):
+        return [Point(self.cell, self.arc, self.slew, load) for load in self.loads]
+
+    @property
+    def folder_name(self):
+        side = f"_{self.arc.side_text()}" if self.arc.side else ""
+        return f"{self.cell}/{self.arc.pin}_{self.arc.output}{side}/slew{self.slew:g}"
+
+
+def batches(cell, info):
+    """One batch for each arc and slew of a cell, holding every load."""
+    return [Batch(cell, arc, slew, tuple(tables.LOADS)) for arc in logic.arcs(info, cell) for slew in tables.SLEWS]
+
 
 def node(port, info):
     if port in SUPPLIES:
@@ -58,73 +92,85 @@ def feeds(info):
     return ["rsupply"] + [f"r_{name.lower()}" for name in info["inputs"]]
 
 
-def windows():
+def window(load):
+    """Window of each edge (ns) at a load (pF)."""
+    return WINDOW_BASE + WINDOW_PER_PF * load
+
+
+def stop(load):
+    return START + 2 * window(load)
+
+
+def windows(load):
     """Energy and measurement windows (s) of the falling and the rising input edge."""
-    return ((0.0, (START + WINDOW) * 1e-9), ((START + WINDOW) * 1e-9, STOP * 1e-9))
+    second = START + window(load)
+    return ((0.0, second * 1e-9), (second * 1e-9, stop(load) * 1e-9))
 
 
-def compose(corner, point, ports, info, states=True, netlist_text=None):
-    """Deck text of one table point: the input falls, then rises, in one transient.
-
-    With the cell's netlist text, the header holds only the kit libraries it needs."""
-    vdd = corner.vdd
+def corners_of(point, vdd):
+    """Corners of the input wave (s, V): it falls at START, then rises one window later."""
     ramp = tables.ramp_time(point.slew)
-    pin = point.arc.pin
-    side = dict(point.arc.side)
+    second = START + window(point.load)
+    return [(0.0, vdd), (START, vdd), (START + ramp, 0.0), (second, 0.0), (second + ramp, vdd)]
 
-    # Solve with KLU, as the bench runner does
-    # Sparse 1.3 failed the transient operating point of the five-follower
-    # extraction at ss (0.02 ns into 0.01 pF, timestep too small at an npn13G2
-    # clamp), and KLU solved the same deck.
-    lines = [f"* {point.cell}: {pin} to {point.arc.output} at {point.slew:g} ns and {point.load:g} pF, "
-             f"written by nodal_slice.characterise",
-             spice.header(corner, netlist_text).rstrip(),
-             ".option klu",
-             f".option trtol={TRTOL:g}",
-             f".include {NETLIST}",
-             "",
-             "* Supply through 1 mOhm, as in the benches: an ideal rail source stopped some runs",
-             "* with timestep too small",
-             f"vdd vsupply 0 {vdd:g}",
-             "rsupply vsupply vdd 1m",
-             "",
-             "* Inputs"]
-    second = START + WINDOW
+
+def pwl(point, vdd):
+    return "pwl(" + " ".join(f"{time:.6g}n {level:g}" if time else f"0 {level:g}"
+                             for time, level in corners_of(point, vdd)) + ")"
+
+
+def pwl_vector(point, vdd):
+    return "[ " + " ".join(f"{time * 1e-9:.6g} {level:g}" for time, level in corners_of(point, vdd)) + " ]"
+
+
+def compose(corner, batch, ports, info, netlist_text=None, inst=None):
+    """The deck of one batch: input states, then each load's fall and rise in its own transient."""
+    vdd = corner.vdd
+    first = batch.points[0]
+    pin = batch.arc.pin
+    side = dict(batch.arc.side)
+
+    # Supply through 1 mOhm, as in the benches: an ideal rail source stopped
+    # some runs with timestep too small
+    circuit = ["* Supply", f"vdd vsupply 0 {vdd:g}", "rsupply vsupply vdd 1m", "", "* Inputs"]
     for name in info["inputs"]:
         low = name.lower()
         if name == pin:
-            wave = (f"pwl(0 {vdd:g} {START:g}n {vdd:g} {START + ramp:.6g}n 0 "
-                    f"{second:g}n 0 {second + ramp:.6g}n {vdd:g})")
-            lines.append(f"v_{low} {low}_source 0 dc 0 {wave}")
+            circuit.append(f"v_{low} {low}_source 0 dc 0 {pwl(first, vdd)}")
         else:
-            lines.append(f"v_{low} {low}_source 0 dc {vdd if side[name] else 0:g}")
-        lines.append(f"r_{low} {low}_source {low} 1m")
-    lines += ["", "* Cell and loads",
-              f"xdut {' '.join(node(port, info) for port in ports)} {point.cell}"]
+            circuit.append(f"v_{low} {low}_source 0 dc {vdd if side[name] else 0:g}")
+        circuit.append(f"r_{low} {low}_source {low} 1m")
+    circuit += ["", "* Cell and loads", f"xdut {' '.join(node(port, info) for port in ports)} {batch.cell}"]
     for name in info["outputs"]:
-        load = point.load if name == point.arc.output else min(tables.LOADS)
-        lines.append(f"c_{name.lower()} {name.lower()} 0 {load:g}p")
+        load = first.load if name == batch.arc.output else min(tables.LOADS)
+        circuit.append(f"c_{name.lower()} {name.lower()} 0 {load:g}p")
+    title = (f"{batch.cell}: {pin} to {batch.arc.output} at {batch.slew:g} ns, "
+             f"{len(batch.loads)} loads, written by nodal_slice.characterise")
+    deck = builder.Deck(title, corner, "characterise", netlist=netlist_text, includes=[NETLIST], circuit=circuit)
+    where = stress.instances("\n".join(circuit), inst) if inst is not None else None
 
     # Input states, then the side state back in place
-    lines += ["", ".control"]
-    if states:
-        lines += state_lines(vdd, info)
+    control = state_lines(vdd, info)
     for name, level in side.items():
-        lines.append(f"alter v_{name.lower()} dc = {vdd if level else 0:g}")
+        control.append(f"alter v_{name.lower()} dc = {vdd if level else 0:g}")
 
-    # Both edges in one transient
-    output = point.arc.output.lower()
-    lines += [f"tran 1p {STOP:g}n 0 {MAX_STEP}",
-              "let isupply = -i(vdd)",
-              f"let iin = -i(v_{pin.lower()})",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata {WAVEFORMS} v({pin.lower()}) v({output}) isupply iin",
-              "let points = length(time)",
-              "print points",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    # Both edges of each load in one transient
+    output = batch.arc.output.lower()
+    control += ["set wr_singlescale", "set wr_vecnames"]
+    for index, point in enumerate(batch.points):
+        if index:
+            control += [f"alter c_{output} = {point.load * 1e-12:.6g}", f"alter @v_{pin.lower()}[pwl] = {pwl_vector(point, vdd)}"]
+        control += [deck.tran(stop(point.load)),
+                    "let isupply = -i(vdd)",
+                    f"let iin = -i(v_{pin.lower()})",
+                    f"wrdata {point.waveforms} v({pin.lower()}) v({output}) isupply iin",
+                    f"let points_{index} = length(time)",
+                    f"print points_{index}"]
+        if where is not None:
+            control.append(f"wrdata {point.stress_waveforms} " + " ".join(stress.probes(inst, where)))
+        control.append("destroy all")
+    deck.control = control
+    return deck, where
 
 
 def state_lines(vdd, info):
@@ -148,11 +194,3 @@ def state_lines(vdd, info):
     lines.append(f"option gmin={DEFAULT_GMIN}")
     lines += [f"alter {resistor} = 1m" for resistor in feeds(info)]
     return lines
-
-
-def insert_control(deck_text, control_lines):
-    """Deck text with more .control lines placed just before .endc."""
-    try:
-        return spice.insert_control(deck_text, control_lines)
-    except spice.SpiceError as error:
-        raise DeckError(str(error)) from error

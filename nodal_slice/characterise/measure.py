@@ -100,3 +100,17 @@ def static_power(figures, states, prefix="leakage"):
             raise MeasureError(f"{name} is {power!r}, not a power drawn by the cell")
         found[index] = power
     return found
+
+
+def settled(time, values, level, stop, span, band):
+    """The output stays within band of level over the last span of a window ending at stop (s, V)."""
+    inside = (time >= stop - span) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample in the last {span * 1e9:g} ns before {stop * 1e9:.4g} ns")
+    end = float(np.interp(stop, time, values))
+    gap = max(float(np.max(np.abs(values[inside] - level))), abs(end - level))
+    if gap > band:
+        raise MeasureError(f"output {gap * 1e3:.3g} mV off {level:g} V in the last {span * 1e9:g} ns of the "
+                           f"window ending at {stop * 1e9:.4g} ns, more than {band * 1e3:g} mV; the window "
+                           "is too short for this cell")
+    return gap

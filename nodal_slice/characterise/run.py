@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import reduce, tables
 from ..netlist import NetlistError
+from ..simulate import deck as builder
 from ..simulate import spice, stress
 from . import deck, liberty, logic, measure
 
@@ -28,33 +29,34 @@ def edges(sense):
     return ("rise", "fall") if sense == "negative_unate" else ("fall", "rise")
 
 
-def measure_point(corner, point, info, folder, log, static=None):
-    """Delays, slews, energies and pin charge of one run, and the static power of each state if it has none."""
+def measure_point(corner, point, index, info, folder, figures):
+    """Delays, slews, energies, pin charge and input-state power of one point of a batch."""
     vdd = corner.vdd
     pin, output = point.arc.pin.lower(), point.arc.output.lower()
     names = [f"v({pin})", f"v({output})", "isupply", "iin"]
-    columns = measure.read_waveforms(folder / deck.WAVEFORMS, names)
+    columns = measure.read_waveforms(folder / point.waveforms, names)
     time, source, target = columns["time"], columns[names[0]], columns[names[1]]
     supply, charge = columns["isupply"], columns["iin"]
     states = logic.vectors(info["inputs"])
-    found = {"delay": {}, "transition": {}, "energy": {}, "capacitance": {}}
-    figures = spice.figures(log)
-    if "points" not in figures:
-        raise measure.MeasureError("the run printed no time point count")
-    found["points"] = int(figures["points"])
-    if static is None:
-        static = measure.static_power(figures, len(states), "static")
-        found["leakage"] = {index: 1e12 * power
-                            for index, power in measure.static_power(figures, len(states), "leakage").items()}
+    found = {"delay": {}, "transition": {}, "energy": {}, "capacitance": {}, "settled_mv": {}}
+    if f"points_{index}" not in figures:
+        raise measure.MeasureError(f"the run printed no time point count for {point.tag}")
+    found["points"] = int(figures[f"points_{index}"])
+    static = measure.static_power(figures, len(states), "static")
+    found["leakage"] = {state: 1e12 * power
+                        for state, power in measure.static_power(figures, len(states), "leakage").items()}
     found["static"] = static
 
     side = dict(point.arc.side)
-    for (start, stop), input_rising, output_edge in zip(deck.windows(), (False, True), edges(point.arc.sense)):
+    for (start, stop), input_rising, output_edge in zip(deck.windows(point.load), (False, True),
+                                                        edges(point.arc.sense)):
         output_rising = output_edge == "rise"
         found["delay"][output_edge] = 1e9 * measure.delay(
             time, source, target, vdd, input_rising, output_rising, start, stop, tables.DELAY_PCT)
         found["transition"][output_edge] = 1e9 * measure.transition(
             time, target, vdd, output_rising, start, stop, tables.SLEW_LOWER_PCT, tables.SLEW_UPPER_PCT)
+        found["settled_mv"][output_edge] = 1e3 * measure.settled(
+            time, target, vdd if output_rising else 0.0, stop, deck.SETTLE_SPAN * 1e-9, deck.SETTLE_BAND)
 
         # Energy less leakage before and after the input crossing, less the load's C VDD^2 on a charging edge
         middle = measure.crossing(time, source, vdd * tables.DELAY_PCT / 100, input_rising, start, stop)
@@ -71,30 +73,40 @@ def measure_point(corner, point, info, folder, log, static=None):
     return found
 
 
-def run_point(corner, point, info, ports, inst, ref, folder, static=None):
-    """Run one table point with its stress record, and measure it."""
+def run_batch(corner, batch, info, ports, text, inst, reference, folder):
+    """Run the points of one batch in one ngspice process, measure each, and write its stress record."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck.NETLIST).write_text(inst.text)
-    text = deck.compose(corner, point, ports, info, states=static is None, netlist_text=inst.text)
-    where = stress.instances(text, inst)
-    text = deck.insert_control(text, stress.control(inst, where, "stress.data"))
+    text = inst.text if inst else text
+    (folder / deck.NETLIST).write_text(text)
+    built, where = deck.compose(corner, batch, ports, info, netlist_text=text, inst=inst)
+    label = f"{corner.name} {batch.folder_name}"
     try:
-        log = spice.run(text, folder)
+        log = built.run(folder)
     except spice.SpiceError as error:
-        raise CharacteriseError(f"{corner.name} {point.folder_name}: {error}") from error
+        raise CharacteriseError(f"{label}: {error}") from error
+    results = {}
     try:
-        found = measure_point(corner, point, info, folder, log, static)
-        record = stress.evaluate(folder / "stress.data", inst, where, ref)
+        figures = spice.figures(log)
+        ref = reference.result() if inst else None
+        for index, point in enumerate(batch.points):
+            found = measure_point(corner, point, index, info, folder, figures)
+            if inst:
+                record = stress.evaluate(folder / point.stress_waveforms, inst, where, ref)
+                record.write(folder / f"{point.tag}.stress.json")
+                found["stress"] = record.figures()
+            else:
+                found["stress"] = {}
+            (folder / f"{point.tag}.json").write_text(json.dumps(found, indent=1) + "\n")
+            results[point] = found
     except (measure.MeasureError, spice.SpiceError, stress.StressError) as error:
-        raise CharacteriseError(f"{corner.name} {point.folder_name}: {error} (run folder {folder})") from error
-    record.write(folder / "stress.json")
-    found["stress"] = record.figures()
-    (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
+        raise CharacteriseError(f"{label}: {error} (run folder {folder})") from error
 
     # Drop the waveforms once measured
-    (folder / deck.WAVEFORMS).unlink()
-    (folder / "stress.data").unlink()
-    return found
+    for point in batch.points:
+        (folder / point.waveforms).unlink()
+        if inst:
+            (folder / point.stress_waveforms).unlink()
+    return results
 
 
 # Gather tables
@@ -181,27 +193,6 @@ def stress_summary(results):
     return summary
 
 
-def run_wave(pool, corner, base, work, static, results, total):
-    """Run table points in parallel; the first failure stops the wave."""
-    futures = {pool.submit(run_point, corner, point, info, ports, inst, ref, base / point.folder_name,
-                           static.get(point.cell)): point
-               for point, info, ports, inst, ref in work}
-    pending = set(futures)
-    while pending:
-        done, pending = wait(pending, return_when=FIRST_EXCEPTION)
-        for future in done:
-            point = futures[future]
-            if future.exception():
-                for other in pending:
-                    other.cancel()
-                raise future.exception()
-            found = future.result()
-            results[point] = found
-            print(f"{corner.name}: {point.folder_name} ({len(results)}/{total}) "
-                  f"delay {found['delay']['rise']:.4f}/{found['delay']['fall']:.4f} ns "
-                  f"slew {found['transition']['rise']:.4f}/{found['transition']['fall']:.4f} ns", flush=True)
-
-
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -210,39 +201,49 @@ def cpu_seconds():
 def characterise_corner(corner, cells, table, out, jobs):
     """Every table point of every cell at one corner; returns the library, run count and CPU time."""
     start = cpu_seconds()
-    runs = 0
     base = out / "characterise" / corner.name
-    work = []
-    for cell in cells:
-        info = table[cell]
-        netlist = out / "extracted" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise CharacteriseError(f"extracted netlist missing: {netlist}; run signoff extract first")
-        shutil.rmtree(base / cell, ignore_errors=True)
-        try:
-            text = reduce.parallel(netlist.read_text())
-        except NetlistError as error:
-            raise CharacteriseError(f"{netlist}: {error}") from error
-        ports = spice.subckt_ports(text, cell)
-        inst = stress.instrument(text, cell)
-        print(f"{corner.name}: {cell} stress reference", flush=True)
-        ref = stress.reference(corner, base / cell, inst)
-        runs += 1
-        for arc in logic.arcs(info, cell):
-            for slew, load in tables.points():
-                work.append((deck.Point(cell, arc, slew, load), info, ports, inst, ref))
-
-    # Run one point of each cell with its input states first, then the others with that static power
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        firsts = {}
-        for item in work:
-            firsts.setdefault(item[0].cell, item)
-        run_wave(pool, corner, base, list(firsts.values()), {}, results, len(work))
-        static = {point.cell: found["static"] for point, found in results.items()}
-        rest = [item for item in work if item[0] not in results]
-        run_wave(pool, corner, base, rest, static, results, len(work))
-    runs += len(results)
+        futures = {}
+        references = 0
+        for cell in cells:
+            info = table[cell]
+            netlist = out / "extracted" / f"{cell}.spice"
+            if not netlist.is_file():
+                raise CharacteriseError(f"extracted netlist missing: {netlist}; run signoff extract first")
+            shutil.rmtree(base / cell, ignore_errors=True)
+            try:
+                text = reduce.parallel(netlist.read_text())
+            except NetlistError as error:
+                raise CharacteriseError(f"{netlist}: {error}") from error
+            ports = spice.subckt_ports(text, cell)
+            inst = stress.instrument(text, cell)
+
+            # Stress reference first, so that no batch waits behind the batches that need it
+            reference = pool.submit(stress.reference, corner, base / cell, inst)
+            references += 1
+            for batch in deck.batches(cell, info):
+                future = pool.submit(run_batch, corner, batch, info, ports, text, inst, reference,
+                                     base / batch.folder_name)
+                futures[future] = batch
+
+        # Gather the batches; the first failure stops the rest
+        pending = set(futures)
+        total = sum(len(batch.loads) for batch in futures.values())
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for future in done:
+                if future.exception():
+                    for other in pending:
+                        other.cancel()
+                    raise future.exception()
+                for point, found in future.result().items():
+                    results[point] = found
+                    print(f"{corner.name}: {point.folder_name} ({len(results)}/{total}) "
+                          f"delay {found['delay']['rise']:.4f}/{found['delay']['fall']:.4f} ns "
+                          f"slew {found['transition']['rise']:.4f}/{found['transition']['fall']:.4f} ns",
+                          flush=True)
+    runs = references + len(futures)
 
     library = liberty.Library(liberty.file_name(corner), corner.process, corner.vdd, corner.temp,
                               [library_cell(cell, table[cell], results, lef_area(out / "lef" / f"{cell}.lef"))
@@ -250,7 +251,7 @@ def characterise_corner(corner, cells, table, out, jobs):
                               source="the netlists that signoff extract writes")
     summary = stress_summary(results)
     (base / "stress.json").write_text(json.dumps(summary, indent=1) + "\n")
-    return library, runs, cpu_seconds() - start, summary
+    return library, runs, len(results), cpu_seconds() - start, summary
 
 
 def main(argv=None):
@@ -278,14 +279,14 @@ def main(argv=None):
         total_runs, total_cpu = 0, 0.0
         for name in arguments.corners:
             corner = available[name]
-            library, runs, cpu, summary = characterise_corner(corner, cells, table, out, arguments.jobs)
+            library, runs, points, cpu, summary = characterise_corner(corner, cells, table, out, arguments.jobs)
             path = liberty.write(out / "lib" / f"{library.name}.lib", library)
-            report(corner, path, runs, cpu, summary)
-            cost = {"corner": name, "runs": runs, "cpu_s": round(cpu, 2), "cells": cells}
+            report(corner, path, runs, points, cpu, summary)
+            cost = {"corner": name, "runs": runs, "points": points, "cpu_s": round(cpu, 2), "cells": cells}
             (out / "characterise" / name / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
             total_runs += runs
             total_cpu += cpu
-    except (CharacteriseError, deck.DeckError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
+    except (CharacteriseError, deck.DeckError, builder.DeckError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
             spice.SpiceError, spice.CornerError, stress.StressError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -293,11 +294,11 @@ def main(argv=None):
     return 0
 
 
-def report(corner, path, runs, cpu, summary):
+def report(corner, path, runs, points, cpu, summary):
     print(f"{corner.name}: wrote {path}")
     for figure, entry in summary.items():
         print(f"{corner.name}: {figure} {entry['worst']:.4g} ({entry['run']})")
-    print(f"{corner.name}: {runs} ngspice runs, {cpu:.1f} s CPU", flush=True)
+    print(f"{corner.name}: {runs} ngspice runs, {points} table points, {cpu:.1f} s CPU", flush=True)
 
 
 if __name__ == "__main__":

@@ -10,17 +10,11 @@ from pathlib import Path
 
 from .. import kit, reduce
 from ..netlist import NetlistError
+from . import deck as builder
 from . import spice, stress
 
-CELL = "fsinv_x4"
 ROOT = spice.ROOT
 LOAD_FIXTURE = Path("benches") / "fixtures" / "pgate_load.sp"
-DEFAULT_NETLIST = Path("build") / "extracted" / f"{CELL}.spice"
-
-# Truncation error tolerance of every bench, with 50 ps steps at most
-# The time-step study (python -m nodal_slice.timestep) gives each figure's
-# move from a 2 ps run.
-TRTOL = 1
 
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -39,22 +33,14 @@ def fixtures():
     return paths
 
 
-def control_block(lines):
-    """Line numbers of the deck's .control and .endc."""
-    starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise BenchError(f"deck needs exactly one .control block closed by .endc "
-                         f"(found {len(starts)} .control, {len(ends)} .endc)")
-    return starts[0], ends[0]
-
-
 def printed(deck_text):
     """Names on the print lines of the deck's .control block."""
-    lines = deck_text.splitlines()
-    start, end = control_block(lines)
+    try:
+        control = builder.from_text(deck_text, None, "study").control
+    except builder.DeckError as error:
+        raise BenchError(str(error)) from error
     names = []
-    for line in lines[start + 1:end]:
+    for line in control:
         fields = line.split()
         if not fields or fields[0].lower() != "print":
             continue
@@ -67,27 +53,34 @@ def printed(deck_text):
     return names
 
 
-def compose(deck_text, includes, control_lines):
-    """Title line, includes, then the deck's body with the stress lines before .endc."""
-    lines = deck_text.splitlines()
-    if not lines or not lines[0].strip():
-        raise BenchError("deck has no title line")
-    start, end = control_block(lines)
+def cell_of(deck_text, netlist_text):
+    """The one subcircuit of the netlist that the deck instantiates."""
+    defined = {match.lower(): match for match in
+               re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
+    called = set()
+    for line in re.sub(r"\n\s*\+", " ", deck_text).splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            positional = [word for word in words[1:] if "=" not in word]
+            if positional and positional[-1].lower() in defined:
+                called.add(defined[positional[-1].lower()])
+    if len(called) != 1:
+        raise BenchError(f"the deck instantiates {len(called)} subcircuits of the cell netlist "
+                         f"({', '.join(sorted(called)) or 'none'}), expected one")
+    return called.pop()
 
-    # Insert after the last transient
-    commands = [line.split()[0].lower() for line in lines[start + 1:end] if line.split()]
-    if "tran" not in commands:
-        raise BenchError("deck's .control block runs no tran")
-    body = lines[1:end] + list(control_lines) + lines[end:]
 
-    # Solve with KLU
-    # With a 0 V source in every npn13G2 lead, Sparse 1.3 failed the operating
-    # point of some runs at ss (NaN in the npn13G2 thermal node), and with more
-    # Newton steps it returned one that left a private collector node 0.33 V
-    # off IOVDD. KLU solved the same runs with every lead on its net.
-    head = [lines[0]] + [f".include {Path(path).resolve()}" for path in includes]
-    head += [".option klu", f".option trtol={TRTOL:g}"]
-    return "\n".join(head + body) + "\n"
+def compose(deck_text, corner, header, includes, inst, name=None):
+    """The bench through the deck builder, with the stress probes written after the last tran."""
+    try:
+        built = builder.from_text(deck_text, corner, "bench", name=name, header=header, includes=includes)
+        if not any(builder.TRAN.match(line) for line in built.control):
+            raise BenchError("deck's .control block runs no tran")
+        where = built.add_stress(inst)
+        built.text()
+        return built, where
+    except (builder.DeckError, stress.StressError) as error:
+        raise BenchError(str(error)) from error
 
 
 def deck_figures(log, names):
@@ -159,10 +152,10 @@ def run(deck, corner, header, netlist, folder):
         text = reduce.parallel(netlist.read_text())
     except NetlistError as error:
         raise BenchError(f"{netlist}: {error}") from error
-    inst = stress.instrument(text, CELL)
-    cell = folder / f"{CELL}.stress.spice"
+    cell_name = cell_of(deck_text, text)
+    inst = stress.instrument(text, cell_name)
+    cell = folder / f"{cell_name}.stress.spice"
     cell.write_text(inst.text)
-    where = stress.instances(deck_text, inst)
 
     # Find turn-on and thresholds
     print(f"reference run at {corner.tag}", flush=True)
@@ -170,9 +163,8 @@ def run(deck, corner, header, netlist, folder):
 
     # Run the bench
     print(f"running {deck.stem} at {corner.tag} in {folder}", flush=True)
-    control = stress.control(inst, where, "stress.data").splitlines()
-    text = compose(deck_text, [header, *fixtures(), cell], control)
-    log = spice.run(text, folder)
+    built, where = compose(deck_text, corner, Path(header).resolve(), [*fixtures(), cell.resolve()], inst, deck.stem)
+    log = built.run(folder)
     found = deck_figures(log, names)
 
     # Evaluate the stress record
@@ -190,14 +182,19 @@ def run(deck, corner, header, netlist, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Run a bench of {CELL} with its stress record.")
+    parser = argparse.ArgumentParser(description="Run a bench of a cell with its stress record.")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--netlist", default=str(ROOT / DEFAULT_NETLIST))
+    parser.add_argument("--cell", help="cell whose extracted netlist build/extracted/CELL.spice the bench runs")
+    parser.add_argument("--netlist", help="cell netlist to run in place of the extracted one")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
+    if not os.environ.get("SIGNOFF_DIR"):
+        if not args.netlist and not args.cell:
+            parser.error("give --cell or --netlist")
+        args.netlist = args.netlist or str(ROOT / "build" / "extracted" / f"{args.cell}.spice")
 
     try:
         if os.environ.get("SIGNOFF_DIR"):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import deck as builder
 from . import spice
 from ..netlist import NetlistError, logical_lines, split_params, value
 
@@ -240,14 +241,14 @@ def chains(mos, base, emitter):
 # Reference deck
 def reference_deck(corner, lengths=DEFAULT_LENGTHS, nx_values=(1, 2)):
     """V_on of npn13G2 and MOS thresholds against body bias, as DC sweeps."""
-    lines = ["* stress reference: npn13G2 turn-on and MOS thresholds"]
+    circuit = []
     for nx in nx_values:
-        lines += [f"vcon{nx} con{nx} 0 {ON_VCE}", f"xqon{nx} con{nx} bon 0 0 npn13G2 Nx={nx}"]
-    lines.append("vbon bon 0 0.7")
+        circuit += [f"vcon{nx} con{nx} 0 {ON_VCE}", f"xqon{nx} con{nx} bon 0 0 npn13G2 Nx={nx}"]
+    circuit.append("vbon bon 0 0.7")
     for count, length in enumerate(lengths):
         for step, bias in enumerate(BODY_BIASES):
             tag = f"{count}_{step}"
-            lines += [
+            circuit += [
                 f"vsn{tag} sn{tag} 0 {bias}",
                 f"vdn{tag} dn{tag} sn{tag} {THRESHOLD_VDS}",
                 f"egn{tag} gn{tag} sn{tag} vgs 0 1",
@@ -257,20 +258,21 @@ def reference_deck(corner, lengths=DEFAULT_LENGTHS, nx_values=(1, 2)):
                 f"egp{tag} sp{tag} gp{tag} vgs 0 1",
                 f"xmp{tag} dp{tag} gp{tag} sp{tag} 0 sg13_hv_pmos w=1u l={length * 1e6:.4g}u",
             ]
-    # Only the kit libraries of these devices
-    lines.insert(1, spice.header(corner, "\n".join(lines)).rstrip())
-    lines += ["vgs vgs 0 0", ".control", f"dc vbon 0.3 1.1 {VBE_STEP:g}"]
+    circuit.append("vgs vgs 0 0")
+    control = [f"dc vbon 0.3 1.1 {VBE_STEP:g}"]
     for nx in nx_values:
-        lines.append(f"meas dc von_{nx} find v(bon) when i(vcon{nx})={-ON_CURRENT_PER_NX * nx:g}")
-    lines.append(f"dc vgs 0 3 {VGS_STEP:g}")
+        control.append(f"meas dc von_{nx} find v(bon) when i(vcon{nx})={-ON_CURRENT_PER_NX * nx:g}")
+    control.append(f"dc vgs 0 3 {VGS_STEP:g}")
     for count, length in enumerate(lengths):
         current = THRESHOLD_CURRENT * 1e-6 / length
         for step, _ in enumerate(BODY_BIASES):
             tag = f"{count}_{step}"
-            lines.append(f"meas dc vtn_{tag} find v(vgs) when i(vdn{tag})={-current:g}")
-            lines.append(f"meas dc vtp_{tag} find v(vgs) when i(vdp{tag})={-current:g}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+            control.append(f"meas dc vtn_{tag} find v(vgs) when i(vdn{tag})={-current:g}")
+            control.append(f"meas dc vtp_{tag} find v(vgs) when i(vdp{tag})={-current:g}")
+
+    # Only the kit libraries of these devices
+    return builder.Deck("stress reference: npn13G2 turn-on and MOS thresholds", corner, "reference",
+                        netlist="\n".join(circuit), circuit=circuit, control=control)
 
 
 def reference(corner, folder, inst=None):
@@ -279,7 +281,7 @@ def reference(corner, folder, inst=None):
     nx_values = sorted({1, 2} | ({npn.nx for npn in inst.npns} if inst else set()))
     folder = Path(folder) / "stress_reference"
     try:
-        found = spice.figures(spice.run(reference_deck(corner, lengths, nx_values), folder))
+        found = spice.figures(reference_deck(corner, lengths, nx_values).run(folder))
     except spice.SpiceError as error:
         raise StressError(f"stress reference at {corner.tag}: {error}") from error
     try:
