@@ -1,0 +1,5 @@
+* inverter whose nmos carries a garbled pre_layout
+.subckt inv A Y VDD VSS
+X0 Y A VDD VDD sg13_hv_pmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.45u pre_layout=0
+X1 Y A VSS VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u pre_layout=O
+.ends inv

@@ -1,0 +1,8 @@
+* inverter with wiring capacitance, written as Magic extracts it (pre_layout=0)
+.subckt inv A Y VDD VSS
+X0 Y A VDD VDD sg13_hv_pmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.45u pre_layout=0
+X1 Y A VSS VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u pre_layout=0
+X2 VDD A Y VSS npn13g2 nx=1
+X3 VSS Y VSS VSS sg13_hv_nmos ad=0.399p pd=2.48u as=0 ps=0 w=2.1u l=2u pre_layout=1
+C0 A VSS 5.3e-15
+.ends inv
