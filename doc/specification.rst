@@ -430,6 +430,97 @@ below).
      - 1
      - monotonic.sp, tt and ss
 
+Layout capacitance of the MOS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract`` writes every MOS of the extracted netlist with
+``pre_layout=0``. With that flag the kit's MOS model leaves out part of its
+gate overlap capacitance and all of its fringe capacitance, which a full
+extraction would add back as capacitors. Magic extracts no coupling between
+the gate and the source and drain contacts, so the extracted fsinv_x4 holds
+only its 15 wiring capacitors. To bound what is missing, you can run the same
+extracted netlist with every MOS set to ``pre_layout=1``
+(``nodal_slice.simulate.extraction``).
+
+The pre_layout=1 figures are an upper-side bound. Magic extracts no
+gate-to-contact coupling, while pre_layout=1 adds the model's whole overlap
+and fringe capacitance on top of the wiring capacitance that Magic did
+extract. The Liberty stays on the netlist that signoff simulates, with
+``pre_layout=0``.
+
+Every figure below comes from ``benches/studies/extraction_bound.py`` on
+commit a850547, which runs each deck through ``nodal_slice.simulate.bench``
+at the corner's own supply and temperature. The extracted netlist is that of
+the 17.295 um layout, written by ``make`` and ``signoff extract
+signoff/nodal-slice.toml`` on the same commit. The schematic runs with the
+kit's default ``pre_layout=1`` and without wiring capacitance. Pin A is the
+larger of its rise and fall capacitance. Delays run from A at 50 % with a
+0.02 ns input slew into the pgate reference load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - extracted, pre_layout=0 (signoff)
+     - extracted, pre_layout=1
+     - schematic
+     - deck
+   * - pin A capacitance
+     - tt
+     - 88.4 fF
+     - 115.2 fF
+     - 90.9 fF
+     - pin_cap_extracted.sp
+   * - pin A capacitance
+     - ss
+     - 85.0 fF
+     - 111.1 fF
+     - 86.5 fF
+     - pin_cap_extracted.sp
+   * - rise to 90 %
+     - tt
+     - 0.639 ns
+     - 0.690 ns
+     - 0.609 ns
+     - rise90.sp
+   * - rise to 90 %
+     - ss
+     - 0.955 ns
+     - 1.032 ns
+     - 0.901 ns
+     - rise90.sp
+   * - rise delay to 50 %
+     - tt
+     - 198.2 ps
+     - 213.1 ps
+     - 179.3 ps
+     - refload_delay.sp
+   * - rise delay to 50 %
+     - ss
+     - 293.9 ps
+     - 315.5 ps
+     - 265.2 ps
+     - refload_delay.sp
+   * - fall delay to 50 %
+     - tt
+     - 251.8 ps
+     - 266.4 ps
+     - 234.4 ps
+     - refload_delay.sp
+   * - fall delay to 50 %
+     - ss
+     - 342.4 ps
+     - 362.1 ps
+     - 314.8 ps
+     - refload_delay.sp
+
+Pin A grows by about 30 % at the bound and the rise to 90 % by 8 %. At the bound
+the rise to 90 % would miss both guards (0.65 ns at tt and 0.98 ns at ss),
+which are set over the netlist that signoff simulates. The open item stands
+in the pending list. The extraction bound study gives the ff figures and a
+hand check of pin A.
+
 Timing at the reference load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
