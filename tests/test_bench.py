@@ -266,3 +266,12 @@ def test_short_run_on_a_stand_in(tmp_path, capsys):
     record = json.loads((folder / "stress.json").read_text())
     assert [item["instance"] for item in record["devices"]] == ["xdut"]
     assert np.isfinite(record["figures"]["stress_vce_unshunted"])
+
+
+def test_layout_bound_of_a_netlist_without_the_flag_fails(tmp_path, capsys):
+    print("running the stand-in, which has no pre_layout flag, at its layout bound")
+    folder = tmp_path / "run"
+    code = bench.main([str(SHORT_DECK), "--corner", "tt", "--netlist", str(STAND_IN), "--folder", str(folder),
+                       "--layout-bound"])
+    assert code == 1
+    assert "pre_layout" in capsys.readouterr().err

@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import kit, reduce
 from ..netlist import NetlistError
 from . import deck as builder
-from . import spice, stress
+from . import extraction, spice, stress
 
 ROOT = spice.ROOT
 LOAD_FIXTURE = Path("benches") / "fixtures" / "pgate_load.sp"
@@ -135,8 +135,10 @@ def own_setting(args, deck):
     return corner, header, Path(args.netlist), folder
 
 
-def run(deck, corner, header, netlist, folder):
-    """Compose, run and judge one bench; return its figures and the stress record's."""
+def run(deck, corner, header, netlist, folder, layout_bound=False):
+    """Compose, run and judge one bench; return its figures and the stress record's.
+
+    With layout_bound, every MOS of the netlist runs at pre_layout=1."""
     deck = Path(deck)
     if not deck.is_file():
         raise BenchError(f"deck missing: {deck}")
@@ -149,7 +151,10 @@ def run(deck, corner, header, netlist, folder):
 
     # Fingers as one device, then instrument the cell
     try:
-        text = reduce.parallel(netlist.read_text())
+        text = netlist.read_text()
+        if layout_bound:
+            text = extraction.layout_bound(text)
+        text = reduce.parallel(text)
     except NetlistError as error:
         raise BenchError(f"{netlist}: {error}") from error
     cell_name = cell_of(deck_text, text)
@@ -190,6 +195,8 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell whose extracted netlist build/extracted/CELL.spice the bench runs")
     parser.add_argument("--netlist", help="cell netlist to run in place of the extracted one")
     parser.add_argument("--folder")
+    parser.add_argument("--layout-bound", action="store_true",
+                        help="run every MOS of the netlist at pre_layout=1, the bound of its layout capacitance")
     args = parser.parse_args(argv)
     if not os.environ.get("SIGNOFF_DIR"):
         if not args.netlist and not args.cell:
@@ -201,7 +208,7 @@ def main(argv=None):
             setting = signoff_setting()
         else:
             setting = own_setting(args, Path(args.deck))
-        found = run(args.deck, *setting)
+        found = run(args.deck, *setting, layout_bound=args.layout_bound)
     except (BenchError, spice.SpiceError, spice.CornerError, stress.StressError, kit.KitError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
