@@ -72,7 +72,8 @@ class Batch:
     @property
     def folder_name(self):
         side = f"_{self.arc.side_text()}" if self.arc.side else ""
-        return f"{self.cell}/{self.arc.pin}_{self.arc.output}{side}/slew{self.slew:g}"
+        single = f"_load{self.loads[0]:g}" if len(self.loads) == 1 else ""
+        return f"{self.cell}/{self.arc.pin}_{self.arc.output}{side}/slew{self.slew:g}{single}"
 
 
 def batches(cell, info):
