@@ -1,13 +1,4 @@
 * cases_dc: static levels of the router's case cells
-* The inverter cases (A to Y) are placed twice, with A at IOVSS and at IOVDD.
-* mux_core is placed in each select state with the chosen input low and high
-* and the other input at the opposite level, so that a swapped input or select
-* shows too. latch_core is placed transparent (G at IOVDD) with D low and
-* high; its held state is not checked here, because an operating point of a
-* latch held opaque has two solutions and needs a transient to set it.
-* A device that the router swapped or joined wrongly shows as an output short
-* of its rail. Figures in mV, the worst over the cells: voh_short (VDD - VOH in
-* the states whose output is high) and vol (VOL in those whose output is low).
 
 * Supply
 vdd vdd 0 {vdd}
@@ -38,6 +29,8 @@ xmx2 high 0 high ymx2 vdd 0 mux_core
 xmx3 0 high high ymx3 vdd 0 mux_core
 
 * latch_core (D G Q), transparent: Q = D
+* The held state is not checked, because a latch held opaque has two
+* operating points and needs a transient to settle one.
 xlc0 0 high ylc0 vdd 0 latch_core
 xlc1 high high ylc1 vdd 0 latch_core
 

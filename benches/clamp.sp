@@ -1,20 +1,10 @@
-* clamp: reverse VBE of fsinv_x4 in a supply collapse, a dip and a power-up
-* Each copy of the cell has its own IOVDD source. A collapse takes IOVDD from
-* {vdd} to 0 in tedge, a power-up from 0 to {vdd}, and a dip does the first,
-* holds 5 ns, then the second. A is either tied to IOVSS (Y high before a
-* collapse) or to the copy's own IOVDD (Y low). The load is the largest
-* Liberty load (1.008 pF to IOVSS) or the pgate net of sg13g2_IOPadOut30mA.
-* A power-up copy starts with every node at 0 V, because its source is 0 V
-* at the operating point. Every source feeds its rail through 1 mOhm. With
-* ideal sources on the rails, some runs stopped with "timestep too small".
-* The resistors remove that and drop nothing measurable.
-* Figures: vbe_rev_<mode>_<A>_<load> for every copy and vbe_rev_peak (V), and
-* ic_q1_peak (mA, the peak over Q1 of every copy, which needs the
-* schematic's device paths).
+* clamp: reverse VBE of fsinv_x4 in supply collapse, dip and power-up
 
 .param tedge=0.5n cmax=1.008p
 
 * Collapse, A low and A high, both loads
+* Feed every rail through 1 mOhm, because ideal sources on the rails stopped
+* some runs with "timestep too small".
 vc1 u1 0 pwl(0 {vdd} 2n {vdd} {2n+tedge} 0)
 rc1 u1 s1 1m
 x1 0 y1 s1 0 fsinv_x4
@@ -61,7 +51,9 @@ x10 s10 y10 s10 0 fsinv_x4
 xl10 y10 s10 0 pgate_load
 
 .control
-* Keep the collector current of Q1 in every copy
+* Save Q1 collector currents
+* These are the schematic's device paths, so ic_q1_peak needs the schematic
+* netlist.
 save all @q.x1.xq1.qnpn13g2[ic] @q.x2.xq1.qnpn13g2[ic] @q.x3.xq1.qnpn13g2[ic]
 + @q.x4.xq1.qnpn13g2[ic] @q.x5.xq1.qnpn13g2[ic] @q.x6.xq1.qnpn13g2[ic]
 + @q.x7.xq1.qnpn13g2[ic] @q.x8.xq1.qnpn13g2[ic] @q.x9.xq1.qnpn13g2[ic]

@@ -1,22 +1,10 @@
-* fast_step: reverse VBE and collector current of fsinv_x4 in a 0.1 ns supply step
-* The copies of benches/clamp.sp, each on its own IOVDD source, through a
-* collapse (IOVDD from {vdd} to 0 in 0.1 ns), a dip (a collapse, 5 ns at 0 V,
-* then a rise) and a power-up (IOVDD from 0 to {vdd}, every node starting at
-* 0 V), with A tied to IOVSS (Y high before the event) or to the copy's own
-* IOVDD (Y low), into the largest Liberty load or the pgate reference load.
-* A step this fast stands for a charged-device ESD event or ground bounce in
-* the I/O ring. Every source feeds its rail through 0.1 Ohm.
-* Figures: vbe_rev_<mode>_<A>_<load> for every copy and vbe_rev_peak (V). The
-* stress record adds the peak collector current per Nx unit of every npn13G2.
+* fast_step: reverse VBE and collector current in a 0.1 ns supply step
 
 .param tedge=0.1n cmax=1.008p
 
-* Solve with Sparse, through 0.1 Ohm
-* With 1 mOhm feeds the 17.295 um layout stopped every run: KLU with
-* "timestep too small" or after more than 20 CPU minutes, and Sparse with a
-* NaN operating point at ss. At 0.1 Ohm both solvers agree within 0.3 mV on
-* the peak reverse VBE (tt, ss and ff 3.6 V 125 C), and Sparse takes 5 s to
-* KLU's 40 s to 120 s. The feed drops 1 mV at 10 mA.
+* Solve with Sparse, through 0.1 Ohm feeds
+* With 1 mOhm feeds every run of the 17.295 um layout stopped. At 0.1 Ohm
+* Sparse agrees with KLU within 0.3 mV and takes 5 s to KLU's 40 s to 120 s.
 .option sparse
 
 * Collapse, A low and A high, both loads
@@ -66,11 +54,7 @@ x10 s10 y10 s10 0 fsinv_x4
 xl10 y10 s10 0 pgate_load
 
 .control
-* Stop 6.8 ns after the last event, at steps of 50 ps at most
-* Against 25 ns at 5 ps (ff, 3.6 V, -40 C, extracted) a 14 ns run at 10 ps
-* moved the peak reverse VBE by 1 mV and the peak collector current by 0.2 %.
-* The runner's trtol of 1 lets the steps grow between events; the time-step
-* study (python -m nodal_slice.timestep) gives each figure's move.
+* Stop 6.8 ns after the last event
 tran 1p 14n 0 50p
 
 * Peak of Y - X per copy

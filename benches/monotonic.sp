@@ -1,26 +1,14 @@
 * monotonic: 50 % crossings of Y per edge with the slowest input slew
-* With A ramping slowly, MP1 and MN2 fight and the feedback inverter may
-* switch the shunt while Y is near mid-rail. Five copies of the cell, one per
-* Liberty load index point, share one input with the slowest Liberty slew
-* (0.75 ns 10-90 %, a 0.9375 ns straight ramp) at the maximum toggle rate.
-* Each Y edge is counted in its own window, from the start of the input ramp
-* to the start of the next one, so a clean edge counts exactly 1.
-* Figures: crossings_rise_min, crossings_rise_max, crossings_fall_min and
-* crossings_fall_max over the five loads in the second period, and
-* crossings_rise_N and crossings_fall_N per load (N = 1 to 5 for 10 fF to
-* 1.008 pF).
 
 .param half=5n ramp=0.9375n
 
 * Supply
-* Feed the rail through 1 mOhm. With an ideal source on the rail, some runs
-* stopped with "timestep too small" at a breakpoint, reporting trouble at the
-* source branch. The resistor removes that and drops nothing measurable.
+* Feed the rail through 1 mOhm, because an ideal source stopped some runs
+* with "timestep too small" at a breakpoint.
 vdd vsupply 0 {vdd}
 rsupply vsupply vdd 1m
 
-* Drive A
-* A falls through 50 % at 3 ns and toggles every half period after that.
+* Drive A, first fall at 3 ns
 va a 0 pulse({vdd} 0 {3n-ramp/2} {ramp} {ramp} {half-ramp} {2*half})
 
 * Cells and the Liberty load index
@@ -36,29 +24,27 @@ x5 a y5 vdd 0 fsinv_x4
 c5 y5 0 1.008p
 
 .control
-* End off the grid of whole maximum steps
-* In a quiet stretch ngspice takes whole maximum steps, and a stop time on
-* that grid left a last step of about 1e-22 s, which did not converge with
-* the stress probes' 0 V sources in the npn13G2 leads (timestep too small at
-* the stop). Steps are 50 ps at most, with the runner's trtol of 1.
+* End off the grid of whole 50 ps steps
+* A stop on that grid left a last step of about 1e-22 s, which did not
+* converge with the 0 V stress probes in the npn13G2 leads.
 tran 1p 23.0025n 0 50p
 meas tran vsupply find v(vdd) at=1n
 let vmid = 0.5 * vsupply
 
-* Find where the ramps of A start (0.1 % of the swing from the rail)
+* Find the ramp starts of A
 let vhigh = 0.999 * vsupply
 let vlow = 0.001 * vsupply
 meas tran tdown2 when v(a)=$&vhigh fall=2
 meas tran tup2 when v(a)=$&vlow rise=2
 meas tran tdown3 when v(a)=$&vhigh fall=3
 
-* Mark the samples of each window, from ramp start to ramp start
+* Mark each edge window
 let n = length(time) - 1
 let tnow = time[1,n]
 let wrise = (tnow ge tdown2) * (tnow lt tup2)
 let wfall = (tnow ge tup2) * (tnow lt tdown3)
 
-* Count the crossings of each output
+* Count crossings per output
 let s1 = v(y1) gt vmid
 let d1 = abs(s1[1,n] - s1[0,n-1])
 let crossings_rise_1 = mean(d1 * wrise) * n

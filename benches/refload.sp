@@ -1,7 +1,4 @@
 * refload: equivalent capacitance of the pgate reference load
-* The equivalent capacitance is the charge that a source moves into the
-* pgate net from IOVSS to {vdd} (and back), divided by {vdd}. Both are
-* printed in fF.
 
 * Supply and load
 vdd vdd 0 {vdd}

@@ -1,23 +1,16 @@
 * rise90: rise of fsinv_x4 to 90 % into the reference load
-* A falls with the fastest Liberty input slew and Y rises into the pgate net
-* of sg13g2_IOPadOut30mA. The times are taken from the 50 % crossing of A.
-* A shunt gate tied to IOVSS moves t_rise60 and t_rise70 most, because MPS
-* then steals base current from the start of the edge while its early tail
-* partly makes up for it near 90 %.
-* Figures in ns: t_rise50, t_rise60, t_rise70 and t_rise90.
 
 .param ramp=0.025n
 
 * Supply
-* Feed the rail through 1 mOhm. With an ideal source on the rail, some runs
-* stopped with "timestep too small" at a breakpoint, reporting trouble at the
-* source branch. The resistor removes that and drops nothing measurable.
+* Feed the rail through 1 mOhm, because an ideal source stopped some runs
+* with "timestep too small" at a breakpoint.
 vdd vsupply 0 {vdd}
 rsupply vsupply vdd 1m
 
 * Drive A low at 1 ns
-* Feed A through 1 mOhm as well. On the extracted netlist the ideal source
-* alone stopped the run at its last time point with "timestep too small".
+* Feed A through 1 mOhm too, because the ideal source alone stopped the run
+* on the extracted netlist at its last time point.
 va ain 0 pwl(0 {vdd} {1n-ramp/2} {vdd} {1n+ramp/2} 0)
 rin ain a 1m
 
@@ -26,15 +19,13 @@ xdut a y vdd 0 fsinv_x4
 xload y vdd 0 pgate_load
 
 .control
-* End off the grid of whole maximum steps
-* In a quiet stretch ngspice takes whole maximum steps, and a stop time on
-* that grid left a last step of about 1e-22 s, which did not converge with
-* the stress probes' 0 V sources in the npn13G2 leads (timestep too small at
-* the stop). Steps are 50 ps at most, with the runner's trtol of 1.
+* End off the grid of whole 50 ps steps
+* A stop on that grid left a last step of about 1e-22 s, which did not
+* converge with the 0 V stress probes in the npn13G2 leads.
 tran 1p 6.0025n 0 50p
 meas tran vsupply find v(vdd) at=1n
 
-* Time the crossings of Y from A at 50 % (1 ns)
+* Time Y from A at 50 %
 let v50 = 0.5 * vsupply
 let v60 = 0.6 * vsupply
 let v70 = 0.7 * vsupply

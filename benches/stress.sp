@@ -1,34 +1,15 @@
 * stress: peak npn13G2 figures of fsinv_x4 into the largest Liberty load
-* Two copies of the cell run side by side, one driven with the fastest and one
-* with the slowest Liberty input slew, for two periods at the maximum toggle
-* rate. Each figure is the worse of the two copies.
-*
-* V_on is the VBE at which one npn13G2 (Nx = 2) carries 1 uA per Nx unit at
-* VCE = 1 V, found from the model at the same corner before the transient.
-* vce_on_peak is the peak VCE while VBE >= V_on. Such an instant is never
-* shunted, so this is a lower bound of the peak VCE while unshunted. The
-* conducting-chain half of the shunt test is not evaluated here.
-* vce_peak is the peak VCE at any instant, an upper bound of the peak VCE
-* while shunted.
-* The collector and base currents are read from the schematic's device paths
-* (xfast.xq1 and so on), so they need the schematic netlist.
-*
-* Figures: ic_q1 to ic_q4 (mA), vbe_rev_peak, vce_on_peak and vce_peak (V),
-* t_over_bvceo (ns, time with VCE > 1.4 V while VBE >= V_on in the second
-* period, both edges), ib_at_vce_on_peak (mA, base current of Q1 at the
-* vce_on_peak instant, positive into the base) and von (V).
 
 .param half=5n cmax=1.008p
 .param rfast=0.025n rslow=0.9375n
 
 * Supply
-* Feed the rail through 1 mOhm. With an ideal source on the rail, some runs
-* stopped with "timestep too small" at a breakpoint, reporting trouble at the
-* source branch. The resistor removes that and drops nothing measurable.
+* Feed the rail through 1 mOhm, because an ideal source stopped some runs
+* with "timestep too small" at a breakpoint.
 vdd vsupply 0 {vdd}
 rsupply vsupply vdd 1m
 
-* Drive A with the fastest (0.02 ns) and slowest (0.75 ns) 10-90 % slews
+* Drive A, fastest and slowest slew
 vfast afast 0 pulse({vdd} 0 {1n-rfast/2} {rfast} {rfast} {half-rfast} {2*half})
 vslow aslow 0 pulse({vdd} 0 {4n-rslow/2} {rslow} {rslow} {half-rslow} {2*half})
 
@@ -44,7 +25,9 @@ vbaux baux 0 0.7
 xqaux caux baux 0 0 npn13G2 Nx=2
 
 .control
-* Keep the device currents, which are not saved by default
+* Save device currents
+* These are the schematic's device paths, so the current figures need the
+* schematic netlist.
 save all
 + @q.xfast.xq1.qnpn13g2[ic] @q.xfast.xq2.qnpn13g2[ic] @q.xfast.xq3.qnpn13g2[ic] @q.xfast.xq4.qnpn13g2[ic]
 + @q.xslow.xq1.qnpn13g2[ic] @q.xslow.xq2.qnpn13g2[ic] @q.xslow.xq3.qnpn13g2[ic] @q.xslow.xq4.qnpn13g2[ic]
@@ -58,7 +41,7 @@ set vonv = "$&von"
 
 tran 1p 24n 0 5p
 
-* Per copy: VBE, VCE, unshunted instants
+* VBE, VCE and unshunted instants
 let vbe_f = v(xfast.x) - v(yfast)
 let vce_f = v(vdd) - v(yfast)
 let on_f = vbe_f ge $vonv
@@ -90,9 +73,7 @@ meas tran vceons max vceon_s
 meas tran vcepkf max vce_f
 meas tran vcepks max vce_s
 
-* Time above BVCEO in the second period of each copy
-* The period runs from the start of the second falling ramp of A (0.1 % of
-* the swing below the rail) to the start of the third.
+* Time above BVCEO, second period
 meas tran vsupply find v(vdd) at=1n
 let vhigh = 0.999 * vsupply
 meas tran tf2 when v(afast)=$&vhigh fall=2
@@ -103,8 +84,8 @@ meas tran overf integ over_f from=$&tf2 to=$&tf3
 meas tran overs integ over_s from=$&ts2 to=$&ts3
 
 * Base current at the worst unshunted instant
-* Device vectors have no time scale for a find, so the nearest sample is
-* picked by hand.
+* Pick the nearest sample by hand, because device vectors have no time scale
+* for a find.
 meas tran tpkf max_at vceon_f
 meas tran tpks max_at vceon_s
 let distf = abs(time - tpkf)

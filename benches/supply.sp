@@ -1,21 +1,11 @@
 * supply: charge per edge and peak supply current of fsinv_x4
-* Two copies of the cell, one driven with the fastest and one with the slowest
-* Liberty input slew, each with its own IOVDD and IOVSS sources, toggle at the
-* maximum toggle rate into the largest Liberty load. The second period is
-* measured. The charge per edge is what IOVDD delivers from the start of one
-* input ramp to the start of the next.
-* The load returns to the cell's own IOVSS, so the IOVSS source carries the
-* load current of the rising edge too.
-* Figures, each of the worse copy: q_rise, q_fall and q_period (pC from
-* IOVDD), i_vdd_peak and i_vss_peak (mA), i_vdd_average (mA at 100 MHz).
 
 .param half=5n cmax=1.008p
 .param rfast=0.025n rslow=0.9375n
 
 * Supplies, one pair per copy
-* Each rail is fed through 1 mOhm. With ideal sources on the rails, some runs
-* stopped with "timestep too small" at a breakpoint, reporting trouble at the
-* source branch. The resistors remove that and drop nothing measurable.
+* Feed each rail through 1 mOhm, because ideal sources stopped some runs with
+* "timestep too small" at a breakpoint.
 vddf vddfs 0 {vdd}
 rddf vddfs vddf 1m
 vssf vssfs 0 0
@@ -25,11 +15,13 @@ rdds vddss vdds 1m
 vsss vssss 0 0
 rsss vssss vsss 1m
 
-* Drive A with the fastest (0.02 ns) and slowest (0.75 ns) 10-90 % slews
+* Drive A, fastest and slowest slew
 vfast afast vssf pulse({vdd} 0 {1n-rfast/2} {rfast} {rfast} {half-rfast} {2*half})
 vslow aslow vsss pulse({vdd} 0 {4n-rslow/2} {rslow} {rslow} {half-rslow} {2*half})
 
 * Cells and largest Liberty loads
+* Return each load to its own copy's IOVSS, so that the IOVSS source also
+* carries the load current of the rising edge.
 xfast afast yfast vddf vssf fsinv_x4
 cfast yfast vssf {cmax}
 xslow aslow yslow vdds vsss fsinv_x4
@@ -38,7 +30,7 @@ cslow yslow vsss {cmax}
 .control
 tran 1p 24n 0 5p
 
-* Find where the ramps of A start in the second period (0.1 % from the rail)
+* Find the ramp starts of A
 meas tran vsupply find v(vddf) at=1n
 let vhigh = 0.999 * vsupply
 let vlow = 0.001 * vsupply
@@ -49,7 +41,7 @@ meas tran ts2 when v(aslow)=$&vhigh fall=2
 meas tran ts3 when v(aslow)=$&vhigh fall=3
 meas tran tsu when v(aslow)=$&vlow rise=2
 
-* Charge per edge and peak currents over the second period
+* Charge per edge and peak currents
 meas tran qrf integ i(vddf) from=$&tf2 to=$&tfu
 meas tran qff integ i(vddf) from=$&tfu to=$&tf3
 meas tran qrs integ i(vdds) from=$&ts2 to=$&tsu
@@ -59,7 +51,8 @@ meas tran ipvs min i(vdds) from=$&ts2 to=$&ts3
 meas tran ipsf max i(vssf) from=$&tf2 to=$&tf3
 meas tran ipss max i(vsss) from=$&ts2 to=$&ts3
 
-* Report the worse copy, IOVDD current flowing out of its source
+* Report the worse copy
+* Negate the IOVDD figures, because the current flows out of the source.
 let q_rise = -1e12 * min(qrf, qrs)
 let q_fall = -1e12 * min(qff, qfs)
 let q_period = -1e12 * min(qrf + qff, qrs + qfs)

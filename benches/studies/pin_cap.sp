@@ -1,11 +1,4 @@
-* pin_cap: input capacitance of pin A, charge into A over each edge divided by the swing
-* The characteriser's definition run in one deck. Four copies of the cell,
-* at the corners of the Liberty index (0.02 ns and 0.75 ns input slew, 10 fF
-* and 1.008 pF), each get their own drive. A falls at 0.2 ns and rises 8 ns
-* later. The charge into A over each 8 ns window, divided by the signed
-* swing, is the capacitance of that edge.
-* Figures in fF: cap_fall, cap_rise (largest over the copies) and cap_pin
-* (the larger of the two).
+* pin_cap: input capacitance of pin A of fsinv_x4
 
 .param cmin=0.010p cmax=1.008p
 .param rfast=0.025n rslow=0.9375n
@@ -50,9 +43,9 @@ meas tran qr3 integ i(v3) from=8.2n to=16.2n
 meas tran qf4 integ i(v4) from=0 to=8.2n
 meas tran qr4 integ i(v4) from=8.2n to=16.2n
 
-* Divide by the swing, the largest copy of each edge
-* The source's branch current flows into its positive node, so the charge
-* into A is its negative.
+* Divide by the swing, largest copy per edge
+* The charge into A is the negative of the source's branch current, which
+* flows into its positive node.
 let cap_fall = 1e15 * max(max(qf1, qf2), max(qf3, qf4)) / vsupply
 let cap_rise = -1e15 * min(min(qr1, qr2), min(qr3, qr4)) / vsupply
 let cap_pin = max(cap_fall, cap_rise)

@@ -1,22 +1,20 @@
-* rise_energy: fsinv_x4 rise into the pgate reference load at 0.1 ns input slew, and energy per cycle at 100 MHz
-* A toggles at the maximum toggle rate for three periods. The rise times are
-* those of the third falling edge of A (at 21 ns, Y rising), from A at 50 %.
-* The energy is that drawn from the cell's IOVDD over the third period, from
-* that edge to the next. The load's own IOVDD pin has its own source, so its
-* current is not counted, and the charge into the load comes through the cell.
+* rise_energy: rise into the reference load and energy per cycle
 
 .param half=5n ramp=0.125n
 
 * Supplies through 1 mOhm, as in the sign-off benches
+* Give the load its own IOVDD source, so that its current stays out of the
+* energy.
 vdd vsupply 0 {vdd}
 rsupply vsupply vdd 1m
 vload vloadsupply 0 {vdd}
 rload vloadsupply vload 1m
 
-* Drive A at 0.1 ns 10-90 %, falling through 50 % at 1 ns, 11 ns and 21 ns
+* Drive A at 0.1 ns 10-90 %
 va ain 0 pulse({vdd} 0 {1n-ramp/2} {ramp} {ramp} {half-ramp} {2*half})
 rin ain a 1m
 
+* Cell and reference load
 xdut a y vdd 0 fsinv_x4
 xload y vload 0 pgate_load
 

@@ -1,15 +1,4 @@
-* rise_load: rise delay of fsinv_x4 into a sweep of capacitive loads at 0.1 ns input slew
-* Seventeen copies of the cell, each with its own drive, run side by side
-* into 0.1 pF to 1.5 pF in steps of 0.1 pF, into the largest Liberty load
-* (1.008 pF) and into {cx}, which is set to check a crossover found between
-* two points of the sweep. A toggles at the maximum toggle rate, as in
-* rise_energy.sp, and the rise of the second falling edge of A (at 11 ns)
-* is timed from A at 50 % to Y at 50 % and at 90 %.
-* Figures in ns: rise50_cN and rise90_cN, where N is the load in tenths of
-* a pF (rise50_cmax for 1.008 pF, rise50_cx for {cx}), and fall50_cmax from
-* the edge at 6 ns. rise50_cx1 times the first rise into {cx}, from A at 1 ns,
-* which starts from the operating point and so holds at loads too large for
-* the output to settle within the half period.
+* rise_load: rise delay of fsinv_x4 over a sweep of loads
 
 .param half=5n ramp=0.125n cx=0.8p
 
@@ -17,14 +6,14 @@
 vdd vsupply 0 {vdd}
 rsupply vsupply vdd 1m
 
-* Drive A at 0.1 ns 10-90 %, falling through 50 % at 1 ns and 11 ns
-* Each copy has its own source, so that no copy loads another's input.
+* Drive A at 0.1 ns 10-90 %
+* Give each copy its own source, so that no copy loads another's input.
 .subckt drive a vdd
 va ain 0 pulse({vdd} 0 {1n-ramp/2} {ramp} {ramp} {half-ramp} {2*half})
 rin ain a 1m
 .ends drive
 
-* Copies and loads
+* Copies and loads, the last at {cx}
 xd1 a1 vdd drive
 x1 a1 y1 vdd 0 fsinv_x4
 c1 y1 0 0.1p
@@ -85,7 +74,7 @@ meas tran vsupply find v(vdd) at=1n
 let v50 = 0.5 * vsupply
 let v90 = 0.9 * vsupply
 
-* Time the second rise of each copy from A at 50 % (11 ns)
+* Time the second rise of each copy
 meas tran t50_1 when v(y1)=$&v50 rise=2
 meas tran t50_2 when v(y2)=$&v50 rise=2
 meas tran t50_3 when v(y3)=$&v50 rise=2
@@ -110,7 +99,7 @@ meas tran t90_10 when v(y10)=$&v90 rise=2
 meas tran t90_15 when v(y15)=$&v90 rise=2
 meas tran t90_m when v(ym)=$&v90 rise=2
 
-* Time the fall into 1.008 pF from A at 50 % (6 ns)
+* Time the fall into 1.008 pF
 meas tran tf50_m when v(ym)=$&v50 fall=1
 
 * Report in ns from the input crossing

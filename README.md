@@ -106,6 +106,8 @@ The run below (`make characterise`, `--jobs` of 8, on the 17.66 um layout of com
 
 The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`.
 
+The user guide page [Benches](doc/benches.rst) gives what each deck in `benches/` and `benches/studies/` measures, its conditions and the figures it prints.
+
 ## Stress record
 
 Every ngspice run of the project writes a stress record for each npn13G2 of the cell: the characteriser's runs, the benches that `signoff` runs through `nodal_slice.simulate.bench`, and the studies run with `benches/plain.py` (on a cell that holds an npn13G2). `nodal_slice.simulate.stress` gives each npn13G2 its own collector, base and emitter node behind a 0 V source, so that its collector and base currents are measured at the device, and fails a run in which a lead node strays more than 1 mV from its net.
@@ -207,6 +209,6 @@ It runs the characteriser's index corners, the five benches and the stress refer
 | `lib/` | committed Liberty, written by `nodal_slice.characterise` |
 | `signoff/` | `nodal-slice.toml`, the locked limits file and the pending list |
 | `tests/` | unit tests, `tests/cases` (inputs the project writes), `tests/fixtures` (files from elsewhere), `tests/faults` |
-| `doc/` | template, specification, design review table and studies |
+| `doc/` | template, specification, benches, design review table and studies |
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.
