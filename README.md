@@ -99,12 +99,14 @@ The run below (`make characterise`, `--jobs` of 8, on the 17.66 um layout of com
 
 ## Running a bench
 
-`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.simulate.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. It solves with KLU and trtol 1, and each deck limits its step to 50 ps. A deck may name another solver after the runner's options: `benches/fast_step.sp` solves with Sparse, because KLU stopped its runs on the 17.295 um layout. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
+`signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.simulate.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. The deck builder (`nodal_slice/simulate/deck.py`) writes the models and the solver options: KLU and trtol 1, and it refuses a deck that sets them itself or steps by more than 50 ps. `benches/fast_step.sp` alone solves with Sparse, which the builder's `SPARSE_BENCHES` sets, because KLU stopped its runs on the 17.295 um layout. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
 
     signoff extract signoff/nodal-slice.toml
     build/venv/bin/python -m nodal_slice.simulate.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
 
 The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`.
+
+The user guide page [Benches](doc/benches.rst) gives what each deck in `benches/` and `benches/studies/` measures, its conditions and the figures it prints.
 
 ## Stress record
 
@@ -207,6 +209,6 @@ It runs the characteriser's index corners, the five benches and the stress refer
 | `lib/` | committed Liberty, written by `nodal_slice.characterise` |
 | `signoff/` | `nodal-slice.toml`, the locked limits file and the pending list |
 | `tests/` | unit tests, `tests/cases` (inputs the project writes), `tests/fixtures` (files from elsewhere), `tests/faults` |
-| `doc/` | template, specification, design review table and studies |
+| `doc/` | template, specification, benches, design review table and studies |
 
 GDS, extraction output and waveforms stay in `build/` and are never committed.
