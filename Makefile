@@ -53,7 +53,7 @@ signoff: characterise cases
 
 # Measured run costs and the projection for the planned cells
 budget: $(VENV)/ready
-	@$(PYTHON) -m nodal_slice.budget
+	@$(PYTHON) tools/budget.py
 
 check: test signoff budget
 

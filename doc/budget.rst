@@ -3,7 +3,7 @@ Run budget
 
 CI must end within 60 minutes on a 2-core machine. The budget is kept by
 counting runs and multiplying by the measured CPU time of one run.
-``make check`` ends with ``python -m nodal_slice.budget``, which reads the
+``make check`` ends with ``build/venv/bin/python tools/budget.py``, which reads the
 costs that the run just made and prints this projection again.
 
 How the costs are measured
@@ -172,7 +172,7 @@ counts are estimates until each cell is written.
 Projection
 ----------
 
-``nodal_slice.budget`` projects every stage of CI for the thirteen cells at
+``tools/budget.py`` projects every stage of CI for the thirteen cells at
 tt, ss and ff on 2 cores. Characterisation takes the plan's runs at the
 measured CPU time a run, and the bench runs take the measured CPU time of
 fsinv_x4's benches for every cell (stress_index and fast_step only for the

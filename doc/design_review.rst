@@ -59,7 +59,7 @@ Serious findings
      - Characterisation and sign-off overran 60 minutes on 2 cores.
      - serious
      - Smaller tables, budgets kept by run count.
-     - Unmet, ``plan:study:budget``. ``doc/budget.rst`` counts the runs of the thirteen planned cells and projects every CI stage. The simulation cost study (MOS fingers as one device, 50 ps steps with trtol 1) cut a characterisation run from 4.1 s to 0.78 s of CPU and the bench runs of fsinv_x4 from about 1,580 s to 241 s, so characterisation and the benches project to 52 min. With the sign-off's own checks and the other stages the plan projects to 152 min on 2 cores against 60 min (``.ci/run`` of commit 5d8f3eb), the largest part being the arcs check at 64 min. ``nodal_slice.budget`` prints the projection at the end of every ``make check``.
+     - Unmet, ``plan:study:budget``. ``doc/budget.rst`` counts the runs of the thirteen planned cells and projects every CI stage. The simulation cost study (MOS fingers as one device, 50 ps steps with trtol 1) cut a characterisation run from 4.1 s to 0.78 s of CPU and the bench runs of fsinv_x4 from about 1,580 s to 241 s, so characterisation and the benches project to 52 min. With the sign-off's own checks and the other stages the plan projects to 152 min on 2 cores against 60 min (``.ci/run`` of commit 5d8f3eb), the largest part being the arcs check at 64 min. ``tools/budget.py`` prints the projection at the end of every ``make check``.
    * - R10
      - The full-swing tail and minimum supply had no time budget.
      - serious
@@ -193,7 +193,7 @@ These findings came after fsinv_x4 landed, when the plan added the clamp for a 0
      - Stress copies per condition rose from 2 to 6, and the fast-step row added runs for every cell, with a second whole sign-off run and strip_all on top. None of these additions had a budget.
      - serious
      - Each addition gets a row with its run count and measured cost in the run budget, and room is made without dropping a condition or index corner. Every copy of a condition runs in one deck (six in stress_index.sp, ten in fast_step.sp).
-     - ``doc/budget.rst`` gives stress_index and fast_step their runs and CPU time a run, and the cases signoff run its wall time (``.ci/run`` of commit 5d8f3eb). ``nodal_slice.budget`` projects both benches only for the cells with the npn13G2 stage (``tests/test_budget.py::test_projection_by_hand``). strip_all is not built yet and has no row. The budget of the plan as a whole is unmet (see R9), ``plan:study:budget``.
+     - ``doc/budget.rst`` gives stress_index and fast_step their runs and CPU time a run, and the cases signoff run its wall time (``.ci/run`` of commit 5d8f3eb). ``tools/budget.py`` projects both benches only for the cells with the npn13G2 stage (``tests/test_budget.py::test_projection_by_hand``). strip_all is not built yet and has no row. The budget of the plan as a whole is unmet (see R9), ``plan:study:budget``.
 
 Changes at the second review
 ----------------------------
@@ -213,7 +213,7 @@ This finding came after fsinv_x4 was characterised, when the plan made the place
      - A cheap estimate does not make a cheap move. The estimate still needs the packed placement, whose cost grows with the square of a family's size, because ``split_group`` repacks a growing chunk for every member. A build of a few seconds would then afford few moves, and annealing on estimates would never route an uphill move.
      - minor
      - Each group's packing is cached, the estimate is taken from the router's own depth before it fills any column, the hill climb is kept, and the move count is set from the measured cost of a move.
-     - ``tests/test_search.py::test_estimate_never_exceeds_routed_depth`` estimates and routes 200 placements of fsinv_x4 and of every router case, each routed from scratch on a second copy, and finds no estimate above its routed depth. ``tests/test_search.py::test_estimate_keeps_the_search`` runs fsinv_x4 and two_band at 200 moves with and without the estimate and finds the same placements in the same order and the same result. A move of fsinv_x4 takes 7.3 ms and its build 12.1 s at 1,000 moves on one core (``nodal_slice.layout_speed`` on commit 4a39a6b, placer search study). The build misses its 10 s target, ``plan:figure:layout_time``.
+     - ``tests/test_search.py::test_estimate_never_exceeds_routed_depth`` estimates and routes 200 placements of fsinv_x4 and of every router case, each routed from scratch on a second copy, and finds no estimate above its routed depth. ``tests/test_search.py::test_estimate_keeps_the_search`` runs fsinv_x4 and two_band at 200 moves with and without the estimate and finds the same placements in the same order and the same result. A move of fsinv_x4 takes 7.3 ms and its build 12.1 s at 1,000 moves on one core (``nodal_slice.layout_speed`` on commit 4a39a6b, now ``tools/layout_speed.py``, placer search study). The build misses its 10 s target, ``plan:figure:layout_time``.
 
 Changes from the plan
 ---------------------

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from nodal_slice import budget
+import budget
 
 
 def cost(folder, corner, runs, cpu):

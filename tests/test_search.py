@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
+import layout_speed
 import router_views
-from nodal_slice import build, layout_speed, place, route
+from nodal_slice import build, place, route
 
 ROOT = Path(__file__).parent.parent
 ROUTER_CASES = ROOT / "tests" / "cases" / "router"

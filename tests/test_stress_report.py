@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from nodal_slice import stress_report
+import stress_report
 
 
 def window(edge, vce, ic, duration, ib):

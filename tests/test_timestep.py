@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from nodal_slice import timestep
+import timestep
 
 
 def test_flat_names_nested_figures():

@@ -61,8 +61,9 @@ argument.
 Layout time
 -----------
 
-``python -m nodal_slice.layout_speed`` builds every cell and router case in
-one process on one core (``taskset -c 7``, commit 4a39a6b, 1,000 moves). The
+``build/venv/bin/python tools/layout_speed.py`` builds every cell and router
+case in one process on one core. The figures below are from its run as
+``nodal_slice.layout_speed`` (``taskset -c 7``, commit 4a39a6b, 1,000 moves). The
 earlier figures are the CPU time of ``build.synthesise`` at commit 52ce9ae
 (200 moves, each cell in one process on its own core).
 
@@ -149,13 +150,14 @@ its moves tie the best depth and must be routed in full.
 Depth against move count
 ------------------------
 
-``python -m nodal_slice.search_study --jobs 6`` (commit 4a39a6b) runs one
+``build/venv/bin/python tools/search_study.py`` runs one
 search of 20,000 moves for each cell and case and reads the best depth at each
 count. The search draws its moves from one seeded stream, so its best after n
 moves is the result of a search of n moves. The baseline is the same devices
 and finger counts in netlist order, each its own group, so it moves with the
 finger counts of the best placement. The CPU time is that of the search in a
-run of six searches at once on 8 cores.
+run of six searches at once on 8 cores, made as
+``python -m nodal_slice.search_study --jobs 6`` on commit 4a39a6b.
 
 .. list-table::
    :header-rows: 1

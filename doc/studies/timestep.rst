@@ -51,7 +51,7 @@ byte-for-byte equal waveform file) and saves about 0.15 s of parsing a run.
 How far the figures moved
 -------------------------
 
-``python -m nodal_slice.timestep --jobs 8`` runs the same work three times at
+``build/venv/bin/python tools/timestep.py`` runs the same work three times at
 tt, ss and ff. The fine run has a 2 ps step limit with trtol 7, and the
 stress reference at 0.5 mV and 1 mV. The former run has the step of each
 deck before the change. The committed run has the settings above. Every run
@@ -59,7 +59,8 @@ uses the reduced netlist. The work is the characteriser's table point at the
 four corners of the index and at the Verilog entry (0.12 ns, 0.504 pF), the
 five benches of the sign-off, and the stress reference. The tables give the
 largest move of each figure from the fine run over all runs of that kind,
-from ``build/timestep/report.json`` of the run on the tree of commit 5d8f3eb.
+from ``build/timestep/report.json`` of the run on the tree of commit 5d8f3eb,
+made as ``python -m nodal_slice.timestep --jobs 8``.
 
 .. list-table:: Liberty figures of the table points
    :header-rows: 1

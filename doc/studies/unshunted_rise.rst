@@ -46,7 +46,8 @@ and 0.75 ns (``xslow_*``) into 10 fF (``*_small``), the pgate reference load
 made with ``build/venv/bin/python -m nodal_slice.simulate.bench benches/stress_index.sp
 --corner ff --vdd 3.6 --temp -40`` (and ``--temp 125``) on the same netlist,
 because the ff corner is not yet a sign-off corner. The tables were written
-from these runs' stress records by ``nodal_slice.stress_report``.
+from these runs' stress records by ``nodal_slice.stress_report``, now
+``tools/stress_report.py``.
 
 Results
 -------

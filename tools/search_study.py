@@ -6,7 +6,9 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import build, layout_speed, place
+from nodal_slice import build, place
+
+import layout_speed
 
 # Move counts of the curve
 COUNTS = (200, 1000, 5000, 20000)

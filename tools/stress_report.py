@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-GENERATOR = "nodal_slice.stress_report"
+GENERATOR = "tools/stress_report.py"
 KEYS = ("vce_peak", "ic_at_peak_ma", "ic_peak_ma", "duration_ns", "ib_least_ma", "ib_reversed_ns", "edge")
 
 

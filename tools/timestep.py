@@ -9,10 +9,10 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import reduce, tables
-from .characterise import deck, logic
-from .simulate import bench, spice, stress
-from .characterise import run as characterise_run
+from nodal_slice import reduce, tables
+from nodal_slice.characterise import deck, logic
+from nodal_slice.characterise import run as characterise_run
+from nodal_slice.simulate import bench, spice, stress
 
 ROOT = spice.ROOT
 CELL = bench.CELL

@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import build, place
+from nodal_slice import build, place
 
 # Cells of the library and the router cases
 SETS = (("cell", "cells"), ("case", "tests/cases/router"))

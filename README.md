@@ -45,11 +45,11 @@ A move is judged first by an estimate, the depth that the router fixes once it h
 
 To time the layout of every cell and router case on one core, with the cost of one move:
 
-    build/venv/bin/python -m nodal_slice.layout_speed
+    build/venv/bin/python tools/layout_speed.py
 
 To see the depth that a longer search buys, run the search study (`doc/studies/search.rst`):
 
-    build/venv/bin/python -m nodal_slice.search_study --jobs 4
+    build/venv/bin/python tools/search_study.py --jobs 4
 
 ## Characterisation
 
@@ -122,7 +122,7 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 | `stress_t_over_bvceo` | time unshunted with VCE above 1.4 V | reported |
 | `stress_ib_at_peak`, `stress_ib_least` | base current at the unshunted VCE peak, and its least value in a flagged window | reported |
 
-`stress.json` in the run folder holds every device and every flagged window. `python -m nodal_slice.stress_report` turns a set of records into the tables of `doc/studies/unshunted_rise.rst`.
+`stress.json` in the run folder holds every device and every flagged window. `build/venv/bin/python tools/stress_report.py` turns a set of records into the tables of `doc/studies/unshunted_rise.rst`.
 
 ## Wire currents
 
@@ -188,11 +188,11 @@ Each file in `tests/faults/` is a patch that `signoff run` applies to a copy of 
 
 ## Run budget
 
-`make check` ends with `python -m nodal_slice.budget`. It reads the CPU time of the characterisation and of every bench run that the check just made, the wall time of each signoff check, and the time of each make stage (`build/stages.tsv`, written by the Makefile). It then projects every stage of CI for the thirteen planned cells on 2 cores. `doc/budget.rst` gives the figures of one run.
+`make check` ends with `build/venv/bin/python tools/budget.py`. It reads the CPU time of the characterisation and of every bench run that the check just made, the wall time of each signoff check, and the time of each make stage (`build/stages.tsv`, written by the Makefile). It then projects every stage of CI for the thirteen planned cells on 2 cores. `doc/budget.rst` gives the figures of one run.
 
 To see how far the simulation settings move the figures, run the cost study after an extraction:
 
-    build/venv/bin/python -m nodal_slice.timestep --jobs 4
+    build/venv/bin/python tools/timestep.py --jobs 4
 
 It runs the characteriser's index corners, the five benches and the stress reference at a 2 ps step, at the former step and at the committed one, at tt, ss and ff, and prints the largest move of each figure.
 
@@ -201,8 +201,9 @@ It runs the characteriser's index corners, the five benches and the stress refer
 | path | holds |
 |---|---|
 | `nodal_slice/` | rule table, template, netlist reader, primitives, placer, router, view writers and characteriser |
+| `tools/` | study and budget scripts, which import `nodal_slice` and name the cells they study |
 | `cells/` | the hand-written netlist of each cell, `cells.toml` (functions and directions), `supply.toml` (rail sizing figures) and `CELL.currents.toml` (terminal currents, written by `nodal_slice.simulate.wire_current`) |
-| `benches/` | SPICE benches and load fixtures |
+| `benches/` | SPICE benches and load fixtures, and in `benches/studies/` the study decks and scripts with the table of study variants (`variants.py`) |
 | `lef/`, `verilog/` | committed views, written by `nodal_slice.build` |
 | `lib/` | committed Liberty, written by `nodal_slice.characterise` |
 | `signoff/` | `nodal-slice.toml`, the locked limits file and the pending list |
