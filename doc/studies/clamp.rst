@@ -20,10 +20,13 @@ prints the peak of Y - X for every copy and the worst of them. The architecture
 defines the event as 0.5 ns (tedge = 0.5n). Runs with ``--set tedge=0.1n``
 show how a faster event behaves.
 
-The clamp variant is ``benches/studies/fsinv_x4_clamp.spice``, which adds
-MND, a diode-connected sg13_hv_nmos from Y to X at the minimum width with one
-contact (0.30 um, Cnt.a plus twice Cnt.c), to ``cells/fsinv_x4.spice``. Every
-run was made with ``benches/plain.py`` on the schematic netlists.
+The clamp variant is ``build/studies/variants/fsinv_x4_clamp.spice``, which
+adds MND, a diode-connected sg13_hv_nmos from Y to X at the minimum width with
+one contact (0.30 um, Cnt.a plus twice Cnt.c), to the first sizing of
+fsinv_x4 (commit 6c5471c, written as ``fsinv_x4_first``). You write it, and
+every other study netlist, with
+``build/venv/bin/python benches/studies/variants.py``. Every run was made
+with ``benches/plain.py`` on the schematic netlists.
 
 Results
 -------
@@ -91,7 +94,8 @@ Where the base capacitance is tied
 ----------------------------------
 
 The same bench decided how the base capacitance of fsinv_x4 (about 0.2 pF,
-see the sizing study) is tied. The variants are in ``benches/studies/``.
+see the sizing study) is tied. The variants are written into
+``build/studies/variants/`` by the same script.
 
 .. list-table:: Peak reverse VBE, worst copy (clamp.sp), and peak IC (stress.sp)
    :header-rows: 1
@@ -154,12 +158,13 @@ The 0.3 um clamp of the first section had no job in a 0.5 ns event. At
 Variants
 ~~~~~~~~
 
-Every variant is a copy of ``cells/fsinv_x4.spice`` in ``benches/studies/``
-with one change, named in its title line and in a comment above the changed
-lines. MND is a diode-connected sg13_hv_nmos with drain and gate on Y, source
-on X and body on IOVSS (l = 0.45 um, fingers of at most 8 um). XQD is an
-npn13G2 with its collector on X and its base and emitter on Y, so its
-base-collector junction is the clamp diode.
+Every variant is the first sizing of fsinv_x4 (``fsinv_x4_first``, shown as
+fsinv_x4 in the tables) with one change, named in its title line. The
+variants are written into ``build/studies/variants/`` by
+``benches/studies/variants.py``. MND is a diode-connected sg13_hv_nmos with
+drain and gate on Y, source on X and body on IOVSS (l = 0.45 um, fingers of
+at most 8 um). XQD is an npn13G2 with its collector on X and its base and
+emitter on Y, so its base-collector junction is the clamp diode.
 
 .. list-table:: Study netlists
    :header-rows: 1

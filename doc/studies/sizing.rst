@@ -47,8 +47,9 @@ The architecture's devices alone cannot meet (a) and (b) together. The npn
 collector current follows the edge rate of X times the load, and X has so
 little capacitance that even a weak MP1 slews it in about 100 ps. The tail of
 the rising edge, on the other hand, runs through MP1 and MPS in series, so MP1
-must be strong. The two study netlists below, in ``benches/studies/``, show
-both ends.
+must be strong. The two study netlists below show both ends. You write them,
+and every other study netlist, into ``build/studies/variants/`` with
+``build/venv/bin/python benches/studies/variants.py``.
 
 .. list-table:: Architecture devices only
    :header-rows: 1
@@ -438,8 +439,9 @@ The other devices behave as follows in the single-change runs:
 Results
 ~~~~~~~
 
-Every netlist is ``benches/studies/fsinv_x4_size_NAME.spice``, a copy of the
-former fsinv_x4 (commit 7f9201c) with the changes named. Every figure in the table below is
+Every netlist is ``build/studies/variants/fsinv_x4_size_NAME.spice``, the
+former fsinv_x4 (commit 7f9201c, written as ``fsinv_x4_former``) with the
+changes named. Every figure in the table below is
 from the schematic with ``benches/plain.py``. The rise and the energy are from
 rise_energy.sp at tt. The collector current and the reverse VBE are the worst
 of the stress record over the conditions run. For most variants these are

@@ -6,7 +6,9 @@ an sg13_hv_nmos. To judge what the bipolar pull-up buys, it is compared here
 with two plain hv CMOS inverters. They are yardsticks for this study, not
 library cells, and are never drawn in the library. Each netlist names its
 subcircuit fsinv_x4 with the ports A, Y, IOVDD and IOVSS, so that every deck
-and tool of the project runs it unchanged, and says so in its comment.
+and tool of the project runs it unchanged. You write both into
+``build/studies/variants/`` with
+``build/venv/bin/python benches/studies/variants.py``.
 
 .. list-table:: Yardsticks
    :header-rows: 1
@@ -15,11 +17,11 @@ and tool of the project runs it unchanged, and says so in its comment.
      - pmos (sg13_hv_pmos)
      - nmos (sg13_hv_nmos)
      - sized for
-   * - ``benches/studies/cinv_yard_cap.spice``
+   * - ``build/studies/variants/cinv_yard_cap.spice``
      - 25 um
      - 12.5 um
      - the input capacitance of fsinv_x4 on the schematic
-   * - ``benches/studies/cinv_yard_depth.spice``
+   * - ``build/studies/variants/cinv_yard_depth.spice``
      - 294 um (six of 49 um)
      - 147 um (three of 49 um)
      - the largest layout no deeper than fsinv_x4 (17.66 um)

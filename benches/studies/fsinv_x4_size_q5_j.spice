@@ -1,35 +1,0 @@
-* fsinv_x4_size_q5_j: fsinv_x4 with 5 npn13G2 (Nx = 2) in place of 4, MP1 24 um, MN1 4 um, MCXN 21 um, MCXP 9 um, MPS 24 um, MP5 1 um, MN5 4 um
-.subckt fsinv_x4 A Y IOVDD IOVSS
-
-* Drive the base, discharge it into the emitter
-XMP1 X A IOVDD IOVDD sg13_hv_pmos w=24u l=0.45u ng=6 m=1
-XMN1 X A Y IOVSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-
-* Limit the base slew rate
-XMCXN IOVSS X IOVSS IOVSS sg13_hv_nmos w=21u l=2u ng=6 m=1
-XMCXP IOVDD X IOVDD IOVDD sg13_hv_pmos w=9u l=2u ng=2 m=1
-
-* Pull up through emitter followers
-XQ1 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ2 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ3 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ4 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ5 IOVDD X Y IOVSS npn13G2 Nx=2
-
-* Pull down
-XMN2 Y A IOVSS IOVSS sg13_hv_nmos w=12u l=0.45u ng=3 m=1
-
-* Shunt base to emitter while Y is high
-XMPS X Z Y IOVDD sg13_hv_pmos w=24u l=0.45u ng=6 m=1
-
-* Clamp the base to the emitter
-XQD1 X Y Y IOVSS npn13G2 Nx=1
-XQD2 X Y Y IOVSS npn13G2 Nx=1
-XQD3 X Y Y IOVSS npn13G2 Nx=1
-XQD4 X Y Y IOVSS npn13G2 Nx=1
-
-* Invert Y onto the shunt gate
-XMP5 Z Y IOVDD IOVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMN5 Z Y IOVSS IOVSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-
-.ends fsinv_x4

@@ -1,43 +1,0 @@
-* fsinv_x4_split_p12_npnbc_4x1: fsinv_x4 with MCXP 12 um, MCXN 28 um and four npn13G2 (Nx = 1) base-collector clamps from Y to X, for the clamp study
-.subckt fsinv_x4 A Y IOVDD IOVSS
-
-* Drive the base, discharge it into the emitter
-XMP1 X A IOVDD IOVDD sg13_hv_pmos w=18u l=0.45u ng=4 m=1
-XMN1 X A Y IOVSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1
-
-* Limit the base slew rate
-* This gate capacitance holds the npn13G2 peak collector current into the
-* largest Liberty load below ICMAX. MP1 cannot do it alone, because it must
-* also be strong enough for the full-swing tail through MPS. It is split
-* between IOVSS and IOVDD. Here less of it is tied to IOVDD (12 um against 28 um),
-* so that a fast power-up lifts the base less.
-XMCXN IOVSS X IOVSS IOVSS sg13_hv_nmos w=28u l=2u ng=7 m=1
-XMCXP IOVDD X IOVDD IOVDD sg13_hv_pmos w=12u l=2u ng=3 m=1
-
-* Pull up through emitter followers
-XQ1 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ2 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ3 IOVDD X Y IOVSS npn13G2 Nx=2
-XQ4 IOVDD X Y IOVSS npn13G2 Nx=2
-
-* Pull down
-XMN2 Y A IOVSS IOVSS sg13_hv_nmos w=12u l=0.45u ng=3 m=1
-
-* Shunt base to emitter while Y is high
-XMPS X Z Y IOVDD sg13_hv_pmos w=32u l=0.45u ng=8 m=1
-
-* Clamp the base to the emitter
-* The base-collector junctions of four npn13G2 (Nx = 1) from Y to X, each
-* with its emitter on its base. They conduct when Y rises above X, and in
-* normal operation they see the forward VBE of Q1 to Q4 in reverse, well
-* under BVCBO.
-XQD1 X Y Y IOVSS npn13G2 Nx=1
-XQD2 X Y Y IOVSS npn13G2 Nx=1
-XQD3 X Y Y IOVSS npn13G2 Nx=1
-XQD4 X Y Y IOVSS npn13G2 Nx=1
-
-* Invert Y onto the shunt gate
-XMP5 Z Y IOVDD IOVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XMN5 Z Y IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-
-.ends fsinv_x4
