@@ -15,7 +15,7 @@ from nodal_slice.characterise import run as characterise_run
 from nodal_slice.simulate import bench, spice, stress
 
 ROOT = spice.ROOT
-CELL = bench.CELL
+CELL = "fsinv_x4"
 
 # Settings: maximum step and trtol, or None for the committed one
 FINE = ("2p", 7)
