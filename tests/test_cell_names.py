@@ -7,8 +7,8 @@ import pytest
 PACKAGE = Path(__file__).parent.parent / "nodal_slice"
 CELL = "fsinv_x4"
 
-# Exempt the bench runner while it is rewritten
-EXEMPT = {"simulate/bench.py"}
+# Files allowed to name the cell
+EXEMPT = set()
 
 
 def naming(root, exempt):
@@ -26,7 +26,7 @@ def naming(root, exempt):
 
 # Scan the package
 def test_package_names_no_cell():
-    print(f"scanning {PACKAGE.name}/ for {CELL}, except {', '.join(sorted(EXEMPT))}")
+    print(f"scanning {PACKAGE.name}/ for {CELL}")
     assert naming(PACKAGE, EXEMPT) == []
 
 

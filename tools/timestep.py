@@ -6,6 +6,7 @@ import math
 import re
 import sys
 import tomllib
+from dataclasses import replace
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from nodal_slice import reduce, tables
 from nodal_slice.characterise import deck, logic
 from nodal_slice.characterise import run as characterise_run
 from nodal_slice.simulate import bench, spice, stress
+from nodal_slice.simulate import deck as builder
 
 ROOT = spice.ROOT
 CELL = "fsinv_x4"
@@ -27,7 +29,7 @@ FINE_SWEEP = (0.0005, 0.001)
 
 # Committed settings, put back before each run: a worker process keeps the
 # module settings of the run it made before
-COMMITTED = {"deck": (deck.MAX_STEP, deck.TRTOL), "bench": bench.TRTOL,
+COMMITTED = {"characterise": builder.SETTINGS["characterise"], "bench": builder.SETTINGS["bench"],
              "sweep": (stress.VBE_STEP, stress.VGS_STEP)}
 
 # Table points: the four corners of the index and the Verilog entry
@@ -89,15 +91,25 @@ def with_step(deck_text, max_step):
 
 # One run in a worker process
 def committed():
-    deck.MAX_STEP, deck.TRTOL = COMMITTED["deck"]
-    bench.TRTOL = COMMITTED["bench"]
+    builder.SETTINGS["characterise"] = COMMITTED["characterise"]
+    builder.SETTINGS["bench"] = COMMITTED["bench"]
     stress.VBE_STEP, stress.VGS_STEP = COMMITTED["sweep"]
+
+
+class Ready:
+    """A stress reference already at hand, as the batch runner takes it."""
+
+    def __init__(self, reference):
+        self.reference = reference
+
+    def result(self):
+        return self.reference
 
 
 def characterise_point(corner, slew, load, setting, folder):
     committed()
     if setting is not None:
-        deck.MAX_STEP, deck.TRTOL = setting
+        builder.SETTINGS["characterise"] = replace(COMMITTED["characterise"], max_step=setting[0], trtol=setting[1])
         stress.VBE_STEP, stress.VGS_STEP = FINE_SWEEP
     table = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())
     info = table[CELL]
@@ -106,7 +118,8 @@ def characterise_point(corner, slew, load, setting, folder):
     inst = stress.instrument(text, CELL)
     ref = stress.reference(corner, folder, inst)
     arc = logic.arcs(info, CELL)[0]
-    found = characterise_run.run_point(corner, deck.Point(CELL, arc, slew, load), info, ports, inst, ref, folder)
+    batch = deck.Batch(CELL, arc, slew, (load,))
+    found = characterise_run.run_batch(corner, batch, info, ports, text, inst, Ready(ref), folder)[batch.points[0]]
     return flat({key: found[key] for key in ("delay", "transition", "energy", "capacitance", "stress")})
 
 
@@ -115,7 +128,7 @@ def bench_run(name, corner, setting, folder):
     source = (ROOT / "benches" / f"{name}.sp").read_text()
     if setting is not None:
         source = with_step(source, setting[0])
-        bench.TRTOL = setting[1]
+        builder.SETTINGS["bench"] = replace(COMMITTED["bench"], trtol=setting[1])
         stress.VBE_STEP, stress.VGS_STEP = FINE_SWEEP
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"

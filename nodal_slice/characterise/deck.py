@@ -10,9 +10,9 @@ from . import logic
 # Transient timing (ns)
 # Each edge gets a window that grows with the load, and the output must have
 # settled within 1 mV of its rail over the window's last 0.5 ns. At ss the
-# slowest edge of fsinv_x4 (the rise through MPS into 1.008 pF at 0.75 ns
-# slew) settles 6.9 ns after its input ramp starts, against a window of
-# 8.0 ns; at 0.01 pF it settles after 2.9 ns, against 3.5 ns.
+# slowest edge of the fs inverter (the rise through MPS into 1.008 pF at
+# 0.75 ns slew) settles 6.9 ns after its input ramp starts, against a window
+# of 8.0 ns; at 0.01 pF it settles after 2.9 ns, against 3.5 ns.
 START = 0.2
 WINDOW_BASE = 3.5
 WINDOW_PER_PF = 4.5

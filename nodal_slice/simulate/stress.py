@@ -32,9 +32,8 @@ BODY_BIASES = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6, 4.0)
 DEFAULT_LENGTHS = (0.45e-6,)
 
 # Sweep steps (V)
-# meas interpolates between points. The time-step study (python -m
-# nodal_slice.timestep) gives the move of every turn-on and threshold from
-# steps of 0.5 mV and 1 mV.
+# meas interpolates between points. The time-step study gives the move of
+# every turn-on and threshold from steps of 0.5 mV and 1 mV.
 VBE_STEP = 0.005
 VGS_STEP = 0.01
 
