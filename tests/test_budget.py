@@ -7,9 +7,9 @@ import pytest
 import budget
 
 
-def cost(folder, corner, runs, cpu):
+def cost(folder, corner, points, cpu):
     (folder / corner).mkdir(parents=True, exist_ok=True)
-    (folder / corner / "cost.json").write_text(json.dumps({"runs": runs, "cpu_s": cpu}))
+    (folder / corner / "cost.json").write_text(json.dumps({"runs": 6, "points": points, "cpu_s": cpu}))
 
 
 def bench_log(folder, bench, condition, text):
@@ -49,7 +49,8 @@ def test_missing_cost_fails(tmp_path):
         budget.characterisation_cost(tmp_path)
 
 
-@pytest.mark.parametrize("text", ["{", '{"runs": 26}', '{"runs": "x", "cpu_s": 1}', '{"runs": 0, "cpu_s": 1}'])
+@pytest.mark.parametrize("text", ["{", '{"points": 25}', '{"points": "x", "cpu_s": 1}', '{"points": 0, "cpu_s": 1}',
+                                  '{"runs": 26, "cpu_s": 1}'])
 def test_garbled_cost_fails(tmp_path, text):
     print(f"cost file {text}")
     (tmp_path / "tt").mkdir()

@@ -75,7 +75,11 @@ PLANNED_FAULTS = 6
 
 
 def characterisation_cost(folder):
-    """Runs and CPU seconds of every corner the characteriser wrote a cost for."""
+    """Table points and CPU seconds of every corner the characteriser wrote a cost for.
+
+    The characteriser runs several points in one ngspice process, so the cost
+    is taken per point, with each corner's stress reference runs spread over
+    its points."""
     files = sorted(Path(folder).glob("*/cost.json"))
     if not files:
         raise BudgetError(f"no characterisation cost under {folder}; run the characteriser first")
@@ -83,12 +87,12 @@ def characterisation_cost(folder):
     for path in files:
         try:
             cost = json.loads(path.read_text())
-            runs += int(cost["runs"])
+            runs += int(cost["points"])
             cpu += float(cost["cpu_s"])
         except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
             raise BudgetError(f"{path}: not a characterisation cost ({error})") from error
     if runs < 1 or cpu <= 0:
-        raise BudgetError(f"{folder}: {runs} runs and {cpu} s CPU cannot give a cost per run")
+        raise BudgetError(f"{folder}: {runs} points and {cpu} s CPU cannot give a cost per point")
     return runs, cpu
 
 
@@ -220,7 +224,7 @@ def main(argv=None):
     # Print the measured costs
     run_cost = char_cpu / char_runs
     print(f"{'item':28s} {'runs':>6s} {'CPU a run (s)':>14s} {'CPU (s)':>9s}")
-    print(f"{'characterisation':28s} {char_runs:6d} {run_cost:14.2f} {char_cpu:9.1f}")
+    print(f"{'characterisation points':28s} {char_runs:6d} {run_cost:14.2f} {char_cpu:9.1f}")
     for bench, values in sorted(benches.items()):
         print(f"{'bench ' + bench:28s} {len(values):6d} {sum(values) / len(values):14.2f} {sum(values):9.1f}")
     for name, wall in sorted(seconds.items()):
@@ -242,7 +246,7 @@ def main(argv=None):
         if wall >= 30:
             print(f"{name:28s} {wall / 60:16.1f}")
     minutes = sum(parts.values()) / 60
-    print(f"plan of {len(PLAN)} cells at {CORNERS} corners: {runs} characterisation runs, "
+    print(f"plan of {len(PLAN)} cells at {CORNERS} corners: {runs} characterisation points, "
           f"{characterisation / 60:.0f} CPU min; benches {bench_cpu / 60:.0f} CPU min; "
           f"all of CI {minutes:.0f} min on {CI_CORES} cores against {CI_MINUTES} min")
     return 0
