@@ -62,7 +62,7 @@ The characteriser writes the Liberty of every cell at the three sign-off corners
 
 The corners are tt and ss of the specification and ff, the fast stress corner, where the peak collector current and the least base current of the npn13G2 lie. `signoff/nodal-slice.toml` names all three, so the spec rows run at ff too; there the stress rows run at 3.6 V, -40 C and 125 C, the first of which is ff's own condition. `--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. `--corners ff` limits the run to some corners. Cell names after the options limit the run to those cells, and the libraries then hold only them.
 
-Each run covers one point of the 5 x 5 table of input slew and load from the specification and gives both edges. The input falls at 0.2 ns and rises 8 ns later, and the output is loaded with a capacitor. The first run of each cell also solves the operating point of every input state. The run folders, with their deck, log, `figures.json` and the npn13G2 stress record `stress.json`, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured.
+Each ngspice run covers one slew of the 5 x 5 table of input slew and load from the specification, and runs its five loads one after another in one process, so the kit's models are read once a batch. The loads change between transients by `alter`, with no `reset`, which would undo them. Each transient gives both edges: the input falls at 0.2 ns and rises one window later, and the window grows with the load (3.5 ns plus 4.5 ns a pF). The output must settle within 1 mV of its rail over the last 0.5 ns of each window, or the run fails. Each batch also solves the operating point of every input state first. The run folders, with their deck, log, a figures file and the npn13G2 stress record of each load, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured.
 
 | output | holds |
 |---|---|
@@ -82,7 +82,7 @@ The figures in the Liberty are defined as follows:
 | pin capacitance | charge into the pin over each edge divided by the swing, the largest over the runs |
 | leakage | power from every source in each input state, with gmin at 1e-15 S |
 
-Before it simulates, the characteriser writes each group of identical parallel MOS fingers of the extracted netlist as one device with `m` set to their count (`nodal_slice/reduce.py`). The fingers share their nets and parameters, so the circuit is the same. The deck holds only the kit libraries whose devices the netlist calls. The transient step is limited to 50 ps with trtol 1, so fast edges get short steps. `doc/studies/timestep.rst` gives how far each figure moved from a 2 ps run (at most 2.0 ps of delay, 3.4 ps of slew and 0.9 % of energy).
+Before it simulates, the characteriser writes each group of identical parallel MOS fingers of the extracted netlist as one device with `m` set to their count (`nodal_slice/reduce.py`). The fingers share their nets and parameters, so the circuit is the same. Every deck of the project is written by the deck builder (`nodal_slice/simulate/deck.py`), which holds only the kit libraries whose devices the netlist calls, and sets the solver, the integration method, trtol and the step limit of each kind of run in one table (`SETTINGS`). The characteriser's transient step is limited to 50 ps with trtol 1, so fast edges get short steps. `doc/studies/timestep.rst` gives how far each figure moved from a 2 ps run (at most 2.0 ps of delay, 3.4 ps of slew and 0.9 % of energy).
 
 The Verilog models take their specify delays from the committed tt Liberty (cell_rise and cell_fall at 0.504 pF and 0.12 ns), so `make views` copies the Liberty first and then builds again. The build stops if that Liberty is missing.
 
