@@ -11,7 +11,7 @@ CASES := signoff/cases.toml
 timed = start=$$(date +%s); $(2); status=$$?; took=$$(( $$(date +%s) - start )); \
 	echo "== $(1) took $$took s on $$(nproc) cores"; mkdir -p build; printf '%s\t%s\n' "$(1)" "$$took" >> build/stages.tsv
 
-.PHONY: all cases views check test extract characterise signoff budget clean
+.PHONY: all cases views cell-views check test extract characterise signoff budget clean
 
 all: $(VENV)/ready
 	@$(call timed,layout,$(PYTHON) -m nodal_slice.build --out build --jobs $$(nproc) && $(PYTHON) -m nodal_slice.template build/doc/template_values.rst); exit $$status
@@ -35,13 +35,22 @@ views: $(VENV)/ready
 	$(MAKE) all
 	$(PYTHON) -m nodal_slice.views.install
 
+# A new cell from its netlist to committed views
+# The layout comes first without Verilog, because the models need the cell's
+# Liberty, which needs the extraction of that layout.
+cell-views: $(VENV)/ready
+	@$(call timed,layout only,$(PYTHON) -m nodal_slice.build --out build --layout-only --jobs $$(nproc)); exit $$status
+	@$(call timed,extraction,signoff extract $(CONFIG)); exit $$status
+	@$(call timed,characterisation,$(PYTHON) -m nodal_slice.characterise $(if $(JOBS),--jobs $(JOBS))); exit $$status
+	$(MAKE) views
+
 test: all
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests); exit $$status
 
 extract: all
 	@$(call timed,extraction,signoff extract $(CONFIG)); exit $$status
 
-# Liberty at tt and ss from the extracted netlists (JOBS=n limits the parallel ngspice runs)
+# Liberty at tt, ss and ff from the extracted netlists (JOBS=n limits the parallel ngspice runs)
 characterise: extract
 	@$(call timed,characterisation,$(PYTHON) -m nodal_slice.characterise $(if $(JOBS),--jobs $(JOBS))); exit $$status
 

@@ -19,6 +19,9 @@ from .views import lef, liberty_read, verilog
 
 GENERATOR = "nodal_slice.build"
 
+# The one command that takes a cell without a Liberty to its views
+NEW_CELL_COMMAND = "make cell-views"
+
 # Placer search
 SEED = 1
 MOVES = 1000
@@ -365,7 +368,8 @@ def main(argv=None):
             delays, note = path_delays(root)
         except (liberty_read.LibertyError, corners.CornerError) as error:
             print(f"build: {error}. The Verilog models take their specify delays from the committed tt Liberty: "
-                  "characterise, then run make views.", file=sys.stderr)
+                  f"run {NEW_CELL_COMMAND}, which lays out, extracts and characterises every cell, "
+                  "then writes the views.", file=sys.stderr)
             return 1
 
     # Lay out every cell, in parallel processes where asked
@@ -386,7 +390,8 @@ def main(argv=None):
                 verilog.write(part(views(out, name)["verilog"]), name, table[name]["inputs"],
                               table[name]["outputs"], table[name]["function"], GENERATOR, cell_delays, note)
             except (liberty_read.LibertyError, verilog.VerilogError) as exc:
-                error = f"{name}: no Verilog model ({exc}); characterise, then run make views"
+                error = (f"{name}: no Verilog model ({exc}); for a new cell, run {NEW_CELL_COMMAND}, which lays "
+                         "out, extracts and characterises every cell, then writes the views")
         if error is None:
             print(text, flush=True)
         else:

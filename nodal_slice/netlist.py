@@ -16,6 +16,9 @@ NPN_MODELS = {"npn13G2": "npn"}
 # Diffusion areas and perimeters, as the kit's netlists give them; the layout sets its own
 LAYOUT_PARAMS = {"ad", "as", "pd", "ps"}
 
+# A parameter reference a call can fill: {name} and nothing else
+PLAIN = re.compile(r"^\{\s*([A-Za-z_]\w*)\s*\}$")
+
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -28,6 +31,12 @@ class Device:
     pins: dict
     params: dict = field(default_factory=dict)
     line: int = 0
+    given: dict = field(default_factory=dict)
+
+    def text(self):
+        """The device as one netlist line, with its parameters as given."""
+        return " ".join([self.name, *self.pins.values(), self.model] + [f"{key}={text}"
+                                                                       for key, text in self.given.items()])
 
 
 @dataclass
@@ -36,6 +45,7 @@ class Cell:
     ports: list
     devices: list
     path: str = ""
+    hierarchical: bool = False
 
     def nets(self):
         found = []
@@ -132,7 +142,7 @@ def read_mos(words, where, number):
     if unknown:
         raise NetlistError(f"{where}: unknown MOS parameters {sorted(unknown)}")
     pins = {"D": drain, "G": gate, "S": source, "B": bulk}
-    return Device(words[0], MOS_MODELS[model], model, pins, parsed, number)
+    return Device(words[0], MOS_MODELS[model], model, pins, parsed, number, params)
 
 
 def read_npn(words, where, number):
@@ -152,11 +162,115 @@ def read_npn(words, where, number):
     parsed = {"Nx": int(value(params.get("nx", "1"), where)), "m": int(value(params.get("m", "1"), where))}
     if parsed["Nx"] not in (1, 2):
         raise NetlistError(f"{where}: npn13G2 is drawn only at Nx = 1 or 2")
-    return Device(words[0], "npn", model, pins, parsed, number)
+    return Device(words[0], "npn", model, pins, parsed, number, params)
+
+
+@dataclass
+class Definition:
+    """One .subckt as written: ports, parameter defaults and body lines."""
+
+    name: str
+    ports: list
+    defaults: dict
+    lines: list
+    number: int
+
+
+def resolve(text, params, where):
+    """A parameter value as given: a number, or a plain {name} taken from params."""
+    match = PLAIN.match(text)
+    if match:
+        key = match.group(1).lower()
+        if key not in params:
+            raise NetlistError(f"{where}: parameter '{key}' has no value")
+        return params[key]
+    if any(char in text for char in "{}'"):
+        raise NetlistError(f"{where}: expression '{text}' is not read; give a number or a plain {{name}}")
+    return text
+
+
+def substituted(words, params, where):
+    """A device line with each parameter reference replaced by its value."""
+    out = [words[0]]
+    for word in words[1:]:
+        key, equals, text = word.partition("=")
+        out.append(f"{key}={resolve(text, params, where)}" if equals and key and text else word)
+    return out
+
+
+def renamed(device, call, nodes, keep):
+    """An inner device seen from the caller: X<call>_<device>, ports on the call's nodes, other nets prefixed."""
+    pins = {pin: nodes.get(net, net if net in keep else f"{call}_{net}") for pin, net in device.pins.items()}
+    return Device(f"{call}_{device.name}", device.kind, device.model, pins, dict(device.params), device.line,
+                  dict(device.given))
+
+
+def flatten(definition, definitions, params, stack, source, keep):
+    """Devices of one .subckt with every call of another .subckt of the file laid open."""
+    devices = []
+    for number, words in definition.lines:
+        where = f"{source}:{number}"
+        words = substituted(words, params, where)
+        head = words[0].lower()
+        positional, given = split_params(words[1:], where)
+        model = positional[-1] if positional else ""
+        if head[0] == "m" or model in MOS_MODELS:
+            devices.append(read_mos(words, where, number))
+            continue
+        if model in NPN_MODELS:
+            devices.append(read_npn(words, where, number))
+            continue
+        if head[0] != "x" or model.lower() not in definitions:
+            raise NetlistError(f"{where}: unknown device model '{model}'")
+
+        # Open a call of another .subckt
+        inner = definitions[model.lower()]
+        if inner.name.lower() in stack:
+            path = " -> ".join([*stack, inner.name.lower()])
+            raise NetlistError(f"{where}: recursive .subckt call ({path})")
+        nodes = positional[:-1]
+        if len(nodes) != len(inner.ports):
+            raise NetlistError(f"{where}: {words[0]} gives {len(nodes)} nodes to .subckt {inner.name}, "
+                               f"which has {len(inner.ports)} ports")
+        count = given.pop("m", "1")
+        unknown = set(given) - set(inner.defaults)
+        if unknown:
+            raise NetlistError(f"{where}: .subckt {inner.name} has no parameters {sorted(unknown)}")
+        multiplier = int(value(count, where))
+        if multiplier < 1:
+            raise NetlistError(f"{where}: m must be positive")
+        values = {**inner.defaults, **given}
+        inside = flatten(inner, definitions, values, [*stack, inner.name.lower()], source, keep)
+        mapping = dict(zip(inner.ports, nodes))
+        for device in inside:
+            outer = renamed(device, words[0], mapping, keep)
+            outer.params["m"] *= multiplier
+            if multiplier > 1:
+                outer.given["m"] = str(outer.params["m"])
+            devices.append(outer)
+    return devices
+
+
+def calls_another(definition, definitions):
+    """Whether a line of the .subckt calls another .subckt of the file."""
+    for _, words in definition.lines:
+        positional = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and positional and positional[-1].lower() in definitions:
+            return True
+    return False
 
 
 def parse(text, source="netlist"):
-    cells = {}
+    """Every .subckt of a netlist, each flattened into its devices.
+
+    An X line whose model is another .subckt of the same text is laid open:
+    its devices are renamed X<call>_<device>, the inner nets other than the
+    ports, ground and .global nets are prefixed with the call's name, and
+    plain parameters ({name}) take the call's values or the .subckt's defaults.
+    An m on the call multiplies the m of every device inside.
+    """
+    definitions = {}
+    keep = {"0"}
     current = None
     for number, line in logical_lines(text):
         where = f"{source}:{number}"
@@ -167,34 +281,40 @@ def parse(text, source="netlist"):
                 raise NetlistError(f"{where}: .subckt inside .subckt {current.name}")
             if len(words) < 2:
                 raise NetlistError(f"{where}: .subckt without a name")
-            ports, params = split_params(words[2:], where)
-            current = Cell(words[1], ports, [], source)
+            ports, defaults = split_params([word for word in words[2:] if word.lower() != "params:"], where)
+            current = Definition(words[1], ports, defaults, [], number)
         elif head == ".ends":
             if current is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
-            cells[current.name] = current
+            if current.name.lower() in definitions:
+                raise NetlistError(f"{where}: .subckt {current.name} is defined twice")
+            definitions[current.name.lower()] = current
             current = None
         elif head.startswith("."):
-            if head in (".end", ".global", ".param", ".include", ".lib"):
+            if head == ".global":
+                keep.update(words[1:])
+                continue
+            if head in (".end", ".param", ".include", ".lib"):
                 continue
             raise NetlistError(f"{where}: unknown control line '{words[0]}'")
         elif current is None:
             raise NetlistError(f"{where}: device outside a .subckt")
         elif head[0] in ("m", "q", "x"):
-            positional, _ = split_params(words[1:], where)
-            model = positional[-1] if positional else ""
-            if head[0] == "m" or model in MOS_MODELS:
-                current.devices.append(read_mos(words, where, number))
-            elif model in NPN_MODELS:
-                current.devices.append(read_npn(words, where, number))
-            else:
-                raise NetlistError(f"{where}: unknown device model '{model}'")
+            current.lines.append((number, words))
         else:
             raise NetlistError(f"{where}: unknown device '{words[0]}'")
     if current is not None:
         raise NetlistError(f"{source}: .subckt {current.name} has no .ends")
-    if not cells:
+    if not definitions:
         raise NetlistError(f"{source}: no .subckt found")
+
+    # Flatten each .subckt on its own defaults
+    cells = {}
+    for definition in definitions.values():
+        devices = flatten(definition, definitions, dict(definition.defaults), [definition.name.lower()], source,
+                          keep)
+        cells[definition.name] = Cell(definition.name, definition.ports, devices, source,
+                                      calls_another(definition, definitions))
     for cell in cells.values():
         names = [device.name.lower() for device in cell.devices]
         duplicate = {name for name in names if names.count(name) > 1}
@@ -203,6 +323,15 @@ def parse(text, source="netlist"):
         if not cell.devices:
             raise NetlistError(f"{source}: .subckt {cell.name} has no devices")
     return cells
+
+
+def flat_text(cell):
+    """One .subckt of a cell with its devices flattened, for the runners that read netlist text."""
+    lines = [f"* {cell.name}: flattened by nodal_slice.netlist from {cell.path}",
+             " ".join([".subckt", cell.name, *cell.ports])]
+    lines += [device.text() for device in cell.devices]
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
 
 
 def read(path, name=None):

@@ -615,3 +615,49 @@ def test_one_table_point_of_the_stand_in(tmp_path, monkeypatch):
     assert not (tmp_path / deck.WAVEFORMS).exists() and not (tmp_path / "stress.data").exists()
     log = (tmp_path / "run.log").read_text()
     assert spice.figures(log)["rise_delay"] == pytest.approx(found["delay"]["rise"], abs=1e-4)
+
+
+# A cell without an npn13G2
+def test_cell_without_an_npn_is_left_unprobed():
+    print("instrumenting the pure CMOS stand-in")
+    text = (CASES / "standin_cmos.spice").read_text()
+    with pytest.raises(stress.StressError, match="has no npn13G2"):
+        stress.instrument(text, "standin_cmos")
+    inst = stress.instrument(text, "standin_cmos", required=False)
+    assert inst.npns == [] and inst.text == text and len(inst.mos) == 2
+
+
+def test_stress_summary_covers_only_runs_with_a_record():
+    print("stress summary of an npn cell's run and a pure CMOS cell's run")
+    arc = logic.arcs(INVERTER, "inv")[0]
+    bare = figures(0.1)
+    del bare["stress"]
+    for order in (1, -1):
+        results = dict(list({deck.Point("inv", arc, 0.02, 0.01): figures(0.1, stress_figures={
+                                 "stress_vce_unshunted": 1.2}),
+                             deck.Point("cmos", arc, 0.75, 1.008): bare}.items())[::order])
+        summary = run.stress_summary(results)
+        assert list(summary) == ["stress_vce_unshunted"]
+        assert summary["stress_vce_unshunted"]["run"].startswith("inv/")
+    assert run.stress_summary({deck.Point("cmos", arc, 0.75, 1.008): bare}) == {}
+
+
+def test_report_names_the_cells_without_a_record(capsys, tmp_path):
+    run.report(CORNER, tmp_path / "x.lib", 26, 1.0, {}, ["cinv_x4"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "tt: cinv_x4 has no stress record (no npn13G2)" in printed
+
+
+def test_one_table_point_without_an_npn(tmp_path):
+    print("running the pure CMOS stand-in at 0.05 ns and 0.037 pF with no stress probes")
+    text = (CASES / "standin_cmos.spice").read_text()
+    inst = stress.instrument(text, "standin_cmos", required=False)
+    point = deck.Point("standin_cmos", logic.arcs(INVERTER, "standin_cmos")[0], 0.05, 0.037)
+    found = run.run_point(CORNER, point, INVERTER, spice.subckt_ports(text, "standin_cmos"), inst, None, tmp_path)
+    print(json.dumps(found, indent=1, default=str))
+    assert 0 < found["delay"]["rise"] < 1 and 0 < found["delay"]["fall"] < 1
+    assert "stress" not in found
+    assert not (tmp_path / "stress.json").exists() and not (tmp_path / "stress.data").exists()
+    assert not (tmp_path / deck.WAVEFORMS).exists()
+    assert "vstress" not in (tmp_path / "deck.sp").read_text().lower()

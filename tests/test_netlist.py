@@ -65,3 +65,63 @@ def test_reads_subcircuit_mos():
     cell = netlist.parse(".subckt a A Y VSS\nXMN1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1\n.ends\n")["a"]
     assert cell.devices[0].kind == "nmos"
     assert cell.devices[0].pins["G"] == "A"
+
+
+# Hierarchy within one file
+def test_two_calls_of_one_inverter_flatten():
+    print("reading buf_two_inv against its hand-flattened twin")
+    cell = netlist.read(CASES / "hierarchy" / "buf_two_inv.spice", "buf_two_inv")
+    flat = netlist.read(CASES / "hierarchy" / "buf_flat.spice", "buf_flat")
+    print("devices:", [(device.name, device.pins, device.params) for device in cell.devices])
+    assert cell.hierarchical and not flat.hierarchical
+    assert cell.ports == flat.ports
+    assert [(d.name, d.kind, d.model, d.pins, d.params) for d in cell.devices] == \
+        [(d.name, d.kind, d.model, d.pins, d.params) for d in flat.devices]
+
+
+def test_flattened_text_reads_back_the_same():
+    print("writing buf_two_inv flat and reading it again")
+    cell = netlist.read(CASES / "hierarchy" / "buf_two_inv.spice", "buf_two_inv")
+    again = netlist.parse(netlist.flat_text(cell))["buf_two_inv"]
+    assert not again.hierarchical
+    assert [(d.name, d.pins, d.params) for d in again.devices] == [(d.name, d.pins, d.params) for d in cell.devices]
+
+
+def test_call_count_multiplies_the_devices_inside():
+    print("calling inv_unit with m=3")
+    text = (CASES / "hierarchy" / "buf_two_inv.spice").read_text().replace("wp=4u wn=2u", "wp=4u wn=2u m=3")
+    cell = netlist.parse(text)["buf_two_inv"]
+    counts = {device.name: device.params["m"] for device in cell.devices}
+    assert counts == {"XI1_XMP": 1, "XI1_XMN": 1, "XI1_XMK": 1, "XI2_XMP": 3, "XI2_XMN": 3, "XI2_XMK": 3}
+    assert "m=3" in netlist.flat_text(cell)
+
+
+def test_call_of_an_unknown_model_fails():
+    with pytest.raises(netlist.NetlistError, match=r"unknown_call.spice:3: unknown device model 'inv_unit'"):
+        netlist.read(CASES / "hierarchy" / "unknown_call.spice", "unknown_call")
+
+
+def test_recursive_call_fails():
+    with pytest.raises(netlist.NetlistError, match=r"recursive .subckt call \(.*stage_a -> stage_b -> stage_a\)"):
+        netlist.read(CASES / "hierarchy" / "recursive_call.spice", "recursive_call")
+
+
+def test_call_of_itself_fails():
+    text = ".subckt loop A B\nXMN A B B B sg13_hv_nmos w=1u l=0.45u\nXL A B loop\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match=r"recursive .subckt call \(loop -> loop\)"):
+        netlist.parse(text)
+
+
+@pytest.mark.parametrize("call, message", [
+    ("XI1 A mid IOVDD inv_unit", "gives 3 nodes to .subckt inv_unit, which has 4 ports"),
+    ("XI1 A mid IOVDD IOVSS inv_unit wq=2u", r"has no parameters \['wq'\]"),
+    ("XI1 A mid IOVDD IOVSS inv_unit wp={2*wn}", "expression '{2\\*wn}' is not read"),
+    ("XI1 A mid IOVDD IOVSS inv_unit wp={wx}", "parameter 'wx' has no value"),
+    ("XI1 A mid IOVDD IOVSS inv_unit wp=two", "'two' is not a number"),
+])
+def test_garbled_calls_fail(call, message):
+    print(f"reading {call}")
+    text = (CASES / "hierarchy" / "buf_two_inv.spice").read_text().replace(
+        "XI1 A mid IOVDD IOVSS inv_unit", call)
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.parse(text)

@@ -425,3 +425,16 @@ def columns_for(folder, probed, device):
     names = [terminal.current for terminal in probed.terminals if terminal.key.startswith(f"{device}.")]
     columns = spice.read_wrdata(folder / wc.WAVEFORMS, names)
     return [columns[name] for name in names]
+
+
+# A cell that calls another .subckt
+def test_hierarchical_cell_is_probed_on_its_flat_text():
+    print("probing buf_two_inv, one inv_unit called twice")
+    cell = netlist.read(HERE / "cases" / "hierarchy" / "buf_two_inv.spice", "buf_two_inv")
+    probed = wc.instrument(netlist.flat_text(cell), cell)
+    keys = [terminal.key for terminal in probed.terminals]
+    print("terminals:", keys)
+    assert set(keys) == set(currents.terminal_keys(cell)) - {"port.IOVDD", "port.IOVSS"}
+    assert "XI2_XMN.G" in keys and "inv_unit" not in probed.text
+    with pytest.raises(wc.CurrentError, match="'XI1' is not a device of buf_two_inv"):
+        wc.instrument((HERE / "cases" / "hierarchy" / "buf_two_inv.spice").read_text(), cell)

@@ -72,28 +72,31 @@ def measure_point(corner, point, info, folder, log, static=None):
 
 
 def run_point(corner, point, info, ports, inst, ref, folder, static=None):
-    """Run one table point with its stress record, and measure it."""
+    """Run one table point with its stress record, and measure it; a cell without an npn13G2 has no record."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck.NETLIST).write_text(inst.text)
     text = deck.compose(corner, point, ports, info, states=static is None, netlist_text=inst.text)
-    where = stress.instances(text, inst)
-    text = deck.insert_control(text, stress.control(inst, where, "stress.data"))
+    if inst.npns:
+        where = stress.instances(text, inst)
+        text = deck.insert_control(text, stress.control(inst, where, "stress.data"))
     try:
         log = spice.run(text, folder)
     except spice.SpiceError as error:
         raise CharacteriseError(f"{corner.name} {point.folder_name}: {error}") from error
     try:
         found = measure_point(corner, point, info, folder, log, static)
-        record = stress.evaluate(folder / "stress.data", inst, where, ref)
+        record = stress.evaluate(folder / "stress.data", inst, where, ref) if inst.npns else None
     except (measure.MeasureError, spice.SpiceError, stress.StressError) as error:
         raise CharacteriseError(f"{corner.name} {point.folder_name}: {error} (run folder {folder})") from error
-    record.write(folder / "stress.json")
-    found["stress"] = record.figures()
+    if record is not None:
+        record.write(folder / "stress.json")
+        found["stress"] = record.figures()
     (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
 
     # Drop the waveforms once measured
     (folder / deck.WAVEFORMS).unlink()
-    (folder / "stress.data").unlink()
+    if record is not None:
+        (folder / "stress.data").unlink()
     return found
 
 
@@ -167,11 +170,12 @@ def library_cell(cell, info, results, area):
 
 # Summarise the stress records
 def stress_summary(results):
-    """Worst of each stress figure over the runs of a corner, and the run that gave it."""
-    figures = sorted({name for found in results.values() for name in found["stress"]})
+    """Worst of each stress figure over the runs of a corner that have a record, and the run that gave it."""
+    recorded = {point: found for point, found in results.items() if "stress" in found}
+    figures = sorted({name for found in recorded.values() for name in found["stress"]})
     summary = {}
     for name in figures:
-        values = {point.folder_name: found["stress"][name] for point, found in results.items()}
+        values = {point.folder_name: found["stress"][name] for point, found in recorded.items()}
         pick = least if name == "stress_ib_least" else greatest
         value, run = pick(values)
         top, top_run = greatest(values)
@@ -208,9 +212,13 @@ def cpu_seconds():
 
 
 def characterise_corner(corner, cells, table, out, jobs):
-    """Every table point of every cell at one corner; returns the library, run count and CPU time."""
+    """Every table point of every cell at one corner.
+
+    Returns the library, run count, CPU time, stress summary and the cells
+    without an npn13G2, which have no stress record."""
     start = cpu_seconds()
     runs = 0
+    bare = []
     base = out / "characterise" / corner.name
     work = []
     for cell in cells:
@@ -224,10 +232,15 @@ def characterise_corner(corner, cells, table, out, jobs):
         except NetlistError as error:
             raise CharacteriseError(f"{netlist}: {error}") from error
         ports = spice.subckt_ports(text, cell)
-        inst = stress.instrument(text, cell)
-        print(f"{corner.name}: {cell} stress reference", flush=True)
-        ref = stress.reference(corner, base / cell, inst)
-        runs += 1
+        inst = stress.instrument(text, cell, required=False)
+        ref = None
+        if inst.npns:
+            print(f"{corner.name}: {cell} stress reference", flush=True)
+            ref = stress.reference(corner, base / cell, inst)
+            runs += 1
+        else:
+            print(f"{corner.name}: {cell} has no npn13G2, so no stress probes and no stress reference", flush=True)
+            bare.append(cell)
         for arc in logic.arcs(info, cell):
             for slew, load in tables.points():
                 work.append((deck.Point(cell, arc, slew, load), info, ports, inst, ref))
@@ -250,7 +263,7 @@ def characterise_corner(corner, cells, table, out, jobs):
                               source="the netlists that signoff extract writes")
     summary = stress_summary(results)
     (base / "stress.json").write_text(json.dumps(summary, indent=1) + "\n")
-    return library, runs, cpu_seconds() - start, summary
+    return library, runs, cpu_seconds() - start, summary, bare
 
 
 def main(argv=None):
@@ -278,9 +291,9 @@ def main(argv=None):
         total_runs, total_cpu = 0, 0.0
         for name in arguments.corners:
             corner = available[name]
-            library, runs, cpu, summary = characterise_corner(corner, cells, table, out, arguments.jobs)
+            library, runs, cpu, summary, bare = characterise_corner(corner, cells, table, out, arguments.jobs)
             path = liberty.write(out / "lib" / f"{library.name}.lib", library)
-            report(corner, path, runs, cpu, summary)
+            report(corner, path, runs, cpu, summary, bare)
             cost = {"corner": name, "runs": runs, "cpu_s": round(cpu, 2), "cells": cells}
             (out / "characterise" / name / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
             total_runs += runs
@@ -293,10 +306,12 @@ def main(argv=None):
     return 0
 
 
-def report(corner, path, runs, cpu, summary):
+def report(corner, path, runs, cpu, summary, bare=()):
     print(f"{corner.name}: wrote {path}")
     for figure, entry in summary.items():
         print(f"{corner.name}: {figure} {entry['worst']:.4g} ({entry['run']})")
+    for cell in bare:
+        print(f"{corner.name}: {cell} has no stress record (no npn13G2)")
     print(f"{corner.name}: {runs} ngspice runs, {cpu:.1f} s CPU", flush=True)
 
 

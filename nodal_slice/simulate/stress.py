@@ -160,8 +160,12 @@ def parse_device(words, where):
     raise StressError(f"{where}: unknown device model '{positional[-1] if positional else ''}'")
 
 
-def instrument(text, cell):
-    """The netlist with private collector, base and emitter nodes on every npn13G2 of one cell."""
+def instrument(text, cell, required=True):
+    """The netlist with private collector, base and emitter nodes on every npn13G2 of one cell.
+
+    A cell without an npn13G2 fails, unless required is false: it then comes
+    back as it is, with no probes and an empty list of npn13G2.
+    """
     lines, start, end = cell_lines(text, cell)
     ports, _ = split_params(lines[start][1].split()[2:], "subckt")
     body = [f"* {cell}: stress probes added by nodal_slice.simulate.stress",
@@ -189,7 +193,9 @@ def instrument(text, cell):
             mos.append(Mos(words[0], kind, device[2], drain, gate, source, bodynet, device[3]))
             body.append(line)
     if not npns:
-        raise StressError(f".subckt {cell} has no npn13G2")
+        if required:
+            raise StressError(f".subckt {cell} has no npn13G2")
+        return Instrumented(cell, text, ports, [], mos)
     body.append(f".ends {cell}")
     before = [line for _, line in lines[:start]]
     after = [line for _, line in lines[end + 1:]]

@@ -530,7 +530,9 @@ def run_cell(name, info, pool, folder, out):
     except netlist.NetlistError as error:
         raise CurrentError(str(error)) from error
     check_ports(cell, info)
-    text = path.read_text()
+
+    # Run a cell that calls other .subckts on its flattened text, which names its devices as the layout does
+    text = netlist.flat_text(cell) if cell.hierarchical else path.read_text()
     stressed = stress.instrument(text, name) if any(device.kind == "npn" for device in cell.devices) else None
     probed = instrument(stressed.text if stressed else text, cell)
     runs = plan(name, info, spice.corners())

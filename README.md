@@ -30,10 +30,31 @@ A cell touches these files:
 | `cells/cells.toml` | an entry `[CELL]` with `inputs`, `outputs` and `function`, which name exactly the ports other than the rails |
 | `cells/CELL.currents.toml` | the terminal currents that size the wires, written by `python -m nodal_slice.simulate.wire_current CELL` |
 | `signoff/nodal-slice.toml` | the cell in `[library] cells`, and its benches and spec rows |
-| `lef/CELL.lef`, `verilog/CELL.v`, `lib/*.lib` | the committed views, written by `make views` after characterisation |
+| `lef/CELL.lef`, `verilog/CELL.v`, `lib/*.lib` | the committed views, written by `make cell-views` |
 | `signoff/pending` | a row for each figure the cell does not meet yet |
 
+You write the first four by hand, or by the command named, and one command writes the views:
+
+1. Write the netlist `cells/CELL.spice`.
+2. Add the entry `[CELL]` to `cells/cells.toml`.
+3. Add the cell to `[library] cells` in `signoff/nodal-slice.toml`.
+4. Write the currents file (on a fresh clone, `make build/venv/ready` sets up the Python environment first):
+
+       build/venv/bin/python -m nodal_slice.simulate.wire_current --jobs 3 CELL
+
+5. Lay out, extract and characterise every cell, and write the views:
+
+       make cell-views
+
+6. Commit the netlist, the entry, the currents file, `lef/`, `lib/`, `verilog/` and `doc/template_values.rst`.
+
+`make cell-views` runs the layout without Verilog models (`nodal_slice.build --layout-only`), then `signoff extract signoff/nodal-slice.toml`, the characterisation at tt, ss and ff, and finally `make views`. The layout must come first without the models, because a model takes its delays from the cell's Liberty, which is made from the extraction of that layout. `JOBS=n` limits the parallel ngspice runs, as for `make characterise`. A plain `make` stops on a cell that has no Liberty yet, names the cell and tells you to run `make cell-views`.
+
 Write the netlist as the kit writes its own: `sg13_hv_nmos` and `sg13_hv_pmos` with `w`, `l`, `ng` and `m`, and `npn13G2` with `Nx`. The reader also takes `ad`, `as`, `pd` and `ps`, and ignores them, because the layout sets the diffusions. Comments follow ngspice: a `;` or `//` starts one anywhere, and a `$` only after a space, tab or comma, so a net such as `Z$1` keeps its name.
+
+A `.subckt` may call another `.subckt` of the same file, such as an inverter written once and used twice. The reader flattens the call for the layout and for the wire currents. Each device inside is renamed `X<call>_<device>` (the call `XI1` of a device `XMN` gives `XI1_XMN`), and each inner net other than the ports, ground and `.global` nets is prefixed in the same way. A parameter of the called `.subckt` is used as a plain reference (`w={wn}`) and takes the call's value or the default of the `.subckt` line. An `m` on the call multiplies the `m` of every device inside. An expression such as `{2*wn}`, a call of a model that the file does not define and a recursive call are refused with the line that holds them. The currents file names the terminals by the flattened names, as the layout does.
+
+A cell without an npn13G2, such as a pure CMOS inverter, is characterised without stress probes and without the stress reference run, so it has no stress record. The characteriser names it in its report.
 
 Before it writes anything, the build checks that every netlist in `cells/` has an entry and the reverse, that each entry's pins are exactly its subcircuit's ports other than the rails, that every cell has the ports IOVDD and IOVSS, and that the cells of `signoff/nodal-slice.toml` (or the file given with `--config`) are those of `cells.toml`. It stops on the first disagreement and names the file, the cell and the port. Each cell's GDS, LEF, Verilog and report are written under a `.part` name and moved into place only when all of them are written, so a cell that fails leaves none of its files in `build/`. The GDS carries a fixed timestamp, so two builds of the same sources are equal byte for byte.
 
@@ -62,14 +83,14 @@ The characteriser writes the Liberty of every cell at the three sign-off corners
 
 The corners are tt and ss of the specification and ff, the fast stress corner, where the peak collector current and the least base current of the npn13G2 lie. `signoff/nodal-slice.toml` names all three, so the spec rows run at ff too; there the stress rows run at 3.6 V, -40 C and 125 C, the first of which is ff's own condition. `--jobs` sets how many ngspice runs go at once (one thread each, default: every core), and `make JOBS=3 check` passes it on. `--corners ff` limits the run to some corners. Cell names after the options limit the run to those cells, and the libraries then hold only them.
 
-Each run covers one point of the 5 x 5 table of input slew and load from the specification and gives both edges. The input falls at 0.2 ns and rises 8 ns later, and the output is loaded with a capacitor. The first run of each cell also solves the operating point of every input state. The run folders, with their deck, log, `figures.json` and the npn13G2 stress record `stress.json`, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured.
+Each run covers one point of the 5 x 5 table of input slew and load from the specification and gives both edges. The input falls at 0.2 ns and rises 8 ns later, and the output is loaded with a capacitor. The first run of each cell also solves the operating point of every input state. The run folders, with their deck, log, `figures.json` and the npn13G2 stress record `stress.json`, are kept under `build/characterise/CORNER/`. The waveforms are deleted once they are measured. A cell without an npn13G2 runs with no stress probes and no reference run, so its folders hold no `stress.json`, and the corner's `stress.json` covers only the cells that have a record.
 
 | output | holds |
 |---|---|
 | `build/lib/nodal_slice_tt_3p3V_25C.lib` | Liberty at tt (3.3 V, 25 C) |
 | `build/lib/nodal_slice_ss_3p0V_125C.lib` | Liberty at ss (3.0 V, 125 C) |
 | `build/lib/nodal_slice_ff_3p6V_m40C.lib` | Liberty at ff (fast MOS, best-case npn13G2, 3.6 V, -40 C) |
-| `build/characterise/CORNER/stress.json` | worst of each stress figure over the corner's runs, with the run that gave it |
+| `build/characterise/CORNER/stress.json` | worst of each stress figure over the corner's runs that have a stress record, with the run that gave it |
 
 The figures in the Liberty are defined as follows:
 
@@ -126,7 +147,7 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 
 ## Wire currents
 
-The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.simulate.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
+The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.simulate.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice` (flattened, if it calls another `.subckt`), with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
 
 The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it; an input that is not unate, such as a mux select, toggles in each such state, whatever its sense there. A latch whose entry gives `kind = "latch"` and its transparent levels (`transparent = { G = true }`, with `function` the output while transparent) runs only in that state, with those inputs held: its currents cover the data passing through, not the enable's edges, the hold or the capture, and its currents file says so. Any other sequential cell stops the command with an error, because no sequence for it is written yet.
 
