@@ -171,6 +171,29 @@ def test_crash_of_one_cell_leaves_none_of_its_files(tmp_path, monkeypatch, capsy
         assert not path.exists(), path
 
 
+# A cell without a Liberty
+def test_cell_without_a_liberty_stops_the_build_with_the_command(tmp_path, monkeypatch, capsys):
+    print("a full build of a router case, which the committed Liberty does not hold")
+    folder, config = case_folder(tmp_path)
+    monkeypatch.setattr(build, "lay_out_safely", lambda *arguments: ("laid out", None))
+    assert build.main(["--root", str(ROOT), "--netlists", str(folder), "--config", str(config),
+                       "--out", str(tmp_path / "build")]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "n_drain_rail: no Verilog model" in message and build.NEW_CELL_COMMAND in message
+
+
+def test_missing_liberty_stops_the_build_with_the_command(tmp_path, capsys):
+    print("a full build under a root with no committed Liberty")
+    folder, config = case_folder(tmp_path)
+    assert build.main(["--root", str(tmp_path), "--netlists", str(folder), "--config", str(config),
+                       "--out", str(tmp_path / "build")]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "Liberty" in message and f"run {build.NEW_CELL_COMMAND}" in message
+    assert not (tmp_path / "build").exists()
+
+
 # Views of listed cells only
 def test_views_install_copies_listed_cells_and_drops_others(tmp_path):
     root = tmp_path
