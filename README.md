@@ -33,7 +33,7 @@ A cell touches these files:
 | `lef/CELL.lef`, `verilog/CELL.v`, `lib/*.lib` | the committed views, written by `make cell-views` |
 | `signoff/pending` | a row for each figure the cell does not meet yet |
 
-You write the first four by hand, or by the command named, and one command writes the views:
+You write the netlist, its entry and its place in the sign-off list by hand. One command writes the currents file, and one more writes the views:
 
 1. Write the netlist `cells/CELL.spice`.
 2. Add the entry `[CELL]` to `cells/cells.toml`.
@@ -50,9 +50,11 @@ You write the first four by hand, or by the command named, and one command write
 
 `make cell-views` runs the layout without Verilog models (`nodal_slice.build --layout-only`), then `signoff extract signoff/nodal-slice.toml`, the characterisation at tt, ss and ff, and finally `make views`. The layout must come first without the models, because a model takes its delays from the cell's Liberty, which is made from the extraction of that layout. `JOBS=n` limits the parallel ngspice runs, as for `make characterise`. A plain `make` stops on a cell that has no Liberty yet, names the cell and tells you to run `make cell-views`.
 
+The unit tests follow these steps for a pure CMOS hv inverter in a clone of HEAD (`tests/test_readme_cell.py`, marked `readme`). The test's run at commit 803241d took 81 s on 2 cores (`taskset -c 0,1`), of which 41 s went to the currents file and 40 s to `make cell-views`.
+
 Write the netlist as the kit writes its own: `sg13_hv_nmos` and `sg13_hv_pmos` with `w`, `l`, `ng` and `m`, and `npn13G2` with `Nx`. The reader also takes `ad`, `as`, `pd` and `ps`, and ignores them, because the layout sets the diffusions. Comments follow ngspice: a `;` or `//` starts one anywhere, and a `$` only after a space, tab or comma, so a net such as `Z$1` keeps its name.
 
-A `.subckt` may call another `.subckt` of the same file, such as an inverter written once and used twice. The reader flattens the call for the layout and for the wire currents. Each device inside is renamed `X<call>_<device>` (the call `XI1` of a device `XMN` gives `XI1_XMN`), and each inner net other than the ports, ground and `.global` nets is prefixed in the same way. A parameter of the called `.subckt` is used as a plain reference (`w={wn}`) and takes the call's value or the default of the `.subckt` line. An `m` on the call multiplies the `m` of every device inside. An expression such as `{2*wn}`, a call of a model that the file does not define and a recursive call are refused with the line that holds them. The currents file names the terminals by the flattened names, as the layout does.
+A `.subckt` may call another `.subckt` of the same file, such as an inverter written once and used twice. The reader flattens the call for the layout and for the wire currents. Each device inside is renamed `X<call>_<device>` (a device `XMN` inside the call `XI1` becomes `XI1_XMN`), and each inner net other than the ports, ground and `.global` nets is prefixed in the same way. A parameter of the called `.subckt` is used as a plain reference (`w={wn}`) and takes the call's value or the default of the `.subckt` line. An `m` on the call multiplies the `m` of every device inside. An expression such as `{2*wn}`, a call of a model that the file does not define and a recursive call are refused with the line that holds them. The currents file names the terminals by the flattened names, as the layout does.
 
 A cell without an npn13G2, such as a pure CMOS inverter, is characterised without stress probes and without the stress reference run, so it has no stress record. The characteriser names it in its report.
 
