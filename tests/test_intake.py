@@ -171,6 +171,18 @@ def test_crash_of_one_cell_leaves_none_of_its_files(tmp_path, monkeypatch, capsy
         assert not path.exists(), path
 
 
+# A cell that calls another .subckt
+def test_hierarchical_cell_is_laid_out_flat(tmp_path):
+    print("laying out buf_hier, one inv_unit called twice")
+    result = build.synthesise("buf_hier", ROOT, CASES / "hierarchy")
+    names = sorted(device.name for device in result.cell.devices)
+    print(build.report(result))
+    assert names == ["XI1_XMN", "XI1_XMP", "XI2_XMN", "XI2_XMP"]
+    assert result.depth > 0 and set(result.routing.pins) == {"A", "Y"}
+    build.write_gds(result, tmp_path / "buf_hier.gds")
+    assert (tmp_path / "buf_hier.gds").stat().st_size > 0
+
+
 # A cell without a Liberty
 def test_cell_without_a_liberty_stops_the_build_with_the_command(tmp_path, monkeypatch, capsys):
     print("a full build of a router case, which the committed Liberty does not hold")
