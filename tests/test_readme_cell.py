@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from nodal_slice import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "cinv_readme"
 
@@ -58,8 +60,9 @@ def clone(tmp_path_factory):
     subprocess.run(["git", "clone", "--quiet", str(ROOT), str(work)], check=True)
     home = base / "home"
     home.mkdir()
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set"
-    env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2")
+
+    # Keep the caller's PDK_ROOT, without which the first command stops
+    env = dict(os.environ, HOME=str(home), PDK=kit.NAME)
 
     # Share the project's Python environment, because a fresh one needs the package index
     # The clone's own package is imported all the same, since python -m puts the
@@ -70,6 +73,10 @@ def clone(tmp_path_factory):
     (work / "build").mkdir()
     (work / "build" / "venv").symlink_to(venv)
     os.utime(work / "pyproject.toml", (0, 0))
+    found = subprocess.run(["build/venv/bin/python", "-c", "import nodal_slice; print(nodal_slice.__file__)"],
+                           cwd=work, env=env, capture_output=True, text=True, check=True).stdout.strip()
+    print(f"package imported from {found}", flush=True)
+    assert Path(found).resolve().is_relative_to(work.resolve()), found
 
     # Write what the README asks for by hand
     print(f"writing cells/{CELL}.spice, its entry and its place in [library] cells", flush=True)
