@@ -50,7 +50,7 @@ You write the netlist, its entry and its place in the sign-off list by hand. One
 
 `make cell-views` runs the layout without Verilog models (`nodal_slice.build --layout-only`), then `signoff extract signoff/nodal-slice.toml`, the characterisation at tt, ss and ff, and finally `make views`. The layout must come first without the models, because a model takes its delays from the cell's Liberty, which is made from the extraction of that layout. `JOBS=n` limits the parallel ngspice runs, as for `make characterise`. A plain `make` stops on a cell that has no Liberty yet, names the cell and tells you to run `make cell-views`.
 
-The unit tests follow these steps for a pure CMOS hv inverter in a clone of HEAD (`tests/test_readme_cell.py`, marked `readme`). The test's run at commit 803241d took 81 s on 2 cores (`taskset -c 0,1`), of which 41 s went to the currents file and 40 s to `make cell-views`.
+The unit tests follow these steps for a pure CMOS hv inverter in a clone of HEAD (`tests/test_readme_cell.py`, marked `readme`). The test's run at commit 6c33046 took 79 s on 2 cores (`taskset -c 0,1`), of which 39 s went to the currents file and 39 s to `make cell-views`.
 
 Write the netlist as the kit writes its own: `sg13_hv_nmos` and `sg13_hv_pmos` with `w`, `l`, `ng` and `m`, and `npn13G2` with `Nx`. The reader also takes `ad`, `as`, `pd` and `ps`, and ignores them, because the layout sets the diffusions. Comments follow ngspice: a `;` or `//` starts one anywhere, and a `$` only after a space, tab or comma, so a net such as `Z$1` keeps its name.
 
