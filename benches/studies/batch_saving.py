@@ -55,7 +55,7 @@ def characterise(name, cells, table, jobs):
     try:
         for corner_name in run.SIGNOFF_CORNERS:
             corner = spice.corners()[corner_name]
-            library, runs, points, cpu, _ = run.characterise_corner(corner, cells, table, out, jobs)
+            library, runs, points, cpu, _, _ = run.characterise_corner(corner, cells, table, out, jobs)
             liberty.write(out / "lib" / f"{library.name}.lib", library)
             cost["runs"] += runs
             cost["points"] += points

@@ -76,9 +76,10 @@ def measure_point(corner, point, index, info, folder, figures):
 def run_batch(corner, batch, info, ports, text, inst, reference, folder):
     """Run the points of one batch in one ngspice process, measure each, and write its stress record."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = inst.text if inst else text
+    stressed = bool(inst.npns)
+    text = inst.text
     (folder / deck.NETLIST).write_text(text)
-    built, where = deck.compose(corner, batch, ports, info, netlist_text=text, inst=inst)
+    built, where = deck.compose(corner, batch, ports, info, netlist_text=text, inst=inst if stressed else None)
     label = f"{corner.name} {batch.folder_name}"
     try:
         log = built.run(folder)
@@ -87,15 +88,13 @@ def run_batch(corner, batch, info, ports, text, inst, reference, folder):
     results = {}
     try:
         figures = spice.figures(log)
-        ref = reference.result() if inst else None
+        ref = reference.result() if stressed else None
         for index, point in enumerate(batch.points):
             found = measure_point(corner, point, index, info, folder, figures)
-            if inst:
+            if stressed:
                 record = stress.evaluate(folder / point.stress_waveforms, inst, where, ref)
                 record.write(folder / f"{point.tag}.stress.json")
                 found["stress"] = record.figures()
-            else:
-                found["stress"] = {}
             (folder / f"{point.tag}.json").write_text(json.dumps(found, indent=1) + "\n")
             results[point] = found
     except (measure.MeasureError, spice.SpiceError, stress.StressError) as error:
@@ -104,7 +103,7 @@ def run_batch(corner, batch, info, ports, text, inst, reference, folder):
     # Drop the waveforms once measured
     for point in batch.points:
         (folder / point.waveforms).unlink()
-        if inst:
+        if stressed:
             (folder / point.stress_waveforms).unlink()
     return results
 
@@ -179,11 +178,12 @@ def library_cell(cell, info, results, area):
 
 # Summarise the stress records
 def stress_summary(results):
-    """Worst of each stress figure over the runs of a corner, and the run that gave it."""
-    figures = sorted({name for found in results.values() for name in found["stress"]})
+    """Worst of each stress figure over the runs of a corner that have a record, and the run that gave it."""
+    recorded = {point: found for point, found in results.items() if "stress" in found}
+    figures = sorted({name for found in recorded.values() for name in found["stress"]})
     summary = {}
     for name in figures:
-        values = {point.folder_name: found["stress"][name] for point, found in results.items()}
+        values = {point.folder_name: found["stress"][name] for point, found in recorded.items()}
         pick = least if name == "stress_ib_least" else greatest
         value, run = pick(values)
         top, top_run = greatest(values)
@@ -199,13 +199,17 @@ def cpu_seconds():
 
 
 def characterise_corner(corner, cells, table, out, jobs):
-    """Every table point of every cell at one corner; returns the library, run count and CPU time."""
+    """Every table point of every cell at one corner.
+
+    Returns the library, run count, table point count, CPU time, stress
+    summary and the cells without an npn13G2, which have no stress record."""
     start = cpu_seconds()
     base = out / "characterise" / corner.name
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {}
         references = 0
+        bare = []
         for cell in cells:
             info = table[cell]
             netlist = out / "extracted" / f"{cell}.spice"
@@ -217,11 +221,16 @@ def characterise_corner(corner, cells, table, out, jobs):
             except NetlistError as error:
                 raise CharacteriseError(f"{netlist}: {error}") from error
             ports = spice.subckt_ports(text, cell)
-            inst = stress.instrument(text, cell)
+            inst = stress.instrument(text, cell, required=False)
 
             # Stress reference first, so that no batch waits behind the batches that need it
-            reference = pool.submit(stress.reference, corner, base / cell, inst)
-            references += 1
+            reference = None
+            if inst.npns:
+                reference = pool.submit(stress.reference, corner, base / cell, inst)
+                references += 1
+            else:
+                print(f"{corner.name}: {cell} has no npn13G2, so no stress probes and no stress reference", flush=True)
+                bare.append(cell)
             for batch in deck.batches(cell, info):
                 future = pool.submit(run_batch, corner, batch, info, ports, text, inst, reference,
                                      base / batch.folder_name)
@@ -251,7 +260,7 @@ def characterise_corner(corner, cells, table, out, jobs):
                               source="the netlists that signoff extract writes")
     summary = stress_summary(results)
     (base / "stress.json").write_text(json.dumps(summary, indent=1) + "\n")
-    return library, runs, len(results), cpu_seconds() - start, summary
+    return library, runs, len(results), cpu_seconds() - start, summary, bare
 
 
 def main(argv=None):
@@ -279,9 +288,10 @@ def main(argv=None):
         total_runs, total_cpu = 0, 0.0
         for name in arguments.corners:
             corner = available[name]
-            library, runs, points, cpu, summary = characterise_corner(corner, cells, table, out, arguments.jobs)
+            library, runs, points, cpu, summary, bare = characterise_corner(corner, cells, table, out,
+                                                                            arguments.jobs)
             path = liberty.write(out / "lib" / f"{library.name}.lib", library)
-            report(corner, path, runs, points, cpu, summary)
+            report(corner, path, runs, points, cpu, summary, bare)
             cost = {"corner": name, "runs": runs, "points": points, "cpu_s": round(cpu, 2), "cells": cells}
             (out / "characterise" / name / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
             total_runs += runs
@@ -294,10 +304,12 @@ def main(argv=None):
     return 0
 
 
-def report(corner, path, runs, points, cpu, summary):
+def report(corner, path, runs, points, cpu, summary, bare=()):
     print(f"{corner.name}: wrote {path}")
     for figure, entry in summary.items():
         print(f"{corner.name}: {figure} {entry['worst']:.4g} ({entry['run']})")
+    for cell in bare:
+        print(f"{corner.name}: {cell} has no stress record (no npn13G2)")
     print(f"{corner.name}: {runs} ngspice runs, {points} table points, {cpu:.1f} s CPU", flush=True)
 
 
