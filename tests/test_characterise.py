@@ -318,6 +318,35 @@ def test_output_must_settle_within_its_window(tmp_path, error, settled):
             run.measure_point(CORNER, inverter_point(), 0, INVERTER, tmp_path, printed)
 
 
+@pytest.mark.parametrize("settles_at, outcome", [(1, 1), (2, 2), (4, 4), (8, None)])
+def test_unsettled_batch_runs_again_with_longer_windows(monkeypatch, settles_at, outcome):
+    print(f"a batch whose output settles only at {settles_at}x the windows")
+    tried = []
+
+    def stretched(corner, batch, *args):
+        tried.append(batch.stretch)
+        if batch.stretch < settles_at:
+            raise run.Unsettled(f"not settled at {batch.stretch}x")
+        return {point: point.stretch for point in batch.points}
+    monkeypatch.setattr(run, "run_stretched", stretched)
+    batch = deck.Batch("inv", logic.arcs(INVERTER, "inv")[0], 0.12, (0.504,))
+    if outcome is None:
+        with pytest.raises(run.CharacteriseError, match="not settled at 4x"):
+            run.run_batch(CORNER, batch, INVERTER, PORTS, "", None, None, Path("unused"))
+        assert tried == [1, 2, 4]
+    else:
+        found = run.run_batch(CORNER, batch, INVERTER, PORTS, "", None, None, Path("unused"))
+        assert list(found.values()) == [outcome] and tried[-1] == outcome
+
+
+def test_stretched_windows_double():
+    print("windows of a batch stretched twice")
+    assert deck.window(0.504, 2) == pytest.approx(2 * deck.window(0.504))
+    point = deck.Point("inv", logic.arcs(INVERTER, "inv")[0], 0.12, 0.504, 2)
+    assert point.tag == "slew0.12_load0.504"
+    assert deck.corners_of(point, VDD)[3][0] == pytest.approx(deck.START + 2 * deck.window(0.504))
+
+
 def test_windows_grow_with_the_load():
     print("windows of the smallest and the largest load")
     small, large = deck.window(min(tables.LOADS)), deck.window(max(tables.LOADS))

@@ -19,6 +19,12 @@ WINDOW_PER_PF = 4.5
 SETTLE_BAND = 1e-3
 SETTLE_SPAN = 0.5
 
+# Window stretches of a batch whose output has not settled
+# A weak cell, such as a small pure-CMOS inverter into 1.008 pF at ss, needs
+# more than the window of the fs stage. Its batch runs again with every window
+# doubled, at most twice.
+STRETCHES = (1, 2, 4)
+
 # Operating points for leakage: ngspice's own gmin, then nearly none
 DEFAULT_GMIN = "1e-12"
 LEAKAGE_GMIN = "1e-15"
@@ -38,6 +44,7 @@ class Point:
     arc: logic.Arc
     slew: float
     load: float
+    stretch: int = 1
 
     @property
     def folder_name(self):
@@ -64,10 +71,11 @@ class Batch:
     arc: logic.Arc
     slew: float
     loads: tuple
+    stretch: int = 1
 
     @property
     def points(self):
-        return [Point(self.cell, self.arc, self.slew, load) for load in self.loads]
+        return [Point(self.cell, self.arc, self.slew, load, self.stretch) for load in self.loads]
 
     @property
     def folder_name(self):
@@ -93,25 +101,25 @@ def feeds(info):
     return ["rsupply"] + [f"r_{name.lower()}" for name in info["inputs"]]
 
 
-def window(load):
+def window(load, stretch=1):
     """Window of each edge (ns) at a load (pF)."""
-    return WINDOW_BASE + WINDOW_PER_PF * load
+    return (WINDOW_BASE + WINDOW_PER_PF * load) * stretch
 
 
-def stop(load):
-    return START + 2 * window(load)
+def stop(load, stretch=1):
+    return START + 2 * window(load, stretch)
 
 
-def windows(load):
+def windows(load, stretch=1):
     """Energy and measurement windows (s) of the falling and the rising input edge."""
-    second = START + window(load)
-    return ((0.0, second * 1e-9), (second * 1e-9, stop(load) * 1e-9))
+    second = START + window(load, stretch)
+    return ((0.0, second * 1e-9), (second * 1e-9, stop(load, stretch) * 1e-9))
 
 
 def corners_of(point, vdd):
     """Corners of the input wave (s, V): it falls at START, then rises one window later."""
     ramp = tables.ramp_time(point.slew)
-    second = START + window(point.load)
+    second = START + window(point.load, point.stretch)
     return [(0.0, vdd), (START, vdd), (START + ramp, 0.0), (second, 0.0), (second + ramp, vdd)]
 
 
@@ -161,7 +169,7 @@ def compose(corner, batch, ports, info, netlist_text=None, inst=None):
     for index, point in enumerate(batch.points):
         if index:
             control += [f"alter c_{output} = {point.load * 1e-12:.6g}", f"alter @v_{pin.lower()}[pwl] = {pwl_vector(point, vdd)}"]
-        control += [deck.tran(stop(point.load)),
+        control += [deck.tran(stop(point.load, point.stretch)),
                     "let isupply = -i(vdd)",
                     f"let iin = -i(v_{pin.lower()})",
                     f"wrdata {point.waveforms} v({pin.lower()}) v({output}) isupply iin",

@@ -11,6 +11,10 @@ class MeasureError(RuntimeError):
     """A waveform is missing or garbled, or a level is never crossed."""
 
 
+class UnsettledError(MeasureError):
+    """An output still moves at the end of its window."""
+
+
 def read_waveforms(path, wanted):
     """Columns of a wrdata file (one time scale, vector names on the first line)."""
     try:
@@ -110,7 +114,7 @@ def settled(time, values, level, stop, span, band):
     end = float(np.interp(stop, time, values))
     gap = max(float(np.max(np.abs(values[inside] - level))), abs(end - level))
     if gap > band:
-        raise MeasureError(f"output {gap * 1e3:.3g} mV off {level:g} V in the last {span * 1e9:g} ns of the "
+        raise UnsettledError(f"output {gap * 1e3:.3g} mV off {level:g} V in the last {span * 1e9:g} ns of the "
                            f"window ending at {stop * 1e9:.4g} ns, more than {band * 1e3:g} mV; the window "
                            "is too short for this cell")
     return gap

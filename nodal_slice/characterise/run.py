@@ -9,6 +9,7 @@ import shutil
 import sys
 import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import replace
 from pathlib import Path
 
 from .. import reduce, tables
@@ -48,7 +49,7 @@ def measure_point(corner, point, index, info, folder, figures):
     found["static"] = static
 
     side = dict(point.arc.side)
-    for (start, stop), input_rising, output_edge in zip(deck.windows(point.load), (False, True),
+    for (start, stop), input_rising, output_edge in zip(deck.windows(point.load, point.stretch), (False, True),
                                                         edges(point.arc.sense)):
         output_rising = output_edge == "rise"
         found["delay"][output_edge] = 1e9 * measure.delay(
@@ -74,6 +75,22 @@ def measure_point(corner, point, index, info, folder, figures):
 
 
 def run_batch(corner, batch, info, ports, text, inst, reference, folder):
+    """Run one batch, again with longer windows while an output has not settled."""
+    for stretch in deck.STRETCHES:
+        try:
+            return run_stretched(corner, replace(batch, stretch=stretch), info, ports, text, inst, reference, folder)
+        except Unsettled as error:
+            if stretch == deck.STRETCHES[-1]:
+                raise CharacteriseError(str(error)) from error
+            print(f"{corner.name}: {batch.folder_name} not settled, windows stretched {2 * stretch}x", flush=True)
+    raise CharacteriseError("no window stretch to try")
+
+
+class Unsettled(CharacteriseError):
+    """A batch whose output had not settled at the end of a window."""
+
+
+def run_stretched(corner, batch, info, ports, text, inst, reference, folder):
     """Run the points of one batch in one ngspice process, measure each, and write its stress record."""
     folder.mkdir(parents=True, exist_ok=True)
     stressed = bool(inst.npns)
@@ -97,6 +114,8 @@ def run_batch(corner, batch, info, ports, text, inst, reference, folder):
                 found["stress"] = record.figures()
             (folder / f"{point.tag}.json").write_text(json.dumps(found, indent=1) + "\n")
             results[point] = found
+    except measure.UnsettledError as error:
+        raise Unsettled(f"{label}: {error} (run folder {folder})") from error
     except (measure.MeasureError, spice.SpiceError, stress.StressError) as error:
         raise CharacteriseError(f"{label}: {error} (run folder {folder})") from error
 
