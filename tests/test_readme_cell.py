@@ -130,8 +130,8 @@ def test_cell_without_an_npn_has_no_stress_record(clone):
         assert f"{corner}: {CELL} has no stress record (no npn13G2)" in outputs["views"]
         summary = json.loads((work / "build" / "characterise" / corner / "stress.json").read_text())
         assert summary and all(entry["run"].startswith("fsinv_x4/") for entry in summary.values())
-        assert not list((work / "build" / "characterise" / corner / CELL).rglob("stress.json"))
-        assert list((work / "build" / "characterise" / corner / "fsinv_x4").rglob("stress.json"))
+        assert not list((work / "build" / "characterise" / corner / CELL).rglob("*stress.json"))
+        assert list((work / "build" / "characterise" / corner / "fsinv_x4").rglob("*.stress.json"))
 
 
 def test_only_views_and_hand_written_files_change(clone):
