@@ -70,9 +70,9 @@ library (nodal_slice_ff_3p6V_m40C) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0924079;
-      rise_capacitance : 0.0924103;
-      fall_capacitance : 0.0924055;
+      capacitance : 0.0923872;
+      rise_capacitance : 0.0923691;
+      fall_capacitance : 0.0924053;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -111,22 +111,22 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.0926513, 0.0963802, 0.114777, 0.219042, 0.354034", \
-            "0.0952615, 0.0993058, 0.118399, 0.222795, 0.357718", \
-            "0.10206, 0.106782, 0.128719, 0.232473, 0.367209", \
-            "0.120748, 0.128456, 0.159152, 0.261995, 0.394723", \
-            "0.144775, 0.155394, 0.199321, 0.331144, 0.47338" \
+            "0.0926885, 0.0963667, 0.114803, 0.219134, 0.353964", \
+            "0.0952992, 0.0993243, 0.118406, 0.222778, 0.357665", \
+            "0.10205, 0.106798, 0.128716, 0.232507, 0.367199", \
+            "0.119631, 0.128412, 0.159032, 0.262033, 0.394619", \
+            "0.143187, 0.156114, 0.199451, 0.331144, 0.47338" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.26532, 0.26858, 0.29007, 0.438381, 0.67418", \
-            "0.263998, 0.267928, 0.287499, 0.43775, 0.673874", \
-            "0.27412, 0.277732, 0.296265, 0.438296, 0.673181", \
-            "0.327651, 0.326563, 0.342955, 0.46756, 0.686148", \
-            "0.516811, 0.514402, 0.512367, 0.598081, 0.78936" \
+            "0.26617, 0.26955, 0.289912, 0.438428, 0.674086", \
+            "0.263974, 0.268978, 0.286642, 0.437728, 0.673751", \
+            "0.273785, 0.277609, 0.294174, 0.438028, 0.673163", \
+            "0.325967, 0.329241, 0.339407, 0.466997, 0.686369", \
+            "0.51538, 0.512493, 0.513063, 0.598081, 0.78936" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ff_3p6V_m40C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "4.6094, 4.61962, 4.64237, 4.66779, 4.67762", \
-            "4.57193, 4.58098, 4.60602, 4.6457, 4.66314", \
-            "4.57782, 4.57957, 4.58702, 4.61819, 4.64165", \
-            "4.73048, 4.7214, 4.69834, 4.66531, 4.65959", \
-            "5.36343, 5.34843, 5.29785, 5.16756, 5.07132" \
+            "4.60941, 4.61961, 4.64237, 4.66778, 4.67764", \
+            "4.57192, 4.58098, 4.60602, 4.6457, 4.66314", \
+            "4.57782, 4.57955, 4.58702, 4.61819, 4.64165", \
+            "4.73047, 4.72141, 4.69834, 4.66532, 4.65959", \
+            "5.36343, 5.34843, 5.29785, 5.16756, 5.07133" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.32024, 3.11664, 2.4731, 1.73049, 1.74611", \
-            "3.28159, 3.08013, 2.45292, 1.71478, 1.7286", \
-            "3.2012, 3.0176, 2.42641, 1.7063, 1.71692", \
-            "3.30163, 3.10859, 2.50942, 1.78692, 1.76664", \
-            "4.59115, 4.36498, 3.59165, 2.30049, 2.15225" \
+            "3.32861, 3.11591, 2.47304, 1.73212, 1.74519", \
+            "3.28002, 3.08318, 2.45143, 1.71553, 1.7305", \
+            "3.20129, 3.01941, 2.42921, 1.70722, 1.71788", \
+            "3.29676, 3.11467, 2.49851, 1.78695, 1.76814", \
+            "4.59354, 4.36561, 3.59522, 2.30047, 2.15223" \
           );
         }
       }

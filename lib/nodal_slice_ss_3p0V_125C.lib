@@ -70,9 +70,9 @@ library (nodal_slice_ss_3p0V_125C) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0849245;
-      rise_capacitance : 0.0849021;
-      fall_capacitance : 0.0849469;
+      capacitance : 0.0849328;
+      rise_capacitance : 0.0849184;
+      fall_capacitance : 0.0849471;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -111,22 +111,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.197987, 0.204189, 0.227135, 0.381813, 0.626812", \
-            "0.202749, 0.208501, 0.232222, 0.387914, 0.632826", \
-            "0.211416, 0.218526, 0.243821, 0.402316, 0.647234", \
-            "0.232819, 0.241585, 0.273793, 0.441399, 0.685769", \
-            "0.287047, 0.30291, 0.361161, 0.547412, 0.78804" \
+            "0.198339, 0.204003, 0.227144, 0.381872, 0.626874", \
+            "0.202623, 0.208688, 0.232172, 0.387867, 0.632843", \
+            "0.211987, 0.218522, 0.243755, 0.402252, 0.647123", \
+            "0.232793, 0.241669, 0.273462, 0.441376, 0.685714", \
+            "0.287055, 0.302664, 0.361165, 0.547407, 0.788059" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.626966, 0.633318, 0.665311, 0.860287, 1.28851", \
-            "0.623695, 0.629979, 0.661356, 0.85955, 1.28793", \
-            "0.622613, 0.628912, 0.659013, 0.857849, 1.2869", \
-            "0.642421, 0.649196, 0.676424, 0.860856, 1.28504", \
-            "0.752989, 0.752013, 0.769411, 0.933952, 1.32735" \
+            "0.626101, 0.632544, 0.665207, 0.859825, 1.28865", \
+            "0.622799, 0.631588, 0.663369, 0.859565, 1.28778", \
+            "0.62366, 0.628838, 0.658235, 0.857771, 1.2871", \
+            "0.640798, 0.646256, 0.676284, 0.861398, 1.28509", \
+            "0.752997, 0.752081, 0.769445, 0.933982, 1.32765" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (nodal_slice_ss_3p0V_125C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "2.98982, 2.9938, 3.00189, 3.00768, 3.00967", \
-            "2.97118, 2.97744, 2.98839, 3.0017, 3.00631", \
-            "2.95035, 2.95531, 2.96976, 2.99088, 2.99977", \
-            "2.94641, 2.94753, 2.95416, 2.97315, 2.98566", \
-            "3.01976, 3.01356, 3.00164, 2.98811, 2.98784" \
+            "2.98982, 2.9938, 3.00188, 3.00764, 3.00969", \
+            "2.97118, 2.97744, 2.98839, 3.00166, 3.00633", \
+            "2.95035, 2.9553, 2.96975, 2.99083, 2.99979", \
+            "2.9464, 2.94753, 2.95416, 2.97308, 2.98568", \
+            "3.01976, 3.01356, 3.00163, 2.98797, 2.98788" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.32573, 3.17338, 2.65885, 1.43099, 1.21479", \
-            "3.29926, 3.15238, 2.64542, 1.42183, 1.20656", \
-            "3.23841, 3.09908, 2.61055, 1.40996, 1.19708", \
-            "3.06628, 2.9453, 2.52161, 1.39632, 1.18764", \
-            "2.94854, 2.8255, 2.40598, 1.40569, 1.21365" \
+            "3.32553, 3.17435, 2.66043, 1.42985, 1.21399", \
+            "3.30232, 3.15193, 2.64578, 1.42269, 1.20752", \
+            "3.23847, 3.09972, 2.61079, 1.4101, 1.1966", \
+            "3.065, 2.94601, 2.52058, 1.39576, 1.18761", \
+            "2.9482, 2.82458, 2.40609, 1.40593, 1.21355" \
           );
         }
       }

@@ -70,9 +70,9 @@ library (nodal_slice_tt_3p3V_25C) {
       direction : input;
       related_power_pin : IOVDD;
       related_ground_pin : IOVSS;
-      capacitance : 0.0884004;
-      rise_capacitance : 0.0883744;
-      fall_capacitance : 0.0884263;
+      capacitance : 0.0884164;
+      rise_capacitance : 0.0884068;
+      fall_capacitance : 0.0884261;
       max_transition : 0.75;
     }
     pin (Y) {
@@ -111,22 +111,22 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.124531, 0.128602, 0.147241, 0.273107, 0.446124", \
-            "0.12769, 0.132252, 0.151861, 0.278072, 0.451028", \
-            "0.135189, 0.140527, 0.162124, 0.290126, 0.462872", \
-            "0.1554, 0.162944, 0.194562, 0.324042, 0.495668", \
-            "0.194456, 0.208952, 0.259881, 0.414887, 0.585025" \
+            "0.124469, 0.12863, 0.14713, 0.273312, 0.446097", \
+            "0.12766, 0.132265, 0.151671, 0.278182, 0.450969", \
+            "0.135186, 0.140478, 0.162027, 0.290115, 0.4628", \
+            "0.155464, 0.162918, 0.19447, 0.324051, 0.495672", \
+            "0.19446, 0.208832, 0.259883, 0.414839, 0.584993" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "0.376124, 0.380214, 0.402183, 0.57047, 0.879369", \
-            "0.371123, 0.377125, 0.403787, 0.570378, 0.879141", \
-            "0.376954, 0.38094, 0.404361, 0.56866, 0.878329", \
-            "0.411625, 0.414499, 0.433101, 0.586032, 0.882075", \
-            "0.573883, 0.572411, 0.575241, 0.692644, 0.958715" \
+            "0.376265, 0.379963, 0.403917, 0.571027, 0.879326", \
+            "0.372403, 0.376776, 0.400477, 0.570366, 0.879249", \
+            "0.37507, 0.380977, 0.40418, 0.568679, 0.878231", \
+            "0.411526, 0.415821, 0.433428, 0.585937, 0.882032", \
+            "0.573892, 0.5723, 0.575259, 0.693065, 0.958074" \
           );
         }
       }
@@ -137,10 +137,10 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.72941, 3.73591, 3.75046, 3.76447, 3.7692", \
-            "3.70039, 3.70764, 3.72738, 3.7516, 3.76226", \
-            "3.68, 3.6843, 3.69977, 3.73091, 3.7475", \
-            "3.71788, 3.71554, 3.7119, 3.71852, 3.73217", \
+            "3.72941, 3.73591, 3.75046, 3.76446, 3.7692", \
+            "3.70041, 3.70763, 3.72738, 3.7516, 3.76226", \
+            "3.68, 3.6843, 3.69977, 3.73091, 3.74751", \
+            "3.71787, 3.71554, 3.7119, 3.71852, 3.73218", \
             "3.95397, 3.94354, 3.91219, 3.85025, 3.81843" \
           );
         }
@@ -148,11 +148,11 @@ library (nodal_slice_tt_3p3V_25C) {
           index_1 ("0.02, 0.05, 0.12, 0.3, 0.75");
           index_2 ("0.01, 0.037, 0.136, 0.504, 1.008");
           values ( \
-            "3.24755, 3.06611, 2.47703, 1.46058, 1.45153", \
-            "3.20729, 3.03425, 2.45713, 1.45021, 1.44122", \
-            "3.11824, 2.95999, 2.41814, 1.43734, 1.42889", \
-            "2.97684, 2.82984, 2.33878, 1.44897, 1.43123", \
-            "3.43317, 3.25923, 2.67233, 1.61886, 1.55378" \
+            "3.24723, 3.06337, 2.47706, 1.46184, 1.45365", \
+            "3.2076, 3.03439, 2.45736, 1.44955, 1.44235", \
+            "3.11717, 2.95842, 2.41819, 1.43656, 1.42834", \
+            "2.97777, 2.82955, 2.33923, 1.44888, 1.43092", \
+            "3.43326, 3.25447, 2.67255, 1.61916, 1.55335" \
           );
         }
       }

@@ -7,6 +7,6 @@ module fsinv_x4 (A, Y);
   assign Y = ~A;
   specify
     // cell_rise and cell_fall of nodal_slice_tt_3p3V_25C.lib at 0.504 pF and 0.12 ns input slew
-    (A => Y) = (0.223674, 0.290126);
+    (A => Y) = (0.223674, 0.290115);
   endspecify
 endmodule
