@@ -440,7 +440,10 @@ extraction would add back as capacitors. Magic extracts no coupling between
 the gate and the source and drain contacts, so the extracted fsinv_x4 holds
 only its 15 wiring capacitors. To bound what is missing, you can run the same
 extracted netlist with every MOS set to ``pre_layout=1``
-(``nodal_slice.simulate.extraction``).
+(``nodal_slice.simulate.extraction``). Any bench takes it with
+``--layout-bound``::
+
+    build/venv/bin/python -m nodal_slice.simulate.bench benches/rise90.sp --cell fsinv_x4 --layout-bound
 
 The pre_layout=1 figures are an upper-side bound. Magic extracts no
 gate-to-contact coupling, while pre_layout=1 adds the model's whole overlap
