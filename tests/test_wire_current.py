@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from nodal_slice import currents, netlist
-from nodal_slice.simulate import spice, stress
+from nodal_slice.simulate import sequence, spice, stress
 from nodal_slice.simulate import wire_current as wc
 
 HERE = Path(__file__).resolve().parent
@@ -354,37 +354,155 @@ def test_mux_toggles_its_select_in_both_senses():
     assert len(wc.plan("mux", info, spice.corners())) == 6 * 108
 
 
-def test_latch_runs_only_while_transparent():
-    print("planning a latch held transparent")
-    info = {"inputs": ["D", "G"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
-            "transparent": {"G": True}}
-    found = wc.arcs("latch", info)
-    assert [(arc.pin, arc.side) for arc in found] == [("D", (("G", True),))]
-    assert wc.held("latch", info) == {"G": True}
-    run = wc.plan("latch", info, spice.corners())[0]
-    assert run.folder_name.startswith("D_Q_G1_")
-    deck = wc.compose(run, netlist.Cell("latch", ["D", "G", "Q", "IOVDD", "IOVSS"], []), info,
+LATCH_INFO = {"inputs": ["D", "G"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
+              "vectors": ["? G=1", "D=1", "G=0"]}
+
+
+def test_latch_steps_through_its_vectors():
+    print("planning a latch with a three-vector sequence")
+    steps = wc.stepped("latch", LATCH_INFO)
+    assert steps.text() == "? G=1 | D=1 | G=0" and steps.step_ns == 6.0
+    runs = wc.plan("latch", LATCH_INFO, spice.corners())
+    assert len(runs) == 108 == len({run.folder_name for run in runs})
+    assert all(run.stepped and run.folder_name.startswith("sequence_") for run in runs)
+    assert runs[0].label(with_arc=True).startswith("sequence, ")
+
+
+def test_sequence_deck_drives_every_input_by_pwl():
+    print("composing a latch deck from its sequence at 0.75 ns")
+    run = wc.Run("latch", wc.stepped("latch", LATCH_INFO), spice.corners()["ff"], 0.75, 1.008)
+    text = wc.compose(run, netlist.Cell("latch", ["D", "G", "Q", "IOVDD", "IOVSS"], []), LATCH_INFO,
                       wc.Probed("latch", "", []))
-    assert f"v_g g_source 0 dc {run.corner.vdd:g}" in deck
-    lines = wc.header(netlist.Cell("latch", [], []), [run], 1, 0, "abc1234", "tests/cases/router", {"G": True})
-    assert any("holds G at 1, where the latch is transparent" in line for line in lines)
+    lines = text.splitlines()
+    assert lines[0].startswith("* latch: terminal currents, 3 vectors of 6 ns, 3 passes, 0.75 ns into 1.008 pF")
+    # D rises once: each later pass starts from the levels the one before left
+    assert "v_d d_source 0 pwl(0n 0 6.2n 0 7.1375n 3.6)" in lines
+    gate = next(line for line in lines if line.startswith("v_g"))
+    assert gate.startswith("v_g g_source 0 pwl(0n 0 0.2n 0 1.1375n 3.6 12.2n 3.6 13.1375n 0 18.2n 0 19.1375n 3.6")
+    assert "tran 1p 54.2n 0 1.9p" in lines
+    assert "v(q)" in next(line for line in lines if line.startswith("wrdata")).split()
+
+
+def test_header_names_the_sequence():
+    print("header lines of a sequence run")
+    steps = wc.stepped("latch", LATCH_INFO)
+    lines = wc.header(netlist.Cell("latch", [], []), [None] * 108, 1, 0, "abc1234", "tests/cases/router", steps)
+    assert "? G=1 | D=1 | G=0" in lines
+    assert any("divided" in line for line in lines) and not any("toggles at" in line for line in lines)
 
 
 @pytest.mark.parametrize("info, message", [
-    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch"}, "clock and data"),
-    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "flop",
-      "transparent": {"GATE": True}}, "clock and data"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch"}, "vector sequence"),
     ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
-      "transparent": {"EN": True}}, "not an input"),
+      "transparent": {"GATE": True}}, "vector sequence"),
+    ({"inputs": ["CLK", "E"], "outputs": ["GCLK"], "function": {"GCLK": "CLK & E"}, "kind": "clock_gate"},
+     "vector sequence"),
     ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
-      "transparent": {"GATE": 1}}, "not true or false"),
-    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D & GATE"}, "kind": "latch",
-      "transparent": {"GATE": True}}, "not inputs"),
+      "vectors": ["GATE=1", "EN=1"]}, "other: vector 2: EN is not an input"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
+      "vectors": ["GATE=true"]}, "not 0 or 1"),
+    ({"inputs": ["D", "GATE"], "outputs": ["Q"], "function": {"Q": "D"}, "kind": "latch",
+      "vectors": ["GATE=1"], "step_ns": 0}, "not a time"),
+    ({"inputs": ["D"], "outputs": ["Q"], "function": {"Q": "D & GATE"}}, "not inputs"),
 ])
 def test_cells_without_a_plan_fail(info, message):
-    print(f"planning a cell that needs side states not handled: {message}")
+    print(f"planning a cell that cannot be run: {message}")
     with pytest.raises(wc.CurrentError, match=message):
-        wc.arcs("other", info)
+        wc.plan("other", info, spice.corners())
+
+
+# Measure a sequence run
+PAIR_STEPS = dict(PAIR_INFO, vectors=["A=1", "A=0"], step_ns=5)
+
+
+def write_sequence_run(path, probed, cell, info, output, current):
+    """A wrdata file of a pair cell sequence run: Y as output(t) and every current as current(t), t in ns."""
+    steps = wc.stepped("pair", info)
+    names = wc.vectors(probed, cell, info)
+    time = np.linspace(0, sequence.stop_time(steps, wc.START) * 1e-9, 6001)
+    columns = {name: np.zeros(len(time)) for name in names}
+    columns["v(y)"] = output(time * 1e9)
+
+    # Keep every private node on its own net
+    for terminal in probed.terminals:
+        if terminal.private:
+            net = wc.node_vector(terminal.net, cell, info)
+            columns[f"v({wc.INSTANCE}.{terminal.private})"] = columns[net] if net else np.zeros(len(time))
+    for terminal in probed.terminals:
+        columns[terminal.current] = current(time * 1e9)
+    rows = np.array([time] + [columns[name] for name in names]).T
+    lines = [" ".join(["time"] + names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return wc.Run("pair", steps, CORNER, 0.02, 1.008)
+
+
+def follower(time):
+    """Y high from 1 ns to 6 ns into each 10 ns pass, as A=1 then A=0 drive it."""
+    into = (time - wc.START) % 10.0
+    return np.where((into > 1.0) & (into < 6.0), 3.3, 0.0)
+
+
+def test_sequence_mean_is_charge_per_edge_at_the_rate(tmp_path):
+    print("a pair cell run: 1 mA steady in every terminal, two Y edges in each 10 ns pass")
+    cell, probed = probed_pair()
+    run = write_sequence_run(tmp_path / "currents.data", probed, cell, PAIR_STEPS, follower,
+                             lambda time: np.full(len(time), 1e-3))
+    found = wc.measure(tmp_path / "currents.data", probed, cell, PAIR_STEPS, run)
+    assert set(found) == set(currents.terminal_keys(cell))
+    assert found["port.Y"]["edges"] == 2 and found["XMN1.G"]["edges"] == 2
+    assert found["port.Y"]["mean"] == pytest.approx(1e-3, rel=1e-3)
+    assert found["port.Y"]["charge"] == pytest.approx(1e-11, rel=1e-3)
+
+
+def test_sequence_mean_ignores_the_sequence_length(tmp_path):
+    print("the same charge over a 20 ns pass with two Y edges is still charge per edge")
+    cell, probed = probed_pair()
+    info = dict(PAIR_STEPS, vectors=["A=1", "A=0", "A=0", "A=0"])
+
+    def slow(time):
+        into = (time - wc.START) % 20.0
+        return np.where((into > 1.0) & (into < 6.0), 3.3, 0.0)
+
+    run = write_sequence_run(tmp_path / "currents.data", probed, cell, info, slow,
+                             lambda time: np.full(len(time), 1e-3))
+    found = wc.measure(tmp_path / "currents.data", probed, cell, info, run)
+    # 20 pC over two edges, two edges each 10 ns: 2 mA, where the mean over 20 ns is 1 mA
+    assert found["XMN1.D"]["mean"] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_sequence_with_a_quiet_output_fails(tmp_path):
+    print("a pair cell run in which Y never switches")
+    cell, probed = probed_pair()
+    run = write_sequence_run(tmp_path / "currents.data", probed, cell, PAIR_STEPS,
+                             lambda time: np.zeros(len(time)), lambda time: np.full(len(time), 1e-3))
+    with pytest.raises(wc.CurrentError, match="output Y does not switch"):
+        wc.measure(tmp_path / "currents.data", probed, cell, PAIR_STEPS, run)
+
+
+def test_sequence_with_an_extra_edge_in_the_last_pass_fails(tmp_path):
+    print("a pair cell run with a glitch on Y in the measured pass")
+    cell, probed = probed_pair()
+
+    def glitch(time):
+        return np.where((time > 28.0) & (time < 29.0), 3.3, follower(time))
+
+    run = write_sequence_run(tmp_path / "currents.data", probed, cell, PAIR_STEPS, glitch,
+                             lambda time: np.full(len(time), 1e-3))
+    with pytest.raises(wc.CurrentError, match="output edges {'Y': 4} in the measured pass against {'Y': 2}"):
+        wc.measure(tmp_path / "currents.data", probed, cell, PAIR_STEPS, run)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0100, True), (1.0102, False)])
+def test_sequence_fails_an_unsettled_terminal(tmp_path, scale, passes):
+    print(f"every current of the measured pass scaled by {scale}")
+    cell, probed = probed_pair()
+    run = write_sequence_run(tmp_path / "currents.data", probed, cell, PAIR_STEPS, follower,
+                             lambda time: np.where(time > wc.START + 20.0, 1e-3 * scale, 1e-3))
+    if passes:
+        wc.measure(tmp_path / "currents.data", probed, cell, PAIR_STEPS, run)
+    else:
+        with pytest.raises(wc.CurrentError, match="not settled"):
+            wc.measure(tmp_path / "currents.data", probed, cell, PAIR_STEPS, run)
 
 
 # Against ngspice and a hand calculation

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -17,7 +18,7 @@ import numpy as np
 from .. import currents, kit, netlist, tables
 from ..characterise import deck, logic
 from ..characterise import run as characterise_run
-from . import spice, stress
+from . import sequence, spice, stress
 
 ROOT = spice.ROOT
 
@@ -95,9 +96,17 @@ class Run:
     load: float
 
     @property
+    def stepped(self):
+        """The run steps through the cell's vector sequence."""
+        return isinstance(self.arc, sequence.Sequence)
+
+    @property
     def folder_name(self):
+        point = f"{self.corner.tag}_slew{self.slew:g}_load{self.load:g}"
+        if self.stepped:
+            return f"sequence_{point}"
         side = f"_{self.arc.side_text()}" if self.arc.side else ""
-        return f"{self.arc.pin}_{self.arc.output}{side}_{self.corner.tag}_slew{self.slew:g}_load{self.load:g}"
+        return f"{self.arc.pin}_{self.arc.output}{side}_{point}"
 
     def label(self, with_arc=False):
         """Run name as the currents file gives it."""
@@ -105,6 +114,8 @@ class Run:
                 f"{self.load:g} pF {self.slew:g} ns")
         if not with_arc:
             return text
+        if self.stepped:
+            return f"sequence, {text}"
         side = f" with {self.arc.side_text()}" if self.arc.side else ""
         return f"{self.arc.pin} to {self.arc.output}{side}, {text}"
 
@@ -216,56 +227,46 @@ def check_ports(cell, info):
         raise CurrentError(f"{cell.name}: pins of cells.toml missing from the netlist: {absent}")
 
 
-def held(cell, info):
-    """Inputs held at one level in every run, {pin: level}: a latch's transparent state, else none.
+def stepped(cell, info):
+    """The vector sequence of a cell, or None for a combinational cell without one.
 
-    A latch runs only while transparent, as its entry's transparent table
-    gives ({"G": true}), and its function is then each output while
-    transparent. A latch with no such table stops the command.
+    A cell whose entry has vectors runs them, whatever its kind. A
+    sequential cell without vectors stops the command, because one input
+    toggled over side states never reaches its hold and capture.
     """
+    if "vectors" in info:
+        try:
+            return sequence.read(info)
+        except sequence.SequenceError as error:
+            raise CurrentError(f"{cell}: {error}") from error
     kind = info.get("kind", "combinational")
-    if kind == "combinational":
-        return {}
-    if kind != "latch" or "transparent" not in info:
-        raise CurrentError(f"{cell}: kind {kind!r} needs a clock and data sequence, "
-                           "which wire_current does not build yet"
-                           + ("; a latch may give its transparent levels, as transparent = { G = true }, "
-                              "to run only in that state" if kind == "latch" else ""))
-    levels = info["transparent"]
-    if not isinstance(levels, dict) or not levels:
-        raise CurrentError(f"{cell}: transparent must be a table of input levels, as {{ G = true }}")
-    for pin, level in levels.items():
-        if pin not in info["inputs"]:
-            raise CurrentError(f"{cell}: transparent names {pin}, which is not an input")
-        if not isinstance(level, bool):
-            raise CurrentError(f"{cell}: transparent level of {pin} is {level!r}, not true or false")
-    return dict(levels)
+    if kind != "combinational":
+        raise CurrentError(f"{cell}: kind {kind!r} needs a vector sequence in its cells.toml entry, "
+                           "as vectors = [\"? G=1 D=0\", \"D=1\"]")
+    return None
 
 
 def arcs(cell, info):
     """Input toggles of a cell: each input with every side state that lets an output follow it.
 
     An input whose sense differs between side states, such as a multiplexer's
-    select, toggles in each of them. The held inputs of a latch join every
-    side state at their transparent levels.
+    select, toggles in each of them.
     """
-    levels = held(cell, info)
-    free = {"inputs": [pin for pin in info["inputs"] if pin not in levels], "outputs": info["outputs"],
-            "function": info["function"]}
     try:
-        found = logic.arcs(free, cell, binate=True)
+        found = logic.arcs(info, cell, binate=True)
     except logic.LogicError as error:
         raise CurrentError(f"{cell}: {error}; wire_current toggles one input at a time over the side states "
                            "that let an output follow it, and cannot serve this cell yet") from error
     if not found:
         raise CurrentError(f"{cell}: no input reaches an output")
-    return [logic.Arc(arc.pin, arc.output, arc.sense, arc.side + tuple(levels.items())) for arc in found]
+    return found
 
 
 def plan(cell, info, available):
     """Every run of a cell over the range."""
     runs = []
-    for arc in arcs(cell, info):
+    steps = stepped(cell, info)
+    for arc in [steps] if steps else arcs(cell, info):
         for name in CORNERS:
             if name not in available:
                 raise CurrentError(f"corner {name} is not known")
@@ -279,17 +280,16 @@ def plan(cell, info, available):
 
 # Compose the deck
 def compose(run, cell, info, probed):
-    """Deck of one run: the pin toggles at the rate for three periods, every current written."""
+    """Deck of one run: the inputs driven as the run asks, every current written."""
     vdd = run.corner.vdd
-    ramp = tables.ramp_time(run.slew)
-    side = dict(run.arc.side)
+    waves, stop, title = drive(run, info)
 
     # Solve with ngspice's own sparse solver, not KLU
     # KLU, which the benches use, lost the operating point at ss, 3.0 V, 125 C
     # with a source on every terminal (NaN in the npn13G2 thermal node). The
     # sparse solver found it at every corner, supply and temperature, and the
     # lead check fails a run whose solution does not hold the 0 V sources.
-    lines = [f"* {cell.name}: terminal currents, {run.arc.pin} toggled at {RATE / 1e6:g} MHz, "
+    lines = [f"* {cell.name}: terminal currents, {title}, "
              f"{run.slew:g} ns into {run.load:g} pF, written by nodal_slice.simulate.wire_current",
              spice.header(run.corner).rstrip(),
              f".include {NETLIST}",
@@ -304,12 +304,7 @@ def compose(run, cell, info, probed):
              "* Inputs behind their port sources"]
     for name in info["inputs"]:
         low = name.lower()
-        if name == run.arc.pin:
-            # Fall first, then rise half a period later, each 50 % point 5 ns apart
-            wave = f"pulse({vdd:g} 0 {START:g}n {ramp:.6g}n {ramp:.6g}n {HALF - ramp:.6g}n {PERIOD:g}n)"
-            lines.append(f"v_{low} {low}_source 0 {wave}")
-        else:
-            lines.append(f"v_{low} {low}_source 0 dc {vdd if side[name] else 0:g}")
+        lines.append(f"v_{low} {low}_source 0 {waves[name]}")
         lines += [f"r_{low} {low}_source {low}_drive 1m", f"vport_{low} {low}_drive {low} 0"]
     lines += ["", "* Cell, and every output loaded behind its port source",
               f"{INSTANCE} {' '.join(port_node(port, info) for port in cell.ports)} {cell.name}"]
@@ -317,10 +312,36 @@ def compose(run, cell, info, probed):
         low = name.lower()
         lines += [f"vport_{low} {low}_load {low} 0", f"c_{low} {low}_load 0 {run.load:g}p"]
 
-    # Three periods, every terminal current and the nodes of the lead check
-    lines += ["", ".control", f"tran 1p {STOP:g}n 0 {MAX_STEP}", "set wr_singlescale", "set wr_vecnames",
+    # Whole run, every terminal current and the nodes of the lead check
+    lines += ["", ".control", f"tran 1p {stop:g}n 0 {MAX_STEP}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVEFORMS} " + " ".join(vectors(probed, cell, info)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def drive(run, info):
+    """Source text of every input ({pin: text}), the run's end (ns) and the title's words on the drive."""
+    vdd = run.corner.vdd
+    ramp = tables.ramp_time(run.slew)
+
+    # Step through the sequence
+    if run.stepped:
+        try:
+            waves = sequence.sources(run.arc, info["inputs"], ramp, vdd, START)
+        except sequence.SequenceError as error:
+            raise CurrentError(str(error)) from error
+        title = f"{len(run.arc.steps)} vectors of {run.arc.step_ns:g} ns, {sequence.PASSES} passes"
+        return waves, sequence.stop_time(run.arc, START), title
+
+    # Toggle one pin for three periods, the others held
+    side = dict(run.arc.side)
+    waves = {}
+    for name in info["inputs"]:
+        if name == run.arc.pin:
+            # Fall first, then rise half a period later, each 50 % point 5 ns apart
+            waves[name] = f"pulse({vdd:g} 0 {START:g}n {ramp:.6g}n {ramp:.6g}n {HALF - ramp:.6g}n {PERIOD:g}n)"
+        else:
+            waves[name] = f"dc {vdd if side[name] else 0:g}"
+    return waves, STOP, f"{run.arc.pin} toggled at {RATE / 1e6:g} MHz"
 
 
 def node_vector(node, cell, info):
@@ -340,6 +361,7 @@ def vectors(probed, cell, info):
             net = node_vector(terminal.net, cell, info)
             if net:
                 found.append(net)
+    found += [f"v({port_node(output, info)})" for output in info["outputs"]]
     return list(dict.fromkeys(found))
 
 
@@ -382,11 +404,11 @@ def periods():
                  for index in (PERIODS - 2, PERIODS - 1))
 
 
-def check_settled(key, previous, measured, share=SETTLE_SHARE, floor=SETTLE_FLOOR):
-    """The measured period's mean agrees with the period before it."""
+def check_settled(key, previous, measured, share=SETTLE_SHARE, floor=SETTLE_FLOOR, span="period"):
+    """The measured period's (or pass's) mean agrees with the one before it."""
     allowed = max(share * measured, floor)
     if abs(measured - previous) > allowed:
-        raise CurrentError(f"{key}: mean {measured * 1e3:.5g} mA in the measured period against "
+        raise CurrentError(f"{key}: mean {measured * 1e3:.5g} mA in the measured {span} against "
                            f"{previous * 1e3:.5g} mA in the one before, more than {share:.0%} apart")
 
 
@@ -404,8 +426,8 @@ def check_leads(columns, probed, cell, info):
                                "the solution does not hold the 0 V probe sources")
 
 
-def measure(path, probed, cell, info):
-    """Mean and peak |i| of every terminal over the measured period (A), checked for settling."""
+def measure(path, probed, cell, info, run=None):
+    """Mean and peak |i| of every terminal over the measured period or pass (A), checked for settling."""
     try:
         columns = spice.read_wrdata(path, vectors(probed, cell, info))
     except spice.SpiceError as error:
@@ -421,18 +443,67 @@ def measure(path, probed, cell, info):
         if not members:
             raise CurrentError(f"rail {rail} joins no device terminal")
         flows[f"port.{rail}"] = sum(terminal.into * columns[terminal.current] for terminal in members)
-    found, unsettled = {}, []
-    for key, current in flows.items():
-        previous, _ = mean_and_peak(time, current, first, second)
-        mean, peak = mean_and_peak(time, current, start, stop)
+    if run is not None and run.stepped:
+        found = per_edge(time, columns, flows, probed, info, run)
+    else:
+        found = {}
+        for key, current in flows.items():
+            previous, _ = mean_and_peak(time, current, first, second)
+            mean, peak = mean_and_peak(time, current, start, stop)
+            found[key] = {"mean": mean, "peak": peak, "previous": previous}
+
+    # Compare each mean with the period or pass before
+    unsettled = []
+    for key, figures in found.items():
         try:
-            check_settled(key, previous, mean)
+            check_settled(key, figures["previous"], figures["mean"],
+                          span="pass" if run is not None and run.stepped else "period")
         except CurrentError as error:
             unsettled.append(str(error))
-        found[key] = {"mean": mean, "peak": peak, "previous": previous}
     if unsettled:
         raise CurrentError("not settled: " + "; ".join(unsettled[:3])
                            + (f" and {len(unsettled) - 3} more" if len(unsettled) > 3 else ""))
+    return found
+
+
+def output_nets(probed, info):
+    """Net of every terminal as the output it lies on, else its own net ({key: net})."""
+    outputs = {output.lower(): output for output in info["outputs"]}
+    nets = {terminal.key: terminal.net for terminal in probed.terminals if terminal.private}
+    nets.update({terminal.key: terminal.key.removeprefix("port.") for terminal in probed.terminals
+                 if not terminal.private})
+    return {key: outputs.get(net.lower(), net) for key, net in nets.items()}
+
+
+def per_edge(time, columns, flows, probed, info, run):
+    """Mean at the toggle rate from the charge per output edge in the last pass and in the one before.
+
+    Each terminal's charge in a pass is divided by the output edges in it, and
+    two edges make one period at the rate. A terminal on an output net takes
+    that output's edges; every other terminal, rails included, takes the
+    least count of any output, so that it is scaled as if the quietest output
+    toggled at the rate. A terminal that the sequence switches more often
+    than the output (a clock inverter) is therefore sized for the sequence's
+    own mix of clock and data edges per output edge, which errs wide.
+    """
+    passes = sequence.in_seconds(sequence.pass_windows(run.arc, START)[-2:], time[-1])
+    try:
+        levels = {output: columns[f"v({port_node(output, info)})"] for output in info["outputs"]}
+        counts = [{output: sequence.edges(time, level, run.corner.vdd, begin, end) for output, level in levels.items()}
+                  for begin, end in passes]
+        if counts[0] != counts[1]:
+            raise CurrentError(f"output edges {counts[1]} in the measured pass against {counts[0]} in the one before")
+        nets = output_nets(probed, info)
+        nets.update({key: key.removeprefix("port.") for key in flows if key not in nets})
+        divisors = sequence.divisors(nets, counts[1])
+        found = {}
+        for key, current in flows.items():
+            (before, _), (charge, peak) = (absolute_integral(time, current, begin, end) for begin, end in passes)
+            found[key] = {"mean": sequence.scaled_mean(charge, divisors[key], RATE), "peak": peak,
+                          "previous": sequence.scaled_mean(before, divisors[key], RATE),
+                          "charge": charge, "edges": divisors[key]}
+    except sequence.SequenceError as error:
+        raise CurrentError(str(error)) from error
     return found
 
 
@@ -449,10 +520,10 @@ def run_one(run, cell, info, probed, stressed, reference, folder, keep_waveforms
             where = stress.instances(text, stressed)
             text = spice.insert_control(text, stress.control(stressed, where, "stress.data"))
         spice.run(text, folder)
-        found = measure(folder / WAVEFORMS, probed, cell, info)
+        found = measure(folder / WAVEFORMS, probed, cell, info, run)
         if stressed is not None:
             record = stress.evaluate(folder / "stress.data", stressed, where, reference)
-    except (spice.SpiceError, stress.StressError, CurrentError) as error:
+    except (spice.SpiceError, stress.StressError, sequence.SequenceError, CurrentError) as error:
         raise CurrentError(f"{run.folder_name}: {error} (run folder {folder})") from error
     if record is not None:
         record.write(folder / "stress.json")
@@ -557,35 +628,45 @@ def run_cell(name, info, pool, folder, out):
     return cell, runs, flows, len(settings)
 
 
-def header(cell, runs, arcs_count, references, start, folder="cells", levels=None):
-    """Comment lines naming what was run; levels are the inputs held in every run ({pin: level})."""
+def header(cell, runs, arcs_count, references, start, folder="cells", steps=None):
+    """Comment lines naming what was run; steps is the vector sequence of sequence runs."""
     supplies = ", ".join(f"{vdd:.1f}" for vdd in SUPPLIES[:-1]) + f" and {SUPPLIES[-1]:.1f}"
     temperatures = ", ".join(f"{temp:g}" for temp in TEMPERATURES[:-1]) + f" and {TEMPERATURES[-1]:g}"
     lines = [f"Terminal currents of {cell.name} from ngspice on the schematic netlist {folder}/{cell.name}.spice,",
              f"{len(runs)} runs at commit {start}.",
              f"Corners {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, each at {supplies} V and {temperatures} C, loads "
              f"{' and '.join(f'{load:g}' for load in LOADS)} pF,",
-             f"input slews {' and '.join(f'{slew:g}' for slew in SLEWS)} ns (10-90 % of a straight ramp).",
-             f"The input toggles at {RATE / 1e6:g} MHz with both edges in each {PERIOD:g} ns period. Of "
-             f"{PERIODS} periods the last is measured,",
-             f"and every terminal's mean in it agrees with the period before within {SETTLE_SHARE * 100:g} % "
-             f"or {SETTLE_FLOOR * 1e9:g} nA.",
-             "Mean is the charge through the terminal in the period, both directions counted, divided by the",
-             "period. Peak is the largest |i| in it. Each is the worst over the runs, in mA, and *_from names",
-             "its run. A rail's current is the sum of its device terminals at each sample."]
+             f"input slews {' and '.join(f'{slew:g}' for slew in SLEWS)} ns (10-90 % of a straight ramp)."]
+    if steps:
+        lines += [f"The inputs step through the {len(steps.steps)} vectors of the cell's entry in cells.toml, "
+                  f"{steps.step_ns:g} ns each, every",
+                  "input edge starting with its vector (? marks a vector that signoff does not judge):"]
+        lines += textwrap.wrap(steps.text(), 100)
+        lines += [f"Of {sequence.PASSES} passes the last is measured. Each terminal's charge in it, both "
+                  "directions counted, is divided",
+                  "by the output edges in it (crossings of 50 %), and mean is that charge per edge at two edges in "
+                  f"each {PERIOD:g} ns",
+                  f"period ({RATE / 1e6:g} MHz). A terminal on an output net takes that output's edges, every "
+                  "other terminal the least",
+                  "count of any output. Every output has as many edges in the pass before, and every terminal's "
+                  "mean from",
+                  f"it agrees within {SETTLE_SHARE * 100:g} % or {SETTLE_FLOOR * 1e9:g} nA. Peak is the largest "
+                  "|i| in the measured pass. Each is the worst over",
+                  "the runs, in mA, and *_from names its run. A rail's current is the sum of its device terminals "
+                  "at each sample."]
+    else:
+        lines += [f"The input toggles at {RATE / 1e6:g} MHz with both edges in each {PERIOD:g} ns period. Of "
+                  f"{PERIODS} periods the last is measured,",
+                  f"and every terminal's mean in it agrees with the period before within {SETTLE_SHARE * 100:g} % "
+                  f"or {SETTLE_FLOOR * 1e9:g} nA.",
+                  "Mean is the charge through the terminal in the period, both directions counted, divided by the",
+                  "period. Peak is the largest |i| in it. Each is the worst over the runs, in mA, and *_from names",
+                  "its run. A rail's current is the sum of its device terminals at each sample."]
     if references:
         lines.append(f"The {references} stress reference runs are not counted in runs.")
     if arcs_count > 1:
         lines.append("Each input toggles in its own runs, once for every state of the other inputs that lets "
                      "an output follow it.")
-    if levels:
-        pins = " and ".join(levels)
-        lines += [f"Every run holds {' and '.join(f'{pin} at {int(level)}' for pin, level in levels.items())}, "
-                  "where the latch is transparent. The currents cover",
-                  f"the data passing to the output in that state only: not the edges of {pins}, nor the latch "
-                  "holding,",
-                  "nor its capture. Terminals that only those would switch carry here no more than leakage and",
-                  "the charge coupled to them from the data edges."]
     return lines
 
 
@@ -623,11 +704,12 @@ def main(argv=None):
                 path = folder / f"{name}.currents.toml"
                 currents.write(path, keys, mean, peak, len(runs),
                       header(cell, runs, arcs_count, references, origin, arguments.netlists,
-                             held(name, table[name])))
+                             stepped(name, table[name])))
                 currents.load(path, cell)
                 print(f"{name}: wrote {path}", flush=True)
                 total += len(runs) + references
-    except (CurrentError, kit.KitError, spice.SpiceError, spice.CornerError, currents.CurrentError, stress.StressError, OSError) as error:
+    except (CurrentError, kit.KitError, spice.SpiceError, spice.CornerError, currents.CurrentError,
+            stress.StressError, sequence.SequenceError, OSError) as error:
         print(f"wire_current: {error}", file=sys.stderr)
         return 1
     print(f"wire_current: {total} ngspice runs, {cpu_seconds() - start:.1f} s CPU")
