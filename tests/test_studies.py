@@ -18,6 +18,7 @@ def load(name):
 
 wiring = load("npn_wiring")
 crossover = load("crossover")
+latch_output = load("latch_output")
 
 
 # Lead resistance networks against hand sums
@@ -80,3 +81,22 @@ def test_sweep_with_a_point_missing_fails(tmp_path):
     path = sweep_log(tmp_path / "short.log", {step: 0.3 for step in range(1, 15)})
     with pytest.raises(SystemExit):
         crossover.sweep(path)
+
+
+# Idle charge of an output stage
+def test_idle_device_charge_at_each_edge():
+    print("an output that rises in the first window and falls in the third")
+    time = np.linspace(0.0, 3.0, 3001)
+    output = np.interp(time, [0.0, 0.4, 0.6, 2.4, 2.6, 3.0], [0.0, 0.0, 3.3, 3.3, 0.0, 0.0])
+    pull_up, pull_down = np.full(len(time), 1.0), np.full(len(time), -2.0)
+    rises, falls = latch_output.edge_charges(time, output, pull_up, pull_down,
+                                             [(0.0, 1.0), (1.0, 2.0), (2.0, 3.0)], 3.3)
+    assert rises == pytest.approx([2.0]) and falls == pytest.approx([1.0])
+
+
+def test_two_edges_in_one_window_fail():
+    print("an output glitch inside one window")
+    time = np.linspace(0.0, 1.0, 101)
+    output = np.interp(time, [0.0, 0.4, 0.5, 0.6], [0.0, 3.3, 3.3, 0.0])
+    with pytest.raises(SystemExit, match="2 output edges"):
+        latch_output.edge_charges(time, output, output, output, [(0.0, 1.0)], 3.3)

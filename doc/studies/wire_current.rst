@@ -221,6 +221,202 @@ IOVSS 0.5864 mA and 10.94 mA.
 The IOVDD peak passes the 20.2 mA that sized the Metal3 rails; that miss
 stands in ``signoff/pending`` as ``plan:figure:rail_peak``.
 
+Sequential cells
+----------------
+
+A latch or clock gate does not switch its output by one input toggled over
+side states, because its hold and capture need the clock and data in order.
+You write a vector sequence in the cell's entry of ``cells.toml`` instead, in
+the form of signoff's ``vectors`` key: each vector sets the inputs it names,
+every input starts at 0, a leading ``?`` marks a vector that signoff does not
+judge, and ``step_ns`` (default 6 ns) is the time of each vector. Any entry
+with ``vectors`` runs its sequence over the same range as the combinational
+cells, and a sequential cell without one stops the command.
+
+Each input edge starts with its vector and takes the whole ramp of the input
+slew. The sequence runs three times over. The first pass sets the stored
+state, which the operating point leaves undefined, and the third pass is
+measured against the second. The output edges are counted as crossings of
+half the supply.
+
+The mean of a terminal is its charge in the measured pass (|i| integrated)
+divided by the output edges in the pass, at two edges in every 10 ns period.
+A sequence is as long as its states need, so the mean over its own length
+would depend on how it was written: two Q edges of 1.008 pF at 3.6 V in
+eight 6 ns vectors average 0.15 mA over the 48 ns, where Q toggling at
+100 MHz draws 0.73 mA. A terminal on an output net takes that output's
+edges. Every other terminal, rails included, takes the least count of any
+output, so that it is scaled as if the quietest output toggled at the rate.
+A terminal that the sequence switches more often than the output, such as a
+clock inverter, is therefore sized for the sequence's own mix of clock and
+data edges per output edge, which errs toward wider wires. The run fails if
+an output has no edge in the measured pass, or a different count in the pass
+before, or if a terminal's mean from the two passes differs by more than 1 %
+(or 1 nA). The peak is the largest |i| in the measured pass.
+
+The sequence of latch_core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+latch_core (``tests/cases/router``) is transparent while G is high. Its
+14 vectors of 6 ns start and end with D, G and Q low, so the second and third
+passes see the same input levels.
+
+.. list-table:: latch_core sequence, one pass (levels after each vector)
+   :header-rows: 1
+
+   * - vector
+     - D
+     - G
+     - Q
+     - state exercised
+   * - ``? G=1``
+     - 0
+     - 1
+     - 0
+     - transparent, sets Q in the first pass
+   * - ``D=1``
+     - 1
+     - 1
+     - 1
+     - transparent pass of 1 (D to Q rise)
+   * - ``G=0``
+     - 1
+     - 0
+     - 1
+     - capture of 1
+   * - ``D=0``, ``D=1``, ``D=0``
+     - 0
+     - 0
+     - 1
+     - hold of 1 with D toggling
+   * - ``G=1``
+     - 0
+     - 1
+     - 0
+     - opening onto a differing D (G to Q fall)
+   * - ``G=0``
+     - 0
+     - 0
+     - 0
+     - capture of 0
+   * - ``D=1``, ``D=0``, ``D=1``
+     - 1
+     - 0
+     - 0
+     - hold of 0 with D toggling
+   * - ``G=1``
+     - 1
+     - 1
+     - 1
+     - opening onto a differing D (G to Q rise)
+   * - ``D=0``
+     - 0
+     - 1
+     - 0
+     - transparent pass of 0 (D to Q fall)
+   * - ``G=0``
+     - 0
+     - 0
+     - 0
+     - capture of 0, back to the start
+
+``python -m nodal_slice.simulate.wire_current --netlists tests/cases/router
+latch_core --jobs 4`` at commit 50af3b5 ran 108 sequence runs in 3958 s of
+ngspice CPU time (about 32 minutes with four runs at once). Every run had four
+Q edges in each of its last two passes, and no terminal's mean differed
+between them by more than 0.002 %. The figures are in
+``tests/cases/router/latch_core.currents.toml``, and all the largest are at
+ff, 3.6 V.
+
+.. list-table:: latch_core, schematic, worst over the 108 sequence runs
+   :header-rows: 1
+
+   * - terminal
+     - mean (mA)
+     - mean before (G held high, commit dd93a9e)
+     - run of the mean
+   * - port.Q
+     - 0.7287
+     - 0.7270
+     - -40 C, 1.008 pF, 0.02 ns
+   * - port.IOVDD
+     - 0.4281
+     - 0.3999
+     - -40 C, 1.008 pF, 0.75 ns
+   * - XMPO.S
+     - 0.3724
+     - 0.3716
+     - -40 C, 1.008 pF, 0.02 ns
+   * - XMNC1.S (G inverter)
+     - 0.02422
+     - 0.004941
+     - -40 C, 10 fF, 0.75 ns
+   * - XMPC1.S (G inverter)
+     - 0.02148
+     - 0.0000017
+     - -40 C, 10 fF, 0.75 ns
+   * - port.D
+     - 0.01039
+     - 0.005186
+     - 125 C, 10 fF, 0.02 ns
+   * - port.G
+     - 0.008155
+     - 0.000159
+     - 125 C, 10 fF, 0.02 ns
+
+The earlier file held G high in every run, so the G inverters carried little
+more than leakage. port.D doubled because the sequence has eight D edges for
+four Q edges, two of each pair in a hold; that is the rule erring wide. The
+router still places and routes latch_core with these currents
+(``python -m nodal_slice.build --netlists tests/cases/router --config
+signoff/cases.toml --out build/cases --layout-only --jobs 4 latch_core`` on
+commit 16efa56): 10.235 um deep against a netlist-order baseline of
+13.63 um (75.1 %), as in the search study with the earlier currents. Every trunk but Q stays at
+the least width of 0.21 um, and the Q trunk is 0.74 um for 0.7369 mA.
+
+Checks of latch_core
+~~~~~~~~~~~~~~~~~~~~
+
+``python benches/studies/latch_output.py`` at commit 16efa56 runs the worst
+port.Q run again (ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF) and keeps its
+waveforms. Note that port.Q carries only the load's charge. The current that
+flows through both output devices at once while M crosses (crossover) runs
+from IOVDD to IOVSS inside the output stage, so it shows in XMPO.S and
+XMNO.S. The script takes it as the charge through the idle device in each
+edge's vector: XMNO.S while Q rises, 14.4 fC an edge, and XMPO.S while Q
+falls, 20.4 fC an edge. That charge includes what the gate couples to the
+source.
+
+.. list-table:: latch_core output stage against a hand calculation, ff 3.6 V -40 C, 1.008 pF, 0.02 ns
+   :header-rows: 1
+
+   * - figure
+     - here
+     - by hand
+     - gap
+   * - port.Q mean
+     - 0.7287 mA
+     - 2 x 1.008 pF x 3.6 V x 100 MHz = 0.7258 mA
+     - +0.4 %, from Q passing both rails a little
+   * - port.Q mean
+     - 0.7287 mA
+     - 1.008 pF x Q's travel per edge x 2 x 100 MHz = 0.7286 mA
+     - +0.01 %
+   * - XMPO.S mean
+     - 0.3724 mA
+     - 1.008 pF x 3.6 V x 100 MHz + (14.4 + 20.4) fC x 100 MHz = 0.3664 mA
+     - +1.6 %
+   * - XMNO.S mean
+     - 0.3726 mA
+     - 0.3664 mA, as for XMPO.S
+     - +1.7 %
+
+Each output device supplies the load on one edge of two and the crossover on
+both, so its mean at the rate is C V f plus the two edges' crossover charge
+times f. The remaining 1.6 % was not traced. Q's overshoot accounts for
+0.4 % of it, and the gate coupling during the load's own edges, which the
+idle-device charge does not include, is the likely rest.
+
 What is not sized
 -----------------
 

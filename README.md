@@ -128,7 +128,12 @@ A base counts as shunted only while VBE is below the turn-on voltage of that cor
 
 The router sizes each Metal1 and Metal2 wire and via inside a slice from the current it carries. `nodal_slice.simulate.wire_current` gives that current for every device terminal, signal port and rail of a cell. It runs the hand-written schematic netlist `cells/CELL.spice`, with a 0 V source in front of every terminal (MOS D, G, S and B, npn13G2 C, B, E and substrate) and one between each signal port and its drive or load. The collector, base and emitter of an npn13G2 are measured by the sources of the stress record, so that no lead has two sources in series.
 
-The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it; an input that is not unate, such as a mux select, toggles in each such state, whatever its sense there. A latch whose entry gives `kind = "latch"` and its transparent levels (`transparent = { G = true }`, with `function` the output while transparent) runs only in that state, with those inputs held: its currents cover the data passing through, not the enable's edges, the hold or the capture, and its currents file says so. Any other sequential cell stops the command with an error, because no sequence for it is written yet.
+The input toggles at the specification's toggle rate of 100 MHz, with both edges in every 10 ns period, and each output drives a capacitor. A run lasts three periods and the last one is measured. The run fails if any terminal's mean in the last period differs from the one before by more than 1 % (or 1 nA), or if a terminal node strays more than 1 mV from its net. Runs cover tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at -40, 25 and 125 C, with the smallest and largest Liberty load (10 fF and 1.008 pF) and input slew (0.02 and 0.75 ns). A cell with more inputs toggles each input in its own runs, once for every state of the other inputs that lets the output follow it; an input that is not unate, such as a mux select, toggles in each such state, whatever its sense there. A sequential cell (`kind = "latch"`, `"clock_gate"` or any other kind than combinational) must give a vector sequence in its `cells.toml` entry, in the form of signoff's `vectors` key, and any cell that gives one runs it instead of the one-input toggles; a sequential cell without one stops the command with an error.
+
+    vectors = ["? G=1", "D=1", "G=0"]    # each vector sets the inputs it names; all inputs start at 0
+    step_ns = 6                          # time a vector (default 6 ns)
+
+The inputs step through the vectors, each edge starting with its vector and taking the whole ramp of the input slew, and the sequence runs three times over. The first pass sets the stored state, which the operating point leaves undefined, and the third is measured against the second. Each terminal's charge in a pass (|i| integrated) is divided by the output edges in it, counted as crossings of half the supply, and the mean is that charge per edge at two edges in every 10 ns period. A terminal on an output net takes that output's edges, and every other terminal takes the least count of any output. Dividing by the sequence's own length instead would tie the figure to how long the sequence is: two Q edges of 1.008 pF at 3.6 V in eight 6 ns vectors average 0.15 mA over the sequence, where the output toggling at the rate draws 0.73 mA. The run fails if an output has no edge in the measured pass or a different count in the pass before, or if a terminal's mean from the two passes differs by more than 1 % (or 1 nA). A `?` before a vector is read and kept, but wire_current judges no logic level.
 
     build/venv/bin/python -m nodal_slice.simulate.wire_current --jobs 3
 
@@ -136,8 +141,8 @@ Cell names limit the run to those cells, `--netlists tests/cases/router` runs th
 
 | figure | definition |
 |---|---|
-| mean | charge through the terminal in the measured period, both directions counted, divided by the period |
-| peak | largest absolute current in the measured period |
+| mean | charge through the terminal in the measured period, both directions counted, divided by the period; with a vector sequence, the charge in the measured pass divided by its output edges, times two edges per 10 ns |
+| peak | largest absolute current in the measured period or pass |
 
 `cells/CELL.currents.toml` holds the worst mean and peak of every terminal over the runs, in mA to four significant figures, under `[mean_ma]` and `[peak_ma]`, and the run that gave each under `[mean_from]` and `[peak_from]`. A terminal is named by device and pin (`XMN2.D`, `XQ1.S`) and a port as `port.Y`. A rail (`port.IOVDD`, `port.IOVSS`) carries the sum of its device terminals' currents, sample by sample, with each lead counted into its device. `nodal_slice.simulate.wire_current.load(path, cell)` reads the file back and fails on a missing file or table, a terminal of the netlist without an entry, an entry for no terminal, and a value that is not a current. The run folders, with deck, log, `currents.json` and stress record, are kept under `build/wire_current/CELL/`, and the waveforms are deleted once measured.
 
@@ -145,7 +150,7 @@ The runs integrate with Gear's method at steps of at most 1.9 ps and solve with 
 
 The unit tests run that corner once. The mean current of Y is 0.7423 mA with the clamps (0.7422 mA before them), 2.3 % above 2 C VDD f (0.7258 mA), because Y overshoots both rails a little, and within 0.03 % of the load capacitance times the distance that Y travels in the period times the rate.
 
-The run of fsinv_x4 at commit 6f1e53b (`--jobs 4`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 1186 s of ngspice CPU time (883 s in a run at commit 7e613d6 with fewer other jobs). In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA. The router cases, which hold no npn13G2, run with no stress record; the run of four of them at commit a070f8d (the three band cases and two_band, 459 runs) took 1883 s of ngspice CPU time, and the run of `latch_core` and `mux_core` at commit 54a1071 (`--jobs 3`, 108 and 648 runs) took 2755 s (`latch_core` ran again at commit dd93a9e for the wording of its header, 108 runs in 519 s, with the same figures); each case file names the commit it ran on.
+The run of fsinv_x4 at commit 6f1e53b (`--jobs 4`, on 8 cores shared with other work) took 135 ngspice runs: 108 transients and one stress reference run for each of the 27 corner, supply and temperature settings. They used 1186 s of ngspice CPU time (883 s in a run at commit 7e613d6 with fewer other jobs). In every run, every terminal's mean in the last period was within 0.76 % of the period before, and within 0.1 % for every terminal above 0.1 uA. The router cases, which hold no npn13G2, run with no stress record; the run of four of them at commit a070f8d (the three band cases and two_band, 459 runs) took 1883 s of ngspice CPU time, and the run of `latch_core` and `mux_core` at commit 54a1071 (`--jobs 3`, 108 and 648 runs) took 2755 s (`latch_core` ran again at commit dd93a9e for the wording of its header, 108 runs in 519 s, with the same figures). `latch_core` now runs its vector sequence: 108 runs of three 84 ns passes at commit 50af3b5 (`--jobs 4`) took 3958 s. Each case file names the commit it ran on.
 
 ## Wire sizing
 
@@ -169,7 +174,7 @@ Half the sum bounds the current in any wire of a net: whatever splits the net's 
 
 ## Router cases
 
-`tests/cases/router/` holds small cells that test the router where the library's cells do not reach: inverters with a MOS with its drain on a rail and a signal on its source, in the first band and in the bands above it, both kinds with their sources on the rails, a pmos beside the ntap strip, and the npn13G2 row of `two_band`; `latch_core`, an 18-device hv latch core (clocked inverters, a transmission gate, a feedback loop and local clock inverters, transparent while G is high), and `mux_core`, a 12-device hv 2-to-1 mux core (a select inverter, an AOI22 of series stacks and an output inverter), for nets with many terminals and series stacks with inner nets. Each has its netlist, its entry in `cells.toml` and its generated currents file; those of `latch_core` cover only its transparent state. `make check` builds them into `build/cases/` (GDS and LEF only) and runs `signoff run signoff/cases.toml` after the library's own run. That configuration signs them off as drawn blocks: DRC, LVS, extraction, LEF, and their static output levels after extraction at tt, ss and ff (`benches/cases_dc.sp`: each inverter with A low and high, the mux in each select state with the chosen input low and high, the latch core transparent with D low and high).
+`tests/cases/router/` holds small cells that test the router where the library's cells do not reach: inverters with a MOS with its drain on a rail and a signal on its source, in the first band and in the bands above it, both kinds with their sources on the rails, a pmos beside the ntap strip, and the npn13G2 row of `two_band`; `latch_core`, an 18-device hv latch core (clocked inverters, a transmission gate, a feedback loop and local clock inverters, transparent while G is high), and `mux_core`, a 12-device hv 2-to-1 mux core (a select inverter, an AOI22 of series stacks and an output inverter), for nets with many terminals and series stacks with inner nets. Each has its netlist, its entry in `cells.toml` and its generated currents file; `latch_core`'s entry holds the vector sequence that its currents come from. `make check` builds them into `build/cases/` (GDS and LEF only) and runs `signoff run signoff/cases.toml` after the library's own run. That configuration signs them off as drawn blocks: DRC, LVS, extraction, LEF, and their static output levels after extraction at tt, ss and ff (`benches/cases_dc.sp`: each inverter with A low and high, the mux in each select state with the chosen input low and high, the latch core transparent with D low and high).
 
     make cases
     signoff run signoff/cases.toml
