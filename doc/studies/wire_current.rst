@@ -370,14 +370,14 @@ four Q edges, two of each pair in a hold; that is the rule erring wide. The
 router still places and routes latch_core with these currents
 (``python -m nodal_slice.build --netlists tests/cases/router --config
 signoff/cases.toml --out build/cases --layout-only --jobs 4 latch_core`` on
-commit 16efa56): 10.235 um deep against a netlist-order baseline of
+commit 0720023): 10.235 um deep against a netlist-order baseline of
 13.63 um (75.1 %), as in the search study with the earlier currents. Every trunk but Q stays at
 the least width of 0.21 um, and the Q trunk is 0.74 um for 0.7369 mA.
 
 Checks of latch_core
 ~~~~~~~~~~~~~~~~~~~~
 
-``python benches/studies/latch_output.py`` at commit 16efa56 runs the worst
+``python benches/studies/latch_output.py`` at commit 0720023 runs the worst
 port.Q run again (ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF) and keeps its
 waveforms. Note that port.Q carries only the load's charge. The current that
 flows through both output devices at once while M crosses (crossover) runs
