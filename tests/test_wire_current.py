@@ -292,13 +292,14 @@ def test_deck_puts_a_source_on_every_port():
     print("composing the fsinv_x4 deck at 0.75 ns into 1.008 pF")
     cell, _, probed = probed_fsinv()
     run = inverter_run(spice.corners()["ff"], 0.75, 1.008)
-    text = wc.compose(run, cell, FSINV_INFO, probed)
+    text = wc.compose(run, cell, FSINV_INFO, probed).text()
     lines = text.splitlines()
     assert "vport_a a_drive a 0" in lines and "r_a a_source a_drive 1m" in lines
     assert "vport_y y_load y 0" in lines and "c_y y_load 0 1.008p" in lines
     assert "xdut a y vdd 0 fsinv_x4" in lines
     assert "v_a a_source 0 pulse(3.6 0 0.2n 0.9375n 0.9375n 4.0625n 10n)" in lines
     assert "tran 1p 30.2n 0 1.9p" in lines
+    assert ".option sparse" in lines and ".option method=gear" in lines
     written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
     assert all(terminal.current in written for terminal in probed.terminals)
     top = [line.split()[0].lower() for line in lines if re.match(r"^v", line)]
@@ -372,7 +373,7 @@ def test_sequence_deck_drives_every_input_by_pwl():
     print("composing a latch deck from its sequence at 0.75 ns")
     run = wc.Run("latch", wc.stepped("latch", LATCH_INFO), spice.corners()["ff"], 0.75, 1.008)
     text = wc.compose(run, netlist.Cell("latch", ["D", "G", "Q", "IOVDD", "IOVSS"], []), LATCH_INFO,
-                      wc.Probed("latch", "", []))
+                      wc.Probed("latch", "", [])).text()
     lines = text.splitlines()
     assert lines[0].startswith("* latch: terminal currents, 3 vectors of 6 ns, 3 passes, 0.75 ns into 1.008 pF")
     # D rises once: each later pass starts from the levels the one before left

@@ -18,6 +18,7 @@ import numpy as np
 from .. import currents, kit, netlist, tables
 from ..characterise import deck, logic
 from ..characterise import run as characterise_run
+from . import deck as builder
 from . import sequence, spice, stress
 
 ROOT = spice.ROOT
@@ -29,20 +30,6 @@ HALF = PERIOD / 2
 START = 0.2
 PERIODS = 3
 STOP = START + PERIODS * PERIOD
-
-# Integrate with Gear at steps of 1.9 ps at most
-# The trapezoidal rule rings from step to step in capacitive branch
-# currents, and the mean of |i| counts the ringing as charge. On an npn13G2
-# substrate terminal it added 11 % at 1.9 ps, and at 10 ps it made two
-# periods differ by 8 %, which failed the settling check.
-# The step is 1.9 ps, not 2 ps. In a quiet stretch ngspice takes whole
-# maximum steps, and with 2 ps their sum fell one rounding (3e-24 s) short
-# of the third input edge at 20.2 ns. The next step was then below the least
-# that ngspice allows, and the run stopped with "timestep too small".
-# Against Gear at 1 ps (ff, 3.6 V, -40 C, 0.02 ns into 1.008 pF), no mean
-# moved by more than 0.6 % and no peak above 10 uA by more than 3 %.
-METHOD = "gear"
-MAX_STEP = "1.9p"
 
 # Range: every stated supply and temperature, and the ends of the Liberty index
 CORNERS = ("tt", "ss", "ff")
@@ -283,39 +270,28 @@ def compose(run, cell, info, probed):
     """Deck of one run: the inputs driven as the run asks, every current written."""
     vdd = run.corner.vdd
     waves, stop, title = drive(run, info)
-
-    # Solve with ngspice's own sparse solver, not KLU
-    # KLU, which the benches use, lost the operating point at ss, 3.0 V, 125 C
-    # with a source on every terminal (NaN in the npn13G2 thermal node). The
-    # sparse solver found it at every corner, supply and temperature, and the
-    # lead check fails a run whose solution does not hold the 0 V sources.
-    lines = [f"* {cell.name}: terminal currents, {title}, "
-             f"{run.slew:g} ns into {run.load:g} pF, written by nodal_slice.simulate.wire_current",
-             spice.header(run.corner).rstrip(),
-             f".include {NETLIST}",
-             "",
-             "* Integrate with Gear, whose currents do not ring from step to step",
-             f".option method={METHOD}",
-             "",
-             "* Supply through 1 mOhm, as in the benches",
-             f"vdd vsupply 0 {vdd:g}",
-             "rsupply vsupply vdd 1m",
-             "",
-             "* Inputs behind their port sources"]
+    circuit = ["* Supply through 1 mOhm, as in the benches",
+               f"vdd vsupply 0 {vdd:g}",
+               "rsupply vsupply vdd 1m",
+               "",
+               "* Inputs behind their port sources"]
     for name in info["inputs"]:
         low = name.lower()
-        lines.append(f"v_{low} {low}_source 0 {waves[name]}")
-        lines += [f"r_{low} {low}_source {low}_drive 1m", f"vport_{low} {low}_drive {low} 0"]
-    lines += ["", "* Cell, and every output loaded behind its port source",
-              f"{INSTANCE} {' '.join(port_node(port, info) for port in cell.ports)} {cell.name}"]
+        circuit.append(f"v_{low} {low}_source 0 {waves[name]}")
+        circuit += [f"r_{low} {low}_source {low}_drive 1m", f"vport_{low} {low}_drive {low} 0"]
+    circuit += ["", "* Cell, and every output loaded behind its port source",
+                f"{INSTANCE} {' '.join(port_node(port, info) for port in cell.ports)} {cell.name}"]
     for name in info["outputs"]:
         low = name.lower()
-        lines += [f"vport_{low} {low}_load {low} 0", f"c_{low} {low}_load 0 {run.load:g}p"]
+        circuit += [f"vport_{low} {low}_load {low} 0", f"c_{low} {low}_load 0 {run.load:g}p"]
+    built = builder.Deck(f"{cell.name}: terminal currents, {title}, {run.slew:g} ns into {run.load:g} pF, "
+                         "written by nodal_slice.simulate.wire_current", run.corner, "currents",
+                         netlist=probed.text, includes=[NETLIST], circuit=circuit)
 
     # Whole run, every terminal current and the nodes of the lead check
-    lines += ["", ".control", f"tran 1p {stop:g}n 0 {MAX_STEP}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {WAVEFORMS} " + " ".join(vectors(probed, cell, info)), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    built.control = [built.tran(stop), "set wr_singlescale", "set wr_vecnames",
+                     f"wrdata {WAVEFORMS} " + " ".join(vectors(probed, cell, info))]
+    return built
 
 
 def drive(run, info):
@@ -513,17 +489,17 @@ def run_one(run, cell, info, probed, stressed, reference, folder, keep_waveforms
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / NETLIST).write_text(probed.text)
-    text = compose(run, cell, info, probed)
+    built = compose(run, cell, info, probed)
     record = None
     try:
         if stressed is not None:
-            where = stress.instances(text, stressed)
-            text = spice.insert_control(text, stress.control(stressed, where, "stress.data"))
-        spice.run(text, folder)
+            where = built.add_stress(stressed, "stress.data")
+        built.run(folder)
         found = measure(folder / WAVEFORMS, probed, cell, info, run)
         if stressed is not None:
             record = stress.evaluate(folder / "stress.data", stressed, where, reference)
-    except (spice.SpiceError, stress.StressError, sequence.SequenceError, CurrentError) as error:
+    except (spice.SpiceError, stress.StressError, sequence.SequenceError, builder.DeckError,
+            CurrentError) as error:
         raise CurrentError(f"{run.folder_name}: {error} (run folder {folder})") from error
     if record is not None:
         record.write(folder / "stress.json")
