@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the review of the first plan (R1 to R11, m1 to m10), every case of the second review of the plan (S1 to S5), every finding of the review of the plan's changes at the first landing (C1 to C5) and finding D3 of the review of the plan's changes at the second review to the test or run that covers it. The C and D findings are in Design review of the first plan, in the sections "Review of the plan's changes at the first landing" and "Review of the plan's changes at the second review". D1, D2, D4 and D5 are fixed in the work items that build their parts. Those parts are not built yet, so the findings have no row here. Where the part is not built yet, the row names the pending row that stands for it in ``signoff/pending``. Figures name the run that made them. The schematic runs were made with ``benches/plain.py`` on ``cells/fsinv_x4.spice``, with no layout parasitics. They are described in the studies listed under each row.
+This table follows every finding of the review of the first plan (R1 to R11, m1 to m10), every case of the second review of the plan (S1 to S5), every finding of the review of the plan's changes at the first landing (C1 to C5) and findings D2, D3 and D5 of the review of the plan's changes at the second review to the test or run that covers it. The C and D findings are in Design review of the first plan, in the sections "Review of the plan's changes at the first landing" and "Review of the plan's changes at the second review". D1 and D4 are fixed in the work items that build their parts. Those parts are not built yet, so the findings have no row here. Where the part is not built yet, the row names the pending row that stands for it in ``signoff/pending``. Figures name the run that made them. The schematic runs were made with ``benches/plain.py`` on ``cells/fsinv_x4.spice``, with no layout parasitics. They are described in the studies listed under each row.
 
 Serious findings
 ----------------
@@ -209,11 +209,21 @@ This finding came after fsinv_x4 was characterised, when the plan made the place
      - severity
      - fix, or the reason for none
      - covered by
+   * - D2
+     - Currents from a vector sequence under-size the output wiring. A latch sequence with two Q edges in eight 6 ns vectors gives a mean of 0.15 mA on Q, where the stated toggle rate drives 0.74 mA, and a C x V x f check at the sequence's own rate passes anyway.
+     - serious
+     - ``nodal_slice.simulate.wire_current`` runs a cell's ``vectors`` sequence three times and takes each terminal's charge over the last pass, divided by the output edges in it and scaled to two edges every 10 ns. The third pass must agree with the second within 1 % or 1 nA, with the same edge count.
+     - ``tests/test_sequence.py::test_scaled_mean_of_a_latch_sequence`` gives 0.7258 mA for two Q edges of 1.008 pF at 3.6 V in eight 6 ns vectors, where the mean over the sequence would be 0.1512 mA. The 14-vector sequence of latch_core gives 0.7287 mA on Q against 2 x 1.008 pF x 3.6 V x 100 MHz = 0.7258 mA by hand (108 runs, commit 50af3b5, ``doc/studies/wire_current.rst``), and the router widens the Q trunk to 0.74 um.
    * - D3
      - A cheap estimate does not make a cheap move. The estimate still needs the packed placement, whose cost grows with the square of a family's size, because ``split_group`` repacks a growing chunk for every member. A build of a few seconds would then afford few moves, and annealing on estimates would never route an uphill move.
      - minor
      - Each group's packing is cached, the estimate is taken from the router's own depth before it fills any column, the hill climb is kept, and the move count is set from the measured cost of a move.
      - ``tests/test_search.py::test_estimate_never_exceeds_routed_depth`` estimates and routes 200 placements of fsinv_x4 and of every router case, each routed from scratch on a second copy, and finds no estimate above its routed depth. ``tests/test_search.py::test_estimate_keeps_the_search`` runs fsinv_x4 and two_band at 200 moves with and without the estimate and finds the same placements in the same order and the same result. A move of fsinv_x4 takes 7.3 ms and its build 12.1 s at 1,000 moves on one core (``nodal_slice.layout_speed`` on commit 4a39a6b, now ``tools/layout_speed.py``, placer search study). The build misses its 10 s target, ``plan:figure:layout_time``.
+   * - D5
+     - The budget does not close. Recomputed for thirteen cells on 2 cores, the plan takes about 96 min against 57, with characterisation 5,031 runs at 0.33 s and the arcs check 55 items at 33 s.
+     - serious
+     - The characteriser runs the five loads of a slew in one ngspice process, and each edge's window follows its load. The batches share the model reading, and the windows cut the quiet tail of the small loads. The arcs cost of one constraint is to be measured before the latch's Liberty, with the work item that builds dlhq_fs.
+     - BUDGET_D5_FIGURES
 
 Changes from the plan
 ---------------------

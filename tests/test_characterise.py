@@ -9,7 +9,7 @@ import pytest
 
 from nodal_slice import corners, tables
 from nodal_slice.characterise import deck, liberty, logic, measure, run
-from nodal_slice.simulate import spice, stress
+from nodal_slice.simulate import checks, spice, stress
 from nodal_slice.views import liberty_read
 
 HERE = Path(__file__).resolve().parent
@@ -446,21 +446,21 @@ def test_ramp_time_of_the_index():
 @pytest.mark.parametrize("values, expected", [({"a": 1.0, "b": 2.0}, (2.0, "b")), ({"a": 2.0, "b": 1.0}, (2.0, "a"))])
 def test_greatest_in_both_orders(values, expected):
     print(f"greatest of {values}")
-    assert run.greatest(values) == expected
+    assert checks.greatest(values) == expected
 
 
 @pytest.mark.parametrize("values, expected", [({"a": 1.0, "b": 2.0}, (1.0, "a")), ({"a": 2.0, "b": 1.0}, (1.0, "b"))])
 def test_least_in_both_orders(values, expected):
     print(f"least of {values}")
-    assert run.least(values) == expected
+    assert checks.least(values) == expected
 
 
 def test_pick_from_nothing_fails():
     print("picking from no values")
-    with pytest.raises(run.CharacteriseError):
-        run.greatest({})
-    with pytest.raises(run.CharacteriseError):
-        run.least({})
+    with pytest.raises(checks.PickError):
+        checks.greatest({})
+    with pytest.raises(checks.PickError):
+        checks.least({})
 
 
 def figures(delay_rise, capacitance=0.08, stress_figures=None, leakage=True):

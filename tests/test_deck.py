@@ -2,7 +2,7 @@
 
 import pytest
 
-from nodal_slice.simulate import deck, spice
+from nodal_slice.simulate import checks, deck, spice
 
 CORNER = spice.Corner("tt", "tt", "typ", "typ", "typ", 3.3, 25.0)
 CELL = ".subckt inv A Y IOVDD IOVSS\nXM1 Y A IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u\n.ends\n"
@@ -100,3 +100,23 @@ def test_garbled_hand_written_decks_fail(text, message):
     print(f"splitting a garbled deck {text!r}")
     with pytest.raises(deck.DeckError, match=message):
         deck.from_text(text, CORNER, "bench")
+
+
+# Shared checks
+@pytest.mark.parametrize("gap, passes", [(0.99e-3, True), (1.01e-3, False), (-1.01e-3, False), (float("nan"), False)])
+def test_lead_just_inside_and_past_its_tolerance(gap, passes):
+    print(f"a private node {gap!r} V off its net")
+    node, net = [1.0, 1.0 + gap, 1.0], [1.0, 1.0, 1.0]
+    if passes:
+        assert checks.check_lead("XQ1.C", node, net, "IOVDD") == pytest.approx(abs(gap))
+    else:
+        with pytest.raises(ValueError, match="XQ1.C stands .* off net IOVDD"):
+            checks.check_lead("XQ1.C", node, net, "IOVDD", ValueError)
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_greatest_and_least_in_both_orders(values):
+    print(f"picking from {values}")
+    assert checks.greatest(values) == (2.0, "b") and checks.least(values) == (1.0, "a")
+    with pytest.raises(checks.PickError):
+        checks.greatest({})

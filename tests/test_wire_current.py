@@ -28,13 +28,13 @@ def pair():
 def probed_pair():
     cell = pair()
     stressed = stress.instrument((CASES / "pair.spice").read_text(), "pair")
-    return cell, wc.instrument(stressed.text, cell)
+    return cell, wc.probe_terminals(stressed.text, cell)
 
 
 def probed_fsinv():
     cell = netlist.read(ROOT / "cells" / "fsinv_x4.spice", "fsinv_x4")
     stressed = stress.instrument((ROOT / "cells" / "fsinv_x4.spice").read_text(), "fsinv_x4")
-    return cell, stressed, wc.instrument(stressed.text, cell)
+    return cell, stressed, wc.probe_terminals(stressed.text, cell)
 
 
 def inverter_run(corner, slew, load):
@@ -310,7 +310,7 @@ def test_instrumenting_twice_fails():
     print("instrumenting a text that has the terminal sources already")
     cell, _, probed = probed_fsinv()
     with pytest.raises(wc.CurrentError, match="is not a device"):
-        wc.instrument(probed.text, cell)
+        wc.probe_terminals(probed.text, cell)
 
 
 def test_text_without_a_device_fails():
@@ -319,7 +319,7 @@ def test_text_without_a_device_fails():
     text = "\n".join(line for line in (ROOT / "cells" / "fsinv_x4.spice").read_text().splitlines()
                      if not line.startswith("XMN5"))
     with pytest.raises(wc.CurrentError, match="xmn5"):
-        wc.instrument(text, cell)
+        wc.probe_terminals(text, cell)
 
 
 # Plan the runs
@@ -550,10 +550,10 @@ def columns_for(folder, probed, device):
 def test_hierarchical_cell_is_probed_on_its_flat_text():
     print("probing buf_two_inv, one inv_unit called twice")
     cell = netlist.read(HERE / "cases" / "hierarchy" / "buf_two_inv.spice", "buf_two_inv")
-    probed = wc.instrument(netlist.flat_text(cell), cell)
+    probed = wc.probe_terminals(netlist.flat_text(cell), cell)
     keys = [terminal.key for terminal in probed.terminals]
     print("terminals:", keys)
     assert set(keys) == set(currents.terminal_keys(cell)) - {"port.IOVDD", "port.IOVSS"}
     assert "XI2_XMN.G" in keys and "inv_unit" not in probed.text
     with pytest.raises(wc.CurrentError, match="'XI1' is not a device of buf_two_inv"):
-        wc.instrument((HERE / "cases" / "hierarchy" / "buf_two_inv.spice").read_text(), cell)
+        wc.probe_terminals((HERE / "cases" / "hierarchy" / "buf_two_inv.spice").read_text(), cell)

@@ -55,7 +55,7 @@ def main(argv=None):
     # Run the sequence once, waveforms kept
     info = tomllib.loads((CASES / "cells.toml").read_text())[CELL]
     cell = netlist.read(CASES / f"{CELL}.spice", CELL)
-    probed = wc.instrument((CASES / f"{CELL}.spice").read_text(), cell)
+    probed = wc.probe_terminals((CASES / f"{CELL}.spice").read_text(), cell)
     steps = wc.stepped(CELL, info)
     run = wc.Run(CELL, steps, spice.corners()[arguments.corner].at(arguments.vdd, arguments.temp),
                  arguments.slew, arguments.load)

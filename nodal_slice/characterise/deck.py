@@ -168,7 +168,8 @@ def compose(corner, batch, ports, info, netlist_text=None, inst=None):
     control += ["set wr_singlescale", "set wr_vecnames"]
     for index, point in enumerate(batch.points):
         if index:
-            control += [f"alter c_{output} = {point.load * 1e-12:.6g}", f"alter @v_{pin.lower()}[pwl] = {pwl_vector(point, vdd)}"]
+            control += [f"alter c_{output} = {point.load * 1e-12:.6g}",
+                        f"alter @v_{pin.lower()}[pwl] = {pwl_vector(point, vdd)}"]
         control += [deck.tran(stop(point.load, point.stretch)),
                     "let isupply = -i(vdd)",
                     f"let iin = -i(v_{pin.lower()})",

@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import sys
 import tomllib
@@ -15,7 +14,7 @@ from pathlib import Path
 from .. import reduce, tables
 from ..netlist import NetlistError
 from ..simulate import deck as builder
-from ..simulate import spice, stress
+from ..simulate import checks, spice, stress
 from . import deck, liberty, logic, measure
 
 SIGNOFF_CORNERS = ("tt", "ss", "ff")
@@ -128,21 +127,6 @@ def run_stretched(corner, batch, info, ports, text, inst, reference, folder):
 
 
 # Gather tables
-def greatest(values):
-    """Largest value and its key, from {key: value}."""
-    if not values:
-        raise CharacteriseError("no value to pick from")
-    key = max(values, key=lambda item: values[item])
-    return values[key], key
-
-
-def least(values):
-    if not values:
-        raise CharacteriseError("no value to pick from")
-    key = min(values, key=lambda item: values[item])
-    return values[key], key
-
-
 def arc_tables(results, cell, pin, output):
     """Tables of one arc, each point the slowest side state."""
     found = {name: {} for name in liberty.TIMING_TABLES + liberty.ENERGY_TABLES}
@@ -156,7 +140,8 @@ def arc_tables(results, cell, pin, output):
         if not runs:
             raise CharacteriseError(f"{cell}: no run of {pin} to {output} at {slew} ns and {load} pF")
         for name, (kind, edge) in sources.items():
-            found[name][(slew, load)] = greatest({point: figures[kind][edge] for point, figures in runs.items()})[0]
+            found[name][(slew, load)] = checks.greatest({point: figures[kind][edge]
+                                                         for point, figures in runs.items()})[0]
     return found
 
 
@@ -182,14 +167,15 @@ def library_cell(cell, info, results, area):
         runs = {point: figures for point, figures in mine.items() if point.arc.pin == pin}
         if not runs:
             raise CharacteriseError(f"{cell}: no run drives {pin}")
-        inputs[pin] = {edge: greatest({point: figures["capacitance"][edge] for point, figures in runs.items()})[0]
+        inputs[pin] = {edge: checks.greatest({point: figures["capacitance"][edge]
+                                              for point, figures in runs.items()})[0]
                        for edge in ("rise", "fall")}
     leakage = {}
     measured = {point: figures for point, figures in mine.items() if "leakage" in figures}
     if not measured:
         raise CharacteriseError(f"{cell}: no run measured the input states")
     for index, levels in enumerate(logic.vectors(info["inputs"])):
-        leakage[logic.when(levels)] = greatest({point: figures["leakage"][index]
+        leakage[logic.when(levels)] = checks.greatest({point: figures["leakage"][index]
                                                 for point, figures in measured.items()})[0]
     outputs = {name: info["function"][name] for name in info["outputs"]}
     return liberty.Cell(cell, area, inputs, outputs, timing, leakage)
@@ -203,18 +189,13 @@ def stress_summary(results):
     summary = {}
     for name in figures:
         values = {point.folder_name: found["stress"][name] for point, found in recorded.items()}
-        pick = least if name == "stress_ib_least" else greatest
+        pick = checks.least if name == "stress_ib_least" else checks.greatest
         value, run = pick(values)
-        top, top_run = greatest(values)
-        bottom, bottom_run = least(values)
+        top, top_run = checks.greatest(values)
+        bottom, bottom_run = checks.least(values)
         summary[name] = {"worst": value, "run": run, "largest": top, "largest_run": top_run,
                          "least": bottom, "least_run": bottom_run}
     return summary
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def characterise_corner(corner, cells, table, out, jobs):
@@ -222,7 +203,7 @@ def characterise_corner(corner, cells, table, out, jobs):
 
     Returns the library, run count, table point count, CPU time, stress
     summary and the cells without an npn13G2, which have no stress record."""
-    start = cpu_seconds()
+    start = checks.cpu_seconds()
     base = out / "characterise" / corner.name
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -279,7 +260,7 @@ def characterise_corner(corner, cells, table, out, jobs):
                               source="the netlists that signoff extract writes")
     summary = stress_summary(results)
     (base / "stress.json").write_text(json.dumps(summary, indent=1) + "\n")
-    return library, runs, len(results), cpu_seconds() - start, summary, bare
+    return library, runs, len(results), checks.cpu_seconds() - start, summary, bare
 
 
 def main(argv=None):
@@ -315,8 +296,9 @@ def main(argv=None):
             (out / "characterise" / name / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
             total_runs += runs
             total_cpu += cpu
-    except (CharacteriseError, deck.DeckError, builder.DeckError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
-            spice.SpiceError, spice.CornerError, stress.StressError) as error:
+    except (CharacteriseError, deck.DeckError, builder.DeckError, liberty.LibertyError, logic.LogicError,
+            measure.MeasureError, spice.SpiceError, spice.CornerError, stress.StressError,
+            checks.PickError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterisation: {total_runs} ngspice runs, {total_cpu:.1f} s CPU")

@@ -109,14 +109,6 @@ def run(deck_text, folder, name="deck.sp"):
     return log
 
 
-def insert_control(deck_text, control_lines):
-    """Deck text with more .control lines placed just before its last .endc."""
-    head, marker, tail = deck_text.rpartition(".endc")
-    if not marker:
-        raise SpiceError("deck has no .endc")
-    return head + control_lines.rstrip("\n") + "\n" + marker + tail
-
-
 def subckt_ports(text, cell):
     """Port names of one .subckt in netlist text, continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import checks, spice
 from . import deck as builder
-from . import spice
 from ..netlist import NetlistError, logical_lines, split_params, value
 
 # SG13G2 Process Specification, Bipolar Parameters, npn13g2
@@ -36,9 +36,6 @@ DEFAULT_LENGTHS = (0.45e-6,)
 # every turn-on and threshold from steps of 0.5 mV and 1 mV.
 VBE_STEP = 0.005
 VGS_STEP = 0.01
-
-# Private lead nodes must stay on their nets, as the 0 V sources demand
-LEAD_TOLERANCE = 1e-3
 
 # Chain search bounds
 CHAIN_DEVICES = 6
@@ -438,10 +435,7 @@ LIMITED = {"stress_vce_unshunted": BVCEO, "stress_vce_shunted": BVCBO,
 def check_leads(instance, npn, private, volts):
     """Each private lead node on its own net at every sample."""
     for lead, node, net in zip("cbe", private, (npn.collector, npn.base, npn.emitter)):
-        gap = float(np.max(np.abs(node - volts(net))))
-        if gap > LEAD_TOLERANCE:
-            raise StressError(f"{instance} {npn.name}: lead {lead} stands {gap:.3g} V off net {net}; "
-                              "the solution does not hold the 0 V probe sources")
+        checks.check_lead(f"{instance} {npn.name}: lead {lead}", node, volts(net), net, StressError)
 
 
 @dataclass

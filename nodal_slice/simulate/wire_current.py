@@ -3,13 +3,12 @@
 import argparse
 import json
 import math
-import resource
 import shutil
 import subprocess
 import sys
 import textwrap
 import tomllib
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from .. import currents, kit, netlist, tables
 from ..characterise import deck, logic
 from ..characterise import run as characterise_run
 from . import deck as builder
-from . import sequence, spice, stress
+from . import checks, sequence, spice, stress
 
 ROOT = spice.ROOT
 
@@ -43,9 +42,6 @@ SLEWS = (min(tables.SLEWS), max(tables.SLEWS))
 # only leakage, and 1 % of that is within the solver's own noise.
 SETTLE_SHARE = 0.01
 SETTLE_FLOOR = 1e-9
-
-# Private terminal nodes must stay on their nets, as the 0 V sources demand
-LEAD_TOLERANCE = 1e-3
 
 # Rails and their deck nodes, as the characteriser connects them
 RAILS = deck.SUPPLIES
@@ -112,7 +108,7 @@ def private_node(device, pin):
 
 
 # Instrument the netlist
-def instrument(text, cell):
+def probe_terminals(text, cell):
     """The .subckt of a cell with a 0 V source in front of every device terminal.
 
     The text may hold the stress probes already. A lead behind a stress probe
@@ -396,10 +392,7 @@ def check_leads(columns, probed, cell, info):
         node = columns[f"v({INSTANCE}.{terminal.private})"]
         vector = node_vector(terminal.net, cell, info)
         net = columns[vector] if vector else np.zeros(len(node))
-        gap = float(np.max(np.abs(node - net)))
-        if gap > LEAD_TOLERANCE:
-            raise CurrentError(f"{terminal.key} stands {gap:.3g} V off net {terminal.net}; "
-                               "the solution does not hold the 0 V probe sources")
+        checks.check_lead(terminal.key, node, net, terminal.net, CurrentError)
 
 
 def measure(path, probed, cell, info, run=None):
@@ -514,32 +507,21 @@ def run_one(run, cell, info, probed, stressed, reference, folder, keep_waveforms
 
 
 # Gather the worst of every terminal
-def greatest(values):
-    """Largest value and its key, from {key: value}; the first of equals."""
-    if not values:
-        raise CurrentError("no value to pick from")
-    key = max(values, key=lambda item: values[item])
-    return values[key], key
-
-
 def worst(results, keys, with_arc=False):
     """Worst mean and peak of every terminal over the runs, each with the run that gave it."""
     mean, peak = {}, {}
     for key in keys:
         try:
-            mean[key] = greatest({run.label(with_arc): found[key]["mean"] for run, found in results.items()})
-            peak[key] = greatest({run.label(with_arc): found[key]["peak"] for run, found in results.items()})
+            mean[key] = checks.greatest({run.label(with_arc): found[key]["mean"]
+                                         for run, found in results.items()})
+            peak[key] = checks.greatest({run.label(with_arc): found[key]["peak"]
+                                         for run, found in results.items()})
         except KeyError as error:
             raise CurrentError(f"a run has no figure for {error}") from error
     return mean, peak
 
 
 # Run a cell
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def commit(root=ROOT):
     """Commit the run starts from, marked when the tree holds other changes."""
     try:
@@ -550,23 +532,6 @@ def commit(root=ROOT):
     except (OSError, subprocess.CalledProcessError) as error:
         raise CurrentError(f"the commit cannot be named ({error})") from error
     return head + (" with uncommitted changes" if changes else "")
-
-
-def wait_all(pool, calls, describe):
-    """Run calls in the pool; print each as it ends, and stop at the first failure."""
-    futures = {pool.submit(function, *arguments): tag for tag, function, arguments in calls}
-    pending = set(futures)
-    results = {}
-    while pending:
-        done, pending = wait(pending, return_when=FIRST_COMPLETED)
-        for future in done:
-            if future.exception():
-                for other in pending:
-                    other.cancel()
-                raise future.exception()
-            results[futures[future]] = future.result()
-            print(describe(futures[future], results[futures[future]], len(results), len(futures)), flush=True)
-    return results
 
 
 def run_cell(name, info, pool, folder, out):
@@ -581,7 +546,7 @@ def run_cell(name, info, pool, folder, out):
     # Run a cell that calls other .subckts on its flattened text, which names its devices as the layout does
     text = netlist.flat_text(cell) if cell.hierarchical else path.read_text()
     stressed = stress.instrument(text, name) if any(device.kind == "npn" for device in cell.devices) else None
-    probed = instrument(stressed.text if stressed else text, cell)
+    probed = probe_terminals(stressed.text if stressed else text, cell)
     runs = plan(name, info, spice.corners())
     base = Path(out) / "wire_current" / name
     shutil.rmtree(base, ignore_errors=True)
@@ -589,13 +554,13 @@ def run_cell(name, info, pool, folder, out):
     # Find turn-on and thresholds once for each corner, supply and temperature
     settings = list(dict.fromkeys(run.corner for run in runs)) if stressed else []
     calls = [(corner, stress.reference, (corner, base / "reference" / corner.tag, stressed)) for corner in settings]
-    references = wait_all(pool, calls, lambda corner, _, done, total:
+    references = checks.wait_all(pool, calls, lambda corner, _, done, total:
                           f"{name}: stress reference {corner.tag} ({done}/{total})")
 
     # Run every toggle, corner, supply, temperature, load and slew
     calls = [(run, run_one, (run, cell, info, probed, stressed, references.get(run.corner), base / run.folder_name))
              for run in runs]
-    results = wait_all(pool, calls, lambda run, found, done, total:
+    results = checks.wait_all(pool, calls, lambda run, found, done, total:
                        f"{name}: {run.folder_name} ({done}/{total}) " + ", ".join(
                            f"{key} {found[0][key]['mean'] * 1e3:.4f}/{found[0][key]['peak'] * 1e3:.3f} mA"
                            for key in (f"port.{port}" for port in currents.signal_ports(cell))))
@@ -669,7 +634,7 @@ def main(argv=None):
     if unknown:
         parser.error(f"not in {arguments.netlists}/cells.toml: {', '.join(unknown)}")
 
-    start = cpu_seconds()
+    start = checks.cpu_seconds()
     total = 0
     try:
         origin = commit(root)
@@ -687,10 +652,10 @@ def main(argv=None):
                 print(f"{name}: wrote {path}", flush=True)
                 total += len(runs) + references
     except (CurrentError, kit.KitError, spice.SpiceError, spice.CornerError, currents.CurrentError,
-            stress.StressError, sequence.SequenceError, OSError) as error:
+            stress.StressError, sequence.SequenceError, checks.PickError, OSError) as error:
         print(f"wire_current: {error}", file=sys.stderr)
         return 1
-    print(f"wire_current: {total} ngspice runs, {cpu_seconds() - start:.1f} s CPU")
+    print(f"wire_current: {total} ngspice runs, {checks.cpu_seconds() - start:.1f} s CPU")
     return 0
 
 
