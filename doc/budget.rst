@@ -261,12 +261,92 @@ cells now projects to 1.4 min against the 2 minutes of the architecture.
 ``plan:study:budget`` stays open until a run on a machine of the earlier
 speed projects the plan under 60 min.
 
-Ways to make room that were not tried:
+Batched runs and load-following windows
+---------------------------------------
 
-- a stop time that follows the load, since the 8 ns window that each edge
-  gets is set by the tail at 1.008 pF and ss, while 10 fF at tt settles
-  within 1 mV in 1.6 ns,
-- one ngspice process for the five loads of a slew, which would share the
-  model parsing (about 0.3 s a run).
+The characteriser now runs the five loads of one slew in one ngspice process,
+so the kit's models and the OSDI devices are set up once a batch, and each
+edge gets a window that grows with its load (3.5 ns plus 4.5 ns a pF) in place
+of a fixed 8 ns. A batch whose output has not settled within 1 mV of its rail
+runs again with every window doubled. ``benches/studies/batch_saving.py``
+characterises fsinv_x4 at tt, ss and ff under each setting, on 2 cores
+(``taskset -c 2,3``, ``--jobs 2``). The table gives five runs of the study,
+on commits 0b8b8ad (the first) and fe0378e (the other four). The CPU time of
+one run moves by up to 40 % with the load of the machine, so compare the
+settings within a run.
+
+.. list-table:: CPU time of the characterisation of fsinv_x4 (75 table points, s)
+   :header-rows: 1
+
+   * - run
+     - one point a process, 8 ns windows
+     - batches, 8 ns windows
+     - one point a process, load windows
+     - batches, load windows (kept)
+   * - 1
+     - 18.9
+     - 12.3
+     - 17.2
+     - 9.7
+   * - 2
+     - 24.5
+     - 18.8
+     - 20.8
+     - 11.5
+   * - 3
+     - 21.6
+     - 13.1
+     - 20.9
+     - 12.9
+   * - 4
+     - 28.9
+     - 19.5
+     - 30.1
+     - 19.1
+   * - 5
+     - 36.5
+     - 20.7
+     - 28.1
+     - 16.4
+   * - median share of the first column
+     - 100 %
+     - 65 %
+     - 91 %
+     - 51 %
+
+Batching moves no figure of the Liberty: the tables of the batched runs are
+those of the single runs to the last printed digit. The load windows move
+the second edge of each run onto another time-step grid, and its figures by
+up to 1.6 ps of delay, 3.5 ps of slew and 0.44 % of energy. Against a run at
+a 2 ps step limit (8 ns windows, the same study's ``fine_fixed`` setting,
+commit 0b8b8ad), the former setting lies up to 4.1 ps of delay, 7.5 ps of
+slew and 0.94 % of energy away over the whole table, and the kept setting up
+to 4.1 ps, 7.5 ps and 0.88 %. The time-step study found at most 2.0 ps,
+3.4 ps and 0.9 % at the four index corners and the Verilog entry only, so
+the table's inner points lie further from a fine run than that study states,
+with either setting.
+
+The other runners were measured but not batched:
+
+- Each bench is one ngspice run a corner that ``signoff`` starts on its own,
+  plus its stress reference run, and its stop time belongs to what it
+  measures. The reference run takes 0.35 s to 0.47 s of CPU at tt, ss and ff,
+  about 9 % of the 110 s of the bench runs in ``.ci/run`` of commit 2e6e58a.
+  Sharing one reference between the benches of a condition would save most
+  of that. It is not done, because ``signoff`` runs the benches in parallel.
+- A wire-current run of fsinv_x4 takes 6.8 s of CPU (108 runs, 733 s, on the
+  deck builder), against about 0.13 s of process and model set-up that a
+  batch would share, so batching would save about 2 %. Its stop time is set
+  by the three periods that the settling check compares. The currents are
+  not part of CI.
+
+``.ci/run`` of commit 2e6e58a on a clean clone, held to 2 cores, passed in
+374 s of ``make check``. It measured 0.15 s of CPU a table point (75 points,
+11.2 s) and projected the plan at 48 min on 2 cores (arcs 21.7 min, bench
+runs 8.6 min, characterisation 6.3 min, drc 3.1 min, unit tests 3.0 min,
+logic 1.7 min, layout 1.6 min, faults 1.1 min). The unit tests now include
+the README's steps for a new cell, about 80 s on 2 cores.
+``plan:study:budget`` stays open: the projection holds on this machine only,
+and the arcs cost of one constraint is not measured yet.
 
 No condition or index corner is to be dropped to make room.

@@ -223,7 +223,7 @@ This finding came after fsinv_x4 was characterised, when the plan made the place
      - The budget does not close. Recomputed for thirteen cells on 2 cores, the plan takes about 96 min against 57, with characterisation 5,031 runs at 0.33 s and the arcs check 55 items at 33 s.
      - serious
      - The characteriser runs the five loads of a slew in one ngspice process, and each edge's window follows its load. The batches share the model reading, and the windows cut the quiet tail of the small loads. The arcs cost of one constraint is to be measured before the latch's Liberty, with the work item that builds dlhq_fs.
-     - BUDGET_D5_FIGURES
+     - ``benches/studies/batch_saving.py`` measures the characterisation of fsinv_x4 under each setting: the batches with load windows take a median 51 % of the CPU time of single runs with 8 ns windows over five runs, and batching alone moves no Liberty figure (``doc/budget.rst``). ``.ci/run`` of commit 2e6e58a on 2 cores measured 0.15 s of CPU a table point and projected the plan at 48 min against 60 min (arcs 21.7 min, bench runs 8.6 min, characterisation 6.3 min). The finding stays unmet in ``plan:study:budget`` until a run at the earlier machine speed confirms the projection and the arcs cost of a constraint is measured.
 
 Changes from the plan
 ---------------------

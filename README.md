@@ -105,20 +105,20 @@ The figures in the Liberty are defined as follows:
 | pin capacitance | charge into the pin over each edge divided by the swing, the largest over the runs |
 | leakage | power from every source in each input state, with gmin at 1e-15 S |
 
-Before it simulates, the characteriser writes each group of identical parallel MOS fingers of the extracted netlist as one device with `m` set to their count (`nodal_slice/reduce.py`). The fingers share their nets and parameters, so the circuit is the same. Every deck of the project is written by the deck builder (`nodal_slice/simulate/deck.py`), which holds only the kit libraries whose devices the netlist calls, and sets the solver, the integration method, trtol and the step limit of each kind of run in one table (`SETTINGS`). The characteriser's transient step is limited to 50 ps with trtol 1, so fast edges get short steps. `doc/studies/timestep.rst` gives how far each figure moved from a 2 ps run (at most 2.0 ps of delay, 3.4 ps of slew and 0.9 % of energy).
+Before it simulates, the characteriser writes each group of identical parallel MOS fingers of the extracted netlist as one device with `m` set to their count (`nodal_slice/reduce.py`). The fingers share their nets and parameters, so the circuit is the same. Every deck of the project is written by the deck builder (`nodal_slice/simulate/deck.py`), which holds only the kit libraries whose devices the netlist calls, and sets the solver, the integration method, trtol and the step limit of each kind of run in one table (`SETTINGS`). The characteriser's transient step is limited to 50 ps with trtol 1, so fast edges get short steps. `doc/studies/timestep.rst` gives how far each figure moved from a 2 ps run at the index corners (at most 2.0 ps of delay, 3.4 ps of slew and 0.9 % of energy). Over the whole table the batch saving study finds up to 4.1 ps of delay, 7.5 ps of slew and 0.9 % of energy (`doc/budget.rst`).
 
 The Verilog models take their specify delays from the committed tt Liberty (cell_rise and cell_fall at 0.504 pF and 0.12 ns), so `make views` copies the Liberty first and then builds again. The build stops if that Liberty is missing.
 
 The characteriser judges nothing. `signoff` checks the Liberty in its liberty and arcs checks, and the stress figures are for the stress rows.
 
-The run below (`make characterise`, `--jobs` of 8, on the 17.66 um layout of commit e12162e) took the following runs and CPU time. The CPU time is the user and system time of the ngspice processes, and each corner counts one stress reference run.
+The runs of `.ci/run` on commit 2e6e58a, held to 2 cores, took the following CPU time. The CPU time is the user and system time of the ngspice processes. Each corner counts five batches and one stress reference run. `benches/studies/batch_saving.py` gives what the batches and the windows save (`doc/budget.rst`).
 
-| corner | ngspice runs | CPU time |
-|---|---|---|
-| tt | 26 | 15.3 s |
-| ss | 26 | 27.9 s |
-| ff | 26 | 14.6 s |
-| all three | 78 | 57.8 s |
+| corner | ngspice runs | table points | CPU time |
+|---|---|---|---|
+| tt | 6 | 25 | 3.7 s |
+| ss | 6 | 25 | 3.5 s |
+| ff | 6 | 25 | 4.0 s |
+| all three | 18 | 75 | 11.2 s |
 
 ## Running a bench
 
