@@ -1,4 +1,4 @@
-.. Written by tools/stress_report.py from the stress records of the stress_index runs that doc/studies/unshunted_rise.rst names; do not edit.
+.. Written by nodal_slice.stress_report from the stress records of the stress_index runs that doc/studies/unshunted_rise.rst names; do not edit.
 
 .. list-table:: tt 3.3 V 25 C
    :header-rows: 1
