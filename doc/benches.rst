@@ -18,7 +18,7 @@ the extracted netlist, which also writes the stress record of every npn13G2
 yourself at tt, extract the cell first::
 
     signoff extract signoff/nodal-slice.toml
-    build/venv/bin/python -m nodal_slice.simulate.bench benches/swing.sp --corner tt
+    build/venv/bin/python -m nodal_slice.simulate.bench benches/swing.sp --cell fsinv_x4 --corner tt
 
 The study decks (clamp, stress, supply, refload and those in
 ``benches/studies/``) run with ``benches/plain.py`` on the schematic netlist.

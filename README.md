@@ -125,9 +125,9 @@ The runs of `.ci/run` on commit 2e6e58a, held to 2 cores, took the following CPU
 `signoff run` runs each bench of `signoff/nodal-slice.toml` through `nodal_slice.simulate.bench`. The runner adds the kit's models, the pgate load fixture and the extracted cell, with its parallel MOS fingers as one device each (as in the characteriser) and a 0 V source in every npn13G2 lead. The deck builder (`nodal_slice/simulate/deck.py`) writes the models and the solver options: KLU and trtol 1, and it refuses a deck that sets them itself or steps by more than 50 ps. `benches/fast_step.sp` alone solves with Sparse, which the builder's `SPARSE_BENCHES` sets, because KLU stopped its runs on the 17.295 um layout. The runner prints the deck's figures and those of the stress record, and writes the record as `stress.json` in the run folder. To run one bench yourself at a corner, supply and temperature, extract the cell first:
 
     signoff extract signoff/nodal-slice.toml
-    build/venv/bin/python -m nodal_slice.simulate.bench benches/swing.sp --corner ss --vdd 3.6 --temp 125
+    build/venv/bin/python -m nodal_slice.simulate.bench benches/swing.sp --cell fsinv_x4 --corner ss --vdd 3.6 --temp 125
 
-The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`.
+The run folder is `build/benches/swing/ss_3.6V_125C` unless you give `--folder`. `--cell` runs the extracted netlist `build/extracted/CELL.spice`, and `--netlist PATH` any other. The runner takes as the cell the one subcircuit of that netlist which the deck calls. `--layout-bound` runs every MOS at `pre_layout=1` (see the specification, section "Layout capacitance of the MOS").
 
 The user guide page [Benches](doc/benches.rst) gives what each deck in `benches/` and `benches/studies/` measures, its conditions and the figures it prints.
 
