@@ -7,7 +7,7 @@ import re
 import shutil
 import sys
 import tomllib
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -207,7 +207,7 @@ def characterise_corner(corner, cells, table, out, jobs):
     base = out / "characterise" / corner.name
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
+        calls = []
         references = 0
         bare = []
         for cell in cells:
@@ -231,28 +231,19 @@ def characterise_corner(corner, cells, table, out, jobs):
             else:
                 print(f"{corner.name}: {cell} has no npn13G2, so no stress probes and no stress reference", flush=True)
                 bare.append(cell)
-            for batch in deck.batches(cell, info):
-                future = pool.submit(run_batch, corner, batch, info, ports, text, inst, reference,
-                                     base / batch.folder_name)
-                futures[future] = batch
+            calls += [(batch, run_batch, (corner, batch, info, ports, text, inst, reference,
+                                          base / batch.folder_name))
+                      for batch in deck.batches(cell, info)]
 
         # Gather the batches; the first failure stops the rest
-        pending = set(futures)
-        total = sum(len(batch.loads) for batch in futures.values())
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
-            for future in done:
-                if future.exception():
-                    for other in pending:
-                        other.cancel()
-                    raise future.exception()
-                for point, found in future.result().items():
-                    results[point] = found
-                    print(f"{corner.name}: {point.folder_name} ({len(results)}/{total}) "
-                          f"delay {found['delay']['rise']:.4f}/{found['delay']['fall']:.4f} ns "
-                          f"slew {found['transition']['rise']:.4f}/{found['transition']['fall']:.4f} ns",
-                          flush=True)
-    runs = references + len(futures)
+        def describe(batch, found, done, total):
+            return "\n".join(f"{corner.name}: {point.folder_name} (batch {done}/{total}) "
+                             f"delay {figures['delay']['rise']:.4f}/{figures['delay']['fall']:.4f} ns "
+                             f"slew {figures['transition']['rise']:.4f}/{figures['transition']['fall']:.4f} ns"
+                             for point, figures in found.items())
+        for found in checks.wait_all(pool, calls, describe).values():
+            results.update(found)
+    runs = references + len(calls)
 
     library = liberty.Library(liberty.file_name(corner), corner.process, corner.vdd, corner.temp,
                               [library_cell(cell, table[cell], results, lef_area(out / "lef" / f"{cell}.lef"))

@@ -43,8 +43,6 @@ SLEWS = (min(tables.SLEWS), max(tables.SLEWS))
 SETTLE_SHARE = 0.01
 SETTLE_FLOOR = 1e-9
 
-# Rails and their deck nodes, as the characteriser connects them
-RAILS = deck.SUPPLIES
 INSTANCE = "xdut"
 WAVEFORMS = "currents.data"
 NETLIST = "cell.spice"
@@ -194,11 +192,10 @@ def probe_terminals(text, cell):
 
 # Plan the runs
 def port_node(port, info):
-    if port in RAILS:
-        return RAILS[port]
-    if port in info["inputs"] or port in info["outputs"]:
-        return port.lower()
-    raise CurrentError(f"port {port} is neither a rail ({', '.join(RAILS)}) nor a pin in cells.toml")
+    try:
+        return deck.node(port, info)
+    except deck.DeckError as error:
+        raise CurrentError(str(error)) from error
 
 
 def check_ports(cell, info):
