@@ -99,11 +99,16 @@ def set_up(name, root, cells, rules_table=None, tmpl=None):
 
 def baseline_depth(setup, fingers):
     """Routed depth of the netlist-order baseline at these finger counts."""
+    return routed_baseline(setup, fingers)[1]
+
+
+def routed_baseline(setup, fingers):
+    """The netlist-order baseline at these finger counts, routed, and its depth."""
     base = place.baseline(setup.rules, setup.space, setup.template, setup.cell, fingers, setup.sizing)
     depth = evaluate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)(base)
     if depth is None:
         raise place.PlaceError(f"{setup.cell.name}: the netlist-order baseline could not be routed ({base.failure})")
-    return depth
+    return base, depth
 
 
 def synthesise(name, root, cells, rules_table=None, tmpl=None, moves=MOVES, seed=SEED, progress=None):
@@ -118,7 +123,13 @@ def synthesise(name, root, cells, rules_table=None, tmpl=None, moves=MOVES, seed
     bound = estimate(setup.rules, setup.template, setup.cell, setup.space, setup.sizing)
     best, depth, tally = place.search(setup.rules, setup.space, setup.template, setup.cell, score, moves, seed,
                                       setup.sizing, bound, progress)
-    base_depth = baseline_depth(setup, best.fingers)
+    base, base_depth = routed_baseline(setup, best.fingers)
+
+    # Keep the baseline where the search found nothing shallower
+    # A cell of a few small devices, such as two inverters, can route
+    # shallower in netlist order than in any order the search reaches.
+    if base_depth < depth:
+        best, depth = base, base_depth
     return Slice(name, setup.cell, best, best.routing, setup.template.width, depth, base_depth, setup.template,
                  tally)
 

@@ -179,6 +179,7 @@ def test_hierarchical_cell_is_laid_out_flat(tmp_path):
     print(build.report(result))
     assert names == ["XI1_XMN", "XI1_XMP", "XI2_XMN", "XI2_XMP"]
     assert result.depth > 0 and set(result.routing.pins) == {"A", "Y"}
+    assert result.depth <= result.baseline_depth
     build.write_gds(result, tmp_path / "buf_hier.gds")
     assert (tmp_path / "buf_hier.gds").stat().st_size > 0
 
