@@ -258,7 +258,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise nodal-slice cells into Liberty at tt, ss and ff.")
     parser.add_argument("cells", nargs="*",
                         help="cell names (default: every cell in cells/cells.toml); the libraries hold only these")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once (default: cores)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once (default: the cores this process may run on)")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--out", default="build", help="build folder, relative to the root")
     parser.add_argument("--corners", nargs="+", default=list(SIGNOFF_CORNERS), choices=SIGNOFF_CORNERS,
