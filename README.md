@@ -102,7 +102,7 @@ The figures in the Liberty are defined as follows:
 | slew | output from 10 % to 90 % of the supply |
 | input slew | 10 % to 90 % time of a straight ramp |
 | internal energy | energy from IOVDD over the edge, less the static power of the states before and after the input crossing, and on a rising output less the load's C VDD^2 |
-| pin capacitance | charge into the pin over each edge divided by the swing, the largest over the runs |
+| pin capacitance | charge into the pin over each edge divided by the swing, the largest over the runs (`rise_capacitance`, `fall_capacitance`); `capacitance` is the mean of the two |
 | leakage | power from every source in each input state, with gmin at 1e-15 S |
 
 Before it simulates, the characteriser writes each group of identical parallel MOS fingers of the extracted netlist as one device with `m` set to their count (`nodal_slice/reduce.py`). The fingers share their nets and parameters, so the circuit is the same. Every deck of the project is written by the deck builder (`nodal_slice/simulate/deck.py`), which holds only the kit libraries whose devices the netlist calls, and sets the solver, the integration method, trtol and the step limit of each kind of run in one table (`SETTINGS`). The characteriser's transient step is limited to 50 ps with trtol 1, so fast edges get short steps. `doc/studies/timestep.rst` gives how far each figure moved from a 2 ps run at the index corners (at most 2.0 ps of delay, 3.4 ps of slew and 0.9 % of energy). Over the whole table the batch saving study finds up to 4.1 ps of delay, 7.5 ps of slew and 0.9 % of energy (`doc/budget.rst`).
