@@ -22,6 +22,20 @@ def check_lead(label, node, net, net_name, error=RuntimeError):
     return gap
 
 
+def window_samples(time, values, start, stop, what, error=RuntimeError):
+    """Time and values as arrays, checked: finite, time rising, and the window [start, stop] inside the run."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) < 2 or len(values) != len(time):
+        raise error(f"{what} needs two samples or more, one per time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise error("a sample is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise error("time does not rise from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise error(f"window {start:.4g} s to {stop:.4g} s lies outside the run")
+    return time, values
+
+
 def greatest(values):
     """Largest value and its key, from {key: value}; the first of equals."""
     if not values:

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import checks
+
 # Least time a vector (ns), as signoff takes it when step_ns is not given
 STEP_NS = 6.0
 
@@ -157,15 +159,7 @@ def stop_time(sequence, start, passes=PASSES):
 # Measure the outputs
 def edges(time, values, vdd, start, stop):
     """Crossings of half the supply by an output within [start, stop], both directions."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if len(time) < 2 or len(values) != len(time):
-        raise SequenceError("an output needs two samples or more, one per time point")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise SequenceError("a sample is not a finite number")
-    if np.any(np.diff(time) <= 0):
-        raise SequenceError("time does not rise from sample to sample")
-    if not time[0] <= start < stop <= time[-1]:
-        raise SequenceError(f"window {start:.4g} s to {stop:.4g} s lies outside the run")
+    time, values = checks.window_samples(time, values, start, stop, "an output", SequenceError)
     if not vdd > 0:
         raise SequenceError(f"supply {vdd!r} is not above 0")
     inside = (time > start) & (time < stop)

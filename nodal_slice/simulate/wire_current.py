@@ -337,15 +337,7 @@ def vectors(probed, cell, info):
 # Measure the currents
 def absolute_integral(time, values, start, stop):
     """Integral of |i| over [start, stop], each step split where i changes sign."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if len(time) < 2 or len(values) != len(time):
-        raise CurrentError("a current needs two samples or more, one per time point")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise CurrentError("a sample is not a finite number")
-    if np.any(np.diff(time) <= 0):
-        raise CurrentError("time does not rise from sample to sample")
-    if not time[0] <= start < stop <= time[-1]:
-        raise CurrentError(f"window {start:.4g} s to {stop:.4g} s lies outside the run")
+    time, values = checks.window_samples(time, values, start, stop, "a current", CurrentError)
 
     # Take the window with interpolated ends
     inside = (time > start) & (time < stop)
