@@ -345,7 +345,12 @@ The other runners were measured but not batched:
 11.2 s) and projected the plan at 48 min on 2 cores (arcs 21.7 min, bench
 runs 8.6 min, characterisation 6.3 min, drc 3.1 min, unit tests 3.0 min,
 logic 1.7 min, layout 1.6 min, faults 1.1 min). The unit tests now include
-the README's steps for a new cell, about 80 s on 2 cores.
+the README's steps for a new cell, about 80 s on 2 cores. ``.ci/run`` of
+commit def035d projected 48 min again, and of commit 1698648, which changed
+only a shared check and the pending list, 63 min (arcs 32.1 min from 35 s of
+arcs wall time against 24 s, bench runs 11.9 min, characterisation 5.5 min at
+0.13 s a point). The projection of one tree moves by 15 min from run to run,
+mostly in the arcs check and the benches, which ``signoff`` runs itself.
 ``plan:study:budget`` stays open: the projection holds on this machine only,
 and the arcs cost of one constraint is not measured yet.
 
