@@ -152,7 +152,7 @@ Second review of the plan
      - ``doc/studies/supply.rst`` (supply.sp, ff 3.6 V). ``nodal_slice/supply.py`` sizes the rails from ``cells/supply.toml``. The router sizes each slice's own Via2 to each rail from that slice's mean and peak rail current, and its Metal1, Metal2, Via1 and MOS straps from the mean current of each terminal (``doc/studies/wire_current.rst``): fsinv_x4 with its clamps needs 13 Via2 to IOVDD (22.88 mA peak) and 7 to IOVSS (10.94 mA). Its IOVDD peak now passes the 20.2 mA that sized the Metal3 rails, listed as ``plan:figure:rail_peak``.
    * - S5
      - With a slow input, the feedback shunt could hold Y near mid-rail.
-     - Did not hold for fsinv_x4: Y crosses 50 % exactly once per edge, so no input buffer was added.
+     - Holds within the max_transition of pin A (one crossing up to 2.5 ns). Much slower input edges fail, with three crossings and Y near mid-rail. No input buffer, so A must meet max_transition.
      - ``benches/monotonic.sp``. Exactly one crossing at every load with a 0.75 ns and a 2.5 ns slew, at tt and ss and at 3.6 V at -40 C and 125 C on tt, ss and ff. The signoff rows ``crossings_rise_min``, ``crossings_rise_max``, ``crossings_fall_min`` and ``crossings_fall_max`` pass at tt, ss and ff after extraction (signoff run of ``signoff/nodal-slice.toml``).
 
 Changes at the first landing

@@ -136,8 +136,9 @@ Slews are 10 % to 90 % times of a straight ramp.
      - 0.75
 
 The largest slew keeps the cell inside the 33 mV swing margin at ss with the
-largest load, with room for layout parasitics (19.2 mV at 0.75 ns and 24.5 mV
-at 1.0 ns, swing.sp, ss). It should be the max_transition of pin A.
+largest load, with room for layout parasitics (10.01 mV at 0.75 ns, swing.sp,
+ss, the signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c). It
+should be the max_transition of pin A.
 
 Toggle rate and half period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -216,8 +217,9 @@ low, and hold the reverse VBE of Q1 to Q5. Four devices of one emitter each
 give each clamp a single collector contact. The base capacitance leans to
 IOVSS (MCXN 21 um, MCXP 9 um), so that a fast power-up lifts the base too
 little to pass ICMAX. Both come from the clamp study, where an hv nmos clamp
-of up to 128 um did not hold the 0.1 ns step. The cell has no input buffer
-(see the slow input study).
+of up to 128 um did not hold the 0.1 ns step. The cell has no input buffer,
+so A must meet its max_transition of 0.75 ns. Much slower input edges fail: Y
+crosses 50 % three times and stalls near mid-rail (see the slow input study).
 
 The sizes are those kept by the sizing study (``doc/studies/sizing.rst``,
 "Sizings tried at the same depth"). A fifth follower shares the collector
@@ -639,4 +641,4 @@ Known misses
   the 17.295 um layout stopped every run. The clamps conduct outside the VBE
   and VCE range that the npn13G2 model card states.
 - Input slews above about 1.3 ns, outside the index, miss the swing margin at
-  ss (39.7 mV at 1.5 ns, swing.sp, ss).
+  ss (39.7 mV at 1.5 ns, swing.sp, ss, a figure of the four-follower sizing).

@@ -62,6 +62,7 @@ of the same deck at tt and ss (not kept) showed no reversal of Y larger than
 overlaps just before Y moves, at most 18 mV beyond the rail.
 
 The stage needs no fix for this case, so W stays equal to A and the cell has
-no input buffer. The feedback inverter switches Z late enough in a slow edge
-that MPS is already conducting into a falling Y, or already off on a rising
-one, before the fight between MP1 and MN2 ends.
+no input buffer. Y crosses 50 % exactly once for the slews run, up to
+2.5 ns. Much slower input edges fail: Y crosses 50 % three times and stays
+near mid-rail for part of the edge, because the followers regenerate before
+the feedback inverter acts. Keep A within its max_transition.
