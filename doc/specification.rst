@@ -135,10 +135,10 @@ Slews are 10 % to 90 % times of a straight ramp.
      - 0.30
      - 0.75
 
-The largest slew keeps the cell inside the 33 mV swing margin at ss with the
-largest load, with room for layout parasitics (10.01 mV at 0.75 ns, swing.sp,
-ss, the signoff run of ``signoff/nodal-slice.toml`` on commit da2d99c). It
-should be the max_transition of pin A.
+The largest slew keeps the extracted cell inside the 33 mV swing margin at ss
+with the largest load (10.01 mV at 0.75 ns, swing.sp, ss, the signoff run of
+``signoff/nodal-slice.toml`` on commit da2d99c). It should be the
+max_transition of pin A.
 
 Toggle rate and half period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
